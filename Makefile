@@ -1,0 +1,16 @@
+CARGO ?= cargo
+KILODAYDRIFT = $(CARGO) run --release --locked --quiet --
+
+.PHONY: run test build
+
+build:
+	$(CARGO) build --release --locked
+
+run: build
+	$(KILODAYDRIFT) run
+
+test: build
+	$(CARGO) test --release --locked
+	$(KILODAYDRIFT) characterise --family kdd_hvt --corners fresh_nominal,fresh_safe,aged_hold_nominal
+	tcl/read_library.sh build/liberty/kdd_hvt__aged_hold_nominal.lib
+	signoff run signoff/ci.toml

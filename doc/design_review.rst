@@ -1,0 +1,194 @@
+Design review
+=============
+
+The plan was reviewed before any design work by three reviewers who saw only the requirements and
+the plan, and who reported a fault only with a failing case. Each finding below carries the fix that
+the plan took and the test or run that must cover it. A covering test that does not exist yet is
+marked so, and its part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 16 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - DR1
+     - serious
+     - A kdd_hvt nand2_1 at 1.80 V with A high and B low settles its stack node at 1.48 V, so the upper
+       nfet sees Vbs and, when A falls, Vgs near -1.48 V. Tables that stopped at Vbs -0.6 V and Vgs
+       -0.2 V clamped the current 34% to 74% high.
+     - Tables span Vgs -2.0 to 2.0 V and Vbs 0 to -2.0 V. A lookup outside a table is an error.
+       Playback includes the stack and transmission-gate biases.
+     - ``solver_stage`` on nand2, nor2, aoi21 and mux2 chains; ``table_playback``
+     - no
+   * - DR2
+     - serious
+     - On a kdd_hvt chain at 1.30 V with pfets at 60 mV and nfets at 35 mV, maps taken with a fresh
+       driver gave -11.9% where ngspice gave -13.7%. A nor2 rise slows 22% where the inverter map says 19%.
+     - Each map has a second axis, the driving stage's opposite shift, taken at the dip chain's fanout.
+       Maps translate inverter-chain stages only, and other cells take their aged delay from the aged Liberty.
+     - ``dip_check`` and ``map_unseen`` on the hold chain at 1.30 V and 1.80 V
+     - no
+   * - DR3
+     - serious
+     - A sign flip in the wrapper template moves the aged Liberty and every netlist that the other
+       checks simulate together, so they all still pass.
+     - A golden check on committed reference decks that instantiate the kit devices directly with
+       literal gate sources; a sign unit test for both device kinds.
+     - ``tests/wrapper_sign.rs`` (both kinds, 50 mV within 0.5%); fault ``sign_flipped`` caught by ``golden``
+     - unit test yes, golden no
+   * - DR4
+     - serious
+     - With the recovery term dropped the shift grows about m/((1 + n) d) times, so a golden case of
+       1,000 cycles gives about 2 V, the pfet never switches and the crash is no catch.
+     - The golden relaxation case has one or two cycles and a true shift of 15 to 25 mV. A shift past
+       a table or map axis is a named error.
+     - fault ``recovery_dropped`` caught by ``golden``; shifts above 0.35 V are refused by the engine
+       (``bti::stress::mode_shift``)
+     - limit yes, golden no
+   * - DR5
+     - serious
+     - On the 5-year orbit at 1e4 times, 1,024 direct repetitions of 1,024-term sums cost 1,200 to
+       2,100 s, and an exhaustive test to m = 1e6 takes over 8 minutes.
+     - Only the 32 nearest pulses are added directly; older trains and repetitions are
+       Euler-Maclaurin sums; the test covers every m to 2048 and 50 log-spaced m to 1e6.
+     - engine benchmark in the engine run summary; test time in CI
+     - no
+   * - DR6
+     - serious
+     - A trace row with clock 0, or a mode with activity 0, gives NaN, and ``fold(0.0, f64::max)``
+       over [0, NaN] returns 0, so the aged library equals the fresh one.
+     - Zero clock times activity follows the static rule; the loaders refuse values past their limits;
+       a non-finite shift is an error; extremes are taken with an explicit NaN test.
+     - ``greatest`` and ``least`` tests (both orders, NaN in each place); mission and parameter limits
+       just past each edge; ``Mode::is_static``
+     - partly: traces not built
+   * - DR7
+     - serious
+     - A kdd_hvt rise arc at 1.80 V, hold-aged, at 23.2 ps and 0.5 fF: ngspice shift +6.24%, library
+       +7.25%, while both delays pass 5%.
+     - The characteriser checks delay and shift at every grid-cell centre and adds axis points where
+       either misses; fresh and aged libraries of one mode share axes.
+     - ``shift_unseen``; the characteriser's centre check
+     - yes
+   * - DR8
+     - serious
+     - Duty 0.2 read as 0.8 at 1.80 V moves the rise delay 4.4%, inside the 5% delay bound.
+     - The golden duty case runs at 1.30 V with a true pfet shift of 10 mV or more, and the golden
+       check holds the shift to 0.5 point too.
+     - fault ``duty_swapped`` caught by ``golden``
+     - no
+   * - DR9
+     - serious
+     - Each fault run remakes what its patch touches, about 10 minutes with tables and maps, against
+       7 minutes planned for all five faults.
+     - The Rust target folder lives outside the tree, and fault builds remake only the binary and the
+       golden decks.
+     - CI time in ``runs/first-cells/summary.md``, measured again when faults land
+     - target folder yes, faults no
+   * - DR10
+     - minor
+     - The meV fault through a build that runs the hold mission gives about 1.5 V on the pfets, a crash.
+     - Golden cases never run the shipped missions; the meV case is a short 25 C stress with a true 2 mV.
+     - fault ``ea_mev`` caught by ``golden``
+     - no
+
+Second review
+-------------
+
+These cases came from a second reading of the plan and the specification, with nothing simulated.
+Each was checked here with the shortest run that shows it, where a run serves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 16 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - SR1
+     - serious
+     - A path that ngspice slows by 3% passes ``path_delay`` (10%) and ``path_stage`` (5% or 2 ps) even
+       when OpenSTA links the fresh library for both runs, so a 0% slowdown passes.
+     - Every path also compares OpenSTA's (aged - fresh) / fresh with ngspice's, within 0.5 point.
+     - a path shift row with the OpenSTA paths (pending ``kdd:paths``)
+     - no
+   * - SR2
+     - serious
+     - Held true: kdd_hvt inv_1 at 1.80 V and 85 C, 1.5 ns input and 0.5 fF. Held with A low (pfet
+       59.9 mV, nfet fresh) the rise takes 259.5 ps; the library's state (both aged) gives 239.2 ps,
+       8.5% faster, because the aged nfet opposes the rise less. So ageing every device does not bound
+       a held state.
+     - The aged static corners write one netlist per held input state, and the ``held_state`` bench
+       compares the slowest of them with the library. The library still ages every device, because
+       signoff judges one netlist per cell and corner; a library that bounds every held state needs a
+       signed-off corner per held state, which is not built.
+     - ``held_state`` row of ``signoff/ci.toml``, failing and listed
+     - yes, failing
+   * - SR3
+     - serious
+     - One aoi21 B1 group cannot fit its three side states: the pull-up is about 1.5R with A1 A2 = 00
+       and 2R with 01 or 10.
+     - One B1 group per side state with its ``when``, and a default group holding the slowest; arc and
+       path checks in every state.
+     - with aoi21_1 (pending ``kdd:cell:aoi21_1``)
+     - no
+   * - SR4
+     - serious
+     - The spec rows live only in ``signoff/ci.toml``, whose sample is kdd_hvt alone, so the family
+       configurations could pass with no path, shift or solver row.
+     - Each family configuration carries every spec row over all its cells and six corners, and must
+       pass before a release; ``ci.toml`` is the smaller sample of the same rows.
+     - the family configurations (pending ``kdd:family_configs``)
+     - no
+   * - SR5
+     - serious
+     - One signal probability for every cell gives alternate stages of a chain the wrong duty: at 0.2,
+       the second stage's nfet is high 80% of the time and shifts about 28 mV where the library uses 7 mV.
+     - Propagate signal probability along each path and age each instance for its own input
+       probabilities, with the same shifts in the ngspice path netlist.
+     - with the AC sums and the paths (pending ``kdd:engine:signal_probability``)
+     - no
+   * - SR6
+     - serious
+     - No check covers the Euler-Maclaurin sum over pattern repetitions, and every gate takes the same
+       orbit shift on both sides, so a factor of two passes.
+     - Test the periodic sum against a direct segment-by-segment sum for a short pattern and once for
+       the whole orbit mission in both modes, to 1e-6.
+     - with the periodic schedules (pending ``kdd:engine:repetition_check``)
+     - no
+
+Findings of the first cells
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 16 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - FC1
+     - serious
+     - The kdd_hvt inverters fall in negative time at slow inputs and light loads (inv_1 at 1.5 ns and
+       0.5 fF: -23 ps fresh, +12 ps aged), because the hvt pfet sets a low trip point. Where the fresh
+       delay crosses zero the relative shift is undefined, and the characteriser's centre check at
+       1216 ps and 0.90 fF read 68 points of error, which no grid can remove.
+     - Below 40 ps of fresh delay (where the delay bound takes its 2 ps arm) the shift is compared as
+       the aged-minus-fresh difference, in points of 40 ps, that is within 0.2 ps. The specification
+       has not confirmed this, so it stands in the pending list.
+     - ``shift_error_pt`` unit tests on both sides of 40 ps; ``shift_unseen``
+     - yes

@@ -1,0 +1,136 @@
+pub mod params;
+pub mod stress;
+
+pub use params::{Mechanism, Params};
+
+use crate::{fail, Result};
+
+pub const BOLTZMANN_EV_PER_K: f64 = 8.617333e-5;
+pub const SECONDS_PER_YEAR: f64 = 365.0 * 86400.0;
+pub const TEMP_MIN_C: f64 = -40.0;
+pub const TEMP_MAX_C: f64 = 125.0;
+
+/// Shifts above this stop a device from switching in some cells, so they are refused rather than simulated.
+pub const SHIFT_MAX_V: f64 = 0.35;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum Kind {
+    Nfet,
+    Pfet,
+}
+
+impl Kind {
+    pub fn mechanism(self, params: &Params) -> &Mechanism {
+        match self {
+            Kind::Nfet => &params.pbti,
+            Kind::Pfet => &params.nbti,
+        }
+    }
+
+    pub fn mechanism_name(self) -> &'static str {
+        match self {
+            Kind::Nfet => "PBTI",
+            Kind::Pfet => "NBTI",
+        }
+    }
+}
+
+pub fn check_condition(vdd: f64, temp_c: f64) -> Result<()> {
+    if !(vdd > 0.0) || !vdd.is_finite() {
+        fail!("supply {vdd} V: a supply must be positive");
+    }
+    if !(TEMP_MIN_C..=TEMP_MAX_C).contains(&temp_c) {
+        fail!("temperature {temp_c} C lies outside {TEMP_MIN_C} to {TEMP_MAX_C} C");
+    }
+    Ok(())
+}
+
+/// K = A exp(gamma V - Ea / kT), the prefactor of every form of the model.
+pub fn prefactor(mechanism: &Mechanism, vdd: f64, temp_c: f64) -> Result<f64> {
+    check_condition(vdd, temp_c)?;
+    let kelvin = temp_c + 273.15;
+    let k = mechanism.a * (mechanism.gamma * vdd - mechanism.ea / (BOLTZMANN_EV_PER_K * kelvin)).exp();
+    if !k.is_finite() {
+        fail!("the prefactor at {vdd} V and {temp_c} C is not finite");
+    }
+    Ok(k)
+}
+
+/// DC stress for t seconds, the paper's equation (1).
+pub fn dc_shift(mechanism: &Mechanism, vdd: f64, temp_c: f64, seconds: f64) -> Result<f64> {
+    if !(seconds >= 0.0) {
+        fail!("a stress time of {seconds} s is negative");
+    }
+    Ok(prefactor(mechanism, vdd, temp_c)? * seconds.powf(mechanism.n))
+}
+
+/// One stress pulse from `start` to `end` with prefactor `k`.
+#[derive(Clone, Copy, Debug)]
+pub struct Pulse {
+    pub k: f64,
+    pub start: f64,
+    pub end: f64,
+}
+
+/// The superposition rule: K (t - a)^n while stressed, K [(t - a)^n - (t - b)^n] afterwards.
+pub fn pulse_shift(pulses: &[Pulse], n: f64, time: f64) -> Result<f64> {
+    let mut sum = 0.0;
+    for pulse in pulses.iter().filter(|pulse| pulse.start < time) {
+        let grown = (time - pulse.start).powf(n);
+        let relaxed = if time > pulse.end { (time - pulse.end).powf(n) } else { 0.0 };
+        sum += pulse.k * (grown - relaxed);
+    }
+    if !sum.is_finite() {
+        fail!("the shift at t = {time} s is not finite");
+    }
+    Ok(sum)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn defaults() -> (Mechanism, Mechanism) {
+        (
+            Mechanism { a: 2.62e-5, gamma: 4.0, ea: 0.10, n: 0.20 },
+            Mechanism { a: 2.87e-5, gamma: 3.5, ea: 0.08, n: 0.18 },
+        )
+    }
+
+    #[test]
+    fn dc_shift_matches_hand_calculation() {
+        // 5 years at 1.80 V and 85 C: exp(7.2) = 1339.43, 0.10 eV / kT = 3.24018 at 358.15 K,
+        // (1.5768e8 s)^0.2 = 43.620, so NBTI = 2.62e-5 * 1339.43 * 0.039148 * 43.620 = 59.93 mV.
+        let (nbti, pbti) = defaults();
+        let five_years = 5.0 * SECONDS_PER_YEAR;
+        let nbti_shift = dc_shift(&nbti, 1.8, 85.0, five_years).unwrap();
+        assert!((nbti_shift - 0.05993).abs() < 0.0001, "NBTI {nbti_shift}");
+        let pbti_shift = dc_shift(&pbti, 1.8, 85.0, five_years).unwrap();
+        assert!((pbti_shift - 0.0350).abs() < 0.0001, "PBTI {pbti_shift}");
+    }
+
+    #[test]
+    fn one_pulse_relaxes_by_equation_two() {
+        let (nbti, _) = defaults();
+        let k = prefactor(&nbti, 1.8, 85.0).unwrap();
+        let pulses = [Pulse { k, start: 0.0, end: 100.0 }];
+        let during = pulse_shift(&pulses, nbti.n, 50.0).unwrap();
+        assert!((during - k * 50f64.powf(0.2)).abs() < 1e-15);
+        let after = pulse_shift(&pulses, nbti.n, 300.0).unwrap();
+        assert!((after - k * (300f64.powf(0.2) - 200f64.powf(0.2))).abs() < 1e-15);
+        assert!(after < pulse_shift(&pulses, nbti.n, 100.0).unwrap());
+    }
+
+    #[test]
+    fn conditions_just_past_each_limit_fail() {
+        let (nbti, _) = defaults();
+        assert!(prefactor(&nbti, 1.8, 125.0).is_ok());
+        assert!(prefactor(&nbti, 1.8, 125.001).is_err());
+        assert!(prefactor(&nbti, 1.8, -40.0).is_ok());
+        assert!(prefactor(&nbti, 1.8, -40.001).is_err());
+        assert!(prefactor(&nbti, 1e-9, 25.0).is_ok());
+        assert!(prefactor(&nbti, 0.0, 25.0).is_err());
+        assert!(prefactor(&nbti, -1e-9, 25.0).is_err());
+        assert!(prefactor(&nbti, f64::NAN, 25.0).is_err());
+    }
+}

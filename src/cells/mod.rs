@@ -1,0 +1,237 @@
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use crate::bti::Kind;
+use crate::{fail, read_text, Result};
+
+pub const POWER_PORTS: [&str; 4] = ["VGND", "VNB", "VPB", "VPWR"];
+
+#[derive(Clone, Debug)]
+pub struct Device {
+    pub instance: String,
+    pub kind: Kind,
+    pub wrapper: String,
+    pub gate: String,
+}
+
+#[derive(Clone, Debug)]
+pub struct Cell {
+    pub name: String,
+    pub inputs: Vec<String>,
+    pub output: String,
+    pub function: String,
+    pub drive: f64,
+    pub area: f64,
+    pub logic: fn(&[bool]) -> bool,
+    pub template: String,
+    pub devices: Vec<Device>,
+}
+
+/// A timing arc: one input switching while the others hold a sensitising state.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Arc {
+    pub input: usize,
+    pub side: Vec<(usize, bool)>,
+    pub negative: bool,
+}
+
+struct Kind_ {
+    base: &'static str,
+    inputs: &'static [&'static str],
+    output: &'static str,
+    function: &'static str,
+    drive: f64,
+    columns: f64,
+    logic: fn(&[bool]) -> bool,
+}
+
+// Placement columns on the 0.46 um site of a 2.72 um row; no layout exists yet, so area is this estimate.
+const SITE_UM: f64 = 0.46;
+const ROW_UM: f64 = 2.72;
+
+const KINDS: &[Kind_] = &[
+    Kind_ { base: "inv_1", inputs: &["A"], output: "Y", function: "!A", drive: 1.0, columns: 3.0, logic: |v| !v[0] },
+    Kind_ { base: "inv_4", inputs: &["A"], output: "Y", function: "!A", drive: 4.0, columns: 6.0, logic: |v| !v[0] },
+];
+
+impl Cell {
+    pub fn load(root: &Path, family: &str, base: &str) -> Result<Cell> {
+        let Some(kind) = KINDS.iter().find(|kind| kind.base == base) else {
+            fail!("cell kind '{base}' is not built yet");
+        };
+        let name = format!("{family}__{base}");
+        let path = root.join("cells").join(format!("{name}.sp"));
+        let template = read_text(&path)?;
+        let file = path.display();
+
+        let mut ports = None;
+        let mut devices = Vec::new();
+        for (number, line) in template.lines().enumerate() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            match words.first().map(|word| word.to_ascii_lowercase()) {
+                Some(word) if word == ".subckt" => {
+                    if words.get(1) != Some(&name.as_str()) {
+                        fail!("{file}:{}: the subcircuit is not named {name}", number + 1);
+                    }
+                    ports = Some(words[2..].iter().map(|port| port.to_string()).collect::<Vec<_>>());
+                }
+                Some(word) if word.starts_with('x') => {
+                    if words.len() < 6 {
+                        fail!("{file}:{}: a device line needs d g s b and a wrapper", number + 1);
+                    }
+                    let wrapper = words[5].to_string();
+                    let kind = if wrapper.starts_with("kdd_nfet_") {
+                        Kind::Nfet
+                    } else if wrapper.starts_with("kdd_pfet_") {
+                        Kind::Pfet
+                    } else {
+                        fail!("{file}:{}: '{wrapper}' is not a wrapper of templates/devices.sp", number + 1);
+                    };
+                    if words.iter().filter(|word| **word == "dvt=0").count() != 1 {
+                        fail!("{file}:{}: a device line carries exactly one 'dvt=0' for the shift to replace", number + 1);
+                    }
+                    devices.push(Device { instance: words[0].to_string(), kind, wrapper, gate: words[2].to_string() });
+                }
+                _ => {}
+            }
+        }
+
+        let expected: Vec<String> = kind.inputs.iter().map(|pin| pin.to_string()).chain(POWER_PORTS.iter().map(|pin| pin.to_string())).chain([kind.output.to_string()]).collect();
+        match ports {
+            Some(ports) if ports == expected => {}
+            Some(ports) => fail!("{file}: ports are {}, and the kit's order is {}", ports.join(" "), expected.join(" ")),
+            None => fail!("{file}: no .subckt line"),
+        }
+        if devices.is_empty() {
+            fail!("{file}: no device");
+        }
+        Ok(Cell {
+            name,
+            inputs: kind.inputs.iter().map(|pin| pin.to_string()).collect(),
+            output: kind.output.to_string(),
+            function: kind.function.to_string(),
+            drive: kind.drive,
+            area: kind.columns * SITE_UM * ROW_UM,
+            logic: kind.logic,
+            template,
+            devices,
+        })
+    }
+
+    pub fn ports(&self) -> Vec<String> {
+        self.inputs.iter().cloned().chain(POWER_PORTS.iter().map(|port| port.to_string())).chain([self.output.clone()]).collect()
+    }
+
+    /// Every input state, as levels in the order of `inputs`.
+    pub fn states(&self) -> Vec<Vec<bool>> {
+        (0..1usize << self.inputs.len()).map(|bits| (0..self.inputs.len()).map(|pin| bits >> pin & 1 == 1).collect()).collect()
+    }
+
+    pub fn when(&self, levels: &[(usize, bool)]) -> String {
+        levels.iter().map(|(pin, high)| format!("{}{}", if *high { "" } else { "!" }, self.inputs[*pin])).collect::<Vec<_>>().join(" & ")
+    }
+
+    pub fn arcs(&self) -> Vec<Arc> {
+        let mut arcs = Vec::new();
+        for input in 0..self.inputs.len() {
+            for state in self.states() {
+                if state[input] {
+                    continue;
+                }
+                let mut high = state.clone();
+                high[input] = true;
+                let (before, after) = ((self.logic)(&state), (self.logic)(&high));
+                if before != after {
+                    let side = (0..self.inputs.len()).filter(|pin| *pin != input).map(|pin| (pin, state[pin])).collect();
+                    arcs.push(Arc { input, side, negative: before });
+                }
+            }
+        }
+        arcs
+    }
+
+    /// Whether a device's own stress condition holds in a held input state: a pfet with its gate low,
+    /// an nfet with its gate high. Gates inside a stack count alone, which bounds the stress from above.
+    pub fn gate_stressed(&self, device: &Device, state: &[bool]) -> Result<bool> {
+        let Some(pin) = self.inputs.iter().position(|pin| *pin == device.gate) else {
+            fail!("{}: device {} has its gate on internal net {}, and held states of internal nets are not built yet", self.name, device.instance, device.gate);
+        };
+        Ok(match device.kind {
+            Kind::Nfet => state[pin],
+            Kind::Pfet => !state[pin],
+        })
+    }
+
+    /// The cell netlist with each device's shift written in; the wrappers come first so the file stands alone.
+    pub fn netlist(&self, wrappers: &str, shifts: &BTreeMap<String, f64>, note: &str) -> Result<String> {
+        let mut text = String::new();
+        for line in note.lines() {
+            text += &format!("* {line}\n");
+        }
+        text += wrappers;
+        text += "\n";
+        for line in self.template.lines() {
+            let instance = line.split_whitespace().next().unwrap_or("");
+            if let Some(device) = self.devices.iter().find(|device| device.instance == instance) {
+                let Some(shift) = shifts.get(&device.instance) else {
+                    fail!("{}: no shift given for device {}", self.name, device.instance);
+                };
+                if !shift.is_finite() || *shift < 0.0 {
+                    fail!("{}: device {} has shift {shift}, which is not a finite value of 0 or more", self.name, device.instance);
+                }
+                text += &line.replace("dvt=0", &format!("dvt={shift:.6e}"));
+            } else {
+                text += line;
+            }
+            text += "\n";
+        }
+        Ok(text)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn root() -> &'static Path {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    #[test]
+    fn inverter_has_one_negative_arc_and_two_states() {
+        let cell = Cell::load(root(), "kdd_hvt", "inv_1").unwrap();
+        assert_eq!(cell.arcs(), vec![Arc { input: 0, side: vec![], negative: true }]);
+        assert_eq!(cell.states(), vec![vec![false], vec![true]]);
+        assert_eq!(cell.devices.len(), 2);
+        assert_eq!(Cell::load(root(), "kdd_hvt", "inv_4").unwrap().devices.len(), 8);
+    }
+
+    #[test]
+    fn held_state_stresses_the_device_whose_gate_condition_holds() {
+        let cell = Cell::load(root(), "kdd_hvt", "inv_1").unwrap();
+        let nfet = cell.devices.iter().find(|device| device.kind == Kind::Nfet).unwrap();
+        let pfet = cell.devices.iter().find(|device| device.kind == Kind::Pfet).unwrap();
+        assert!(!cell.gate_stressed(nfet, &[false]).unwrap());
+        assert!(cell.gate_stressed(pfet, &[false]).unwrap());
+        assert!(cell.gate_stressed(nfet, &[true]).unwrap());
+        assert!(!cell.gate_stressed(pfet, &[true]).unwrap());
+    }
+
+    #[test]
+    fn netlist_carries_each_shift_and_refuses_a_missing_one() {
+        let cell = Cell::load(root(), "kdd_hvt", "inv_1").unwrap();
+        let shifts: BTreeMap<String, f64> = [("xmn0".to_string(), 0.035), ("xmp0".to_string(), 0.0599)].into();
+        let text = cell.netlist(".subckt wrappers\n.ends\n", &shifts, "note").unwrap();
+        assert!(text.contains("dvt=3.500000e-2") && text.contains("dvt=5.990000e-2"), "{text}");
+        let partial: BTreeMap<String, f64> = [("xmn0".to_string(), 0.035)].into();
+        assert!(cell.netlist("", &partial, "").unwrap_err().0.contains("xmp0"));
+        let negative: BTreeMap<String, f64> = [("xmn0".to_string(), -0.001), ("xmp0".to_string(), 0.0)].into();
+        assert!(cell.netlist("", &negative, "").is_err());
+    }
+
+    #[test]
+    fn unknown_kind_fails() {
+        assert!(Cell::load(root(), "kdd_hvt", "xor9_1").is_err());
+        assert!(Cell::load(root(), "nokit", "inv_1").is_err());
+    }
+}

@@ -1,0 +1,84 @@
+pub mod bti;
+pub mod cells;
+pub mod corners;
+pub mod flow;
+pub mod jobs;
+pub mod liberty;
+pub mod mission;
+pub mod spice;
+pub mod verify;
+
+use std::fmt;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Error(pub String);
+
+impl fmt::Display for Error {
+    fn fmt(&self, formatter: &mut fmt::Formatter<'_>) -> fmt::Result {
+        formatter.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for Error {}
+
+pub type Result<T> = std::result::Result<T, Error>;
+
+#[macro_export]
+macro_rules! fail {
+    ($($arg:tt)*) => { return Err($crate::Error(format!($($arg)*))) };
+}
+
+pub fn error(text: impl Into<String>) -> Error {
+    Error(text.into())
+}
+
+/// Largest of a set, refusing NaN, because `f64::max` drops it silently.
+pub fn greatest(values: impl IntoIterator<Item = f64>) -> Result<Option<f64>> {
+    let mut best: Option<f64> = None;
+    for value in values {
+        if value.is_nan() {
+            fail!("a NaN is among the values whose greatest was asked for");
+        }
+        best = Some(match best {
+            Some(current) if current >= value => current,
+            _ => value,
+        });
+    }
+    Ok(best)
+}
+
+pub fn least(values: impl IntoIterator<Item = f64>) -> Result<Option<f64>> {
+    Ok(greatest(values.into_iter().map(|value| -value))?.map(|value| -value))
+}
+
+pub fn read_text(path: &std::path::Path) -> Result<String> {
+    std::fs::read_to_string(path).map_err(|problem| Error(format!("{}: {}", path.display(), problem)))
+}
+
+pub fn write_text(path: &std::path::Path, text: &str) -> Result<()> {
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent).map_err(|problem| Error(format!("{}: {}", parent.display(), problem)))?;
+    }
+    std::fs::write(path, text).map_err(|problem| Error(format!("{}: {}", path.display(), problem)))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn greatest_and_least_in_both_orders() {
+        assert_eq!(greatest([0.035, 0.0599]).unwrap(), Some(0.0599));
+        assert_eq!(greatest([0.0599, 0.035]).unwrap(), Some(0.0599));
+        assert_eq!(least([0.035, 0.0599]).unwrap(), Some(0.035));
+        assert_eq!(least([0.0599, 0.035]).unwrap(), Some(0.035));
+        assert_eq!(greatest(Vec::<f64>::new()).unwrap(), None);
+    }
+
+    #[test]
+    fn nan_is_refused_wherever_it_stands() {
+        assert!(greatest([0.0, f64::NAN]).is_err());
+        assert!(greatest([f64::NAN, 0.0]).is_err());
+        assert!(least([1.0, f64::NAN, 2.0]).is_err());
+    }
+}

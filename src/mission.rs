@@ -1,0 +1,172 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+use toml::Spanned;
+
+use crate::bti::{TEMP_MAX_C, TEMP_MIN_C};
+use crate::{fail, read_text, Result};
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Mode {
+    pub name: String,
+    pub vdd: f64,
+    pub temp: f64,
+    pub clock_hz: f64,
+    pub activity: f64,
+    pub signal_probability: f64,
+    pub clock_gated: bool,
+}
+
+impl Mode {
+    /// A gated clock, a stopped clock or zero activity each hold every net at one value.
+    pub fn is_static(&self) -> bool {
+        self.clock_gated || self.clock_hz * self.activity == 0.0
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Step {
+    pub mode: usize,
+    pub seconds: f64,
+}
+
+#[derive(Clone, Debug)]
+pub struct Mission {
+    pub name: String,
+    pub path: PathBuf,
+    pub modes: Vec<Mode>,
+    pub pattern: Vec<Step>,
+    pub ramp_seconds: f64,
+    pub total_seconds: f64,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Segment {
+    pub mode: usize,
+    pub start: f64,
+    pub end: f64,
+    pub repetition: usize,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MissionFile {
+    name: String,
+    modes: BTreeMap<String, ModeFile>,
+    schedule: ScheduleFile,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ModeFile {
+    vdd: Spanned<f64>,
+    temp: Spanned<f64>,
+    clock_hz: Spanned<f64>,
+    activity: Spanned<f64>,
+    signal_probability: Option<Spanned<f64>>,
+    #[serde(rename = "static", default)]
+    clock_gated: bool,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ScheduleFile {
+    total_seconds: Spanned<f64>,
+    ramp_seconds: Spanned<f64>,
+    step: Vec<StepFile>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct StepFile {
+    mode: Spanned<String>,
+    seconds: Spanned<f64>,
+}
+
+fn line_of(text: &str, offset: usize) -> usize {
+    text[..offset.min(text.len())].matches('\n').count() + 1
+}
+
+impl Mission {
+    pub fn load(path: &Path) -> Result<Mission> {
+        let text = read_text(path)?;
+        let file = path.display();
+        let parsed: MissionFile = match toml::from_str(&text) {
+            Ok(parsed) => parsed,
+            Err(problem) => {
+                let line = problem.span().map(|span| line_of(&text, span.start)).unwrap_or(0);
+                fail!("{file}:{line}: not a readable mission profile: {}", problem.message());
+            }
+        };
+        let check = |value: &Spanned<f64>, key: &str, ok: bool, rule: &str| -> Result<f64> {
+            let number = *value.get_ref();
+            if !ok || !number.is_finite() {
+                fail!("{file}:{}: {key} = {number}: {rule}", line_of(&text, value.span().start));
+            }
+            Ok(number)
+        };
+
+        let mut modes = Vec::new();
+        for (name, mode) in &parsed.modes {
+            let vdd = check(&mode.vdd, "vdd", *mode.vdd.get_ref() > 0.0, "a supply must be positive")?;
+            let temp = check(&mode.temp, "temp", (TEMP_MIN_C..=TEMP_MAX_C).contains(mode.temp.get_ref()), "the temperature must lie within -40 to 125 C")?;
+            let clock_hz = check(&mode.clock_hz, "clock_hz", *mode.clock_hz.get_ref() >= 0.0, "a clock can't be negative")?;
+            let activity = check(&mode.activity, "activity", (0.0..=1.0).contains(mode.activity.get_ref()), "activity must lie within 0 to 1")?;
+            let signal_probability = match &mode.signal_probability {
+                Some(value) => check(value, "signal_probability", (0.0..=1.0).contains(value.get_ref()), "a signal probability must lie within 0 to 1")?,
+                None => 0.5,
+            };
+            modes.push(Mode { name: name.clone(), vdd, temp, clock_hz, activity, signal_probability, clock_gated: mode.clock_gated });
+        }
+        if modes.len() < 2 {
+            fail!("{file}: a mission names two or more modes, and this one names {}", modes.len());
+        }
+
+        let mut pattern = Vec::new();
+        for step in &parsed.schedule.step {
+            let Some(mode) = modes.iter().position(|mode| mode.name == *step.mode.get_ref()) else {
+                fail!("{file}:{}: mode = \"{}\" is not a mode of this mission", line_of(&text, step.mode.span().start), step.mode.get_ref());
+            };
+            let seconds = check(&step.seconds, "seconds", *step.seconds.get_ref() > 0.0, "a duration must be above zero")?;
+            pattern.push(Step { mode, seconds });
+        }
+        if pattern.is_empty() {
+            fail!("{file}: the schedule has no step");
+        }
+        let schedule = &parsed.schedule;
+        let ramp_seconds = check(&schedule.ramp_seconds, "ramp_seconds", *schedule.ramp_seconds.get_ref() >= 0.0, "a ramp can't be negative")?;
+        let total_seconds = check(&schedule.total_seconds, "total_seconds", *schedule.total_seconds.get_ref() > 0.0, "a duration must be above zero")?;
+        Ok(Mission { name: parsed.name, path: path.to_path_buf(), modes, pattern, ramp_seconds, total_seconds })
+    }
+
+    pub fn mode(&self, name: &str) -> Result<usize> {
+        match self.modes.iter().position(|mode| mode.name == name) {
+            Some(index) => Ok(index),
+            None => fail!("{}: mission {} has no mode '{name}'", self.path.display(), self.name),
+        }
+    }
+
+    pub fn pattern_seconds(&self) -> f64 {
+        self.pattern.iter().map(|step| step.seconds).sum()
+    }
+
+    /// The schedule written out, the pattern repeated until the total and the last one cut short.
+    pub fn segments(&self) -> Vec<Segment> {
+        let mut segments = Vec::new();
+        let mut start = 0.0;
+        let mut repetition = 0;
+        while start < self.total_seconds {
+            for step in &self.pattern {
+                let end = (start + step.seconds).min(self.total_seconds);
+                segments.push(Segment { mode: step.mode, start, end, repetition });
+                start = end;
+                if start >= self.total_seconds {
+                    break;
+                }
+            }
+            repetition += 1;
+        }
+        segments
+    }
+}

@@ -1,0 +1,4 @@
+status = "assumed"
+basis = "garbled on purpose"
+[nbti
+a = 2.62e-5
