@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by three reviewers who saw only the requirements and
-the plan, and who reported a fault only with a failing case. Each finding below carries the fix that
-the plan took and the test or run that must cover it. A covering test that does not exist yet is
+The first findings come from the "Design review of the architecture", which records three reviewers
+who saw only the requirements and the plan and reported a fault only with a failing case. Each
+finding below carries the fix that the plan took and the test or run that must cover it. A covering test that does not exist yet is
 marked so, and its part stands in ``signoff/pending``.
 
 First review
@@ -126,15 +126,17 @@ Each was checked here with the shortest run that shows it, where a run serves.
    * - SR2
      - serious
      - Held true: kdd_hvt inv_1 at 1.80 V and 85 C, 1.5 ns input and 0.5 fF. Held with A low (pfet
-       59.9 mV, nfet fresh) the rise takes 259.5 ps; the library's state (both aged) gives 239.2 ps,
-       8.5% faster, because the aged nfet opposes the rise less. So ageing every device does not bound
-       a held state.
-     - The aged static corners write one netlist per held input state, and the ``held_state`` bench
-       compares the slowest of them with the library. The library still ages every device, because
-       signoff judges one netlist per cell and corner; a library that bounds every held state needs a
-       signed-off corner per held state, which is not built.
-     - ``held_state`` row of ``signoff/ci.toml``, failing and listed
-     - yes, failing
+       59.9 mV, nfet fresh) the rise takes 259.5 ps, while ageing both devices gives 239.2 ps, 8.5%
+       faster, because the aged nfet opposes the rise less. Against that library, the slowest held
+       state at the unseen point 784.5 ps and 1.07 fF fell 18% slower (ratio 3.10). Ageing every
+       device does not bound a held state.
+     - A static aged corner is simulated once per held input state, each a corner of its own that
+       signoff judges against its own netlist, and the library of the static corner takes each table
+       entry as the slowest of them. The ``held_state`` row holds that library to the slowest held
+       state at the unseen points.
+     - ``held_state`` and ``delay_unseen`` rows of ``signoff/ci.toml`` at fresh_nominal; corners
+       ``aged_hold_nominal_held0`` and ``_held1``
+     - yes
    * - SR3
      - serious
      - One aoi21 B1 group cannot fit its three side states: the pull-up is about 1.5R with A1 A2 = 00
@@ -185,10 +187,91 @@ Findings of the first cells
      - serious
      - The kdd_hvt inverters fall in negative time at slow inputs and light loads (inv_1 at 1.5 ns and
        0.5 fF: -23 ps fresh, +12 ps aged), because the hvt pfet sets a low trip point. Where the fresh
-       delay crosses zero the relative shift is undefined, and the characteriser's centre check at
-       1216 ps and 0.90 fF read 68 points of error, which no grid can remove.
-     - Below 40 ps of fresh delay (where the delay bound takes its 2 ps arm) the shift is compared as
-       the aged-minus-fresh difference, in points of 40 ps, that is within 0.2 ps. The specification
-       has not confirmed this, so it stands in the pending list.
+       delay crosses zero the relative shift is the fresh delay's own interpolation error over a
+       vanishing denominator, and the centre check at 1216 ps and 0.90 fF read 68 points, which no
+       grid removes.
+     - Below 40 ps of fresh delay (where the delay bound takes its 2 ps arm) shift_unseen and the
+       centre check compare the aged-minus-fresh difference, in points of 40 ps. This eases the
+       plan's gate there, so it stands in the pending list until the specification settles it, and
+       the relative form is printed beside it.
      - ``shift_error_pt`` unit tests on both sides of 40 ps; ``shift_unseen``
+     - yes, open
+
+Review of the held-state change
+-------------------------------
+
+The change above (held-state corners and their envelope, and the shift below 40 ps) was given to one
+fresh reviewer who saw only the requirements and the plan, and who ran its own ngspice probes of the
+kdd_hvt inverter at 85 C. The findings and what was done with each follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 16 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - RR1
+     - serious
+     - The envelope bounds delay from above only, and ageing speeds some arcs up. inv_1 at 1.80 V,
+       1.5 ns and 0.5 fF falls in -45.06 ps held low against -23.38 ps fresh, and rises in 191.38 ps
+       held high against 213.64 ps fresh, so neither the envelope nor the fresh library bounds the
+       fastest aged state for a hold check.
+     - A per-entry minimum library over the held states and fresh, read by OpenSTA as the min
+       library and held one-sided to the fastest held state.
+     - min-library bench and one OpenSTA hold check (pending ``kdd:min_library``)
+     - no
+   * - RR2
+     - serious
+     - aged_hold_safe would still stress every device. inv_1 at 1.30 V, 1.5 ns and 0.5 fF falls 25.38%
+       slower with every device aged and 26.13% slower held high, 0.75 point apart.
+     - Split aged_hold_safe by the held state of the nominal mode, with the same envelope.
+     - with aged_hold_safe (pending ``kdd:corner:aged_hold_safe``)
+     - no
+   * - RR3
+     - serious
+     - AC corners age every net at signal probability 0.5. With orbit shifts at probability 0.1 the
+       rise at 1.80 V, 1.5 ns and 0.5 fF is 8.9% slower than the library's.
+     - An envelope over signal probability, or per-net probabilities checked by the path tool.
+     - with the AC sums (pending ``kdd:engine:signal_probability``)
+     - no
+   * - RR4
+     - serious
+     - A swapped held-state rule only relabels the held states, and a return to ageing every device
+       changes the benches' reference netlists too, so no bench sees either.
+     - A hand-written deck of kit devices with a literal gate source for one held state, against the
+       tool's own netlist of that state; planted faults with the golden check.
+     - ``tests/characterise.rs`` (inv_1 held low, rise and fall within 0.5%); faults pending
+       (``kdd:fault:held_rule``)
+     - test yes, faults no
+   * - RR5
+     - serious
+     - The 40 ps form applies where the relative shift is well defined and drops the fresh-error term:
+       at 401.9 ps and 0.897 fF (36.38 ps fresh) a library 1 ps high in fresh and aged passes with no
+       error while its relative shift is 0.82 point off. It eases the gate.
+     - Held true and still open. Holding the relative form at centres down to 15 ps of fresh delay
+       did not converge with 16 points added per axis (worst 1.04 points, at slow inputs and light
+       loads), and at the unseen point 784.5 ps and 1.07 fF (30.1 ps fresh) a fresh error of 0.55 ps
+       gives 1.14 points. The difference form stays, the relative form is printed beside it as a
+       score, and the bound below 40 ps goes to the specification.
+     - ``shift_error_pt`` unit test with the 1 ps offset case; pending ``kdd:shift_below_40ps``
+     - listed
+   * - RR6
+     - minor
+     - Held corners by input-state index differ between cells with 2, 4 and 8 states, and signoff
+       judges every cell at every corner; the envelope is in no signoff corner.
+     - One configuration per input count; an own check that OpenSTA and Yosys read the envelope.
+     - ``tcl/read_library.sh`` in ``make test``; configurations per input count with the family
+       configurations (pending ``kdd:family_configs``)
+     - read check yes
+   * - RR7
+     - minor
+     - The plan change did not say that the centre check runs on every held state; before refinement
+       the envelope's fall at 1039.9 ps and 0.897 fF read 3.6 ps low.
+     - Held-state corners are ordinary aged corners of the mode in the centre check, and the envelope
+       is checked at the centres too.
+     - characteriser report, ``build/reports/characterise_kdd_hvt.md``
      - yes

@@ -175,7 +175,13 @@ fn main_inner(arguments: &[String]) -> Result<()> {
             println!("* every point is in {}", table.display());
             println!("delay_error_ratio = {:.4}", outcome.delay_ratio);
             match outcome.shift_points {
-                Some(points) => println!("shift_error_pt = {points:.4}"),
+                Some(points) => {
+                    println!("shift_error_pt = {points:.4}");
+                    match outcome.relative_points {
+                        Some(relative) if relative.is_finite() => println!("relative_shift_error_pt = {relative:.4}"),
+                        _ => println!("* the relative shift is infinite where a fresh delay is zero"),
+                    }
+                }
                 None => println!("* no aged library of this mode is built, so no shift is compared"),
             }
             match outcome.held_ratio {

@@ -338,19 +338,27 @@ pub fn delay_ratio(model: f64, reference: f64) -> f64 {
     (model - reference).abs() / (DELAY_PCT / 100.0 * reference.abs()).max(DELAY_FLOOR_S)
 }
 
-/// Below this fresh delay the delay bound is its 2 ps arm, and a relative shift loses its meaning
-/// as the delay crosses zero (slow inputs into a skewed inverter give negative fall delays).
+/// Below this fresh delay the delay bound is its 2 ps arm, and the shift is compared as a difference.
 pub const SHIFT_FLOOR_S: f64 = DELAY_FLOOR_S / (DELAY_PCT / 100.0);
 
-/// Difference of two relative shifts, (aged - fresh) / fresh, in percentage points. Where the
-/// reference fresh delay is under 40 ps the aged-minus-fresh differences are compared instead, in
-/// points of 40 ps, so the figure stays defined where the fresh delay crosses zero.
+/// The plan's relative shift error, (aged - fresh) / fresh of model against reference, in points.
+/// A zero fresh delay gives an infinite error.
+pub fn relative_shift_error_pt(model_fresh: f64, model_aged: f64, reference_fresh: f64, reference_aged: f64) -> f64 {
+    if model_fresh == 0.0 || reference_fresh == 0.0 {
+        return f64::INFINITY;
+    }
+    100.0 * ((model_aged - model_fresh) / model_fresh - (reference_aged - reference_fresh) / reference_fresh).abs()
+}
+
+/// The shift figure of shift_unseen and of the centre check: the relative form where the reference
+/// fresh delay is 40 ps or more, and below it the aged-minus-fresh difference in points of 40 ps.
+/// The hvt inverters fall in negative time at slow inputs and light loads, and near that zero the
+/// relative form is the fresh delay's own interpolation error over a vanishing denominator.
 pub fn shift_error_pt(model_fresh: f64, model_aged: f64, reference_fresh: f64, reference_aged: f64) -> f64 {
-    let (model, reference) = (model_aged - model_fresh, reference_aged - reference_fresh);
     if reference_fresh.abs() >= SHIFT_FLOOR_S {
-        100.0 * (model / model_fresh - reference / reference_fresh).abs()
+        relative_shift_error_pt(model_fresh, model_aged, reference_fresh, reference_aged)
     } else {
-        100.0 * (model - reference).abs() / SHIFT_FLOOR_S
+        100.0 * ((model_aged - model_fresh) - (reference_aged - reference_fresh)).abs() / SHIFT_FLOOR_S
     }
 }
 
@@ -490,7 +498,6 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
                 }
             }
         }
-        let pending = split_jobs(pending, setup.workers);
         result.simulated_points += pending.iter().map(|job| job.points.len()).sum::<usize>();
         let (kit, keep) = (setup.kit, setup.keep);
         let outcomes = jobs::run_all(&format!("characterise {} round {}", fresh.mode, round + 1), &pending, setup.workers, |job| {
@@ -637,23 +644,6 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
     Ok(result)
 }
 
-/// Each ngspice process loads the models once (about 8 s), so a job is split only while every
-/// piece keeps this many points and there are idle workers to take the pieces.
-const LEAST_POINTS_PER_PROCESS: usize = 60;
-
-fn split_jobs(jobs: Vec<Job>, workers: usize) -> Vec<Job> {
-    let pieces = (workers / jobs.len().max(1)).max(1);
-    let mut split = Vec::new();
-    for job in jobs {
-        let count = pieces.min(job.points.len() / LEAST_POINTS_PER_PROCESS).max(1);
-        let size = job.points.len().div_ceil(count);
-        for (index, points) in job.points.chunks(size).enumerate() {
-            split.push(Job { folder: job.folder.join(format!("part{index}")), points: points.to_vec(), header: job.header.clone(), netlist: job.netlist.clone(), ..job });
-        }
-    }
-    split
-}
-
 /// Each figure's greatest value over the held states, taken one figure at a time.
 pub fn slowest_of(found: &[&Measured]) -> Result<Measured> {
     let most = |pick: &dyn Fn(&Measured) -> f64| -> Result<f64> {
@@ -773,6 +763,8 @@ mod tests {
         // fresh and aged swapped is a shift of the other sign, far off
         assert!(shift_error_pt(107.25e-12, 100e-12, 200e-12, 212.48e-12) > 10.0);
         assert!(shift_error_pt(100e-12, 106e-12, 100e-12, 106e-12).abs() < 1e-12);
+        assert!(relative_shift_error_pt(0.0, 10e-12, 5e-12, 10e-12).is_infinite());
+        assert!(relative_shift_error_pt(5e-12, 10e-12, 0.0, 10e-12).is_infinite());
     }
 
     #[test]
@@ -783,8 +775,11 @@ mod tests {
         // just past the floor the relative form applies again
         let above = shift_error_pt(40.1e-12, 44.1e-12, 40.1e-12, 44.0e-12);
         assert!((above - 100.0 * 0.1 / 40.1).abs() < 1e-9, "{above}");
-        // a zero fresh delay stays finite
         assert!(shift_error_pt(0.0, 10e-12, 0.0, 10e-12).abs() < 1e-12);
+        // both delays 1 ps high at 36.38 ps of fresh delay: the relative form is 0.82 point off and
+        // the difference form sees nothing, which is the easing that stands in the pending list
+        assert!((relative_shift_error_pt(37.38e-12, 48.47e-12, 36.38e-12, 47.47e-12) - 0.82).abs() < 0.01);
+        assert!(shift_error_pt(37.38e-12, 48.47e-12, 36.38e-12, 47.47e-12) < 1e-9);
     }
 
     #[test]

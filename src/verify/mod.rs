@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use crate::corners::{self, Corner};
 use crate::flow::Context;
 use crate::jobs;
-use crate::liberty::characterise::{delay_ratio, run_job, shift_error_pt, slowest_of, Axes, Figure, Job, Measured, Point, LOAD_MAX_F, LOAD_MIN_F, SLEW_MAX_S, SLEW_MIN_S};
+use crate::liberty::characterise::{delay_ratio, relative_shift_error_pt, run_job, shift_error_pt, slowest_of, Axes, Figure, Job, Measured, Point, LOAD_MAX_F, LOAD_MIN_F, SLEW_MAX_S, SLEW_MIN_S};
 use crate::liberty::kit::KitHeader;
 use crate::liberty::{reader, LibCell, Library, Table};
 use crate::{fail, greatest, read_text, spice, write_text, Result};
@@ -212,6 +212,7 @@ fn aged_in_mode(context: &Context, mode: &str) -> Result<Vec<Corner>> {
 pub struct UnseenOutcome {
     pub delay_ratio: f64,
     pub shift_points: Option<f64>,
+    pub relative_points: Option<f64>, // the plan's relative form at every point, a score that gates nothing
     pub held_ratio: Option<f64>,
     pub rows: Vec<String>,
 }
@@ -252,8 +253,8 @@ pub fn shift_unseen(context: &Context, bench: &Bench) -> Result<UnseenOutcome> {
         Ok(slowest)
     };
 
-    let mut rows = vec!["library,cell,arc,figure,slew_ps,load_ff,library_ps,ngspice_ps,delay_ratio,shift_library_pct,shift_ngspice_pct,shift_error_pt".to_string()];
-    let (mut ratios, mut shifts, mut held) = (Vec::new(), Vec::new(), Vec::new());
+    let mut rows = vec!["library,cell,arc,figure,slew_ps,load_ff,library_ps,ngspice_ps,delay_ratio,shift_library_pct,shift_ngspice_pct,shift_error_pt,ngspice_fresh_ps,relative_shift_error_pt".to_string()];
+    let (mut ratios, mut shifts, mut relative, mut held) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
     let fresh_path = context.library_path(&fresh.name);
     let fresh_library = reader::read(&fresh_path)?;
     for one in &judged {
@@ -276,10 +277,12 @@ pub fn shift_unseen(context: &Context, bench: &Bench) -> Result<UnseenOutcome> {
                     if one.is_aged() && figure.is_delay() {
                         let (model_fresh, sim_fresh) = (table(fresh_lib, point.arc, figure).at(slew, load)?, figure.of(&fresh_measured[point]));
                         let error = shift_error_pt(model_fresh, model, sim_fresh, sim);
+                        let plain = relative_shift_error_pt(model_fresh, model, sim_fresh, sim);
                         shifts.push(error);
-                        row += &format!(",{:.3},{:.3},{:.3}", 100.0 * (model - model_fresh) / model_fresh, 100.0 * (sim - sim_fresh) / sim_fresh, error);
+                        relative.push(plain);
+                        row += &format!(",{:.3},{:.3},{:.3},{:.3},{:.3}", 100.0 * (model - model_fresh) / model_fresh, 100.0 * (sim - sim_fresh) / sim_fresh, error, sim_fresh * 1e12, plain);
                     } else {
-                        row += ",,,";
+                        row += ",,,,,";
                     }
                     if one.is_envelope() {
                         held.push(if sim > model { ratio } else { 0.0 });
@@ -293,7 +296,7 @@ pub fn shift_unseen(context: &Context, bench: &Bench) -> Result<UnseenOutcome> {
     let Some(delay_ratio) = greatest(ratios)? else {
         fail!("no delay was compared");
     };
-    Ok(UnseenOutcome { delay_ratio, shift_points: greatest(shifts)?, held_ratio: greatest(held)?, rows })
+    Ok(UnseenOutcome { delay_ratio, shift_points: greatest(shifts)?, relative_points: greatest(relative)?, held_ratio: greatest(held)?, rows })
 }
 
 pub fn write_rows(bench: &Bench, name: &str, rows: &[String]) -> Result<PathBuf> {

@@ -32,8 +32,10 @@ release is cut while it holds a row.
 |---|---|
 | BTI engine | DC stress and the superposition of static stress pulses; the AC and duty sums are not built yet |
 | cells | kdd_hvt inv_1 and inv_4 |
-| corners | fresh_nominal, fresh_safe, aged_hold_nominal |
-| checks | grid-centre check with axis refinement in the characteriser; the `shift_unseen`, `delay_unseen` and `held_state` benches |
+| corners | fresh_nominal, fresh_safe, and aged_hold_nominal with one corner per held input state (`_held0`, `_held1`) |
+| checks | the characteriser's grid-centre check with axis refinement; the `delay_unseen`, `shift_unseen` and `held_state` rows of `signoff/ci.toml` |
 
-The design notes are in `doc/`, and `doc/design_review.rst` keeps the review findings with the test
-or run that covers each.
+A static mode holds each input at one level, so the aged library of the hold mission's nominal mode
+takes each table entry as the slowest of its held-state libraries. The method is in
+`doc/characterisation.md`, and `doc/design_review.rst` keeps the review findings with the test or run
+that covers each.

@@ -26,7 +26,8 @@ thresholds are read from the kit's sky130_fd_sc_hd Liberty of the nearest corner
 The window after each edge is ten times a deliberately weak RC estimate (25 kOhm at 1.8 V per unit
 of drive, scaled by (1.8/VDD)^3), and the output must end within 1% of its rail or the point fails.
 The largest time step is a sixtieth of that estimate. A step tied to the input ramp instead moved the
-fall delay at 1.34 ns and 2.4 fF by 0.23 ps, which is as much as the shift check allows.
+fall delay at 1.34 ns and 2.4 fF by 0.23 ps in a probe recorded in `runs/first-cells/summary.md`,
+which is as much as the shift check allows.
 
 ## Grid and refinement
 
@@ -38,7 +39,7 @@ OpenSTA reads a table.
 | check at a centre | refines when over |
 |---|---|
 | delay and transition, error over max(5%, 2 ps) | 0.8 |
-| (aged - fresh) / fresh, percentage points | 0.4 |
+| (aged - fresh) / fresh, percentage points (the difference below 40 ps of fresh delay) | 0.4 |
 
 A missed cell gains a point at the geometric middle of the interval whose second difference
 predicts the larger interpolation error, on the delay table or, for a shift, on the aged-minus-fresh
@@ -46,9 +47,13 @@ table. Each axis may gain 16 points in 12 rounds. A cell that still misses is le
 library of that corner and listed with its error.
 
 Below 40 ps of fresh delay the shift is compared as the aged-minus-fresh difference, in points of
-40 ps. The kdd_hvt inverters fall in negative time at slow inputs and light loads, because the hvt
-pfet sets a low trip point, and there the relative shift has no meaning. 40 ps is where the delay
-bound changes from its 2 ps arm to its 5% arm.
+40 ps, both in the centre check and in the shift_unseen bench. The kdd_hvt inverters fall in
+negative time at slow inputs and light loads, because the hvt pfet sets a low trip point, and there
+the relative shift is the fresh delay's own interpolation error over a small denominator. At 30 ps of
+fresh delay a fresh error of 0.55 ps, well inside the 2 ps delay bound, moves the relative shift by
+more than a point. This departs from the plan, which holds the relative form at every point, and it
+stands in the pending list until the specification settles it. The bench prints the relative form
+beside it as `relative_shift_error_pt`, which gates nothing.
 
 ## Static modes and held states
 
@@ -56,5 +61,6 @@ In a static mode each input holds one level, and only the devices whose gate con
 stressed. An inverter held low for five years has its pfet at 59.9 mV and its nfet fresh, and the
 fresh nfet opposes the rising output more than an aged one would. We therefore simulate one corner
 per held input state (`aged_hold_nominal_held0` and `_held1`), and the library of the static corner
-takes each table entry as the slowest of them. Ageing every device at once is not a bound: at
-1.5 ns and 0.5 fF it gives a rise 8.5% faster than the input-low state.
+takes each table entry as the slowest of them. Ageing every device at once is not a bound: in the
+probe recorded in `runs/first-cells/summary.md`, at 1.5 ns and 0.5 fF it gives a rise 8.5% faster
+than the input-low state.
