@@ -253,7 +253,7 @@ pub fn shift_unseen(context: &Context, bench: &Bench) -> Result<UnseenOutcome> {
         Ok(slowest)
     };
 
-    let mut rows = vec!["library,cell,arc,figure,slew_ps,load_ff,library_ps,ngspice_ps,delay_ratio,shift_library_pct,shift_ngspice_pct,shift_error_pt,ngspice_fresh_ps,relative_shift_error_pt".to_string()];
+    let mut rows = vec![format!("# {}", context.params.provenance()), "library,cell,arc,figure,slew_ps,load_ff,library_ps,ngspice_ps,delay_ratio,shift_library_pct,shift_ngspice_pct,shift_error_pt,ngspice_fresh_ps,relative_shift_error_pt".to_string()];
     let (mut ratios, mut shifts, mut relative, mut held) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
     let fresh_path = context.library_path(&fresh.name);
     let fresh_library = reader::read(&fresh_path)?;
