@@ -8,7 +8,7 @@ on 2026-12-19. Every BTI parameter is assumed: bti_assumed.toml, status assumed,
 
 | step | 2 cores (`taskset -c 0,1`) | this machine (8 cores) |
 |---|---|---|
-| whole `.ci/run` | 10.6 min | see the last section |
+| whole `.ci/run` | 10.6 min | 5.2 min (at e110f01, which adds this summary and a comment line to the unseen table) |
 | characterisation of the CI sample | 542 s | 238 s (`kilodaydrift run` on 6 cores) |
 | `signoff run signoff/ci.toml` | 38.6 s, 70 CPU s | 12.8 s, 75 CPU s |
 | signoff per cell and corner (2 cells, 4 corners) | 4.8 s (0.08 min) | 1.6 s |
