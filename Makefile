@@ -11,6 +11,6 @@ run: build
 
 test: build
 	$(CARGO) test --release --locked
-	$(KILODAYDRIFT) characterise --family kdd_hvt --corners fresh_nominal,fresh_safe,aged_hold_nominal
+	$(KILODAYDRIFT) characterise --family kdd_hvt --corners fresh_nominal,fresh_safe,aged_hold_nominal --config ci
 	tcl/read_library.sh build/liberty/kdd_hvt__aged_hold_nominal.lib
 	signoff run signoff/ci.toml

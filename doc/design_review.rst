@@ -121,7 +121,7 @@ Each was checked here with the shortest run that shows it, where a run serves.
      - A path that ngspice slows by 3% passes ``path_delay`` (10%) and ``path_stage`` (5% or 2 ps) even
        when OpenSTA links the fresh library for both runs, so a 0% slowdown passes.
      - Every path also compares OpenSTA's (aged - fresh) / fresh with ngspice's, within 0.5 point.
-     - a path shift row with the OpenSTA paths (pending ``kdd:paths``)
+     - a path shift row with the OpenSTA paths (pending ``kdd:part:paths``)
      - no
    * - SR2
      - serious
@@ -151,7 +151,7 @@ Each was checked here with the shortest run that shows it, where a run serves.
        configurations could pass with no path, shift or solver row.
      - Each family configuration carries every spec row over all its cells and six corners, and must
        pass before a release; ``ci.toml`` is the smaller sample of the same rows.
-     - the family configurations (pending ``kdd:family_configs``)
+     - the family configurations (pending ``kdd:part:family_configs``)
      - no
    * - SR5
      - serious
@@ -190,12 +190,11 @@ Findings of the first cells
        delay crosses zero the relative shift is the fresh delay's own interpolation error over a
        vanishing denominator, and the centre check at 1216 ps and 0.90 fF read 68 points, which no
        grid removes.
-     - Below 40 ps of fresh delay (where the delay bound takes its 2 ps arm) shift_unseen and the
-       centre check compare the aged-minus-fresh difference, in points of 40 ps. This eases the
-       plan's gate there, so it stands in the pending list until the specification settles it, and
-       the relative form is printed beside it.
-     - ``shift_error_pt`` unit tests on both sides of 40 ps; ``shift_unseen``
-     - yes, open
+     - Withdrawn with TR4 below. The first fix compared the aged-minus-fresh difference below 40 ps
+       of fresh delay, which eased the gate. Each library now declares a domain that keeps the fresh
+       delay clear of zero, and the relative form holds inside it.
+     - ``shift_unseen`` and the centre check, both in the relative form
+     - yes
 
 Review of the held-state change
 -------------------------------
@@ -222,7 +221,7 @@ kdd_hvt inverter at 85 C. The findings and what was done with each follow.
        fastest aged state for a hold check.
      - A per-entry minimum library over the held states and fresh, read by OpenSTA as the min
        library and held one-sided to the fastest held state.
-     - min-library bench and one OpenSTA hold check (pending ``kdd:min_library``)
+     - min-library bench and one OpenSTA hold check (pending ``kdd:part:min_library``)
      - no
    * - RR2
      - serious
@@ -252,20 +251,17 @@ kdd_hvt inverter at 85 C. The findings and what was done with each follow.
      - The 40 ps form applies where the relative shift is well defined and drops the fresh-error term:
        at 401.9 ps and 0.897 fF (36.38 ps fresh) a library 1 ps high in fresh and aged passes with no
        error while its relative shift is 0.82 point off. It eases the gate.
-     - Held true and still open. Holding the relative form at centres down to 15 ps of fresh delay
-       did not converge with 16 points added per axis (worst 1.04 points, at slow inputs and light
-       loads), and at the unseen point 784.5 ps and 1.07 fF (30.1 ps fresh) a fresh error of 0.55 ps
-       gives 1.14 points. The difference form stays, the relative form is printed beside it as a
-       score, and the bound below 40 ps goes to the specification.
-     - ``shift_error_pt`` unit test with the 1 ps offset case; pending ``kdd:shift_below_40ps``
-     - listed
+     - Held true. The difference form is withdrawn (TR4 below): the relative form holds at every
+       centre and unseen point inside the declared domain.
+     - ``shift_error_pt`` unit test with the 1 ps offset case (0.82 point)
+     - yes
    * - RR6
      - minor
      - Held corners by input-state index differ between cells with 2, 4 and 8 states, and signoff
        judges every cell at every corner; the envelope is in no signoff corner.
      - One configuration per input count; an own check that OpenSTA and Yosys read the envelope.
      - ``tcl/read_library.sh`` in ``make test``; configurations per input count with the family
-       configurations (pending ``kdd:family_configs``)
+       configurations (pending ``kdd:part:family_configs``)
      - read check yes
    * - RR7
      - minor
@@ -274,4 +270,52 @@ kdd_hvt inverter at 85 C. The findings and what was done with each follow.
      - Held-state corners are ordinary aged corners of the mode in the centre check, and the envelope
        is checked at the centres too.
      - characteriser report, ``build/reports/characterise_kdd_hvt.md``
+     - yes
+
+Review of the changes after the first cells
+-------------------------------------------
+
+These findings come from the "Review of the changes after the first cells" in the design review. The
+table keeps those that the shift-domain change closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 16 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - TR4
+     - serious
+     - The floored figure (aged - fresh) / max(fresh, 40 ps) lets 0.2 ps of error pass at a fresh
+       delay of 10 ps, two points of the relative shift. A draw with a new seed read 54 points at
+       1073.8 ps and 0.61 fF, where the fresh fall is 4.2 ps.
+     - The floor is withdrawn. Each cell declares ``max_transition``, ``min_capacitance`` and
+       ``max_capacitance`` per mode, chosen from the measured grid, and the relative shift holds
+       inside. A fresh delay at or below zero inside the domain is an error. The unseen points are
+       drawn inside the domain, per mode.
+     - ``shift_unseen``; the centre check; unit tests of ``shift_error_pt`` just past 0.5 point in
+       each sign and at a fresh delay of zero or less
+     - yes
+   * - TR6
+     - serious
+     - At 150 fF the fresh_safe inv_1 rises in 2.98 ns, past the 1.5 ns slew axis, so a stage it
+       drives is read outside its table.
+     - ``max_capacitance`` is the largest load at which every output transition, at every corner of
+       the mode and every slew up to ``max_transition``, stays within the last slew index. The writer
+       refuses a library whose tables break it.
+     - ``LibCell::check_domain`` in the writer, with a unit test just past the last slew index;
+       ``transition_load`` unit tests
+     - yes
+   * - TR7
+     - serious
+     - A cell still missing after the last round aborted the run ("grid point never simulated"), the
+       row was keyed by the family, and the worst error came from a fold that drops NaN.
+     - Axis points are added only when another round simulates them. A cell that misses is left out
+       of that corner's library under the configuration's key, and the rest is written. The worst
+       error is taken with ``greatest``. ``verify`` treats a listed left-out cell as absent.
+     - ``forced_miss_leaves_the_cell_out_and_verify_judges_the_rest`` in ``tests/characterise.rs``
      - yes

@@ -8,10 +8,14 @@ use kilodaydrift::{fail, jobs, verify, write_text, Result};
 
 const USAGE: &str = "usage:
   kilodaydrift run                                   netlists and libraries of every built corner, with reports
-  kilodaydrift characterise [--family F] [--corners A,B] [--keep]
+  kilodaydrift characterise [--family F] [--corners A,B] [--config NAME] [--keep]
+                                                     NAME keys the pending rows of cells left out (default: the family)
   kilodaydrift bti shifts [--family F]               each device's shift at every built aged corner
-  kilodaydrift unseen [--family F] [--seed N] [--count K]
-  kilodaydrift verify unseen [--family F] [--corner C]   libraries against ngspice at the unseen points
+  kilodaydrift unseen [--family F] --mode M [--seed N] [--count K]
+                                                     draws the unseen points inside the built domain of mode M
+  kilodaydrift verify unseen [--family F] [--corner C] [--seed N --count K]
+                                                     libraries against ngspice at the unseen points; with
+                                                     --seed, at a fresh draw, as a score
 Workers default to the number of cores; KILODAYDRIFT_JOBS sets them.";
 
 const DEFAULT_SEED: u64 = 20261219;
@@ -21,13 +25,16 @@ struct Options {
     family: String,
     corners: Option<Vec<String>>,
     corner: Option<String>,
+    mode: Option<String>,
+    config: Option<String>,
     seed: u64,
+    seed_given: bool,
     count: usize,
     keep: bool,
 }
 
 fn options(arguments: &[String]) -> Result<Options> {
-    let mut found = Options { words: Vec::new(), family: "kdd_hvt".into(), corners: None, corner: None, seed: DEFAULT_SEED, count: 16, keep: false };
+    let mut found = Options { words: Vec::new(), family: "kdd_hvt".into(), corners: None, corner: None, mode: None, config: None, seed: DEFAULT_SEED, seed_given: false, count: 16, keep: false };
     let mut index = 0;
     while index < arguments.len() {
         let word = &arguments[index];
@@ -42,7 +49,12 @@ fn options(arguments: &[String]) -> Result<Options> {
             "--family" => found.family = value()?,
             "--corners" => found.corners = Some(value()?.split(',').map(str::to_string).collect()),
             "--corner" => found.corner = Some(value()?),
-            "--seed" => found.seed = value()?.parse().map_err(|_| kilodaydrift::error("--seed takes a whole number"))?,
+            "--mode" => found.mode = Some(value()?),
+            "--config" => found.config = Some(value()?),
+            "--seed" => {
+                found.seed = value()?.parse().map_err(|_| kilodaydrift::error("--seed takes a whole number"))?;
+                found.seed_given = true;
+            }
             "--count" => found.count = value()?.parse().map_err(|_| kilodaydrift::error("--count takes a whole number"))?,
             "--keep" => found.keep = true,
             other if other.starts_with("--") => fail!("unknown option {other}\n{USAGE}"),
@@ -57,7 +69,8 @@ fn characterise(root: &Path, options: &Options) -> Result<()> {
     let context = Context::load(root, &options.family)?;
     let names = options.corners.clone().unwrap_or_else(|| corners::BUILT.iter().map(|name| name.to_string()).collect());
     let started = std::time::Instant::now();
-    let done = flow::characterise(&context, &names, jobs::workers(), options.keep)?;
+    let run = flow::Run::new(jobs::workers(), options.keep, options.config.as_deref().unwrap_or(&options.family));
+    let done = flow::characterise(&context, &names, &run)?;
     let seconds = started.elapsed().as_secs_f64();
 
     let mut report = format!("# Characterisation of {}\n\n{}\n\n", context.family, context.params.provenance());
@@ -102,6 +115,20 @@ fn characterise(root: &Path, options: &Options) -> Result<()> {
                 miss.load as f64 * 1e-3,
                 miss.error
             );
+        }
+    }
+    report += "\nDeclared domain of each cell, shared by every corner of its mode, with the measured reason for each limit:\n\n";
+    report += "| mode | cell | limit | value | reason |\n|---|---|---|---|---|\n";
+    for (mode, group) in done.modes.iter().zip(done.corners.chunk_by(|a, b| a.mode == b.mode)) {
+        let kit = kilodaydrift::liberty::kit::KitHeader::nearest(&group[0].process, group[0].vdd, group[0].temp)?;
+        let kit_words = match kit.default_max_transition {
+            Some(seconds) => format!("; the kit's default_max_transition is {:.1} ps", seconds * 1e12),
+            None => "; the kit file gives no default_max_transition".to_string(),
+        };
+        for (cell, domain) in &mode.domains {
+            report += &format!("| {} | {cell} | max_transition | {:.1} ps | {}{kit_words} |\n", group[0].mode, domain.max_transition.value as f64 * 1e-3, domain.max_transition.reason);
+            report += &format!("| {} | {cell} | min_capacitance | {:.2} fF | {} |\n", group[0].mode, domain.min_capacitance.value as f64 * 1e-3, domain.min_capacitance.reason);
+            report += &format!("| {} | {cell} | max_capacitance | {:.2} fF | {} |\n", group[0].mode, domain.max_capacitance.value as f64 * 1e-3, domain.max_capacitance.reason);
         }
     }
     report += "\n| mode | cell | input slew axis (ps) | load axis (fF) |\n|---|---|---|---|\n";
@@ -161,27 +188,51 @@ fn main_inner(arguments: &[String]) -> Result<()> {
         ["run"] | ["characterise"] => characterise(&root, &options),
         ["bti", "shifts"] => shifts(&root, &options),
         ["unseen"] => {
-            let points = verify::draw_points(options.seed, options.count);
-            let path = verify::points_path(&root, &options.family);
-            write_text(&path, &verify::points_text(options.seed, &points))?;
-            println!("wrote {} points from seed {} to {}", points.len(), options.seed, path.display());
+            let Some(mode) = options.mode.as_deref() else {
+                fail!("unseen needs --mode nominal or --mode safe");
+            };
+            let context = Context::load(&root, &options.family)?;
+            let fresh = corners::corner(&root, &format!("fresh_{mode}"))?;
+            let library = kilodaydrift::liberty::reader::read(&context.library_path(&fresh.name))?;
+            let drives = context.cells.iter().map(|cell| (cell.name.clone(), cell.drive)).collect();
+            let region = verify::Region::of_library(&library, &drives)?;
+            let points = verify::draw_points(options.seed, options.count, &region)?;
+            let path = verify::points_path(&root, &options.family, mode);
+            write_text(&path, &verify::points_text(options.seed, mode, &points))?;
+            println!(
+                "wrote {} points from seed {} to {}, inside max_transition {:.1} ps and {:.2} to {:.2} fF per unit of drive",
+                points.len(),
+                options.seed,
+                path.display(),
+                region.max_transition * 1e12,
+                region.min_capacitance * 1e15,
+                region.max_capacitance * 1e15
+            );
             Ok(())
         }
         ["verify", "unseen"] => {
             let context = Context::load(&root, &options.family)?;
             let bench = verify::Bench::from_environment(&root, options.corner.as_deref())?;
-            let outcome = verify::shift_unseen(&context, &bench)?;
+            let listed = verify::listed_left_out(&root.join("signoff/pending"))?;
+            let drawn = match options.seed_given {
+                false => None,
+                true => {
+                    let fresh = corners::corner(&root, &format!("fresh_{}", bench.corner.mode))?;
+                    let library = kilodaydrift::liberty::reader::read(&context.library_path(&fresh.name))?;
+                    let drives = context.cells.iter().map(|cell| (cell.name.clone(), cell.drive)).collect();
+                    println!("* a score on {} points drawn with seed {}, not the committed points; it gates nothing", options.count, options.seed);
+                    Some(verify::draw_points(options.seed, options.count, &verify::Region::of_library(&library, &drives)?)?)
+                }
+            };
+            let outcome = verify::shift_unseen(&context, &bench, &listed, drawn)?;
             let table = verify::write_rows(&bench, "unseen.csv", &outcome.rows)?;
             println!("* every point is in {}", table.display());
+            for note in &outcome.notes {
+                println!("* {note}");
+            }
             println!("delay_error_ratio = {:.4}", outcome.delay_ratio);
             match outcome.shift_points {
-                Some(points) => {
-                    println!("shift_error_pt = {points:.4}");
-                    match outcome.relative_points {
-                        Some(relative) if relative.is_finite() => println!("relative_shift_error_pt = {relative:.4}"),
-                        _ => println!("* the relative shift is infinite where a fresh delay is zero"),
-                    }
-                }
+                Some(points) => println!("shift_error_pt = {points:.4}"),
                 None => println!("* no aged library of this mode is built, so no shift is compared"),
             }
             match outcome.held_ratio {

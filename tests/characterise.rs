@@ -1,11 +1,14 @@
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use kilodaydrift::cells::Cell;
 use kilodaydrift::corners;
-use kilodaydrift::flow::Context;
-use kilodaydrift::liberty::characterise::{run_job, Job, Point};
+use kilodaydrift::flow::{self, Context, Run};
+use kilodaydrift::liberty::characterise::{log_axis, run_job, Axes, Job, Point, LOAD_MAX_F, LOAD_MIN_F, SLEW_MAX_S, SLEW_MIN_S};
 use kilodaydrift::liberty::kit::KitHeader;
+use kilodaydrift::liberty::reader;
 use kilodaydrift::spice;
+use kilodaydrift::verify::{self, Bench};
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -60,4 +63,40 @@ fn aged_delay_matches_a_literal_deck() {
     assert!((tool.rise.delay / rise - 1.0).abs() < 0.005, "rise: tool {:e}, literal {rise:e}", tool.rise.delay);
     assert!((tool.fall.delay / fall - 1.0).abs() < 0.005, "fall: tool {:e}, literal {fall:e}", tool.fall.delay);
     std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn forced_miss_leaves_the_cell_out_and_verify_judges_the_rest() {
+    // inv_1 starts on the refined axes of the committed fresh_safe sample, and inv_4 on a 3 x 3
+    // grid; with a single round nothing is refined, so inv_4 misses and must be left out.
+    let mut context = Context::load(root(), "kdd_hvt").unwrap();
+    let scratch = scratch("forced-miss");
+    context.build = scratch.join("build");
+    let sample = reader::read(&root().join("liberty/samples/kdd_hvt__fresh_safe.lib")).unwrap();
+    let inv_1 = sample.cells.iter().find(|cell| cell.name == "kdd_hvt__inv_1").unwrap();
+    let axes = |table: &kilodaydrift::liberty::Table| Axes { slews: table.index_1.iter().map(|slew| (slew * 1e15).round() as i64).collect(), loads: table.index_2.iter().map(|load| (load * 1e18).round() as i64).collect() };
+    let coarse = Axes { slews: log_axis(SLEW_MIN_S, SLEW_MAX_S, 3, 1e-15), loads: log_axis(LOAD_MIN_F * 4.0, LOAD_MAX_F * 4.0, 3, 1e-18) };
+    let start: BTreeMap<String, Axes> = [("kdd_hvt__inv_1".to_string(), axes(&inv_1.arcs[0].cell_rise)), ("kdd_hvt__inv_4".to_string(), coarse.clone())].into();
+    let mut run = Run::new(kilodaydrift::jobs::workers(), false, "ci");
+    run.rounds = 1;
+    run.start = Some(start);
+    let done = flow::characterise(&context, &["fresh_safe".to_string()], &run).unwrap();
+
+    assert_eq!(done.left_out.len(), 1, "{:?}", done.left_out);
+    assert!(done.left_out[0].starts_with("ci:liberty:kdd_hvt__inv_4/fresh_safe/present "), "{}", done.left_out[0]);
+    assert!(done.left_out[0].contains("after 1 rounds"), "{}", done.left_out[0]);
+    let written = reader::read(&context.library_path("fresh_safe")).unwrap();
+    assert_eq!(written.cells.iter().map(|cell| cell.name.as_str()).collect::<Vec<_>>(), ["kdd_hvt__inv_1"]);
+    assert_eq!(done.modes[0].axes["kdd_hvt__inv_4"], coarse, "no axis point is added without a round to simulate it");
+
+    // the bench judges inv_1 and names inv_4 as absent; unlisted, the absence is an error
+    let corner = corners::corner(root(), "fresh_safe").unwrap();
+    let bench = Bench { header: spice::header("tt", corner.vdd, corner.temp).unwrap(), corner, folder: scratch.join("verify") };
+    let listed: BTreeSet<(String, String)> = [("kdd_hvt__inv_4".to_string(), "fresh_safe".to_string())].into();
+    let outcome = verify::shift_unseen(&context, &bench, &listed, None).unwrap();
+    assert!(outcome.delay_ratio <= 1.0, "{}", outcome.delay_ratio);
+    assert!(outcome.notes.iter().any(|note| note.contains("kdd_hvt__inv_4")), "{:?}", outcome.notes);
+    assert!(outcome.rows.iter().any(|row| row.contains("kdd_hvt__inv_1")) && !outcome.rows.iter().any(|row| row.contains("kdd_hvt__inv_4")));
+    assert!(verify::shift_unseen(&context, &bench, &BTreeSet::new(), None).unwrap_err().0.contains("kdd_hvt__inv_4"));
+    std::fs::remove_dir_all(&scratch).ok();
 }

@@ -30,6 +30,9 @@ fn library() -> Library {
         output: "Y".into(),
         function: "!A".into(),
         arcs: vec![arc],
+        max_transition: 1.5e-9,
+        min_capacitance: 1.29e-15,
+        max_capacitance: 148.31e-15,
     };
     Library { name: "case".into(), comment: "round trip".into(), process: "tt".into(), vdd: 1.8, temp: 85.0, cells: vec![cell] }
 }
@@ -38,7 +41,7 @@ fn library() -> Library {
 fn written_library_reads_back_within_its_printed_precision() {
     let kit = KitHeader::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/whole.lib")).unwrap();
     let original = library();
-    let text = writer::write(&original, &kit, "test");
+    let text = writer::write(&original, &kit, "test").unwrap();
     let folder = std::env::temp_dir().join(format!("kilodaydrift-roundtrip-{}", std::process::id()));
     std::fs::create_dir_all(&folder).unwrap();
     let path = folder.join("case.lib");
@@ -59,6 +62,13 @@ fn written_library_reads_back_within_its_printed_precision() {
     assert_eq!(after.leakage[0].0, "!A");
     assert!((after.leakage[1].1 - 3.8e-12).abs() < 1e-18);
     assert_eq!((read.vdd, read.temp), (1.8, 85.0));
+    assert!((after.max_transition - 1.5e-9).abs() < 1e-18);
+    assert!((after.min_capacitance - 1.29e-15).abs() < 1e-21 && (after.max_capacitance - 148.31e-15).abs() < 1e-21);
+
+    // a library that declares no domain is refused
+    let bare = folder.join("bare.lib");
+    std::fs::write(&bare, text.replace("min_capacitance", "fanout_load")).unwrap();
+    assert!(reader::read(&bare).unwrap_err().0.contains("min_capacitance"));
 
     // a library cut short is refused
     let cut = folder.join("cut.lib");

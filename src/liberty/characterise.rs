@@ -30,7 +30,7 @@ const SELF_LOAD_F: f64 = 3e-15;
 const SETTLE_TAU: f64 = 10.0;
 // The largest step is a fraction of the output's own time scale, not the input ramp's: with a slow
 // input and a light load the output still falls in tens of ps, and a step tied to the ramp moved
-// that delay by 0.2 ps, as much as the shift check allows below 40 ps.
+// that delay by 0.2 ps.
 const STEPS_PER_TAU: f64 = 60.0;
 const SETTLED_FRACTION: f64 = 0.01;
 const START_S: f64 = 10e-12;
@@ -297,6 +297,150 @@ pub fn run_job(job: &Job, kit: &KitHeader, arcs: &[Arc], states: &[Vec<bool>]) -
     Ok(JobResult { measured, leakage })
 }
 
+// DECLARED DOMAIN
+
+/// A fresh delay within the 2 ps arm of the delay bound can't be told from zero.
+pub const CLEAR_OF_ZERO_S: f64 = DELAY_FLOOR_S;
+const EDGE_SNAP: f64 = 0.99;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Limit {
+    pub value: i64, // fs for a transition, aF for a load
+    pub reason: String,
+}
+
+/// The operating domain that a cell declares in one mode, shared by every corner of the mode.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Domain {
+    pub max_transition: Limit,
+    pub min_capacitance: Limit,
+    pub max_capacitance: Limit,
+}
+
+impl Domain {
+    /// Whether grid cell (i, j) lies inside. A cell that straddles max_capacitance before it
+    /// becomes an axis point counts as inside.
+    pub fn holds_cell(&self, axes: &Axes, i: usize, j: usize) -> bool {
+        axes.slews[i + 1] <= self.max_transition.value && axes.loads[j] >= self.min_capacitance.value && axes.loads[j] < self.max_capacitance.value
+    }
+}
+
+fn measured_at<'a>(points: &'a BTreeMap<Point, Measured>, arc: usize, slew: i64, load: i64) -> Result<&'a Measured> {
+    match points.get(&Point { arc, slew, load }) {
+        Some(found) => Ok(found),
+        None => fail!("grid point {slew} fs, {load} aF of arc {arc} was never simulated"),
+    }
+}
+
+/// The least load index from which every fresh delay, of every arc at every slew up to
+/// `max_slew`, is clear of zero at that load and at every heavier one, and never below `floor`.
+pub fn clear_load(axes: &Axes, arcs: usize, fresh: &BTreeMap<Point, Measured>, max_slew: i64, floor: usize) -> Result<(usize, String)> {
+    let slews: Vec<i64> = axes.slews.iter().copied().filter(|slew| *slew <= max_slew).collect();
+    let least_at = |load: i64| -> Result<(f64, Figure, i64)> {
+        let mut least: Option<(f64, Figure, i64)> = None;
+        for arc in 0..arcs {
+            for slew in &slews {
+                let found = measured_at(fresh, arc, *slew, load)?;
+                for figure in [Figure::CellRise, Figure::CellFall] {
+                    let delay = figure.of(found);
+                    if delay.is_nan() {
+                        fail!("the fresh {} at {slew} fs, {load} aF is NaN", figure.name());
+                    }
+                    if least.map_or(true, |(value, _, _)| delay < value) {
+                        least = Some((delay, figure, *slew));
+                    }
+                }
+            }
+        }
+        least.ok_or_else(|| crate::error("no slew lies within the max_transition"))
+    };
+    let mut first = axes.loads.len();
+    let mut below = None;
+    for index in (0..axes.loads.len()).rev() {
+        let least = least_at(axes.loads[index])?;
+        if !(least.0 >= CLEAR_OF_ZERO_S) {
+            below = Some((index, least));
+            break;
+        }
+        first = index;
+    }
+    if first == axes.loads.len() {
+        fail!("no load of the axis keeps every fresh delay clear of zero");
+    }
+    let index = first.max(floor);
+    let (delay, figure, slew) = least_at(axes.loads[index])?;
+    let reason = match below {
+        _ if index > first => String::new(),
+        None => format!("the first load index; the least fresh delay there is {:.1} ps ({} at {:.1} ps)", delay * 1e12, figure.name(), slew as f64 * 1e-3),
+        Some((load, (value, figure, slew))) => format!(
+            "the fresh {} is {:.1} ps at {:.2} fF and {:.1} ps, within {:.0} ps of zero; {:.1} ps here",
+            figure.name(),
+            value * 1e12,
+            axes.loads[load] as f64 * 1e-3,
+            slew as f64 * 1e-3,
+            CLEAR_OF_ZERO_S * 1e12,
+            delay * 1e12
+        ),
+    };
+    Ok((index, reason))
+}
+
+/// The largest load at which the output transition of every arc, at every corner of the mode and
+/// every slew up to `max_slew`, stays within the last slew index. Between axis points the crossing
+/// is read linearly, as a table is read, and rounded down to 10 aF; an axis point up to 1% under it
+/// is taken instead. With `on_axis` only axis points count.
+pub fn transition_load(axes: &Axes, arcs: usize, corners: &[(&str, &BTreeMap<Point, Measured>)], max_slew: i64, on_axis: bool) -> Result<Limit> {
+    let limit = *axes.slews.last().unwrap() as f64 * 1e-15;
+    let last = *axes.loads.last().unwrap();
+    let mut found: Option<(i64, String)> = None;
+    let mut longest: Option<f64> = None;
+    for (corner, points) in corners {
+        for arc in 0..arcs {
+            for slew in axes.slews.iter().filter(|slew| **slew <= max_slew) {
+                for figure in [Figure::RiseTransition, Figure::FallTransition] {
+                    let mut previous: Option<(i64, f64)> = None;
+                    for load in &axes.loads {
+                        let transition = figure.of(measured_at(points, arc, *slew, *load)?);
+                        if transition.is_nan() {
+                            fail!("{corner}: the {} at {slew} fs, {load} aF is NaN", figure.name());
+                        }
+                        if transition <= limit {
+                            previous = Some((*load, transition));
+                            if *load == last {
+                                longest = Some(longest.map_or(transition, |value: f64| value.max(transition)));
+                            }
+                            continue;
+                        }
+                        let Some((low, low_transition)) = previous else {
+                            fail!("{corner}: the {} is {:.1} ps at the lightest load, past the last slew index", figure.name(), transition * 1e12);
+                        };
+                        let crossing = if on_axis { low } else { ((low as f64 + (limit - low_transition) / (transition - low_transition) * (load - low) as f64) as i64 / 10 * 10).max(low) };
+                        if found.as_ref().map_or(true, |(value, _)| crossing < *value) {
+                            found = Some((
+                                crossing,
+                                format!(
+                                    "the {} at {corner} reaches {:.1} ps at {:.2} fF and {:.1} ps input slew, past the last slew index of {:.1} ps",
+                                    figure.name(),
+                                    transition * 1e12,
+                                    *load as f64 * 1e-3,
+                                    *slew as f64 * 1e-3,
+                                    limit * 1e12
+                                ),
+                            ));
+                        }
+                        break;
+                    }
+                }
+            }
+        }
+    }
+    Ok(match found {
+        // an axis point within 1% under the crossing serves, so the edge gains no crowd of points
+        Some((value, reason)) => Limit { value: axes.loads.iter().copied().filter(|load| *load <= value && *load as f64 >= EDGE_SNAP * value as f64).max().unwrap_or(value), reason },
+        None => Limit { value: last, reason: format!("the last load index; the longest output transition there is {:.1} ps, within the last slew index", longest.unwrap_or(f64::NAN) * 1e12) },
+    })
+}
+
 // CENTRE CHECK AND REFINEMENT
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
@@ -338,28 +482,26 @@ pub fn delay_ratio(model: f64, reference: f64) -> f64 {
     (model - reference).abs() / (DELAY_PCT / 100.0 * reference.abs()).max(DELAY_FLOOR_S)
 }
 
-/// Below this fresh delay the delay bound is its 2 ps arm, and the shift is compared as a difference.
-pub const SHIFT_FLOOR_S: f64 = DELAY_FLOOR_S / (DELAY_PCT / 100.0);
-
-/// The plan's relative shift error, (aged - fresh) / fresh of model against reference, in points.
-/// A zero fresh delay gives an infinite error.
-pub fn relative_shift_error_pt(model_fresh: f64, model_aged: f64, reference_fresh: f64, reference_aged: f64) -> f64 {
-    if model_fresh == 0.0 || reference_fresh == 0.0 {
-        return f64::INFINITY;
+/// The shift figure of shift_unseen and of the centre check: (aged - fresh) / fresh of the model
+/// against the reference, in percentage points. It has no bound where a fresh delay reaches zero,
+/// which the declared domain keeps out, so a fresh delay at or below zero is an error.
+pub fn shift_error_pt(model_fresh: f64, model_aged: f64, reference_fresh: f64, reference_aged: f64) -> Result<f64> {
+    for (what, fresh) in [("ngspice", reference_fresh), ("library", model_fresh)] {
+        if !(fresh > 0.0) {
+            fail!("the {what} fresh delay is {:.3} ps, at or below zero, where the shift has no bound", fresh * 1e12);
+        }
     }
-    100.0 * ((model_aged - model_fresh) / model_fresh - (reference_aged - reference_fresh) / reference_fresh).abs()
+    let error = 100.0 * ((model_aged - model_fresh) / model_fresh - (reference_aged - reference_fresh) / reference_fresh).abs();
+    if !error.is_finite() {
+        fail!("the shift error is {error}");
+    }
+    Ok(error)
 }
 
-/// The shift figure of shift_unseen and of the centre check: the relative form where the reference
-/// fresh delay is 40 ps or more, and below it the aged-minus-fresh difference in points of 40 ps.
-/// The hvt inverters fall in negative time at slow inputs and light loads, and near that zero the
-/// relative form is the fresh delay's own interpolation error over a vanishing denominator.
-pub fn shift_error_pt(model_fresh: f64, model_aged: f64, reference_fresh: f64, reference_aged: f64) -> f64 {
-    if reference_fresh.abs() >= SHIFT_FLOOR_S {
-        relative_shift_error_pt(model_fresh, model_aged, reference_fresh, reference_aged)
-    } else {
-        100.0 * ((model_aged - model_fresh) - (reference_aged - reference_fresh)).abs() / SHIFT_FLOOR_S
-    }
+/// The shift figure at one point of one arc, with an error that names both.
+pub fn shift_error_at(what: &str, arc: usize, figure: Figure, slew: f64, load: f64, model: (f64, f64), reference: (f64, f64)) -> Result<f64> {
+    shift_error_pt(model.0, model.1, reference.0, reference.1)
+        .map_err(|problem| crate::error(format!("{what} arc {arc} {} at {:.1} ps and {:.2} fF, inside the declared domain: {}", figure.name(), slew * 1e12, load * 1e15, problem.0)))
 }
 
 #[derive(Clone, Debug)]
@@ -417,9 +559,11 @@ fn geometric_midpoint(low: i64, high: i64) -> i64 {
     ((low as f64 * high as f64).sqrt().round() as i64).clamp(low + 1, high - 1)
 }
 
-/// What a mode's characterisation gives: shared axes per cell, and every point at every corner.
+/// What a mode's characterisation gives: shared axes and a declared domain per cell, and every
+/// point at every corner.
 pub struct ModeResult {
     pub axes: BTreeMap<String, Axes>,
+    pub domains: BTreeMap<String, Domain>,
     pub measured: BTreeMap<(String, String), BTreeMap<Point, Measured>>, // (corner, cell)
     pub leakage: BTreeMap<(String, String), Vec<f64>>,
     pub misses: Vec<Miss>,
@@ -439,10 +583,37 @@ pub struct ModeSetup<'a> {
     pub runs: &'a Path,
     pub workers: usize,
     pub keep: bool,
+    pub rounds: usize, // MAX_ROUNDS outside tests
+    pub start: Option<&'a BTreeMap<String, Axes>>, // starting axes by cell, else the base grid
 }
 
-/// Characterises every cell at every corner of one mode on shared axes, checks every grid-cell
-/// centre and adds axis points where a delay, transition or shift misses, up to the count limits.
+/// The shift misses that no axis point can mend move min_capacitance above them, so the domain
+/// keeps what the relative shift holds; the reason names the worst of them.
+fn raise_floor(misses: &[&Miss], axes: &Axes, domain: &Domain) -> Result<Option<(i64, String)>> {
+    let Some(top) = misses.iter().map(|miss| miss.load_interval + 1).max() else {
+        return Ok(None);
+    };
+    let Some(floor) = axes.loads.get(top).copied().filter(|load| *load < domain.max_capacitance.value) else {
+        return Ok(None);
+    };
+    let most = greatest(misses.iter().map(|miss| miss.error))?.unwrap();
+    let worst = misses.iter().find(|miss| miss.error == most).unwrap();
+    Ok(Some((
+        floor,
+        format!(
+            "the relative shift at grid-cell centres below this load missed {SHIFT_MARGIN_PT} point once no axis point could be added (worst {:.2} points, {} at {}, {:.1} ps and {:.2} fF)",
+            worst.error,
+            worst.figure.name(),
+            worst.corner,
+            worst.slew as f64 * 1e-3,
+            worst.load as f64 * 1e-3
+        ),
+    )))
+}
+
+/// Characterises every cell at every corner of one mode on shared axes, declares each cell's
+/// domain, checks every grid-cell centre and adds axis points where a delay, transition or shift
+/// misses, up to the count limits. Points are added only when another round simulates them.
 pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
     let fresh = match setup.corners.first() {
         Some(corner) if !corner.is_aged() => corner,
@@ -452,7 +623,8 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
         fail!("corners {} do not share one mode", setup.corners.iter().map(|corner| corner.name.as_str()).collect::<Vec<_>>().join(", "));
     }
     let mut result = ModeResult {
-        axes: setup.cells.iter().map(|cell| (cell.name.clone(), Axes::base(cell.drive))).collect(),
+        axes: setup.cells.iter().map(|cell| (cell.name.clone(), setup.start.and_then(|start| start.get(&cell.name).cloned()).unwrap_or_else(|| Axes::base(cell.drive)))).collect(),
+        domains: BTreeMap::new(),
         measured: BTreeMap::new(),
         leakage: BTreeMap::new(),
         misses: Vec::new(),
@@ -463,9 +635,11 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
         worst_centre: BTreeMap::new(),
     };
     let mut added: BTreeMap<(String, bool), usize> = BTreeMap::new();
+    let mut floors: BTreeMap<String, (i64, String)> = BTreeMap::new(); // least load kept, by cell
 
-    for round in 0..MAX_ROUNDS {
+    for round in 0..setup.rounds {
         result.rounds = round + 1;
+        let last_round = round + 1 == setup.rounds;
 
         // JOBS FOR POINTS NOT YET SIMULATED
         let mut pending = Vec::new();
@@ -538,14 +712,34 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
             }
         }
 
+        // DOMAINS
+        for cell in setup.cells {
+            let axes = &result.axes[&cell.name];
+            let arcs = cell.arcs().len();
+            let max_slew = *axes.slews.last().unwrap();
+            let max_transition = Limit { value: max_slew, reason: "the last slew index; no input slew past it was simulated".into() };
+            let corners: Vec<(&str, &BTreeMap<Point, Measured>)> = setup.corners.iter().map(|corner| (corner.name.as_str(), &result.measured[&(corner.name.clone(), cell.name.clone())])).collect();
+            let max_capacitance = transition_load(axes, arcs, &corners, max_slew, last_round).map_err(|problem| crate::error(format!("{} in mode {}: {}", cell.name, fresh.mode, problem.0)))?;
+            let (floor, floor_reason) = floors.get(&cell.name).cloned().unwrap_or((0, String::new()));
+            let floor = axes.loads.partition_point(|load| *load < floor);
+            let fresh_points = &result.measured[&(fresh.name.clone(), cell.name.clone())];
+            let (index, reason) = clear_load(axes, arcs, fresh_points, max_slew, floor).map_err(|problem| crate::error(format!("{} at {}: {}", cell.name, fresh.name, problem.0)))?;
+            let min_capacitance = Limit { value: axes.loads[index], reason: if reason.is_empty() { floor_reason } else { reason } };
+            if !(min_capacitance.value < max_capacitance.value) {
+                fail!("{} in mode {}: min_capacitance {} aF ({}) is not below max_capacitance {} aF ({})", cell.name, fresh.mode, min_capacitance.value, min_capacitance.reason, max_capacitance.value, max_capacitance.reason);
+            }
+            result.domains.insert(cell.name.clone(), Domain { max_transition, min_capacitance, max_capacitance });
+        }
+
         // CENTRE CHECK
         let mut misses = Vec::new();
         for cell in setup.cells {
             let axes = &result.axes[&cell.name];
+            let domain = &result.domains[&cell.name];
             let fresh_points = &result.measured[&(fresh.name.clone(), cell.name.clone())];
             for corner in setup.corners {
                 let points = &result.measured[&(corner.name.clone(), cell.name.clone())];
-                let mut worst = (0.0f64, 0.0f64);
+                let (mut ratios, mut shifts) = (Vec::new(), Vec::new());
                 for arc in 0..cell.arcs().len() {
                     for figure in Figure::ALL {
                         let table = table_of(axes, arc, figure, points)?;
@@ -556,7 +750,7 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
                             let model = table.at(x, y)?;
                             let reference = figure.of(&points[&at]);
                             let ratio = delay_ratio(model, reference);
-                            worst.0 = worst.0.max(ratio);
+                            ratios.push(ratio);
                             let miss = |error: f64, shift: bool| Miss {
                                 cell: cell.name.clone(),
                                 corner: corner.name.clone(),
@@ -572,9 +766,10 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
                             if !(ratio <= DELAY_MARGIN) {
                                 misses.push(miss(ratio, false));
                             }
-                            if corner.is_aged() && figure.is_delay() {
-                                let points_off = shift_error_pt(fresh_table.at(x, y)?, model, figure.of(&fresh_points[&at]), reference);
-                                worst.1 = worst.1.max(points_off);
+                            if corner.is_aged() && figure.is_delay() && domain.holds_cell(axes, i, j) {
+                                let what = format!("{} at {}", cell.name, corner.name);
+                                let points_off = shift_error_at(&what, arc, figure, x, y, (fresh_table.at(x, y)?, model), (figure.of(&fresh_points[&at]), reference))?;
+                                shifts.push(points_off);
                                 if !(points_off <= SHIFT_MARGIN_PT) {
                                     misses.push(miss(points_off, true));
                                 }
@@ -582,11 +777,12 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
                         }
                     }
                 }
-                result.worst_centre.insert((corner.name.clone(), cell.name.clone()), worst);
+                result.worst_centre.insert((corner.name.clone(), cell.name.clone()), (greatest(ratios)?.unwrap_or(0.0), greatest(shifts)?.unwrap_or(0.0)));
             }
         }
         result.misses = misses;
-        if result.misses.is_empty() {
+        let edges_on_axis = setup.cells.iter().all(|cell| result.axes[&cell.name].loads.contains(&result.domains[&cell.name].max_capacitance.value));
+        if (result.misses.is_empty() && edges_on_axis) || last_round {
             break;
         }
 
@@ -615,29 +811,48 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
                 entry.1.insert(miss.load_interval);
             }
         }
-        let mut grew = false;
+        let mut grew = BTreeSet::new();
         for (cell, (slew_intervals, load_intervals)) in splits {
             let axes = result.axes.get_mut(&cell).unwrap();
             for (is_slew, intervals) in [(true, slew_intervals), (false, load_intervals)] {
                 let count = added.entry((cell.clone(), is_slew)).or_default();
                 let axis = if is_slew { &mut axes.slews } else { &mut axes.loads };
-                let mut fresh_points = Vec::new();
+                let mut new_points = Vec::new();
                 for interval in intervals {
                     if *count >= MAX_ADDED_PER_AXIS || axis[interval + 1] - axis[interval] < 2 {
                         continue;
                     }
-                    fresh_points.push(geometric_midpoint(axis[interval], axis[interval + 1]));
+                    new_points.push(geometric_midpoint(axis[interval], axis[interval + 1]));
                     *count += 1;
                 }
-                if !fresh_points.is_empty() {
-                    grew = true;
-                    axis.extend(fresh_points);
+                if !new_points.is_empty() {
+                    grew.insert(cell.clone());
+                    axis.extend(new_points);
                     axis.sort();
                     axis.dedup();
                 }
             }
         }
-        if !grew {
+
+        // DOMAIN EDGES
+        let mut moved = false;
+        for cell in setup.cells {
+            let domain = &result.domains[&cell.name];
+            let axes = result.axes.get_mut(&cell.name).unwrap();
+            if !grew.contains(&cell.name) {
+                let stuck: Vec<&Miss> = result.misses.iter().filter(|miss| miss.cell == cell.name && miss.shift).collect();
+                if let Some((load, reason)) = raise_floor(&stuck, axes, domain)? {
+                    floors.insert(cell.name.clone(), (load, reason));
+                    moved = true;
+                }
+            }
+            if !axes.loads.contains(&domain.max_capacitance.value) {
+                let edge = domain.max_capacitance.value;
+                axes.loads.insert(axes.loads.partition_point(|load| *load < edge), edge);
+                moved = true;
+            }
+        }
+        if grew.is_empty() && !moved {
             break;
         }
     }
@@ -724,7 +939,21 @@ pub fn lib_cell(cell: &Cell, corner: &Corner, mode: &ModeResult) -> Result<LibCe
         .zip(cell.states())
         .map(|(watts, state)| (cell.when(&state.iter().cloned().enumerate().collect::<Vec<_>>()), *watts))
         .collect();
-    Ok(LibCell { name: cell.name.clone(), area: cell.area, leakage, inputs, output: cell.output.clone(), function: cell.function.clone(), arcs: timing })
+    let Some(domain) = mode.domains.get(&cell.name) else {
+        fail!("{} has no declared domain in mode {}", cell.name, corner.mode);
+    };
+    Ok(LibCell {
+        name: cell.name.clone(),
+        area: cell.area,
+        leakage,
+        inputs,
+        output: cell.output.clone(),
+        function: cell.function.clone(),
+        arcs: timing,
+        max_transition: domain.max_transition.value as f64 * 1e-15,
+        min_capacitance: domain.min_capacitance.value as f64 * 1e-18,
+        max_capacitance: domain.max_capacitance.value as f64 * 1e-18,
+    })
 }
 
 #[cfg(test)]
@@ -757,29 +986,153 @@ mod tests {
 
     #[test]
     fn shift_error_is_in_points_and_sign_aware() {
-        // model +7.25%, reference +6.24% on delays over 40 ps: 1.01 points
-        let error = shift_error_pt(100e-12, 107.25e-12, 200e-12, 212.48e-12);
+        // model +7.25%, reference +6.24%: 1.01 points
+        let error = shift_error_pt(100e-12, 107.25e-12, 200e-12, 212.48e-12).unwrap();
         assert!((error - 1.01).abs() < 1e-9, "{error}");
         // fresh and aged swapped is a shift of the other sign, far off
-        assert!(shift_error_pt(107.25e-12, 100e-12, 200e-12, 212.48e-12) > 10.0);
-        assert!(shift_error_pt(100e-12, 106e-12, 100e-12, 106e-12).abs() < 1e-12);
-        assert!(relative_shift_error_pt(0.0, 10e-12, 5e-12, 10e-12).is_infinite());
-        assert!(relative_shift_error_pt(5e-12, 10e-12, 0.0, 10e-12).is_infinite());
+        assert!(shift_error_pt(107.25e-12, 100e-12, 200e-12, 212.48e-12).unwrap() > 10.0);
+        assert!(shift_error_pt(100e-12, 106e-12, 100e-12, 106e-12).unwrap().abs() < 1e-12);
+        // both delays 1 ps high at 36.38 ps of fresh delay move the relative shift 0.82 point
+        assert!((shift_error_pt(37.38e-12, 48.47e-12, 36.38e-12, 47.47e-12).unwrap() - 0.82).abs() < 0.01);
     }
 
     #[test]
-    fn shift_error_below_forty_ps_compares_differences() {
-        // fresh delays near zero: model difference 35.3 ps, reference 35.0 ps, 0.3 ps in 40 ps is 0.75 points
-        let error = shift_error_pt(-23.0e-12, 12.3e-12, -22.8e-12, 12.2e-12);
-        assert!((error - 0.75).abs() < 1e-9, "{error}");
-        // just past the floor the relative form applies again
-        let above = shift_error_pt(40.1e-12, 44.1e-12, 40.1e-12, 44.0e-12);
-        assert!((above - 100.0 * 0.1 / 40.1).abs() < 1e-9, "{above}");
-        assert!(shift_error_pt(0.0, 10e-12, 0.0, 10e-12).abs() < 1e-12);
-        // both delays 1 ps high at 36.38 ps of fresh delay: the relative form is 0.82 point off and
-        // the difference form sees nothing, which is the easing that stands in the pending list
-        assert!((relative_shift_error_pt(37.38e-12, 48.47e-12, 36.38e-12, 47.47e-12) - 0.82).abs() < 0.01);
-        assert!(shift_error_pt(37.38e-12, 48.47e-12, 36.38e-12, 47.47e-12) < 1e-9);
+    fn shift_just_past_half_a_point_in_each_sign() {
+        // reference +10% on a 50 ps fresh delay; the model reads 10.51%, 9.49% and 10.49%
+        let reference = (50e-12, 55e-12);
+        let over = shift_error_pt(50e-12, 55.255e-12, reference.0, reference.1).unwrap();
+        let under = shift_error_pt(50e-12, 54.745e-12, reference.0, reference.1).unwrap();
+        let inside = shift_error_pt(50e-12, 55.245e-12, reference.0, reference.1).unwrap();
+        assert!(over > 0.5 && over < 0.52, "{over}");
+        assert!(under > 0.5 && under < 0.52, "{under}");
+        assert!(inside < 0.5 && inside > 0.48, "{inside}");
+    }
+
+    #[test]
+    fn fresh_delay_at_or_below_zero_names_the_arc_and_the_point() {
+        let problem = shift_error_at("kdd_hvt__inv_1 at aged_hold_nominal_held1", 0, Figure::CellFall, 1073.8e-12, 0.61e-15, (4.2e-12, 30e-12), (-0.5e-12, 29e-12)).unwrap_err().0;
+        assert!(problem.contains("arc 0 cell_fall at 1073.8 ps and 0.61 fF") && problem.contains("-0.500 ps"), "{problem}");
+        assert!(shift_error_at("x", 0, Figure::CellRise, 1e-10, 1e-15, (50e-12, 55e-12), (50e-12, 55e-12)).is_ok());
+    }
+
+    #[test]
+    fn fresh_delay_at_or_below_zero_is_an_error() {
+        assert!(shift_error_pt(5e-12, 10e-12, 0.0, 10e-12).unwrap_err().0.contains("ngspice fresh delay"));
+        assert!(shift_error_pt(5e-12, 10e-12, -23e-12, 12e-12).is_err());
+        assert!(shift_error_pt(0.0, 10e-12, 5e-12, 10e-12).unwrap_err().0.contains("library fresh delay"));
+        assert!(shift_error_pt(5e-12, f64::NAN, 5e-12, 10e-12).is_err());
+        assert!(shift_error_pt(0.01e-12, 10e-12, 0.01e-12, 10e-12).is_ok());
+    }
+
+    // a 3 x 3 grid of one arc: slews 10, 100, 1000 ps and loads 1, 10, 100 fF
+    fn small_axes() -> Axes {
+        Axes { slews: vec![10_000, 100_000, 1_000_000], loads: vec![1_000, 10_000, 100_000] }
+    }
+
+    fn grid(rise: impl Fn(usize, usize) -> f64, fall: impl Fn(usize, usize) -> f64) -> BTreeMap<Point, Measured> {
+        let axes = small_axes();
+        let mut points = BTreeMap::new();
+        for (i, slew) in axes.slews.iter().enumerate() {
+            for (j, load) in axes.loads.iter().enumerate() {
+                let mut found = Measured::default();
+                found.rise.delay = rise(i, j);
+                found.fall.delay = fall(i, j);
+                found.rise.transition = rise(i, j);
+                found.fall.transition = fall(i, j);
+                points.insert(Point { arc: 0, slew: *slew, load: *load }, found);
+            }
+        }
+        points
+    }
+
+    #[test]
+    fn clear_load_keeps_every_fresh_delay_two_picoseconds_from_zero() {
+        let axes = small_axes();
+        let healthy = |_: usize, j: usize| [20e-12, 40e-12, 90e-12][j];
+        // the slowest input falls 1.99 ps at the middle load: the domain starts at the heaviest
+        let just_under = grid(healthy, |i, j| if i == 2 { [-20e-12, 1.99e-12, 30e-12][j] } else { healthy(i, j) });
+        let (index, reason) = clear_load(&axes, 1, &just_under, 1_000_000, 0).unwrap();
+        assert_eq!(index, 2);
+        assert!(reason.contains("cell_fall is 2.0 ps at 10.00 fF"), "{reason}");
+        // at 2.01 ps the middle load is kept
+        let just_clear = grid(healthy, |i, j| if i == 2 { [-20e-12, 2.01e-12, 30e-12][j] } else { healthy(i, j) });
+        assert_eq!(clear_load(&axes, 1, &just_clear, 1_000_000, 0).unwrap().0, 1);
+        // the same with the rise low instead of the fall, so either edge can set the limit
+        let rise_low = grid(|i, j| if i == 2 { [-20e-12, 1.99e-12, 30e-12][j] } else { healthy(i, j) }, healthy);
+        assert_eq!(clear_load(&axes, 1, &rise_low, 1_000_000, 0).unwrap().0, 2);
+        // a max_transition below the slow row leaves it out, and a floor raises the limit
+        assert_eq!(clear_load(&axes, 1, &just_under, 100_000, 0).unwrap().0, 0);
+        assert_eq!(clear_load(&axes, 1, &just_clear, 1_000_000, 2).unwrap().0, 2);
+        // nothing clear, a missing point and a NaN all fail
+        assert!(clear_load(&axes, 1, &grid(|_, _| 1e-12, healthy), 1_000_000, 0).is_err());
+        let mut missing = just_clear.clone();
+        missing.remove(&Point { arc: 0, slew: 100_000, load: 10_000 });
+        assert!(clear_load(&axes, 1, &missing, 1_000_000, 0).is_err());
+        assert!(clear_load(&axes, 1, &grid(healthy, |_, j| if j == 1 { f64::NAN } else { 50e-12 }), 1_000_000, 0).is_err());
+    }
+
+    #[test]
+    fn transition_load_reads_the_crossing_of_the_last_slew_index() {
+        let axes = small_axes();
+        // the last slew index is 1000 ps; the rise of the slowest row runs 100, 400, 1600 ps, so it
+        // crosses at 10 + (1000 - 400) / (1600 - 400) * 90 = 55 fF
+        let short = |_: usize, j: usize| [50e-12, 200e-12, 900e-12][j];
+        let long = |i: usize, j: usize| if i == 2 { [100e-12, 400e-12, 1600e-12][j] } else { short(i, j) };
+        let rows = grid(long, short);
+        let limit = transition_load(&axes, 1, &[("one", &rows)], 1_000_000, false).unwrap();
+        assert_eq!(limit.value, 55_000);
+        assert!(limit.reason.contains("rise_transition at one"), "{}", limit.reason);
+        // on the last round only an axis point counts
+        assert_eq!(transition_load(&axes, 1, &[("one", &rows)], 1_000_000, true).unwrap().value, 10_000);
+        // a second corner whose fall crosses sooner at 10 + 600 / 1800 * 90 = 40 fF wins, in either order
+        let other = grid(short, |i, j| if i == 2 { [100e-12, 400e-12, 2200e-12][j] } else { short(i, j) });
+        assert_eq!(transition_load(&axes, 1, &[("one", &rows), ("two", &other)], 1_000_000, false).unwrap().value, 40_000);
+        assert_eq!(transition_load(&axes, 1, &[("two", &other), ("one", &rows)], 1_000_000, false).unwrap().value, 40_000);
+        // all within: the last load index; just past at the heaviest point: just under it
+        assert_eq!(transition_load(&axes, 1, &[("one", &grid(short, short))], 1_000_000, false).unwrap().value, 100_000);
+        let barely = grid(|i, j| if i == 2 && j == 2 { 1000.1e-12 } else { short(i, j) }, short);
+        let value = transition_load(&axes, 1, &[("one", &barely)], 1_000_000, false).unwrap().value;
+        assert!(value < 100_000 && value > 99_000, "{value}");
+        // an axis point within 1% under the crossing is taken: 54.9 fF at 995 ps, 100 fF at 1600 ps
+        // cross at 55.27 fF
+        let near = Axes { slews: axes.slews.clone(), loads: vec![1_000, 10_000, 54_900, 100_000] };
+        let mut points = BTreeMap::new();
+        for slew in &near.slews {
+            for (load, transition) in near.loads.iter().zip([100e-12, 400e-12, 995e-12, 1600e-12]) {
+                let mut found = Measured::default();
+                found.rise.transition = transition;
+                found.fall.transition = 50e-12;
+                points.insert(Point { arc: 0, slew: *slew, load: *load }, found);
+            }
+        }
+        assert_eq!(transition_load(&near, 1, &[("one", &points)], 1_000_000, false).unwrap().value, 54_900);
+        // past the last slew index at the lightest load, a missing point and a NaN fail
+        assert!(transition_load(&axes, 1, &[("one", &grid(|_, _| 1.1e-9, short))], 1_000_000, false).is_err());
+        let mut missing = rows.clone();
+        missing.remove(&Point { arc: 0, slew: 10_000, load: 100_000 });
+        assert!(transition_load(&axes, 1, &[("one", &missing)], 1_000_000, false).is_err());
+        assert!(transition_load(&axes, 1, &[("one", &grid(|_, _| f64::NAN, short))], 1_000_000, false).is_err());
+    }
+
+    #[test]
+    fn stuck_shift_misses_raise_min_capacitance_above_them() {
+        let axes = Axes { slews: vec![10_000, 100_000], loads: vec![1_000, 2_000, 4_000, 8_000] };
+        let domain = Domain {
+            max_transition: Limit { value: 100_000, reason: String::new() },
+            min_capacitance: Limit { value: 1_000, reason: String::new() },
+            max_capacitance: Limit { value: 8_000, reason: String::new() },
+        };
+        let miss = |load_interval: usize, error: f64| Miss { cell: "c".into(), corner: "aged".into(), arc: 0, figure: Figure::CellFall, shift: true, slew_interval: 0, load_interval, slew: 50_000, load: 1_500, error };
+        let (low, high) = (miss(0, 0.9), miss(1, 0.6));
+        for misses in [vec![&low, &high], vec![&high, &low]] {
+            let (floor, reason) = raise_floor(&misses, &axes, &domain).unwrap().unwrap();
+            assert_eq!(floor, 4_000);
+            assert!(reason.contains("worst 0.90 points"), "{reason}");
+        }
+        // a miss in the last interval would leave no load, so the floor stays
+        assert!(raise_floor(&[&miss(2, 0.6)], &axes, &domain).unwrap().is_none());
+        assert!(raise_floor(&[], &axes, &domain).unwrap().is_none());
+        assert!(raise_floor(&[&miss(0, f64::NAN)], &axes, &domain).is_err());
     }
 
     #[test]

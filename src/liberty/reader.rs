@@ -272,15 +272,25 @@ pub fn read(path: &Path) -> Result<Library> {
             }
             let mut inputs = Vec::new();
             let mut output = None;
+            let mut max_transition: Option<f64> = None;
+            let mut capacitance_limits = None;
             for pin in cell.children("pin") {
                 let pin_name = pin.args.first().cloned().unwrap_or_default();
                 match pin.get("direction") {
-                    Some("input") => inputs.push(InputPin {
-                        name: pin_name,
-                        rise_capacitance: pin.number("rise_capacitance")? * capacitance,
-                        fall_capacitance: pin.number("fall_capacitance")? * capacitance,
-                    }),
+                    Some("input") => {
+                        let limit = pin.number("max_transition")? * time;
+                        if max_transition.map_or(false, |other| other != limit) {
+                            fail!("cell {name}: the inputs declare different max_transition values");
+                        }
+                        max_transition = Some(limit);
+                        inputs.push(InputPin {
+                            name: pin_name,
+                            rise_capacitance: pin.number("rise_capacitance")? * capacitance,
+                            fall_capacitance: pin.number("fall_capacitance")? * capacitance,
+                        })
+                    }
                     Some("output") => {
+                        capacitance_limits = Some((pin.number("min_capacitance")? * capacitance, pin.number("max_capacitance")? * capacitance));
                         let mut arcs = Vec::new();
                         let powers: Vec<&Group> = pin.children("internal_power").collect();
                         for timing in pin.children("timing") {
@@ -325,7 +335,10 @@ pub fn read(path: &Path) -> Result<Library> {
             let Some((output, function, arcs)) = output else {
                 fail!("cell {name} has no output pin");
             };
-            cells.push(LibCell { area: cell.number("area")?, name, leakage: leakages, inputs, output, function, arcs });
+            let (Some(max_transition), Some((min_capacitance, max_capacitance))) = (max_transition, capacitance_limits) else {
+                fail!("cell {name} declares no domain");
+            };
+            cells.push(LibCell { area: cell.number("area")?, name, leakage: leakages, inputs, output, function, arcs, max_transition, min_capacitance, max_capacitance });
         }
         Ok(Library {
             name: library.args.first().cloned().unwrap_or_default(),

@@ -1,5 +1,6 @@
 use crate::liberty::kit::KitHeader;
 use crate::liberty::{Library, Table};
+use crate::Result;
 
 fn values(numbers: &[f64], scale: f64, scientific: bool) -> String {
     let text = |value: f64| if scientific { format!("{:.6e}", value / scale) } else { format!("{:.7}", value / scale) };
@@ -27,8 +28,12 @@ fn condition_name(process: &str, vdd: f64, temp: f64) -> String {
     format!("{process}_{temp_text}C_{}v{:02}", vdd.trunc() as i64, ((vdd.fract() * 100.0).round() as i64))
 }
 
-/// Liberty text of one library; units and thresholds are the kit's, every number is our own.
-pub fn write(library: &Library, kit: &KitHeader, generated_by: &str) -> String {
+/// Liberty text of one library; units and thresholds are the kit's, every number is our own. A cell
+/// whose declared domain does not hold on its own tables is refused.
+pub fn write(library: &Library, kit: &KitHeader, generated_by: &str) -> Result<String> {
+    for cell in &library.cells {
+        cell.check_domain()?;
+    }
     let energy_scale = kit.capacitance_scale * kit.voltage_scale * kit.voltage_scale;
     let conditions = condition_name(&library.process, library.vdd, library.temp);
     let mut out = format!("/* {generated_by} */\n");
@@ -60,7 +65,9 @@ pub fn write(library: &Library, kit: &KitHeader, generated_by: &str) -> String {
     for (name, volts) in [("VPWR", library.vdd), ("VPB", library.vdd), ("VGND", 0.0), ("VNB", 0.0)] {
         out += &format!("    voltage_map (\"{name}\", {volts});\n");
     }
-    out += "    default_max_transition : 1.5;\n";
+    if let Some(least_max_transition) = crate::least(library.cells.iter().map(|cell| cell.max_transition))? {
+        out += &format!("    default_max_transition : {:.6};\n", least_max_transition / kit.time_scale);
+    }
 
     for cell in &library.cells {
         let template = format!("{}_table", cell.name);
@@ -77,8 +84,6 @@ pub fn write(library: &Library, kit: &KitHeader, generated_by: &str) -> String {
 
     for cell in &library.cells {
         let template = format!("{}_table", cell.name);
-        let max_load = *cell.arcs[0].cell_rise.index_2.last().unwrap();
-        let max_slew = *cell.arcs[0].cell_rise.index_1.last().unwrap();
         out += &format!("    cell (\"{}\") {{\n", cell.name);
         out += &format!("        area : {:.4};\n", cell.area);
         let mean = cell.leakage.iter().map(|(_, watts)| watts).sum::<f64>() / cell.leakage.len() as f64;
@@ -100,11 +105,12 @@ pub fn write(library: &Library, kit: &KitHeader, generated_by: &str) -> String {
             out += &format!("            capacitance : {:.7};\n", (pin.rise_capacitance + pin.fall_capacitance) / 2.0 / kit.capacitance_scale);
             out += &format!("            rise_capacitance : {:.7};\n", pin.rise_capacitance / kit.capacitance_scale);
             out += &format!("            fall_capacitance : {:.7};\n", pin.fall_capacitance / kit.capacitance_scale);
-            out += &format!("            max_transition : {:.6};\n", max_slew / kit.time_scale);
+            out += &format!("            max_transition : {:.6};\n", cell.max_transition / kit.time_scale);
             out += "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n        }\n";
         }
         out += &format!("        pin (\"{}\") {{\n            direction : \"output\";\n            function : \"{}\";\n", cell.output, cell.function);
-        out += &format!("            max_capacitance : {:.6};\n", max_load / kit.capacitance_scale);
+        out += &format!("            min_capacitance : {:.6};\n", cell.min_capacitance / kit.capacitance_scale);
+        out += &format!("            max_capacitance : {:.6};\n", cell.max_capacitance / kit.capacitance_scale);
         out += "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n";
         out += "            power_down_function : \"(!VPWR + VGND)\";\n";
         for arc in &cell.arcs {
@@ -134,7 +140,7 @@ pub fn write(library: &Library, kit: &KitHeader, generated_by: &str) -> String {
         out += "        }\n    }\n";
     }
     out += "}\n";
-    out
+    Ok(out)
 }
 
 fn indent(text: &str, spaces: usize) -> String {

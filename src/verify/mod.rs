@@ -1,15 +1,17 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use crate::corners::{self, Corner};
 use crate::flow::Context;
 use crate::jobs;
-use crate::liberty::characterise::{delay_ratio, relative_shift_error_pt, run_job, shift_error_pt, slowest_of, Axes, Figure, Job, Measured, Point, LOAD_MAX_F, LOAD_MIN_F, SLEW_MAX_S, SLEW_MIN_S};
+use crate::liberty::characterise::{delay_ratio, run_job, shift_error_at, slowest_of, Axes, Figure, Job, Measured, Point, SLEW_MIN_S};
 use crate::liberty::kit::KitHeader;
 use crate::liberty::{reader, LibCell, Library, Table};
 use crate::{fail, greatest, read_text, spice, write_text, Result};
 
 pub const SHIFT_LIMIT_PT: f64 = 0.5;
+const EDGE_GAP: f64 = 1.05;
+const DRAWS_PER_POINT: usize = 1000;
 
 // UNSEEN POINTS
 
@@ -41,31 +43,102 @@ pub struct Unseen {
     pub load: f64,
 }
 
-/// Draws `count` points log-uniform over the grid, with two in the last slew interval, two in the
-/// last load interval and one in both, each rounded to 0.1 ps and 0.01 fF and never on a base grid line.
-pub fn draw_points(seed: u64, count: usize) -> Vec<Unseen> {
+/// The domain that every cell of a mode declares, per unit of drive, and every axis line of their
+/// tables, which no unseen point may sit on.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Region {
+    pub max_transition: f64,
+    pub min_capacitance: f64,
+    pub max_capacitance: f64,
+    pub slew_lines: Vec<f64>,
+    pub load_lines: Vec<f64>,
+}
+
+impl Region {
+    /// The common domain of the library's cells, each load divided by the cell's drive.
+    pub fn of_library(library: &Library, drives: &BTreeMap<String, f64>) -> Result<Region> {
+        let mut region: Option<Region> = None;
+        for cell in &library.cells {
+            let Some(drive) = drives.get(&cell.name) else {
+                fail!("library {} holds cell {}, which the family does not build", library.name, cell.name);
+            };
+            let mut lines = (Vec::new(), Vec::new());
+            for arc in &cell.arcs {
+                for table in [&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition] {
+                    lines.0.extend(table.index_1.iter().copied());
+                    lines.1.extend(table.index_2.iter().map(|load| load / drive));
+                }
+            }
+            let own = Region { max_transition: cell.max_transition, min_capacitance: cell.min_capacitance / drive, max_capacitance: cell.max_capacitance / drive, slew_lines: lines.0, load_lines: lines.1 };
+            region = Some(match region {
+                None => own,
+                Some(mut common) => {
+                    common.max_transition = crate::least([common.max_transition, own.max_transition])?.unwrap();
+                    common.min_capacitance = greatest([common.min_capacitance, own.min_capacitance])?.unwrap();
+                    common.max_capacitance = crate::least([common.max_capacitance, own.max_capacitance])?.unwrap();
+                    common.slew_lines.extend(own.slew_lines);
+                    common.load_lines.extend(own.load_lines);
+                    common
+                }
+            });
+        }
+        match region {
+            Some(region) if region.min_capacitance < region.max_capacitance => Ok(region),
+            Some(_) => fail!("library {}: its cells' domains share no load", library.name),
+            None => fail!("library {} holds no cell", library.name),
+        }
+    }
+
+    fn on_a_line(&self, point: &Unseen) -> bool {
+        self.slew_lines.iter().any(|value| (value - point.slew).abs() < 1e-16) || self.load_lines.iter().any(|value| (value - point.load).abs() < 1e-19)
+    }
+
+    pub fn holds(&self, point: &Unseen) -> bool {
+        point.slew >= SLEW_MIN_S && point.slew < self.max_transition && point.load > self.min_capacitance && point.load < self.max_capacitance
+    }
+}
+
+/// Draws `count` points log-uniform over the domain: two in the last slew interval of the base grid
+/// that the domain keeps, two in its last load interval, one in both, two in its first load interval,
+/// the rest anywhere inside. A base line within 5% of a domain edge bounds no interval of its own.
+/// Each point is rounded to 0.1 ps and 0.01 fF and lies on no axis line.
+pub fn draw_points(seed: u64, count: usize, region: &Region) -> Result<Vec<Unseen>> {
     let base = Axes::base(1.0);
     let slews = base.slew_seconds();
     let loads = base.load_farads();
-    let (last_slew, last_load) = (slews[slews.len() - 2], loads[loads.len() - 2]);
+    let (low_slew, high_slew) = (SLEW_MIN_S, region.max_transition);
+    let (low_load, high_load) = (region.min_capacitance, region.max_capacitance);
+    let last_slew = greatest(slews.iter().copied().filter(|slew| *slew * EDGE_GAP < high_slew))?.unwrap_or(low_slew);
+    let last_load = greatest(loads.iter().copied().filter(|load| *load * EDGE_GAP < high_load && *load > low_load * EDGE_GAP))?.unwrap_or(low_load);
+    let first_load = crate::least(loads.iter().copied().filter(|load| *load > low_load * EDGE_GAP && *load * EDGE_GAP < high_load))?.unwrap_or(high_load);
+    let regions = [
+        (last_slew, high_slew, low_load, high_load),
+        (last_slew, high_slew, low_load, high_load),
+        (low_slew, high_slew, last_load, high_load),
+        (low_slew, high_slew, last_load, high_load),
+        (last_slew, high_slew, last_load, high_load),
+        (low_slew, high_slew, low_load, first_load),
+        (low_slew, high_slew, low_load, first_load),
+    ];
     let mut draw = Draw::new(seed);
     let mut points = Vec::new();
-    let regions = [(last_slew, SLEW_MAX_S, LOAD_MIN_F, LOAD_MAX_F), (last_slew, SLEW_MAX_S, LOAD_MIN_F, LOAD_MAX_F), (SLEW_MIN_S, SLEW_MAX_S, last_load, LOAD_MAX_F), (SLEW_MIN_S, SLEW_MAX_S, last_load, LOAD_MAX_F), (last_slew, SLEW_MAX_S, last_load, LOAD_MAX_F)];
-    while points.len() < count {
-        let (slew_low, slew_high, load_low, load_high) = regions.get(points.len()).cloned().unwrap_or((SLEW_MIN_S, SLEW_MAX_S, LOAD_MIN_F, LOAD_MAX_F));
-        let slew = (draw.within(slew_low, slew_high) * 1e13).round() / 1e13;
-        let load = (draw.within(load_low, load_high) * 1e17).round() / 1e17;
-        let on_grid = slews.iter().any(|value| (value - slew).abs() < 1e-16) || loads.iter().any(|value| (value - load).abs() < 1e-19);
-        if !on_grid && slew > SLEW_MIN_S && slew < SLEW_MAX_S && load > LOAD_MIN_F && load < LOAD_MAX_F {
-            points.push(Unseen { slew, load });
+    for _ in 0..count * DRAWS_PER_POINT {
+        if points.len() == count {
+            return Ok(points);
+        }
+        let (slew_low, slew_high, load_low, load_high) = regions.get(points.len()).cloned().unwrap_or((low_slew, high_slew, low_load, high_load));
+        let point = Unseen { slew: (draw.within(slew_low, slew_high) * 1e13).round() / 1e13, load: (draw.within(load_low, load_high) * 1e17).round() / 1e17 };
+        let on_base = slews.iter().any(|value| (value - point.slew).abs() < 1e-16) || loads.iter().any(|value| (value - point.load).abs() < 1e-19);
+        if region.holds(&point) && point.slew > SLEW_MIN_S && !on_base && !region.on_a_line(&point) {
+            points.push(point);
         }
     }
-    points
+    fail!("{} of {count} points drawn after {} tries; the domain is too narrow for points on a 0.1 ps and 0.01 fF grid", points.len(), count * DRAWS_PER_POINT)
 }
 
-pub fn points_text(seed: u64, points: &[Unseen]) -> String {
-    let mut text = format!("# Generated by kilodaydrift (kilodaydrift unseen --seed {seed} --count {}); do not edit\n", points.len());
-    text += "# input slew in ps, output load in fF per unit of drive\nslew_ps,load_ff\n";
+pub fn points_text(seed: u64, mode: &str, points: &[Unseen]) -> String {
+    let mut text = format!("# Generated by kilodaydrift (kilodaydrift unseen --mode {mode} --seed {seed} --count {}); do not edit\n", points.len());
+    text += "# input slew in ps, output load in fF per unit of drive, inside the declared domain of the mode\nslew_ps,load_ff\n";
     for point in points {
         text += &format!("{:.1},{:.2}\n", point.slew * 1e12, point.load * 1e15);
     }
@@ -101,8 +174,23 @@ pub fn read_points(path: &Path) -> Result<Vec<Unseen>> {
     Ok(points)
 }
 
-pub fn points_path(root: &Path, family: &str) -> PathBuf {
-    root.join("tests/cases/unseen").join(format!("{family}.csv"))
+pub fn points_path(root: &Path, family: &str, mode: &str) -> PathBuf {
+    root.join("tests/cases/unseen").join(format!("{family}_{mode}.csv"))
+}
+
+/// Cells that signoff/pending lists as left out of a corner's library (NAME:liberty:CELL/CORNER/present).
+pub fn listed_left_out(path: &Path) -> Result<BTreeSet<(String, String)>> {
+    let mut found = BTreeSet::new();
+    for line in read_text(path)?.lines() {
+        let Some(key) = line.split_whitespace().next().filter(|key| !key.starts_with('#')) else { continue };
+        let parts: Vec<&str> = key.split(':').collect();
+        if let [_, "liberty", item] = parts.as_slice() {
+            if let [cell, corner, "present"] = item.split('/').collect::<Vec<_>>().as_slice() {
+                found.insert((cell.to_string(), corner.to_string()));
+            }
+        }
+    }
+    Ok(found)
 }
 
 // BENCH SETTING
@@ -167,10 +255,12 @@ fn simulate(context: &Context, bench: &Bench, kit: &KitHeader, corners: &[Corner
     Ok(found)
 }
 
-fn lib_cell<'a>(library: &'a Library, name: &str, path: &Path) -> Result<&'a LibCell> {
+/// A cell of a library, or None where signoff/pending lists it as left out of that corner.
+fn lib_cell<'a>(library: &'a Library, name: &str, corner: &str, path: &Path, listed: &BTreeSet<(String, String)>) -> Result<Option<&'a LibCell>> {
     match library.cells.iter().find(|cell| cell.name == name) {
-        Some(cell) => Ok(cell),
-        None => fail!("{}: cell {name} is not in the library", path.display()),
+        Some(cell) => Ok(Some(cell)),
+        None if listed.contains(&(name.to_string(), corner.to_string())) => Ok(None),
+        None => fail!("{}: cell {name} is not in the library, and signoff/pending does not list it as left out", path.display()),
     }
 }
 
@@ -187,6 +277,20 @@ fn table(cell: &LibCell, arc: usize, figure: Figure) -> &Table {
 fn check_unseen(table: &Table, slew: f64, load: f64, what: &str) -> Result<()> {
     if table.index_1.iter().any(|value| (value - slew).abs() < 1e-16) || table.index_2.iter().any(|value| (value - load).abs() < 1e-19) {
         fail!("{what}: the unseen point ({:.1} ps, {:.2} fF) lies on a grid line of the table", slew * 1e12, load * 1e15);
+    }
+    Ok(())
+}
+
+fn check_inside(cell: &LibCell, slew: f64, load: f64, what: &str) -> Result<()> {
+    if !(slew <= cell.max_transition && load >= cell.min_capacitance && load <= cell.max_capacitance) {
+        fail!(
+            "{what}: the unseen point ({:.1} ps, {:.2} fF) lies outside the declared domain (max_transition {:.1} ps, capacitance {:.2} to {:.2} fF); draw the points again with kilodaydrift unseen",
+            slew * 1e12,
+            load * 1e15,
+            cell.max_transition * 1e12,
+            cell.min_capacitance * 1e15,
+            cell.max_capacitance * 1e15
+        );
     }
     Ok(())
 }
@@ -209,36 +313,45 @@ fn aged_in_mode(context: &Context, mode: &str) -> Result<Vec<Corner>> {
     Ok(found)
 }
 
+/// The corners to simulate for the judged libraries: an envelope is its held states, and each
+/// corner is simulated once however many judged libraries need it.
+pub fn simulated_corners(context: &Context, judged: &[Corner]) -> Result<Vec<Corner>> {
+    let mut simulated: Vec<Corner> = Vec::new();
+    for one in judged {
+        let parts = if one.is_envelope() { (0..context.held_states()?).map(|state| corners::corner(&context.root, &corners::held_name(&one.name, state))).collect::<Result<Vec<_>>>()? } else { vec![one.clone()] };
+        for part in parts {
+            if !simulated.iter().any(|known| known.name == part.name) {
+                simulated.push(part);
+            }
+        }
+    }
+    Ok(simulated)
+}
+
+#[derive(Debug)]
 pub struct UnseenOutcome {
     pub delay_ratio: f64,
     pub shift_points: Option<f64>,
-    pub relative_points: Option<f64>, // the plan's relative form at every point, a score that gates nothing
     pub held_ratio: Option<f64>,
     pub rows: Vec<String>,
+    pub notes: Vec<String>,
 }
 
-/// The unseen-point bench. Each library judged at this corner is held to ngspice in delay and slew,
-/// each fresh and aged pair in shift, and each envelope must not be faster than any held state.
-/// At a fresh corner every aged library of its mode is judged with it; an envelope's reference is
-/// the slowest of its held states.
-pub fn shift_unseen(context: &Context, bench: &Bench) -> Result<UnseenOutcome> {
-    let points = read_points(&points_path(&context.root, &context.family))?;
+/// The unseen-point bench, on the committed points or on a fresh draw, which is a score. Each library judged at this corner is held to ngspice in delay and slew,
+/// each fresh and aged pair in relative shift, and each envelope must not be faster than any held
+/// state. At a fresh corner every aged library of its mode is judged with it; an envelope's
+/// reference is the slowest of its held states. Every point must lie inside each library's
+/// declared domain, and a cell that signoff/pending lists as left out is absent, not an error.
+pub fn shift_unseen(context: &Context, bench: &Bench, listed: &BTreeSet<(String, String)>, drawn: Option<Vec<Unseen>>) -> Result<UnseenOutcome> {
     let corner = &bench.corner;
+    let points = match drawn {
+        Some(points) => points,
+        None => read_points(&points_path(&context.root, &context.family, &corner.mode))?,
+    };
     let kit = KitHeader::nearest(&corner.process, corner.vdd, corner.temp)?;
     let fresh = corners::corner(&context.root, if corner.mode == "nominal" { "fresh_nominal" } else { "fresh_safe" })?;
     let judged: Vec<Corner> = if corner.is_aged() { vec![fresh.clone(), corner.clone()] } else { [vec![fresh.clone()], aged_in_mode(context, &corner.mode)?].concat() };
-
-    let mut simulated: Vec<Corner> = Vec::new();
-    for one in &judged {
-        if one.is_envelope() {
-            for state in 0..context.held_states()? {
-                simulated.push(corners::corner(&context.root, &corners::held_name(&one.name, state))?);
-            }
-        } else {
-            simulated.push(one.clone());
-        }
-    }
-    simulated.dedup_by(|a, b| a.name == b.name);
+    let simulated = simulated_corners(context, &judged)?;
     let runs = simulate(context, bench, &kit, &simulated, &points)?;
 
     let reference = |one: &Corner, cell: &str| -> Result<BTreeMap<Point, Measured>> {
@@ -253,36 +366,44 @@ pub fn shift_unseen(context: &Context, bench: &Bench) -> Result<UnseenOutcome> {
         Ok(slowest)
     };
 
-    let mut rows = vec![format!("# {}", context.params.provenance()), "library,cell,arc,figure,slew_ps,load_ff,library_ps,ngspice_ps,delay_ratio,shift_library_pct,shift_ngspice_pct,shift_error_pt,ngspice_fresh_ps,relative_shift_error_pt".to_string()];
-    let (mut ratios, mut shifts, mut relative, mut held) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
+    let mut rows = vec![format!("# {}", context.params.provenance()), "library,cell,arc,figure,slew_ps,load_ff,library_ps,ngspice_ps,delay_ratio,shift_library_pct,shift_ngspice_pct,shift_error_pt,ngspice_fresh_ps".to_string()];
+    let (mut ratios, mut shifts, mut held, mut notes) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
     let fresh_path = context.library_path(&fresh.name);
     let fresh_library = reader::read(&fresh_path)?;
     for one in &judged {
         let path = context.library_path(&one.name);
-        let library = reader::read(&path)?;
+        let library = if path.is_file() || !context.cells.iter().all(|cell| listed.contains(&(cell.name.clone(), one.name.clone()))) { Some(reader::read(&path)?) } else { None };
         for cell in &context.cells {
-            let lib = lib_cell(&library, &cell.name, &path)?;
-            let fresh_lib = lib_cell(&fresh_library, &cell.name, &fresh_path)?;
+            let Some(lib) = library.as_ref().map(|library| lib_cell(library, &cell.name, &one.name, &path, listed)).transpose()?.flatten() else {
+                notes.push(format!("{} is left out of {} and listed in signoff/pending, so it is not judged there", cell.name, one.name));
+                continue;
+            };
+            let fresh_lib = lib_cell(&fresh_library, &cell.name, &fresh.name, &fresh_path, listed)?;
+            if one.is_aged() && fresh_lib.is_none() {
+                notes.push(format!("{} is left out of {}, so its shift at {} is not judged", cell.name, fresh.name, one.name));
+            }
             let measured = reference(one, &cell.name)?;
             let fresh_measured = &runs[&(fresh.name.clone(), cell.name.clone())];
             for (point, found) in &measured {
                 let (slew, load) = (point.slew as f64 * 1e-15, point.load as f64 * 1e-18);
+                let what = format!("{} {}", one.name, cell.name);
+                check_inside(lib, slew, load, &what)?;
                 for figure in Figure::ALL {
                     let model_table = table(lib, point.arc, figure);
-                    check_unseen(model_table, slew, load, &format!("{} {} {}", one.name, cell.name, figure.name()))?;
+                    check_unseen(model_table, slew, load, &format!("{what} {}", figure.name()))?;
                     let (model, sim) = (model_table.at(slew, load)?, figure.of(found));
                     let ratio = delay_ratio(model, sim);
                     ratios.push(ratio);
                     let mut row = format!("{},{},{},{},{:.1},{:.3},{:.3},{:.3},{:.3}", one.name, cell.name, point.arc, figure.name(), slew * 1e12, load * 1e15, model * 1e12, sim * 1e12, ratio);
-                    if one.is_aged() && figure.is_delay() {
-                        let (model_fresh, sim_fresh) = (table(fresh_lib, point.arc, figure).at(slew, load)?, figure.of(&fresh_measured[point]));
-                        let error = shift_error_pt(model_fresh, model, sim_fresh, sim);
-                        let plain = relative_shift_error_pt(model_fresh, model, sim_fresh, sim);
-                        shifts.push(error);
-                        relative.push(plain);
-                        row += &format!(",{:.3},{:.3},{:.3},{:.3},{:.3}", 100.0 * (model - model_fresh) / model_fresh, 100.0 * (sim - sim_fresh) / sim_fresh, error, sim_fresh * 1e12, plain);
-                    } else {
-                        row += ",,,,,";
+                    match fresh_lib {
+                        Some(fresh_lib) if one.is_aged() && figure.is_delay() => {
+                            check_inside(fresh_lib, slew, load, &format!("{} {}", fresh.name, cell.name))?;
+                            let (model_fresh, sim_fresh) = (table(fresh_lib, point.arc, figure).at(slew, load)?, figure.of(&fresh_measured[point]));
+                            let error = shift_error_at(&what, point.arc, figure, slew, load, (model_fresh, model), (sim_fresh, sim))?;
+                            shifts.push(error);
+                            row += &format!(",{:.3},{:.3},{:.3},{:.3}", 100.0 * (model - model_fresh) / model_fresh, 100.0 * (sim - sim_fresh) / sim_fresh, error, sim_fresh * 1e12);
+                        }
+                        _ => row += ",,,,",
                     }
                     if one.is_envelope() {
                         held.push(if sim > model { ratio } else { 0.0 });
@@ -296,7 +417,7 @@ pub fn shift_unseen(context: &Context, bench: &Bench) -> Result<UnseenOutcome> {
     let Some(delay_ratio) = greatest(ratios)? else {
         fail!("no delay was compared");
     };
-    Ok(UnseenOutcome { delay_ratio, shift_points: greatest(shifts)?, relative_points: greatest(relative)?, held_ratio: greatest(held)?, rows })
+    Ok(UnseenOutcome { delay_ratio, shift_points: greatest(shifts)?, held_ratio: greatest(held)?, rows, notes })
 }
 
 pub fn write_rows(bench: &Bench, name: &str, rows: &[String]) -> Result<PathBuf> {
@@ -309,21 +430,28 @@ pub fn write_rows(bench: &Bench, name: &str, rows: &[String]) -> Result<PathBuf>
 mod tests {
     use super::*;
 
+    fn region() -> Region {
+        Region { max_transition: 1.5e-9, min_capacitance: 2.08e-15, max_capacitance: 148.3e-15, slew_lines: vec![5e-12, 1.5e-9], load_lines: vec![0.5e-15, 150e-15] }
+    }
+
     #[test]
     fn draw_is_fixed_by_its_seed() {
-        let first = draw_points(7, 12);
-        assert_eq!(first, draw_points(7, 12));
-        assert_ne!(first, draw_points(8, 12));
+        let first = draw_points(7, 12, &region()).unwrap();
+        assert_eq!(first, draw_points(7, 12, &region()).unwrap());
+        assert_ne!(first, draw_points(8, 12, &region()).unwrap());
         assert_eq!(first.len(), 12);
     }
 
     #[test]
-    fn points_fill_the_last_intervals_and_avoid_grid_lines() {
+    fn points_fill_the_edges_of_the_domain_and_avoid_grid_lines() {
         let base = Axes::base(1.0);
         let (slews, loads) = (base.slew_seconds(), base.load_farads());
-        let points = draw_points(20261219, 16);
+        let domain = region();
+        let points = draw_points(20261219, 16, &domain).unwrap();
+        assert!(points.iter().all(|point| domain.holds(point)));
         assert!(points.iter().filter(|point| point.slew > slews[5]).count() >= 3);
         assert!(points.iter().filter(|point| point.load > loads[5]).count() >= 3);
+        assert!(points.iter().filter(|point| point.load < loads[2]).count() >= 2);
         for point in &points {
             assert!(slews.iter().all(|value| (value - point.slew).abs() > 1e-16));
             assert!(loads.iter().all(|value| (value - point.load).abs() > 1e-19));
@@ -331,12 +459,33 @@ mod tests {
     }
 
     #[test]
+    fn a_domain_too_narrow_to_draw_from_fails() {
+        let mut narrow = region();
+        narrow.max_capacitance = 2.084e-15;
+        assert!(draw_points(1, 4, &narrow).unwrap_err().0.contains("too narrow"));
+        // a base line just inside an edge bounds no interval: min_capacitance 1.2925 fF under the
+        // 1.2927 fF line still draws
+        let mut close = region();
+        close.min_capacitance = 1.2925e-15;
+        assert_eq!(draw_points(1, 16, &close).unwrap().len(), 16);
+    }
+
+    #[test]
+    fn domain_edges_are_held() {
+        let domain = region();
+        assert!(domain.holds(&Unseen { slew: 1.4999e-9, load: 2.09e-15 }));
+        assert!(!domain.holds(&Unseen { slew: 1.5e-9, load: 10e-15 }));
+        assert!(!domain.holds(&Unseen { slew: 100e-12, load: 2.08e-15 }));
+        assert!(!domain.holds(&Unseen { slew: 100e-12, load: 148.3e-15 }));
+    }
+
+    #[test]
     fn point_file_round_trips_and_garbled_lines_fail() {
         let folder = std::env::temp_dir().join(format!("kilodaydrift-unseen-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
-        let points = draw_points(3, 6);
+        let points = draw_points(3, 6, &region()).unwrap();
         let good = folder.join("good.csv");
-        std::fs::write(&good, points_text(3, &points)).unwrap();
+        std::fs::write(&good, points_text(3, "nominal", &points)).unwrap();
         let read = read_points(&good).unwrap();
         assert_eq!(read.len(), 6);
         assert!(read.iter().zip(&points).all(|(a, b)| (a.slew - b.slew).abs() < 1e-16 && (a.load - b.load).abs() < 1e-19));
@@ -347,5 +496,30 @@ mod tests {
         std::fs::write(&headless, "12.5,3.0\n").unwrap();
         assert!(read_points(&headless).is_err());
         assert!(read_points(&folder.join("absent.csv")).is_err());
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn left_out_rows_are_read_by_key() {
+        let folder = std::env::temp_dir().join(format!("kilodaydrift-listed-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("pending");
+        std::fs::write(&path, "# a comment\nci:liberty:kdd_hvt__inv_4/fresh_safe/present  missed\nkdd:cell:nand2_1  not built\nci:liberty:fresh_safe/present  a corner\n").unwrap();
+        let listed = listed_left_out(&path).unwrap();
+        assert_eq!(listed.len(), 1);
+        assert!(listed.contains(&("kdd_hvt__inv_4".to_string(), "fresh_safe".to_string())));
+        assert!(listed_left_out(&folder.join("absent")).is_err());
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn repeated_corners_are_simulated_once() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let context = Context::load(root, "kdd_hvt").unwrap();
+        let judged: Vec<Corner> = ["fresh_nominal", "aged_hold_nominal_held0", "aged_hold_nominal_held1", "aged_hold_nominal"].iter().map(|name| corners::corner(root, name).unwrap()).collect();
+        let names: Vec<String> = simulated_corners(&context, &judged).unwrap().into_iter().map(|corner| corner.name).collect();
+        assert_eq!(names, ["fresh_nominal", "aged_hold_nominal_held0", "aged_hold_nominal_held1"]);
+        let reversed: Vec<Corner> = judged.iter().rev().cloned().collect();
+        assert_eq!(simulated_corners(&context, &reversed).unwrap().len(), 3);
     }
 }

@@ -33,7 +33,8 @@ release is cut while it holds a row.
 | BTI engine | DC stress and the superposition of static stress pulses; the AC and duty sums are not built yet |
 | cells | kdd_hvt inv_1 and inv_4 |
 | corners | fresh_nominal, fresh_safe, and aged_hold_nominal with one corner per held input state (`_held0`, `_held1`) |
-| checks | the characteriser's grid-centre check with axis refinement; the `delay_unseen`, `shift_unseen` and `held_state` rows of `signoff/ci.toml` |
+| domain | each cell declares `max_transition`, `min_capacitance` and `max_capacitance` per mode, chosen from the measured grid so that every fresh delay stays clear of zero and every output transition at `max_capacitance` stays on the slew axis |
+| checks | the characteriser's grid-centre check with axis refinement; the `delay_unseen`, `shift_unseen` and `held_state` rows of `signoff/ci.toml` at fixed unseen points inside the domain of each mode (`tests/cases/unseen/`) |
 
 A static mode holds each input at one level, so the aged library of the hold mission's nominal mode
 takes each table entry as the slowest of its held-state libraries. The method is in

@@ -27,7 +27,7 @@ The window after each edge is ten times a deliberately weak RC estimate (25 kOhm
 of drive, scaled by (1.8/VDD)^3), and the output must end within 1% of its rail or the point fails.
 The largest time step is a sixtieth of that estimate. A step tied to the input ramp instead moved the
 fall delay at 1.34 ns and 2.4 fF by 0.23 ps in a probe recorded in `runs/first-cells/summary.md`,
-which is as much as the shift check allows.
+which is 0.3 point of relative shift on that 77 ps fall.
 
 ## Grid and refinement
 
@@ -36,24 +36,55 @@ Both axes start log-spaced with seven points: input slew from 5 ps to 1.5 ns and
 centre of every grid cell is simulated at every corner and compared with bilinear interpolation, as
 OpenSTA reads a table.
 
-| check at a centre | refines when over |
-|---|---|
-| delay and transition, error over max(5%, 2 ps) | 0.8 |
-| (aged - fresh) / fresh, percentage points (the difference below 40 ps of fresh delay) | 0.4 |
+| check at a centre | where | refines when over |
+|---|---|---|
+| delay and transition, error over max(5%, 2 ps) | every grid cell | 0.8 |
+| (aged - fresh) / fresh against ngspice's, percentage points | grid cells inside the declared domain | 0.4 |
 
 A missed cell gains a point at the geometric middle of the interval whose second difference
 predicts the larger interpolation error, on the delay table or, for a shift, on the aged-minus-fresh
-table. Each axis may gain 16 points in 12 rounds. A cell that still misses is left out of the
-library of that corner and listed with its error.
+table. Each axis may gain 16 points in 12 rounds. Points are added only when another round follows
+to simulate them, so a table never holds a point that was not simulated.
 
-Below 40 ps of fresh delay the shift is compared as the aged-minus-fresh difference, in points of
-40 ps, both in the centre check and in the shift_unseen bench. The kdd_hvt inverters fall in
-negative time at slow inputs and light loads, because the hvt pfet sets a low trip point, and there
-the relative shift is the fresh delay's own interpolation error over a small denominator. At 30 ps of
-fresh delay a fresh error of 0.55 ps, well inside the 2 ps delay bound, moves the relative shift by
-more than a point. This departs from the plan, which holds the relative form at every point, and it
-stands in the pending list until the specification settles it. The bench prints the relative form
-beside it as `relative_shift_error_pt`, which gates nothing.
+A cell that still misses after the last round is left out of the library of that corner, and the
+rest of the library is written. The characterisation report gives its pending row under signoff's
+key for the configuration (`ci:liberty:CELL/CORNER/present` with `--config ci`) with the worst
+error, and the row goes into `signoff/pending` by hand. An envelope leaves out every cell that one of
+its held states left out. The unseen-point bench treats a cell that `signoff/pending` lists as left
+out as absent, and fails on any other missing cell.
+
+## Declared domain
+
+The shift of a point is (aged - fresh) / fresh with fresh the ngspice fresh delay of the same arc
+and point, and it has no bound where the fresh delay reaches zero. The kdd_hvt inverters fall in
+negative time at slow inputs and light loads, because the hvt pfet sets a low trip point (inv_1 at
+1.80 V, 1.5 ns and 0.5 fF: -23.4 ps fresh). Each cell therefore declares its operating domain in
+each mode, shared by every corner of the mode, in Liberty's own attributes.
+
+| attribute | chosen from the measured grid | reason |
+|---|---|---|
+| `max_transition` (inputs) | the last slew index | no slower input was simulated |
+| `min_capacitance` (output) | the least load from which every fresh delay, of every arc at every slew up to `max_transition`, is at least 2 ps at that load and every heavier one | a fresh delay within the 2 ps arm of the delay bound can't be told from zero |
+| `max_capacitance` (output) | the largest load at which every output transition, at every corner of the mode and every slew up to `max_transition`, stays within the last slew index | a stage it drives is read inside its table |
+
+`max_capacitance` is first read linearly between the two loads that bracket the crossing, rounded
+down to 10 aF and added to the axis, and the next round simulates it. An axis point within 1% under
+the crossing is taken instead, so the edge gains no crowd of points. On the last round only an axis
+point counts. Where the relative shift still misses at centres inside the domain once no axis point
+can be added, `min_capacitance` moves above the missed cells and the report names the worst of them.
+No run has needed this yet.
+
+Raising `min_capacitance` costs less than cutting `max_transition`. The zero crossing lies at light
+loads, below the input capacitance of one inv_1 (2.11 fF at fresh_nominal in the shift-domain run), so no net that drives a gate
+breaks the limit, while the kit allows inputs up to 1.5 ns. The tables still run past the domain,
+and the delay check covers every grid cell, because signoff's arcs check reads the whole table. The
+writer refuses a cell whose tables break its domain, and the reader refuses a library that declares
+none.
+
+The unseen points of each mode are drawn inside the domain that every cell of the mode shares, per
+unit of drive (`kilodaydrift unseen --mode nominal`), with points in the first and last load
+intervals and the last slew interval that the domain keeps. They are redrawn whenever a domain
+moves, and the bench fails on a point outside any judged library's domain.
 
 ## Static modes and held states
 
