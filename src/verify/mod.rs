@@ -100,7 +100,7 @@ impl Region {
 
 /// Draws `count` points log-uniform over the domain: two in the last slew interval of the base grid
 /// that the domain keeps, two in its last load interval, one in both, two in its first load interval,
-/// the rest anywhere inside. A base line within 5% of a domain edge bounds no interval of its own.
+/// one in that and the last slew interval (where the fresh fall nears zero), the rest anywhere inside. A base line within 5% of a domain edge bounds no interval of its own.
 /// Each point is rounded to 0.1 ps and 0.01 fF and lies on no axis line.
 pub fn draw_points(seed: u64, count: usize, region: &Region) -> Result<Vec<Unseen>> {
     let base = Axes::base(1.0);
@@ -119,6 +119,7 @@ pub fn draw_points(seed: u64, count: usize, region: &Region) -> Result<Vec<Unsee
         (last_slew, high_slew, last_load, high_load),
         (low_slew, high_slew, low_load, first_load),
         (low_slew, high_slew, low_load, first_load),
+        (last_slew, high_slew, low_load, first_load),
     ];
     let mut draw = Draw::new(seed);
     let mut points = Vec::new();
@@ -451,7 +452,8 @@ mod tests {
         assert!(points.iter().all(|point| domain.holds(point)));
         assert!(points.iter().filter(|point| point.slew > slews[5]).count() >= 3);
         assert!(points.iter().filter(|point| point.load > loads[5]).count() >= 3);
-        assert!(points.iter().filter(|point| point.load < loads[2]).count() >= 2);
+        assert!(points.iter().filter(|point| point.load < loads[2]).count() >= 3);
+        assert!(points.iter().any(|point| point.load < loads[2] && point.slew > slews[5]));
         for point in &points {
             assert!(slews.iter().all(|value| (value - point.slew).abs() > 1e-16));
             assert!(loads.iter().all(|value| (value - point.load).abs() > 1e-19));

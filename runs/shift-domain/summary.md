@@ -50,16 +50,19 @@ relative form inside the domain about doubles the cost of that mode.
 
 | row | corner | figure | bound |
 |---|---|---|---|
-| delay_unseen | fresh_nominal (with every aged library of the mode) | 0.224 | 1.0 |
-| delay_unseen | aged_hold_nominal_held0 | 0.224 | 1.0 |
-| delay_unseen | aged_hold_nominal_held1 | 0.222 | 1.0 |
+| delay_unseen | fresh_nominal (with every aged library of the mode) | 0.169 | 1.0 |
+| delay_unseen | aged_hold_nominal_held0 | 0.169 | 1.0 |
+| delay_unseen | aged_hold_nominal_held1 | 0.167 | 1.0 |
 | delay_unseen | fresh_safe | 0.531 | 1.0 |
 | shift_unseen | fresh_nominal | 0.191 point | 0.5 |
 | shift_unseen | aged_hold_nominal_held0 | 0.191 point | 0.5 |
 | shift_unseen | aged_hold_nominal_held1 | 0.099 point | 0.5 |
-| held_state | fresh_nominal | 0.212 | 1.0 |
+| held_state | fresh_nominal | 0.159 | 1.0 |
 
-## Scores on fresh draws
+The least ngspice fresh delay among the committed nominal points is 16.2 ps (a fall at 5.3 ps and
+1.74 fF), so they do not reach the corner of the domain where the fresh fall is 5 ps.
+
+## Scores and probes
 
 `kilodaydrift verify unseen --corner fresh_nominal --seed N --count 48`, inside the same domain.
 These gate nothing.
@@ -68,11 +71,14 @@ These gate nothing.
 |---|---|---|---|---|
 | 5150 | 48 | 0.284 | 0.361 point | 0.238 |
 | 31337 | 48 | 0.311 | 0.424 point | 0.286 |
-| 424242 | 48 | 0.278 | 0.220 point | 0.241 |
+| 424242 | 48 | 0.278 | 0.234 point | 0.241 |
 | 5150, fresh_safe | 48 | 0.624 | | |
 
-The worst shift, 0.424 point, is a held-low rise at 150.8 ps and 6.82 fF (124.3 ps fresh), well
-inside the domain. Points near min_capacitance (fresh falls of 16 to 22 ps) read 0.2 point or less.
+The worst shift, 0.424 point, is a held-low rise at 150.8 ps and 6.80 fF per unit of drive
+(124.1 ps fresh), well inside the domain. Eight points picked in the slow and light corner of the
+nominal domain (1250 to 1499 ps, 1.30 to 1.52 fF, fresh falls of 5.4 to 16.4 ps and held-high
+shifts of +201% to +681%) read at most 0.13 point, through the same bench code with the points
+given in place of the file.
 
 ## Time
 
