@@ -5,7 +5,7 @@ use crate::bti::stress::{mode_shift, Held};
 use crate::bti::Params;
 use crate::cells::Cell;
 use crate::corners::{self, Corner};
-use crate::liberty::characterise::{self, Axes, ModeResult, ModeSetup, DELAY_MARGIN, SHIFT_MARGIN_PT};
+use crate::liberty::characterise::{self, Axes, Miss, ModeResult, ModeSetup};
 use crate::liberty::kit::KitHeader;
 use crate::liberty::{writer, Library};
 use crate::mission::Mission;
@@ -199,18 +199,22 @@ pub fn left_out(config: &str, cells: &[Cell], corners: &[Corner], mode: &ModeRes
     let mut rows = BTreeMap::new();
     for corner in corners {
         for cell in cells {
-            let errors: Vec<f64> = mode.misses.iter().filter(|miss| miss.cell == cell.name && miss.corner == corner.name).map(|miss| miss.error).collect();
-            let Some(worst) = crate::greatest(errors.iter().copied())? else { continue };
-            let (ratios, shifts) = mode.misses.iter().filter(|miss| miss.cell == cell.name && miss.corner == corner.name).fold((0, 0), |(ratios, shifts), miss| if miss.shift { (ratios, shifts + 1) } else { (ratios + 1, shifts) });
+            let misses: Vec<&Miss> = mode.misses.iter().filter(|miss| miss.cell == cell.name && miss.corner == corner.name).collect();
+            if misses.is_empty() {
+                continue;
+            }
+            let worst = |shift: bool| -> Result<String> {
+                let errors = misses.iter().filter(|miss| miss.shift == shift).map(|miss| miss.error);
+                Ok(match crate::greatest(errors)? {
+                    Some(error) if shift => format!("worst shift {error:.3} point"),
+                    Some(error) => format!("worst delay or slew {error:.3} of 5% or 2 ps"),
+                    None => String::new(),
+                })
+            };
+            let figures: Vec<String> = [worst(false)?, worst(true)?].into_iter().filter(|words| !words.is_empty()).collect();
             rows.insert(
                 (corner.name.clone(), cell.name.clone()),
-                format!(
-                    "{config}:liberty:{}/{}/present  {} grid-cell centres missed after {} rounds ({ratios} delay or slew over {DELAY_MARGIN} of 5% or 2 ps, {shifts} shift over {SHIFT_MARGIN_PT} point); worst {worst:.3}",
-                    cell.name,
-                    corner.name,
-                    errors.len(),
-                    mode.rounds
-                ),
+                format!("{config}:liberty:{}/{}/present  {} grid-cell centres missed after {} rounds; {}", cell.name, corner.name, misses.len(), mode.rounds, figures.join(", ")),
             );
         }
     }
@@ -272,4 +276,56 @@ pub fn characterise(context: &Context, names: &[String], run: &Run) -> Result<Ch
         done.modes.push(mode);
     }
     Ok(done)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::characterise::Figure;
+
+    #[test]
+    fn missed_cells_are_left_out_with_their_worst_error() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let context = Context::load(root, "kdd_hvt").unwrap();
+        let names = ["fresh_nominal", "aged_hold_nominal_held0", "aged_hold_nominal_held1", "aged_hold_nominal"];
+        let corners: Vec<Corner> = names.iter().map(|name| corners::corner(root, name).unwrap()).collect();
+        let miss = |corner: &str, shift: bool, error: f64| Miss {
+            cell: "kdd_hvt__inv_4".into(),
+            corner: corner.into(),
+            arc: 0,
+            figure: Figure::CellFall,
+            shift,
+            slew_interval: 0,
+            load_interval: 0,
+            slew: 1,
+            load: 1,
+            error,
+        };
+        for misses in [vec![miss("aged_hold_nominal_held1", false, 0.9), miss("aged_hold_nominal_held1", false, 1.3), miss("aged_hold_nominal_held1", true, 0.45)], vec![miss("aged_hold_nominal_held1", true, 0.45), miss("aged_hold_nominal_held1", false, 1.3), miss("aged_hold_nominal_held1", false, 0.9)]] {
+            let mode = ModeResult { misses, rounds: 12, ..empty() };
+            let rows = left_out("ci", &context.cells, &corners, &mode).unwrap();
+            assert_eq!(rows.len(), 2, "{rows:?}");
+            let held = &rows[&("aged_hold_nominal_held1".to_string(), "kdd_hvt__inv_4".to_string())];
+            assert!(held.starts_with("ci:liberty:kdd_hvt__inv_4/aged_hold_nominal_held1/present "), "{held}");
+            assert!(held.contains("3 grid-cell centres missed after 12 rounds; worst delay or slew 1.300 of 5% or 2 ps, worst shift 0.450 point"), "{held}");
+            assert!(rows.contains_key(&("aged_hold_nominal".to_string(), "kdd_hvt__inv_4".to_string())));
+        }
+        let nan = ModeResult { misses: vec![miss("fresh_nominal", false, f64::NAN)], ..empty() };
+        assert!(left_out("ci", &context.cells, &corners, &nan).is_err());
+    }
+
+    fn empty() -> ModeResult {
+        ModeResult {
+            axes: BTreeMap::new(),
+            domains: BTreeMap::new(),
+            measured: BTreeMap::new(),
+            leakage: BTreeMap::new(),
+            misses: Vec::new(),
+            rounds: 1,
+            simulated_points: 0,
+            processes: 0,
+            process_seconds: 0.0,
+            worst_centre: BTreeMap::new(),
+        }
+    }
 }

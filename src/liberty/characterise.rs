@@ -521,14 +521,7 @@ pub struct Miss {
 pub fn table_of(axes: &Axes, arc: usize, figure: Figure, measured: &BTreeMap<Point, Measured>) -> Result<Table> {
     let mut values = Vec::new();
     for slew in &axes.slews {
-        let mut row = Vec::new();
-        for load in &axes.loads {
-            match measured.get(&Point { arc, slew: *slew, load: *load }) {
-                Some(found) => row.push(figure.of(found)),
-                None => fail!("grid point {slew} fs, {load} aF of arc {arc} was never simulated"),
-            }
-        }
-        values.push(row);
+        values.push(axes.loads.iter().map(|load| Ok(figure.of(measured_at(measured, arc, *slew, *load)?))).collect::<Result<Vec<f64>>>()?);
     }
     Ok(Table { index_1: axes.slew_seconds(), index_2: axes.load_farads(), values })
 }
