@@ -295,10 +295,14 @@ table keeps those that the shift-domain change closed.
        1073.8 ps and 0.61 fF, where the fresh fall is 4.2 ps.
      - The floor is withdrawn. Each cell declares ``max_transition``, ``min_capacitance`` and
        ``max_capacitance`` per mode, chosen from the measured grid, and the relative shift holds
-       inside. A fresh delay at or below zero inside the domain is an error. The unseen points are
-       drawn inside the domain, per mode.
+       inside. A fresh delay is clear of zero when it is 2 ps or more and a 0.1 ps error on fresh and
+       aged moves the shift by at most 0.5 point. The second rule came from a second testbench
+       written apart from the project's code: with the 2 ps rule alone, at 1.5 ns and 1.30 fF (5.4 ps
+       fresh, +682% held high) it agreed with the library within 0.013 ps and read the shift 1.73
+       points apart. A fresh delay at or below zero inside the domain is an error. The unseen points
+       are drawn inside the domain, per mode.
      - ``shift_unseen``; the centre check; unit tests of ``shift_error_pt`` just past 0.5 point in
-       each sign and at a fresh delay of zero or less
+       each sign and at a fresh delay of zero or less, and of ``clearance`` just past each rule
      - yes
    * - TR6
      - serious

@@ -301,6 +301,9 @@ pub fn run_job(job: &Job, kit: &KitHeader, arcs: &[Arc], states: &[Vec<bool>]) -
 
 /// A fresh delay within the 2 ps arm of the delay bound can't be told from zero.
 pub const CLEAR_OF_ZERO_S: f64 = DELAY_FLOOR_S;
+/// What a delay is claimed to: halving the time step moves no delay by more than this.
+pub const DELAY_RESOLUTION_S: f64 = 0.1e-12;
+pub const SHIFT_BOUND_PT: f64 = 0.5; // the shift_unseen gate
 const EDGE_SNAP: f64 = 0.99;
 
 #[derive(Clone, Debug, PartialEq)]
@@ -332,34 +335,60 @@ fn measured_at<'a>(points: &'a BTreeMap<Point, Measured>, arc: usize, slew: i64,
     }
 }
 
-/// The least load index from which every fresh delay, of every arc at every slew up to
-/// `max_slew`, is clear of zero at that load and at every heavier one, and never below `floor`.
-pub fn clear_load(axes: &Axes, arcs: usize, fresh: &BTreeMap<Point, Measured>, max_slew: i64, floor: usize) -> Result<(usize, String)> {
+/// How far the fresh delay at one point stands clear of zero, in seconds: the fresh delay less the
+/// least that it must be. It must be 2 ps, and it must be large enough that an error of the delay
+/// resolution on both the fresh and the aged delay moves (aged - fresh) / fresh by at most the
+/// shift bound, which is 100 dt |aged - fresh| / fresh^2 <= 0.5 point.
+pub fn clearance(fresh: f64, aged: &[f64]) -> Result<f64> {
+    let mut needed = CLEAR_OF_ZERO_S;
+    for value in aged {
+        let least = (100.0 * DELAY_RESOLUTION_S * (value - fresh).abs() / SHIFT_BOUND_PT).sqrt();
+        needed = greatest([needed, least])?.unwrap();
+    }
+    if fresh.is_nan() {
+        fail!("a fresh delay is NaN");
+    }
+    Ok(fresh - needed)
+}
+
+/// The least load at which every fresh delay, of every arc and edge at every slew up to
+/// `max_slew`, stands clear of zero against every aged corner of the mode, at that load and every
+/// heavier axis point, and never below `floor`. Between axis points the edge is read linearly,
+/// rounded up to 10 aF; an axis point up to 1% above it is taken instead. With `on_axis` only axis
+/// points count.
+pub fn clear_load(axes: &Axes, arcs: usize, fresh: &BTreeMap<Point, Measured>, aged: &[(&str, &BTreeMap<Point, Measured>)], max_slew: i64, floor: i64, on_axis: bool) -> Result<Limit> {
     let slews: Vec<i64> = axes.slews.iter().copied().filter(|slew| *slew <= max_slew).collect();
-    let least_at = |load: i64| -> Result<(f64, Figure, i64)> {
-        let mut least: Option<(f64, Figure, i64)> = None;
+    // the least clearance over a load, with the point that sets it
+    let worst_at = |load: i64| -> Result<(f64, String)> {
+        let mut worst: Option<(f64, String)> = None;
         for arc in 0..arcs {
             for slew in &slews {
-                let found = measured_at(fresh, arc, *slew, load)?;
+                let reference = measured_at(fresh, arc, *slew, load)?;
                 for figure in [Figure::CellRise, Figure::CellFall] {
-                    let delay = figure.of(found);
-                    if delay.is_nan() {
-                        fail!("the fresh {} at {slew} fs, {load} aF is NaN", figure.name());
+                    let mut values = Vec::new();
+                    for (_, points) in aged {
+                        values.push(figure.of(measured_at(points, arc, *slew, load)?));
                     }
-                    if least.map_or(true, |(value, _, _)| delay < value) {
-                        least = Some((delay, figure, *slew));
+                    let value = clearance(figure.of(reference), &values)?;
+                    if worst.as_ref().map_or(true, |(least, _)| value < *least) {
+                        let shifts: Vec<String> = aged.iter().zip(&values).map(|((corner, _), aged)| format!("{corner} {:+.0}%", 100.0 * (aged - figure.of(reference)) / figure.of(reference))).collect();
+                        let mut words = format!("the fresh {} is {:.1} ps at {:.1} ps and {:.2} fF", figure.name(), figure.of(reference) * 1e12, *slew as f64 * 1e-3, load as f64 * 1e-3);
+                        if !shifts.is_empty() {
+                            words += &format!(" ({})", shifts.join(", "));
+                        }
+                        worst = Some((value, words));
                     }
                 }
             }
         }
-        least.ok_or_else(|| crate::error("no slew lies within the max_transition"))
+        worst.ok_or_else(|| crate::error("no slew lies within the max_transition"))
     };
     let mut first = axes.loads.len();
-    let mut below = None;
+    let mut below: Option<(usize, f64, String)> = None;
     for index in (0..axes.loads.len()).rev() {
-        let least = least_at(axes.loads[index])?;
-        if !(least.0 >= CLEAR_OF_ZERO_S) {
-            below = Some((index, least));
+        let (value, words) = worst_at(axes.loads[index])?;
+        if !(value >= 0.0) {
+            below = Some((index, value, words));
             break;
         }
         first = index;
@@ -367,22 +396,18 @@ pub fn clear_load(axes: &Axes, arcs: usize, fresh: &BTreeMap<Point, Measured>, m
     if first == axes.loads.len() {
         fail!("no load of the axis keeps every fresh delay clear of zero");
     }
-    let index = first.max(floor);
-    let (delay, figure, slew) = least_at(axes.loads[index])?;
-    let reason = match below {
-        _ if index > first => String::new(),
-        None => format!("the first load index; the least fresh delay there is {:.1} ps ({} at {:.1} ps)", delay * 1e12, figure.name(), slew as f64 * 1e-3),
-        Some((load, (value, figure, slew))) => format!(
-            "the fresh {} is {:.1} ps at {:.2} fF and {:.1} ps, within {:.0} ps of zero; {:.1} ps here",
-            figure.name(),
-            value * 1e12,
-            axes.loads[load] as f64 * 1e-3,
-            slew as f64 * 1e-3,
-            CLEAR_OF_ZERO_S * 1e12,
-            delay * 1e12
-        ),
+    let rule = format!("at least {:.0} ps, and 100 x {:.1} ps x |aged - fresh| / fresh^2 within {SHIFT_BOUND_PT} point", CLEAR_OF_ZERO_S * 1e12, DELAY_RESOLUTION_S * 1e12);
+    let (value, reason) = match below {
+        None => (axes.loads[first], format!("the first load index; {}", worst_at(axes.loads[first])?.1)),
+        Some((index, short, words)) => {
+            let (high, clear) = (axes.loads[first], worst_at(axes.loads[first])?.0);
+            let low = axes.loads[index];
+            let edge = if on_axis { high } else { ((low as f64 + short / (short - clear) * (high - low) as f64) as i64 + 9) / 10 * 10 };
+            let edge = axes.loads.iter().copied().filter(|load| *load >= edge && *load as f64 <= edge as f64 / EDGE_SNAP).min().unwrap_or(edge).min(high);
+            (edge, format!("{words}, which is not clear of zero ({rule})"))
+        }
     };
-    Ok((index, reason))
+    Ok(if floor > value { Limit { value: floor, reason: String::new() } } else { Limit { value, reason } })
 }
 
 /// The largest load at which the output transition of every arc, at every corner of the mode and
@@ -714,10 +739,12 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
             let corners: Vec<(&str, &BTreeMap<Point, Measured>)> = setup.corners.iter().map(|corner| (corner.name.as_str(), &result.measured[&(corner.name.clone(), cell.name.clone())])).collect();
             let max_capacitance = transition_load(axes, arcs, &corners, max_slew, last_round).map_err(|problem| crate::error(format!("{} in mode {}: {}", cell.name, fresh.mode, problem.0)))?;
             let (floor, floor_reason) = floors.get(&cell.name).cloned().unwrap_or((0, String::new()));
-            let floor = axes.loads.partition_point(|load| *load < floor);
             let fresh_points = &result.measured[&(fresh.name.clone(), cell.name.clone())];
-            let (index, reason) = clear_load(axes, arcs, fresh_points, max_slew, floor).map_err(|problem| crate::error(format!("{} at {}: {}", cell.name, fresh.name, problem.0)))?;
-            let min_capacitance = Limit { value: axes.loads[index], reason: if reason.is_empty() { floor_reason } else { reason } };
+            let aged: Vec<(&str, &BTreeMap<Point, Measured>)> = corners.iter().filter(|(name, _)| *name != fresh.name).copied().collect();
+            let mut min_capacitance = clear_load(axes, arcs, fresh_points, &aged, max_slew, floor, last_round).map_err(|problem| crate::error(format!("{} in mode {}: {}", cell.name, fresh.mode, problem.0)))?;
+            if min_capacitance.reason.is_empty() {
+                min_capacitance.reason = floor_reason;
+            }
             if !(min_capacitance.value < max_capacitance.value) {
                 fail!("{} in mode {}: min_capacitance {} aF ({}) is not below max_capacitance {} aF ({})", cell.name, fresh.mode, min_capacitance.value, min_capacitance.reason, max_capacitance.value, max_capacitance.reason);
             }
@@ -774,7 +801,10 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
             }
         }
         result.misses = misses;
-        let edges_on_axis = setup.cells.iter().all(|cell| result.axes[&cell.name].loads.contains(&result.domains[&cell.name].max_capacitance.value));
+        let edges_on_axis = setup.cells.iter().all(|cell| {
+            let (loads, domain) = (&result.axes[&cell.name].loads, &result.domains[&cell.name]);
+            loads.contains(&domain.min_capacitance.value) && loads.contains(&domain.max_capacitance.value)
+        });
         if (result.misses.is_empty() && edges_on_axis) || last_round {
             break;
         }
@@ -839,10 +869,11 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
                     moved = true;
                 }
             }
-            if !axes.loads.contains(&domain.max_capacitance.value) {
-                let edge = domain.max_capacitance.value;
-                axes.loads.insert(axes.loads.partition_point(|load| *load < edge), edge);
-                moved = true;
+            for edge in [domain.min_capacitance.value, domain.max_capacitance.value] {
+                if !axes.loads.contains(&edge) {
+                    axes.loads.insert(axes.loads.partition_point(|load| *load < edge), edge);
+                    moved = true;
+                }
             }
         }
         if grew.is_empty() && !moved {
@@ -1039,29 +1070,49 @@ mod tests {
     }
 
     #[test]
-    fn clear_load_keeps_every_fresh_delay_two_picoseconds_from_zero() {
+    fn clearance_just_past_each_rule() {
+        // 20 ps fresh and 40 ps aged: 100 x 0.1 ps x 20 ps / (20 ps)^2 is exactly the 0.5 point bound
+        let at = |fresh: f64, aged: &[f64]| clearance(fresh * 1e-12, &aged.iter().map(|value| value * 1e-12).collect::<Vec<_>>()).unwrap();
+        assert!(at(20.0, &[39.9]) > 0.0 && at(20.0, &[40.1]) < 0.0);
+        // an aged delay faster than fresh counts the same, and the worst corner rules in either order
+        assert!(at(20.0, &[-0.1]) < 0.0 && at(20.0, &[0.1]) > 0.0);
+        assert!(at(20.0, &[30.0, 40.1]) < 0.0 && at(20.0, &[40.1, 30.0]) < 0.0);
+        // with no shift the 2 ps rule stands
+        assert!(at(1.99, &[1.99]) < 0.0 && at(2.01, &[2.01]) > 0.0 && at(2.01, &[]) > 0.0);
+        assert!(clearance(f64::NAN, &[1e-11]).is_err());
+        assert!(clearance(2e-11, &[f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn clear_load_reads_the_edge_of_the_clear_loads() {
         let axes = small_axes();
+        let plain = |_: usize, j: usize| [30e-12, 50e-12, 100e-12][j];
         let healthy = |_: usize, j: usize| [20e-12, 40e-12, 90e-12][j];
-        // the slowest input falls 1.99 ps at the middle load: the domain starts at the heaviest
-        let just_under = grid(healthy, |i, j| if i == 2 { [-20e-12, 1.99e-12, 30e-12][j] } else { healthy(i, j) });
-        let (index, reason) = clear_load(&axes, 1, &just_under, 1_000_000, 0).unwrap();
-        assert_eq!(index, 2);
-        assert!(reason.contains("cell_fall is 2.0 ps at 10.00 fF"), "{reason}");
-        // at 2.01 ps the middle load is kept
-        let just_clear = grid(healthy, |i, j| if i == 2 { [-20e-12, 2.01e-12, 30e-12][j] } else { healthy(i, j) });
-        assert_eq!(clear_load(&axes, 1, &just_clear, 1_000_000, 0).unwrap().0, 1);
-        // the same with the rise low instead of the fall, so either edge can set the limit
-        let rise_low = grid(|i, j| if i == 2 { [-20e-12, 1.99e-12, 30e-12][j] } else { healthy(i, j) }, healthy);
-        assert_eq!(clear_load(&axes, 1, &rise_low, 1_000_000, 0).unwrap().0, 2);
-        // a max_transition below the slow row leaves it out, and a floor raises the limit
-        assert_eq!(clear_load(&axes, 1, &just_under, 100_000, 0).unwrap().0, 0);
-        assert_eq!(clear_load(&axes, 1, &just_clear, 1_000_000, 2).unwrap().0, 2);
-        // nothing clear, a missing point and a NaN all fail
-        assert!(clear_load(&axes, 1, &grid(|_, _| 1e-12, healthy), 1_000_000, 0).is_err());
-        let mut missing = just_clear.clone();
+        // the slowest input falls in -20, 10 and 60 ps fresh, and the held-high state in 10, 25 and
+        // 70 ps; at 10 fF the fall must be sqrt(100 x 0.1 ps x 15 ps / 0.5) = 17.32 ps, so the
+        // clearance is -7.32 ps there and 60 - 14.14 = 45.86 ps at 100 fF, and the edge lies at
+        // 10 + 7.32 / 53.18 x 90 = 22.39 fF
+        let fresh = grid(plain, |i, j| if i == 2 { [-20e-12, 10e-12, 60e-12][j] } else { healthy(i, j) });
+        let held1 = grid(plain, |i, j| if i == 2 { [10e-12, 25e-12, 70e-12][j] } else { healthy(i, j) });
+        let held0 = grid(plain, |i, j| if i == 2 { [-40e-12, 5e-12, 55e-12][j] } else { healthy(i, j) });
+        for aged in [[("held0", &held0), ("held1", &held1)], [("held1", &held1), ("held0", &held0)]] {
+            let limit = clear_load(&axes, 1, &fresh, &aged, 1_000_000, 0, false).unwrap();
+            assert_eq!(limit.value, 22_390);
+            assert!(limit.reason.contains("cell_fall is 10.0 ps at 1000.0 ps and 10.00 fF (held") && limit.reason.contains("held1 +150%"), "{}", limit.reason);
+        }
+        // on the last round the clear axis point, and a floor above the edge rules
+        assert_eq!(clear_load(&axes, 1, &fresh, &[("held1", &held1)], 1_000_000, 0, true).unwrap().value, 100_000);
+        assert_eq!(clear_load(&axes, 1, &fresh, &[("held1", &held1)], 1_000_000, 50_000, false).unwrap().value, 50_000);
+        // a max_transition below the slow row leaves it out, so the first load serves
+        let first = clear_load(&axes, 1, &fresh, &[("held1", &held1)], 100_000, 0, false).unwrap();
+        assert_eq!(first.value, 1_000);
+        assert!(first.reason.starts_with("the first load index"), "{}", first.reason);
+        // nothing clear, a missing point and a NaN fail
+        assert!(clear_load(&axes, 1, &grid(|_, _| 1e-12, healthy), &[], 1_000_000, 0, false).is_err());
+        let mut missing = held1.clone();
         missing.remove(&Point { arc: 0, slew: 100_000, load: 10_000 });
-        assert!(clear_load(&axes, 1, &missing, 1_000_000, 0).is_err());
-        assert!(clear_load(&axes, 1, &grid(healthy, |_, j| if j == 1 { f64::NAN } else { 50e-12 }), 1_000_000, 0).is_err());
+        assert!(clear_load(&axes, 1, &fresh, &[("held1", &missing)], 1_000_000, 0, false).is_err());
+        assert!(clear_load(&axes, 1, &grid(plain, |_, j| if j == 1 { f64::NAN } else { 50e-12 }), &[], 1_000_000, 0, false).is_err());
     }
 
     #[test]

@@ -64,22 +64,32 @@ each mode, shared by every corner of the mode, in Liberty's own attributes.
 | attribute | chosen from the measured grid | reason |
 |---|---|---|
 | `max_transition` (inputs) | the last slew index | no slower input was simulated |
-| `min_capacitance` (output) | the least load from which every fresh delay, of every arc at every slew up to `max_transition`, is at least 2 ps at that load and every heavier one | a fresh delay within the 2 ps arm of the delay bound can't be told from zero |
+| `min_capacitance` (output) | the least load from which every fresh delay, of every arc and edge at every slew up to `max_transition`, is clear of zero at that load and every heavier one | the relative shift is held to 0.5 point |
 | `max_capacitance` (output) | the largest load at which every output transition, at every corner of the mode and every slew up to `max_transition`, stays within the last slew index | a stage it drives is read inside its table |
 
-`max_capacitance` is first read linearly between the two loads that bracket the crossing, rounded
-down to 10 aF and added to the axis, and the next round simulates it. An axis point within 1% under
-the crossing is taken instead, so the edge gains no crowd of points. On the last round only an axis
-point counts. Where the relative shift still misses at centres inside the domain once no axis point
-can be added, `min_capacitance` moves above the missed cells and the report names the worst of them.
-No run has needed this yet.
+A fresh delay f is clear of zero when it is at least 2 ps, the arm of the delay bound within which a
+delay can't be told from zero, and when an error of 0.1 ps on both the fresh and the aged delay a
+moves the shift by at most the 0.5 point bound: 100 x 0.1 ps x |a - f| / f^2 <= 0.5, at every aged
+corner of the mode. The 0.1 ps is what the time step rule holds a delay to (halving the step moves
+no delay by more than that). The second rule comes from a probe. With only the 2 ps rule the nominal
+inv_1 domain reached 1.29 fF, and at 1.5 ns and 1.30 fF the fresh fall is 5.4 ps while the held-high
+state falls in 42.2 ps (+682%). A second testbench, written apart from the project's code, agreed
+with the library within 0.013 ps there and still read that shift 1.73 points apart. The shift
+gate passed at the project's own centres and unseen points, but only because both sides used the
+same deck.
 
-Raising `min_capacitance` costs less than cutting `max_transition`. The zero crossing lies at light
-loads, below the input capacitance of one inv_1 (2.11 fF at fresh_nominal in the shift-domain run), so no net that drives a gate
-breaks the limit, while the kit allows inputs up to 1.5 ns. The tables still run past the domain,
-and the delay check covers every grid cell, because signoff's arcs check reads the whole table. The
-writer refuses a cell whose tables break its domain, and the reader refuses a library that declares
-none.
+Both load limits are read linearly between the two axis points that bracket them (rounded to 10 aF towards
+the inside of the domain) and added to the axis, and the next round simulates them. An axis
+point within 1% inside the edge is taken instead, so the edge gains no crowd of points. On the last
+round only axis points count. Where the relative shift still misses at centres inside the domain
+once no axis point can be added, `min_capacitance` moves above the missed cells and the report names
+the worst of them. No run has needed this yet.
+
+Raising `min_capacitance` keeps the library whole where cutting `max_transition` would not. A cell
+loaded to its `max_capacitance` drives edges up to 1.5 ns, so a lower `max_transition` would make
+its own receivers break their limit. The tables still run past the domain, and the delay check
+covers every grid cell, because signoff's arcs check reads the whole table. The writer refuses a
+cell whose tables break its domain, and the reader refuses a library that declares none.
 
 The unseen points of each mode are drawn inside the domain that every cell of the mode shares, per
 unit of drive (`kilodaydrift unseen --mode nominal`), with points in the first and last load
