@@ -78,8 +78,8 @@ with the library within 0.013 ps there and still read that shift 1.73 points apa
 gate passed at the project's own centres and unseen points, but only because both sides used the
 same deck.
 
-Both load limits are read linearly between the two axis points that bracket them (rounded to 10 aF towards
-the inside of the domain) and added to the axis, and the next round simulates them. An axis
+Both load limits are read linearly between the two axis points that bracket them, rounded to 10 aF
+towards the inside of the domain, and added to the axis, and the next round simulates them. An axis
 point within 1% inside the edge is taken instead, so the edge gains no crowd of points. On the last
 round only axis points count. Where the relative shift still misses at centres inside the domain
 once no axis point can be added, `min_capacitance` moves above the missed cells and the report names
