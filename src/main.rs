@@ -180,6 +180,14 @@ fn shifts(root: &Path, options: &Options) -> Result<()> {
     Ok(())
 }
 
+/// The domain that every cell of a mode shares, from the built fresh library of the mode.
+fn mode_region(context: &Context, mode: &str) -> Result<verify::Region> {
+    let fresh = corners::corner(&context.root, &format!("fresh_{mode}"))?;
+    let library = kilodaydrift::liberty::reader::read(&context.library_path(&fresh.name))?;
+    let drives = context.cells.iter().map(|cell| (cell.name.clone(), cell.drive)).collect();
+    verify::Region::of_library(&library, &drives)
+}
+
 fn main_inner(arguments: &[String]) -> Result<()> {
     let root = std::env::current_dir().map_err(|problem| kilodaydrift::error(problem.to_string()))?;
     let options = options(arguments)?;
@@ -191,11 +199,7 @@ fn main_inner(arguments: &[String]) -> Result<()> {
             let Some(mode) = options.mode.as_deref() else {
                 fail!("unseen needs --mode nominal or --mode safe");
             };
-            let context = Context::load(&root, &options.family)?;
-            let fresh = corners::corner(&root, &format!("fresh_{mode}"))?;
-            let library = kilodaydrift::liberty::reader::read(&context.library_path(&fresh.name))?;
-            let drives = context.cells.iter().map(|cell| (cell.name.clone(), cell.drive)).collect();
-            let region = verify::Region::of_library(&library, &drives)?;
+            let region = mode_region(&Context::load(&root, &options.family)?, mode)?;
             let points = verify::draw_points(options.seed, options.count, &region)?;
             let path = verify::points_path(&root, &options.family, mode);
             write_text(&path, &verify::points_text(options.seed, mode, &points))?;
@@ -217,11 +221,8 @@ fn main_inner(arguments: &[String]) -> Result<()> {
             let drawn = match options.seed_given {
                 false => None,
                 true => {
-                    let fresh = corners::corner(&root, &format!("fresh_{}", bench.corner.mode))?;
-                    let library = kilodaydrift::liberty::reader::read(&context.library_path(&fresh.name))?;
-                    let drives = context.cells.iter().map(|cell| (cell.name.clone(), cell.drive)).collect();
                     println!("* a score on {} points drawn with seed {}, not the committed points; it gates nothing", options.count, options.seed);
-                    Some(verify::draw_points(options.seed, options.count, &verify::Region::of_library(&library, &drives)?)?)
+                    Some(verify::draw_points(options.seed, options.count, &mode_region(&context, &bench.corner.mode)?)?)
                 }
             };
             let outcome = verify::shift_unseen(&context, &bench, &listed, drawn)?;
