@@ -3,7 +3,7 @@
 Command `kilodaydrift characterise --family kdd_hvt --corners fresh_nominal,fresh_safe,aged_hold_nominal --config ci`
 (as `make test` runs it, here with 6 workers), then `kilodaydrift unseen --mode nominal` and
 `--mode safe` with the default seed 20261219, then `kilodaydrift verify unseen` at each corner, on
-2026-12-19, with the code of commit COMMIT. Every BTI parameter is assumed: bti_assumed.toml, status
+2026-12-19, with the code of commit 6ce00eb. Every BTI parameter is assumed: bti_assumed.toml, status
 assumed, sha256 9836edd92eb9082313186bc46e20ac12377654394c74e1cb70b5beb910167dfe.
 
 ## Domain
@@ -98,4 +98,11 @@ one offset of the library's own that was seen, and it cancels in the shift (0.07
 
 ## Time
 
-CI_TIME
+| step | 2 cores (`taskset -c 0,1`) |
+|---|---|
+| whole `.ci/run` on a clean clone with an empty HOME, at f6072a9 | 12.5 min |
+| characterisation of the CI sample | 594 s |
+| `cargo test` | 67 s in `tests/characterise.rs` (the forced miss with its bench, the literal deck, the stuck measure) and 10 s in `tests/wrapper_sign.rs`, builds aside |
+
+The same `.ci/run` with the 2 ps rule alone (commit 5cf9065, nominal inv_1 edge at 1.29 fF) took
+22.2 min on 2 cores. The first cells took 10.6 min.
