@@ -384,6 +384,7 @@ pub fn clear_load(axes: &Axes, arcs: usize, fresh: &BTreeMap<Point, Measured>, a
         worst.ok_or_else(|| crate::error("no slew lies within the max_transition"))
     };
     let mut first = axes.loads.len();
+    let mut clear = (f64::NAN, String::new()); // the worst at the least clear load
     let mut below: Option<(usize, f64, String)> = None;
     for index in (0..axes.loads.len()).rev() {
         let (value, words) = worst_at(axes.loads[index])?;
@@ -392,17 +393,17 @@ pub fn clear_load(axes: &Axes, arcs: usize, fresh: &BTreeMap<Point, Measured>, a
             break;
         }
         first = index;
+        clear = (value, words);
     }
     if first == axes.loads.len() {
         fail!("no load of the axis keeps every fresh delay clear of zero");
     }
     let rule = format!("at least {:.0} ps, and 100 x {:.1} ps x |aged - fresh| / fresh^2 within {SHIFT_BOUND_PT} point", CLEAR_OF_ZERO_S * 1e12, DELAY_RESOLUTION_S * 1e12);
     let (value, reason) = match below {
-        None => (axes.loads[first], format!("the first load index; {}", worst_at(axes.loads[first])?.1)),
+        None => (axes.loads[first], format!("the first load index; {}", clear.1)),
         Some((index, short, words)) => {
-            let (high, clear) = (axes.loads[first], worst_at(axes.loads[first])?.0);
-            let low = axes.loads[index];
-            let edge = if on_axis { high } else { ((low as f64 + short / (short - clear) * (high - low) as f64) as i64 + 9) / 10 * 10 };
+            let (low, high) = (axes.loads[index], axes.loads[first]);
+            let edge = if on_axis { high } else { ((low as f64 + short / (short - clear.0) * (high - low) as f64) as i64 + 9) / 10 * 10 };
             let edge = axes.loads.iter().copied().filter(|load| *load >= edge && *load as f64 <= edge as f64 / EDGE_SNAP).min().unwrap_or(edge).min(high);
             (edge, format!("{words}, which is not clear of zero ({rule})"))
         }

@@ -176,11 +176,7 @@ impl KitHeader {
         let pulling_resistance_unit = get("pulling_resistance_unit")?;
         unit_scale(&current_unit, "a", "current_unit", path)?;
         unit_scale(&pulling_resistance_unit, "ohm", "pulling_resistance_unit", path)?;
-        let default_max_transition = match attributes.get("default_max_transition") {
-            None => None,
-            Some(_) => Some(number("default_max_transition")? * unit_scale(&get("time_unit")?, "s", "time_unit", path)?),
-        };
-        let header = KitHeader {
+        let mut header = KitHeader {
             source: path.to_path_buf(),
             time_scale: unit_scale(&time_unit, "s", "time_unit", path)?,
             voltage_scale: unit_scale(&voltage_unit, "v", "voltage_unit", path)?,
@@ -201,8 +197,11 @@ impl KitHeader {
             slew_lower_threshold_pct_fall: number(THRESHOLD_KEYS[6])?,
             slew_upper_threshold_pct_fall: number(THRESHOLD_KEYS[7])?,
             slew_derate_from_library: number(THRESHOLD_KEYS[8])?,
-            default_max_transition,
+            default_max_transition: None,
         };
+        if attributes.contains_key("default_max_transition") {
+            header.default_max_transition = Some(number("default_max_transition")? * header.time_scale);
+        }
         if header.voltage_scale != 1.0 {
             fail!("{}: voltage_unit {} is not 1V, which the writer assumes", path.display(), header.voltage_unit);
         }

@@ -9,7 +9,6 @@ use crate::liberty::kit::KitHeader;
 use crate::liberty::{reader, LibCell, Library, Table};
 use crate::{fail, greatest, read_text, spice, write_text, Result};
 
-pub const SHIFT_LIMIT_PT: f64 = 0.5;
 const EDGE_GAP: f64 = 1.05;
 const DRAWS_PER_POINT: usize = 1000;
 
@@ -94,14 +93,15 @@ impl Region {
     }
 
     pub fn holds(&self, point: &Unseen) -> bool {
-        point.slew >= SLEW_MIN_S && point.slew < self.max_transition && point.load > self.min_capacitance && point.load < self.max_capacitance
+        point.slew > SLEW_MIN_S && point.slew < self.max_transition && point.load > self.min_capacitance && point.load < self.max_capacitance
     }
 }
 
 /// Draws `count` points log-uniform over the domain: two in the last slew interval of the base grid
 /// that the domain keeps, two in its last load interval, one in both, two in its first load interval,
-/// one in that and the last slew interval (where the fresh fall nears zero), the rest anywhere inside. A base line within 5% of a domain edge bounds no interval of its own.
-/// Each point is rounded to 0.1 ps and 0.01 fF and lies on no axis line.
+/// one in that and the last slew interval (where the fresh fall nears zero), the rest anywhere
+/// inside. A base line within 5% of a domain edge bounds no interval of its own. Each point is
+/// rounded to 0.1 ps and 0.01 fF and lies on no axis line.
 pub fn draw_points(seed: u64, count: usize, region: &Region) -> Result<Vec<Unseen>> {
     let base = Axes::base(1.0);
     let slews = base.slew_seconds();
@@ -130,7 +130,7 @@ pub fn draw_points(seed: u64, count: usize, region: &Region) -> Result<Vec<Unsee
         let (slew_low, slew_high, load_low, load_high) = regions.get(points.len()).cloned().unwrap_or((low_slew, high_slew, low_load, high_load));
         let point = Unseen { slew: (draw.within(slew_low, slew_high) * 1e13).round() / 1e13, load: (draw.within(load_low, load_high) * 1e17).round() / 1e17 };
         let on_base = slews.iter().any(|value| (value - point.slew).abs() < 1e-16) || loads.iter().any(|value| (value - point.load).abs() < 1e-19);
-        if region.holds(&point) && point.slew > SLEW_MIN_S && !on_base && !region.on_a_line(&point) {
+        if region.holds(&point) && !on_base && !region.on_a_line(&point) {
             points.push(point);
         }
     }
