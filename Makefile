@@ -11,6 +11,6 @@ run: build
 
 test: build
 	$(CARGO) test --release --locked
-	$(KILODAYDRIFT) characterise --family kdd_hvt --corners fresh_nominal,fresh_safe,aged_hold_nominal --config ci
-	tcl/read_library.sh build/liberty/kdd_hvt__aged_hold_nominal.lib
+	$(KILODAYDRIFT) characterise --family kdd_hvt --corners fresh_nominal,fresh_safe,aged_hold_nominal,aged_hold_nominal_min --config ci
 	signoff run signoff/ci.toml
+	signoff run signoff/ci_static.toml

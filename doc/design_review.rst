@@ -132,10 +132,10 @@ Each was checked here with the shortest run that shows it, where a run serves.
        device does not bound a held state.
      - A static aged corner is simulated once per held input state, each a corner of its own that
        signoff judges against its own netlist, and the library of the static corner takes each table
-       entry as the slowest of them. The ``held_state`` row holds that library to the slowest held
+       entry as the slowest of them. The ``static_unseen`` row holds that library to the slowest held
        state at the unseen points.
-     - ``held_state`` and ``delay_unseen`` rows of ``signoff/ci.toml`` at fresh_nominal; corners
-       ``aged_hold_nominal_held0`` and ``_held1``
+     - signoff's ``arcs`` on corners ``aged_hold_nominal_held0`` and ``_held1`` of ``signoff/ci.toml``;
+       ``static_unseen`` in ``signoff/ci_static.toml``
      - yes
    * - SR3
      - serious
@@ -219,10 +219,13 @@ kdd_hvt inverter at 85 C. The findings and what was done with each follow.
        1.5 ns and 0.5 fF falls in -45.06 ps held low against -23.38 ps fresh, and rises in 191.38 ps
        held high against 213.64 ps fresh, so neither the envelope nor the fresh library bounds the
        fastest aged state for a hold check.
-     - A per-entry minimum library over the held states and fresh, read by OpenSTA as the min
-       library and held one-sided to the fastest held state.
-     - min-library bench and one OpenSTA hold check (pending ``kdd:part:min_library``)
-     - no
+     - A fastest-of library (``aged_hold_nominal_min``) takes each entry as the fastest of the held
+       states and fresh. It is a bound for a cell whose held state is unknown, because a timed path
+       takes each instance's own held-state cell.
+     - ``static_unseen`` in ``signoff/ci_static.toml`` at ``aged_hold_nominal_min``, against the
+       fastest of the held states and fresh in ngspice; an OpenSTA hold check with the paths (pending
+       ``kdd:part:paths``)
+     - library yes, hold check no
    * - RR2
      - serious
      - aged_hold_safe would still stress every device. inv_1 at 1.30 V, 1.5 ns and 0.5 fF falls 25.38%
@@ -259,10 +262,11 @@ kdd_hvt inverter at 85 C. The findings and what was done with each follow.
      - minor
      - Held corners by input-state index differ between cells with 2, 4 and 8 states, and signoff
        judges every cell at every corner; the envelope is in no signoff corner.
-     - One configuration per input count; an own check that OpenSTA and Yosys read the envelope.
-     - ``tcl/read_library.sh`` in ``make test``; configurations per input count with the family
-       configurations (pending ``kdd:part:family_configs``)
-     - read check yes
+     - One configuration per input count. The slowest-of and fastest-of libraries stand in a
+       configuration of their own, in which signoff's ``liberty`` check reads them with OpenSTA and Yosys.
+     - ``signoff/ci_static.toml``; configurations per input count with the family configurations
+       (pending ``kdd:part:family_configs``)
+     - read check yes, per input count no
    * - RR7
      - minor
      - The plan change did not say that the centre check runs on every held state; before refinement
@@ -275,8 +279,9 @@ kdd_hvt inverter at 85 C. The findings and what was done with each follow.
 Review of the changes after the first cells
 -------------------------------------------
 
-These findings come from the "Review of the changes after the first cells" in the design review. The
-table keeps those that the shift-domain change closed.
+These findings come from the "Review of the changes after the first cells" in the design review. They
+were found by reading the requirements and the changed plan, and TR6 and TR7 also by reading the first
+cells' code and by a probe at 24 points drawn with a new seed.
 
 .. list-table::
    :header-rows: 1
@@ -288,6 +293,35 @@ table keeps those that the shift-domain change closed.
      - Fix
      - Covered by
      - Exists
+   * - TR1
+     - serious
+     - An inv_1 chain held low ages the pfets of odd stages and the nfets of even stages, so on a rising
+       input every stage is at or below its fresh delay, while the slowest-of library takes each edge
+       from its slower held state. The path is timed at least 15.9% slow against ngspice's 0% or less.
+     - Timed paths never read the slowest-of or the fastest-of library. The held vector is propagated
+       along the path, and each instance takes the cell of its own held state as a variant. The two
+       bounds are judged cell by cell (``static_unseen``).
+     - ``path_delay`` and ``path_shift`` on a held chain (pending ``kdd:part:paths``); ``static_unseen``
+       in ``signoff/ci_static.toml`` for the bounds
+     - bounds yes, paths no
+   * - TR2
+     - serious
+     - About 116 core seconds per timing group and corner, with refinement to 18 x 15 and the centre
+       checks, put a four-cell CI sample at 71 to 82 minutes on 2 cores. ``reset`` rebuilds the circuit,
+       so pipe mode with ``alterparam`` and ``reset`` saves less than planned.
+     - The CI sample is inv_1 and nand2_1. Shifts, edges and loads change by ``alter`` without
+       ``reset``. Budgets are restated from the measured figure.
+     - CI time on 2 cores in each run summary; one ngspice process per cell and mode with the repair of
+       the characteriser's process count
+     - CI time yes, one process no
+   * - TR3
+     - serious
+     - A variant keyed by its most stressed device's duty names an inverter after a nand2 (nfet 0.75,
+       pfet 0.25) and one after a nor2 (0.25, 0.75) alike, and their rises differ by about 7% at 1.30 V.
+       A duty tolerance of 0.05 leaves about 0.6 point of path shift.
+     - Variants are keyed by the whole vector of device duties, rounded to 0.02.
+     - ``path_shift`` on a mixed path (pending ``kdd:part:paths`` and ``kdd:engine:signal_probability``)
+     - no
    * - TR4
      - serious
      - The floored figure (aged - fresh) / max(fresh, 40 ps) lets 0.2 ps of error pass at a fresh
@@ -304,6 +338,16 @@ table keeps those that the shift-domain change closed.
      - ``shift_unseen``; the centre check; unit tests of ``shift_error_pt`` just past 0.5 point in
        each sign and at a fresh delay of zero or less, and of ``clearance`` just past each rule
      - yes
+   * - TR5
+     - minor
+     - CI would run ``kitref.toml`` whole with two of its five cells built, and a permanent 'tool:' row
+       for the slowest-of library would bar every release.
+     - A kit-reference configuration of CI's own. The slowest-of and fastest-of libraries take
+       signoff's bench route, in which a bench with binding rows stands in for the logic and arcs
+       checks while signoff still reads the library.
+     - ``signoff/ci_static.toml``, whose ``static`` bench reads signoff's netlist file for held state 0;
+       ``signoff/kitref_ci.toml`` (pending ``kdd:part:kit_reference``)
+     - bounds yes, kit reference no
    * - TR6
      - serious
      - At 150 fF the fresh_safe inv_1 rises in 2.98 ns, past the 1.5 ns slew axis, so a stage it
@@ -321,5 +365,5 @@ table keeps those that the shift-domain change closed.
      - Axis points are added only when another round simulates them. A cell that misses is left out
        of that corner's library under the configuration's key, and the rest is written. The worst
        error is taken with ``greatest``. ``verify`` treats a listed left-out cell as absent.
-     - ``forced_miss_leaves_the_cell_out_and_verify_judges_the_rest`` in ``tests/characterise.rs``
+     - ``missed_cells_are_left_out_with_their_worst_error`` in ``src/flow.rs``; ``cell_without_a_domain_is_left_out_and_verify_judges_the_rest`` in ``tests/characterise.rs`` (a 3 x 3 grid on which inv_4 has no domain)
      - yes

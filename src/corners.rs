@@ -3,9 +3,16 @@ use std::path::Path;
 use crate::mission::Mission;
 use crate::{fail, Result};
 
+/// A library taken per table entry from other corners' measurements, with no netlist of its own.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Bound {
+    Slowest, // the slowest of the held states
+    Fastest, // the fastest of the held states and fresh, for hold checks
+}
+
 /// One library corner: a state (fresh, or aged by a mission) at one mode's supply and temperature.
-/// A static mode holds each input at one level, so its aged corner is the envelope of one corner
-/// per held input state, and only those are simulated.
+/// A static mode holds each input at one level, so only its held-state corners are simulated, and
+/// its aged corner and its _min corner are bounds taken from them.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Corner {
     pub name: String,
@@ -16,6 +23,7 @@ pub struct Corner {
     pub temp: f64,
     pub static_mode: bool,
     pub held: Option<usize>, // the held input state, by the cell's state index
+    pub bound: Option<Bound>,
 }
 
 impl Corner {
@@ -23,15 +31,28 @@ impl Corner {
         self.mission.is_some()
     }
 
-    /// Aged in a static mode with no held state of its own: its library is the slowest of the held states.
-    pub fn is_envelope(&self) -> bool {
-        self.is_aged() && self.static_mode && self.held.is_none()
+    /// Taken from other corners per table entry, so it has no netlist and is never simulated.
+    pub fn is_bound(&self) -> bool {
+        self.bound.is_some()
     }
 
-    pub fn base_name(&self) -> &str {
-        self.name.split("_held").next().unwrap_or(&self.name)
+    /// The static corner that a held state or a bound belongs to (aged_hold_nominal).
+    pub fn static_name(&self) -> &str {
+        let name = self.name.split("_held").next().unwrap_or(&self.name);
+        name.strip_suffix(FASTEST_SUFFIX).unwrap_or(name)
+    }
+
+    /// Whether this corner's measurements enter a bound: its held states, and fresh for the fastest.
+    pub fn enters(&self, bound: &Corner) -> bool {
+        match bound.bound {
+            Some(Bound::Slowest) => self.held.is_some() && self.static_name() == bound.static_name(),
+            Some(Bound::Fastest) => (self.held.is_some() && self.static_name() == bound.static_name()) || (!self.is_aged() && self.mode == bound.mode),
+            None => false,
+        }
     }
 }
+
+const FASTEST_SUFFIX: &str = "_min";
 
 pub const ALL: [(&str, Option<&str>, &str); 6] = [
     ("fresh_nominal", None, "nominal"),
@@ -43,14 +64,15 @@ pub const ALL: [(&str, Option<&str>, &str); 6] = [
 ];
 
 /// Corners built so far. The orbit corners and aged_hold_safe need the AC sums of the engine.
-pub const BUILT: [&str; 3] = ["fresh_nominal", "fresh_safe", "aged_hold_nominal"];
+pub const BUILT: [&str; 4] = ["fresh_nominal", "fresh_safe", "aged_hold_nominal", "aged_hold_nominal_min"];
 
 pub fn held_name(base: &str, state: usize) -> String {
     format!("{base}_held{state}")
 }
 
 /// Reads a corner's supply and temperature from the shipped missions, whose modes must agree.
-/// A name such as aged_hold_nominal_held1 is that static corner with input state 1 held.
+/// A name such as aged_hold_nominal_held1 is that static corner with input state 1 held, and
+/// aged_hold_nominal_min is its fastest-of bound.
 pub fn corner(root: &Path, name: &str) -> Result<Corner> {
     let (base, held) = match name.split_once("_held") {
         Some((base, state)) => match state.parse::<usize>() {
@@ -58,6 +80,11 @@ pub fn corner(root: &Path, name: &str) -> Result<Corner> {
             Err(_) => fail!("corner '{name}' names no held state number"),
         },
         None => (name, None),
+    };
+    let (base, fastest) = match base.strip_suffix(FASTEST_SUFFIX) {
+        Some(base) if held.is_none() => (base, true),
+        Some(_) => fail!("corner '{name}' is both a held state and a fastest-of bound"),
+        None => (base, false),
     };
     let Some((_, mission, mode)) = ALL.iter().find(|(corner, _, _)| *corner == base) else {
         fail!("no corner is named '{name}'");
@@ -80,8 +107,16 @@ pub fn corner(root: &Path, name: &str) -> Result<Corner> {
     if held.is_some() && !static_mode {
         fail!("corner '{name}' holds an input state, and only an aged corner of a static mode has held states");
     }
+    if fastest && !static_mode {
+        fail!("corner '{name}' is a fastest-of bound, and only an aged corner of a static mode has one");
+    }
+    let bound = match (static_mode, held, fastest) {
+        (true, None, false) => Some(Bound::Slowest),
+        (true, None, true) => Some(Bound::Fastest),
+        _ => None,
+    };
     let (vdd, temp) = condition.unwrap();
-    Ok(Corner { name: name.to_string(), mission: mission.map(str::to_string), mode: mode.to_string(), process: "tt".into(), vdd, temp, static_mode, held })
+    Ok(Corner { name: name.to_string(), mission: mission.map(str::to_string), mode: mode.to_string(), process: "tt".into(), vdd, temp, static_mode, held, bound })
 }
 
 #[cfg(test)]
@@ -97,10 +132,21 @@ mod tests {
         let fresh = corner(root(), "fresh_safe").unwrap();
         assert_eq!((fresh.vdd, fresh.temp, fresh.is_aged()), (1.3, 85.0, false));
         let hold = corner(root(), "aged_hold_nominal").unwrap();
-        assert!(hold.is_envelope() && hold.static_mode);
+        assert!(hold.bound == Some(Bound::Slowest) && hold.static_mode);
         let held = corner(root(), "aged_hold_nominal_held1").unwrap();
-        assert_eq!((held.held, held.is_envelope(), held.base_name()), (Some(1), false, "aged_hold_nominal"));
+        assert_eq!((held.held, held.is_bound(), held.static_name()), (Some(1), false, "aged_hold_nominal"));
+        let fastest = corner(root(), "aged_hold_nominal_min").unwrap();
+        assert_eq!((fastest.bound, fastest.held, fastest.static_name()), (Some(Bound::Fastest), None, "aged_hold_nominal"));
         assert!(!corner(root(), "aged_orbit_nominal").unwrap().static_mode);
+    }
+
+    #[test]
+    fn bounds_take_their_held_states_and_the_fastest_takes_fresh() {
+        let [fresh, safe, held, slowest, fastest] = ["fresh_nominal", "fresh_safe", "aged_hold_nominal_held0", "aged_hold_nominal", "aged_hold_nominal_min"].map(|name| corner(root(), name).unwrap());
+        assert!(held.enters(&slowest) && held.enters(&fastest));
+        assert!(!fresh.enters(&slowest) && fresh.enters(&fastest));
+        assert!(!safe.enters(&fastest) && !slowest.enters(&fastest) && !fastest.enters(&slowest));
+        assert!(!held.enters(&fresh));
     }
 
     #[test]
@@ -109,5 +155,9 @@ mod tests {
         assert!(corner(root(), "aged_hold_nominal_heldx").is_err());
         assert!(corner(root(), "aged_orbit_nominal_held0").is_err());
         assert!(corner(root(), "fresh_nominal_held0").is_err());
+        assert!(corner(root(), "fresh_nominal_min").is_err());
+        assert!(corner(root(), "aged_orbit_nominal_min").is_err());
+        assert!(corner(root(), "aged_hold_nominal_min_held0").is_err());
+        assert!(corner(root(), "aged_hold_nominal_held0_min").is_err());
     }
 }

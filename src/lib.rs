@@ -5,6 +5,7 @@ pub mod flow;
 pub mod jobs;
 pub mod liberty;
 pub mod mission;
+pub mod pending;
 pub mod spice;
 pub mod verify;
 
@@ -62,6 +63,18 @@ pub fn write_text(path: &std::path::Path, text: &str) -> Result<()> {
     std::fs::write(path, text).map_err(|problem| Error(format!("{}: {}", path.display(), problem)))
 }
 
+/// 1-based line and column (in characters) of a byte offset.
+pub fn line_and_column(text: &str, offset: usize) -> (usize, usize) {
+    let mut offset = offset.min(text.len());
+    while !text.is_char_boundary(offset) {
+        offset -= 1;
+    }
+    let before = &text[..offset];
+    let line = before.matches('\n').count() + 1;
+    let start = before.rfind('\n').map_or(0, |newline| newline + 1);
+    (line, before[start..].chars().count() + 1)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -73,6 +86,15 @@ mod tests {
         assert_eq!(least([0.035, 0.0599]).unwrap(), Some(0.035));
         assert_eq!(least([0.0599, 0.035]).unwrap(), Some(0.035));
         assert_eq!(greatest(Vec::<f64>::new()).unwrap(), None);
+    }
+
+    #[test]
+    fn positions_count_lines_and_characters_from_one() {
+        let text = "a = 1\nbé = x\n";
+        assert_eq!(line_and_column(text, 0), (1, 1));
+        assert_eq!(line_and_column(text, 6), (2, 1));
+        assert_eq!(line_and_column(text, 11), (2, 5));
+        assert_eq!(line_and_column(text, 999), (3, 1));
     }
 
     #[test]

@@ -14,8 +14,10 @@ const USAGE: &str = "usage:
   kilodaydrift unseen [--family F] --mode M [--seed N] [--count K]
                                                      draws the unseen points inside the built domain of mode M
   kilodaydrift verify unseen [--family F] [--corner C] [--seed N --count K]
-                                                     libraries against ngspice at the unseen points; with
+                                                     an aged corner's library against ngspice at the unseen
+                                                     points, in shift and, for a bound, in delay; with
                                                      --seed, at a fresh draw, as a score
+  kilodaydrift pending check                         the classes of signoff/pending's keys
 Workers default to the number of cores; KILODAYDRIFT_JOBS sets them.";
 
 const DEFAULT_SEED: u64 = 20261219;
@@ -88,12 +90,12 @@ fn characterise(root: &Path, options: &Options) -> Result<()> {
     report += "\n| aged corner | cell | least rise shift on the grid | least fall shift on the grid |\n|---|---|---|---|\n";
     for (mode, group) in done.modes.iter().zip(done.corners.chunk_by(|a, b| a.mode == b.mode)) {
         for corner in group.iter().filter(|corner| corner.is_aged()) {
-            for cell in &context.cells {
+            for cell in context.cells.iter().filter(|cell| !mode.no_domain.contains_key(&cell.name)) {
                 let aged = characterise::lib_cell(cell, corner, mode)?;
                 let fresh = characterise::lib_cell(cell, &group[0], mode)?;
                 let least = |pick: &dyn Fn(&kilodaydrift::liberty::TimingArc) -> &kilodaydrift::liberty::Table| -> Result<f64> {
-                    let shifts = aged.arcs.iter().zip(&fresh.arcs).flat_map(|(old, new)| {
-                        pick(old).values.iter().flatten().zip(pick(new).values.iter().flatten()).map(|(a, f)| 100.0 * (a - f) / f.abs()).collect::<Vec<_>>()
+                    let shifts = aged.arcs.iter().zip(&fresh.arcs).flat_map(|(aged_arc, fresh_arc)| {
+                        pick(aged_arc).values.iter().flatten().zip(pick(fresh_arc).values.iter().flatten()).map(|(a, f)| 100.0 * (a - f) / f.abs()).collect::<Vec<_>>()
                     });
                     Ok(kilodaydrift::least(shifts)?.unwrap_or(f64::NAN))
                 };
@@ -130,6 +132,9 @@ fn characterise(root: &Path, options: &Options) -> Result<()> {
             report += &format!("| {} | {cell} | min_capacitance | {:.2} fF | {} |\n", group[0].mode, domain.min_capacitance.value as f64 * 1e-3, domain.min_capacitance.reason);
             report += &format!("| {} | {cell} | max_capacitance | {:.2} fF | {} |\n", group[0].mode, domain.max_capacitance.value as f64 * 1e-3, domain.max_capacitance.reason);
         }
+        for (cell, reason) in &mode.no_domain {
+            report += &format!("| {} | {cell} | none | | {reason} |\n", group[0].mode);
+        }
     }
     report += "\n| mode | cell | input slew axis (ps) | load axis (fF) |\n|---|---|---|---|\n";
     for (mode, group) in done.modes.iter().zip(done.corners.chunk_by(|a, b| a.mode == b.mode)) {
@@ -160,11 +165,11 @@ fn shifts(root: &Path, options: &Options) -> Result<()> {
     let mut aged = Vec::new();
     for name in corners::BUILT {
         let corner = corners::corner(root, name)?;
-        if corner.is_envelope() {
+        if corner.bound == Some(corners::Bound::Slowest) {
             for state in 0..context.held_states()? {
                 aged.push(corners::corner(root, &corners::held_name(name, state))?);
             }
-        } else if corner.is_aged() {
+        } else if corner.is_aged() && !corner.is_bound() {
             aged.push(corner);
         }
     }
@@ -225,21 +230,25 @@ fn main_inner(arguments: &[String]) -> Result<()> {
                     Some(verify::draw_points(options.seed, options.count, &mode_region(&context, &bench.corner.mode)?)?)
                 }
             };
-            let outcome = verify::shift_unseen(&context, &bench, &listed, drawn)?;
+            let outcome = verify::unseen(&context, &bench, &listed, drawn)?;
             let table = verify::write_rows(&bench, "unseen.csv", &outcome.rows)?;
             println!("* every point is in {}", table.display());
             for note in &outcome.notes {
                 println!("* {note}");
             }
-            println!("delay_error_ratio = {:.4}", outcome.delay_ratio);
+            match outcome.bound_ratio {
+                Some(ratio) => println!("static_error_ratio = {ratio:.4}"),
+                None => println!("* {} has a netlist of its own, so signoff's arcs check judges its delays and no delay is compared here", bench.corner.name),
+            }
             match outcome.shift_points {
                 Some(points) => println!("shift_error_pt = {points:.4}"),
-                None => println!("* no aged library of this mode is built, so no shift is compared"),
+                None => fail!("no shift was compared at {}", bench.corner.name),
             }
-            match outcome.held_ratio {
-                Some(ratio) => println!("held_state_ratio = {ratio:.4}"),
-                None => println!("* no library here is the envelope of held states"),
-            }
+            Ok(())
+        }
+        ["pending", "check"] => {
+            let keys = kilodaydrift::pending::check(&root)?;
+            println!("signoff/pending: {} rows, each of a class that may stand there", keys.len());
             Ok(())
         }
         _ => fail!("{USAGE}"),

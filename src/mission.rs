@@ -95,8 +95,8 @@ impl Mission {
         let parsed: MissionFile = match toml::from_str(&text) {
             Ok(parsed) => parsed,
             Err(problem) => {
-                let line = problem.span().map(|span| line_of(&text, span.start)).unwrap_or(0);
-                fail!("{file}:{line}: not a readable mission profile: {}", problem.message());
+                let (line, column) = crate::line_and_column(&text, problem.span().map_or(0, |span| span.start));
+                fail!("{file}:{line}:{column}: not a readable mission profile: {}", problem.message());
             }
         };
         let check = |value: &Spanned<f64>, key: &str, ok: bool, rule: &str| -> Result<f64> {

@@ -66,13 +66,13 @@ fn aged_delay_matches_a_literal_deck() {
 }
 
 #[test]
-fn forced_miss_leaves_the_cell_out_and_verify_judges_the_rest() {
-    // inv_1 starts on the refined axes of the committed fresh_safe sample, and inv_4 on a 3 x 3
-    // grid; with a single round nothing is refined, so inv_4 misses and must be left out.
+fn cell_without_a_domain_is_left_out_and_verify_judges_the_rest() {
+    // inv_1 starts on the refined axes of the committed fresh_nominal sample, and inv_4 on a 3 x 3
+    // grid; with a single round nothing is refined, so inv_4 has no domain and must be left out.
     let mut context = Context::load(root(), "kdd_hvt").unwrap();
     let scratch = scratch("forced-miss");
     context.build = scratch.join("build");
-    let sample = reader::read(&root().join("liberty/samples/kdd_hvt__fresh_safe.lib")).unwrap();
+    let sample = reader::read(&root().join("liberty/samples/kdd_hvt__fresh_nominal.lib")).unwrap();
     let inv_1 = sample.cells.iter().find(|cell| cell.name == "kdd_hvt__inv_1").unwrap();
     let axes = |table: &kilodaydrift::liberty::Table| Axes { slews: table.index_1.iter().map(|slew| (slew * 1e15).round() as i64).collect(), loads: table.index_2.iter().map(|load| (load * 1e18).round() as i64).collect() };
     let coarse = Axes { slews: log_axis(SLEW_MIN_S, SLEW_MAX_S, 3, 1e-15), loads: log_axis(LOAD_MIN_F * 4.0, LOAD_MAX_F * 4.0, 3, 1e-18) };
@@ -80,23 +80,26 @@ fn forced_miss_leaves_the_cell_out_and_verify_judges_the_rest() {
     let mut run = Run::new(kilodaydrift::jobs::workers(), false, "ci");
     run.rounds = 1;
     run.start = Some(start);
-    let done = flow::characterise(&context, &["fresh_safe".to_string()], &run).unwrap();
+    let done = flow::characterise(&context, &["aged_hold_nominal_held0".to_string()], &run).unwrap();
 
-    assert_eq!(done.left_out.len(), 1, "{:?}", done.left_out);
-    assert!(done.left_out[0].starts_with("ci:liberty:kdd_hvt__inv_4/fresh_safe/present "), "{}", done.left_out[0]);
-    assert!(done.left_out[0].contains("after 1 rounds"), "{}", done.left_out[0]);
-    let written = reader::read(&context.library_path("fresh_safe")).unwrap();
+    // on 2, 34.6 and 600 fF no load of inv_4 is both clear of zero and within the slew axis
+    assert_eq!(done.left_out.len(), 2, "{:?}", done.left_out);
+    assert!(done.left_out[0].starts_with("ci:liberty:kdd_hvt__inv_4/fresh_nominal/present "), "{}", done.left_out[0]);
+    assert!(done.left_out[1].starts_with("ci:liberty:kdd_hvt__inv_4/aged_hold_nominal_held0/present "), "{}", done.left_out[1]);
+    assert!(done.left_out[0].contains("domain in mode nominal is empty after 1 rounds"), "{}", done.left_out[0]);
+    let written = reader::read(&context.library_path("aged_hold_nominal_held0")).unwrap();
     assert_eq!(written.cells.iter().map(|cell| cell.name.as_str()).collect::<Vec<_>>(), ["kdd_hvt__inv_1"]);
     assert_eq!(done.modes[0].axes["kdd_hvt__inv_4"], coarse, "no axis point is added without a round to simulate it");
 
     // the bench judges inv_1 and names inv_4 as absent; unlisted, the absence is an error
-    let corner = corners::corner(root(), "fresh_safe").unwrap();
-    let bench = Bench { header: spice::header("tt", corner.vdd, corner.temp).unwrap(), corner, folder: scratch.join("verify") };
-    let listed: BTreeSet<(String, String)> = [("kdd_hvt__inv_4".to_string(), "fresh_safe".to_string())].into();
-    let outcome = verify::shift_unseen(&context, &bench, &listed, None).unwrap();
-    assert!(outcome.delay_ratio <= 1.0, "{}", outcome.delay_ratio);
+    let corner = corners::corner(root(), "aged_hold_nominal_held0").unwrap();
+    let bench = Bench { header: spice::header("tt", corner.vdd, corner.temp).unwrap(), corner, folder: scratch.join("verify"), netlist: None };
+    let listed: BTreeSet<(String, String)> = ["fresh_nominal", "aged_hold_nominal_held0"].iter().map(|corner| ("kdd_hvt__inv_4".to_string(), corner.to_string())).collect();
+    let outcome = verify::unseen(&context, &bench, &listed, None).unwrap();
+    assert!(outcome.bound_ratio.is_none(), "a corner with a netlist is judged in shift only");
+    assert!(outcome.shift_points.unwrap() <= 0.5, "{:?}", outcome.shift_points);
     assert!(outcome.notes.iter().any(|note| note.contains("kdd_hvt__inv_4")), "{:?}", outcome.notes);
     assert!(outcome.rows.iter().any(|row| row.contains("kdd_hvt__inv_1")) && !outcome.rows.iter().any(|row| row.contains("kdd_hvt__inv_4")));
-    assert!(verify::shift_unseen(&context, &bench, &BTreeSet::new(), None).unwrap_err().0.contains("kdd_hvt__inv_4"));
+    assert!(verify::unseen(&context, &bench, &BTreeSet::new(), None).unwrap_err().0.contains("kdd_hvt__inv_4"));
     std::fs::remove_dir_all(&scratch).ok();
 }

@@ -34,7 +34,7 @@ fn library() -> Library {
         min_capacitance: 1.29e-15,
         max_capacitance: 148.31e-15,
     };
-    Library { name: "case".into(), comment: "round trip".into(), process: "tt".into(), vdd: 1.8, temp: 85.0, cells: vec![cell] }
+    Library { name: "case".into(), comment: "round trip".into(), process: "ss".into(), vdd: 1.8, temp: 85.0, cells: vec![cell] }
 }
 
 #[test]
@@ -61,7 +61,7 @@ fn written_library_reads_back_within_its_printed_precision() {
     assert!((after.inputs[0].rise_capacitance - 1.9432e-15).abs() < 1e-21);
     assert_eq!(after.leakage[0].0, "!A");
     assert!((after.leakage[1].1 - 3.8e-12).abs() < 1e-18);
-    assert_eq!((read.vdd, read.temp), (1.8, 85.0));
+    assert_eq!((read.process.as_str(), read.vdd, read.temp), ("ss", 1.8, 85.0));
     assert!((after.max_transition - 1.5e-9).abs() < 1e-18);
     assert!((after.min_capacitance - 1.29e-15).abs() < 1e-21 && (after.max_capacitance - 148.31e-15).abs() < 1e-21);
 
@@ -69,6 +69,11 @@ fn written_library_reads_back_within_its_printed_precision() {
     let bare = folder.join("bare.lib");
     std::fs::write(&bare, text.replace("min_capacitance", "fanout_load")).unwrap();
     assert!(reader::read(&bare).unwrap_err().0.contains("min_capacitance"));
+
+    // conditions that name no process corner are refused
+    let unnamed = folder.join("unnamed.lib");
+    std::fs::write(&unnamed, text.replace("ss_085C_1v80", "nokit_085C_1v80")).unwrap();
+    assert!(reader::read(&unnamed).unwrap_err().0.contains("names no process corner"));
 
     // a library cut short is refused
     let cut = folder.join("cut.lib");

@@ -73,7 +73,8 @@ fn limits_themselves_load() {
 #[test]
 fn garbled_and_missing_missions_fail() {
     let garbled = written("garbled.toml", "name = \"x\"\n[modes.nominal\nvdd = 1.8\n");
-    assert!(Mission::load(&garbled).unwrap_err().0.contains("garbled.toml:2:"));
+    let problem = Mission::load(&garbled).unwrap_err().0;
+    assert!(problem.contains("garbled.toml:2:15:"), "{problem}");
     assert!(Mission::load(&root().join("missions/absent.toml")).unwrap_err().0.contains("absent.toml"));
     let unknown = written("unknown.toml", &shipped("hold.toml").replacen("vdd = 1.80", "vdd = 1.80\nvoltage = 1.8", 1));
     assert!(Mission::load(&unknown).unwrap_err().0.contains("voltage"));

@@ -88,7 +88,7 @@ fn status_and_basis_are_required() {
 fn garbled_and_missing_files_fail() {
     let garbled = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/params/garbled.toml");
     let problem = Params::load(&garbled).unwrap_err().0;
-    assert!(problem.contains("garbled.toml") && problem.contains("TOML"), "{problem}");
+    assert!(problem.contains("garbled.toml:3:6: not a readable TOML file"), "{problem}");
     let missing = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/params/absent.toml");
     assert!(Params::load(&missing).unwrap_err().0.contains("absent.toml"));
     let without_key = shipped().replace("ea = 0.08\n", "");

@@ -35,7 +35,10 @@ impl Params {
         };
         let table: toml::Table = match text.parse() {
             Ok(table) => table,
-            Err(problem) => fail!("{}: not a readable TOML file: {}", path.display(), problem.message()),
+            Err(problem) => {
+                let (line, column) = crate::line_and_column(&text, problem.span().map_or(0, |span| span.start));
+                fail!("{}:{line}:{column}: not a readable TOML file: {}", path.display(), problem.message());
+            }
         };
         let file = path.display();
 

@@ -35,7 +35,7 @@ pub struct Arc {
     pub negative: bool,
 }
 
-struct Kind_ {
+struct CellKind {
     base: &'static str,
     inputs: &'static [&'static str],
     output: &'static str,
@@ -49,9 +49,9 @@ struct Kind_ {
 const SITE_UM: f64 = 0.46;
 const ROW_UM: f64 = 2.72;
 
-const KINDS: &[Kind_] = &[
-    Kind_ { base: "inv_1", inputs: &["A"], output: "Y", function: "!A", drive: 1.0, columns: 3.0, logic: |v| !v[0] },
-    Kind_ { base: "inv_4", inputs: &["A"], output: "Y", function: "!A", drive: 4.0, columns: 6.0, logic: |v| !v[0] },
+const KINDS: &[CellKind] = &[
+    CellKind { base: "inv_1", inputs: &["A"], output: "Y", function: "!A", drive: 1.0, columns: 3.0, logic: |v| !v[0] },
+    CellKind { base: "inv_4", inputs: &["A"], output: "Y", function: "!A", drive: 4.0, columns: 6.0, logic: |v| !v[0] },
 ];
 
 impl Cell {

@@ -2,7 +2,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use crate::cells::{Arc, Cell};
-use crate::corners::Corner;
+use crate::corners::{Bound, Corner};
 use crate::jobs;
 use crate::liberty::kit::KitHeader;
 use crate::liberty::{InputPin, LibCell, Table, TimingArc};
@@ -20,7 +20,7 @@ pub const LOAD_MAX_F: f64 = 150e-15;
 pub const DELAY_PCT: f64 = 5.0;
 pub const DELAY_FLOOR_S: f64 = 2e-12;
 pub const SHIFT_MARGIN_PT: f64 = 0.4; // under the 0.5 point gate of shift_unseen
-pub const DELAY_MARGIN: f64 = 0.8; // of the 5% or 2 ps allowance, under the arcs and delay_unseen gates
+pub const DELAY_MARGIN: f64 = 0.8; // of the 5% or 2 ps allowance, under the arcs and static_unseen gates
 pub const MAX_ADDED_PER_AXIS: usize = 16;
 pub const MAX_ROUNDS: usize = 12;
 
@@ -583,6 +583,7 @@ fn geometric_midpoint(low: i64, high: i64) -> i64 {
 pub struct ModeResult {
     pub axes: BTreeMap<String, Axes>,
     pub domains: BTreeMap<String, Domain>,
+    pub no_domain: BTreeMap<String, String>, // cells whose measured domain is empty, with the reason
     pub measured: BTreeMap<(String, String), BTreeMap<Point, Measured>>, // (corner, cell)
     pub leakage: BTreeMap<(String, String), Vec<f64>>,
     pub misses: Vec<Miss>,
@@ -644,6 +645,7 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
     let mut result = ModeResult {
         axes: setup.cells.iter().map(|cell| (cell.name.clone(), setup.start.and_then(|start| start.get(&cell.name).cloned()).unwrap_or_else(|| Axes::base(cell.drive)))).collect(),
         domains: BTreeMap::new(),
+        no_domain: BTreeMap::new(),
         measured: BTreeMap::new(),
         leakage: BTreeMap::new(),
         misses: Vec::new(),
@@ -676,7 +678,7 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
                     wanted.insert(Point { arc, slew, load });
                 }
             }
-            for corner in setup.corners.iter().filter(|corner| !corner.is_envelope()) {
+            for corner in setup.corners.iter().filter(|corner| !corner.is_bound()) {
                 let known = result.measured.get(&(corner.name.clone(), cell.name.clone()));
                 let points: Vec<Point> = wanted.iter().filter(|point| known.map_or(true, |known| !known.contains_key(point))).cloned().collect();
                 if !points.is_empty() {
@@ -711,23 +713,24 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
             result.leakage.insert(key, outcome.leakage);
         }
 
-        // ENVELOPES OF HELD STATES
-        for envelope in setup.corners.iter().filter(|corner| corner.is_envelope()) {
-            let parts: Vec<&Corner> = setup.corners.iter().filter(|corner| corner.held.is_some() && corner.base_name() == envelope.name).collect();
-            if parts.is_empty() {
-                fail!("corner {} has no held-state corner to take the slowest of", envelope.name);
+        // BOUNDS OF HELD STATES
+        for bound in setup.corners.iter().filter(|corner| corner.is_bound()) {
+            let parts: Vec<&Corner> = setup.corners.iter().filter(|corner| corner.enters(bound)).collect();
+            if !parts.iter().any(|part| part.held.is_some()) {
+                fail!("corner {} has no held-state corner to be taken from", bound.name);
             }
+            let kind = bound.bound.unwrap();
             for cell in setup.cells {
                 let maps: Vec<&BTreeMap<Point, Measured>> = parts.iter().map(|part| &result.measured[&(part.name.clone(), cell.name.clone())]).collect();
-                let mut slowest = BTreeMap::new();
+                let mut taken = BTreeMap::new();
                 for point in maps[0].keys() {
-                    let found: Vec<&Measured> = maps.iter().map(|map| map.get(point).ok_or_else(|| crate::error(format!("{} lacks point {point:?} in one held state", cell.name)))).collect::<Result<_>>()?;
-                    slowest.insert(*point, slowest_of(&found)?);
+                    let found: Vec<&Measured> = maps.iter().map(|map| map.get(point).ok_or_else(|| crate::error(format!("{} lacks point {point:?} in one corner of {}", cell.name, bound.name)))).collect::<Result<_>>()?;
+                    taken.insert(*point, bound_of(&found, kind)?);
                 }
                 let leakages: Vec<&Vec<f64>> = parts.iter().map(|part| &result.leakage[&(part.name.clone(), cell.name.clone())]).collect();
-                let leakage = (0..leakages[0].len()).map(|state| Ok(greatest(leakages.iter().map(|values| values[state]))?.unwrap())).collect::<Result<Vec<f64>>>()?;
-                result.measured.insert((envelope.name.clone(), cell.name.clone()), slowest);
-                result.leakage.insert((envelope.name.clone(), cell.name.clone()), leakage);
+                let leakage = (0..leakages[0].len()).map(|state| extreme(leakages.iter().map(|values| values[state]), kind)).collect::<Result<Vec<f64>>>()?;
+                result.measured.insert((bound.name.clone(), cell.name.clone()), taken);
+                result.leakage.insert((bound.name.clone(), cell.name.clone()), leakage);
             }
         }
 
@@ -746,9 +749,14 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
             if min_capacitance.reason.is_empty() {
                 min_capacitance.reason = floor_reason;
             }
+            // an empty domain leaves the cell out of the mode, and the other cells go on
             if !(min_capacitance.value < max_capacitance.value) {
-                fail!("{} in mode {}: min_capacitance {} aF ({}) is not below max_capacitance {} aF ({})", cell.name, fresh.mode, min_capacitance.value, min_capacitance.reason, max_capacitance.value, max_capacitance.reason);
+                let reason = format!("min_capacitance {:.2} fF ({}) is not below max_capacitance {:.2} fF ({})", min_capacitance.value as f64 * 1e-3, min_capacitance.reason, max_capacitance.value as f64 * 1e-3, max_capacitance.reason);
+                result.domains.remove(&cell.name);
+                result.no_domain.insert(cell.name.clone(), reason);
+                continue;
             }
+            result.no_domain.remove(&cell.name);
             result.domains.insert(cell.name.clone(), Domain { max_transition, min_capacitance, max_capacitance });
         }
 
@@ -756,7 +764,7 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
         let mut misses = Vec::new();
         for cell in setup.cells {
             let axes = &result.axes[&cell.name];
-            let domain = &result.domains[&cell.name];
+            let Some(domain) = result.domains.get(&cell.name) else { continue };
             let fresh_points = &result.measured[&(fresh.name.clone(), cell.name.clone())];
             for corner in setup.corners {
                 let points = &result.measured[&(corner.name.clone(), cell.name.clone())];
@@ -802,8 +810,8 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
             }
         }
         result.misses = misses;
-        let edges_on_axis = setup.cells.iter().all(|cell| {
-            let (loads, domain) = (&result.axes[&cell.name].loads, &result.domains[&cell.name]);
+        let edges_on_axis = result.domains.iter().all(|(cell, domain)| {
+            let loads = &result.axes[cell].loads;
             loads.contains(&domain.min_capacitance.value) && loads.contains(&domain.max_capacitance.value)
         });
         if (result.misses.is_empty() && edges_on_axis) || last_round {
@@ -861,7 +869,7 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
         // DOMAIN EDGES
         let mut moved = false;
         for cell in setup.cells {
-            let domain = &result.domains[&cell.name];
+            let Some(domain) = result.domains.get(&cell.name) else { continue };
             let axes = result.axes.get_mut(&cell.name).unwrap();
             if !grew.contains(&cell.name) {
                 let stuck: Vec<&Miss> = result.misses.iter().filter(|miss| miss.cell == cell.name && miss.shift).collect();
@@ -884,14 +892,21 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
     Ok(result)
 }
 
-/// Each figure's greatest value over the held states, taken one figure at a time.
-pub fn slowest_of(found: &[&Measured]) -> Result<Measured> {
-    let most = |pick: &dyn Fn(&Measured) -> f64| -> Result<f64> {
-        match greatest(found.iter().map(|measured| pick(measured)))? {
-            Some(value) => Ok(value),
-            None => fail!("no held state to take the slowest of"),
-        }
+fn extreme(values: impl IntoIterator<Item = f64>, kind: Bound) -> Result<f64> {
+    let found = match kind {
+        Bound::Slowest => greatest(values)?,
+        Bound::Fastest => crate::least(values)?,
     };
+    match found {
+        Some(value) => Ok(value),
+        None => fail!("no corner to take a bound of"),
+    }
+}
+
+/// Each figure's greatest value over the corners (slowest) or least (fastest), one figure at a
+/// time, so pin charge and energy take the same side as delay.
+pub fn bound_of(found: &[&Measured], kind: Bound) -> Result<Measured> {
+    let most = |pick: &dyn Fn(&Measured) -> f64| extreme(found.iter().map(|measured| pick(measured)), kind);
     let edge = |pick: &dyn Fn(&Measured) -> Edge| -> Result<Edge> {
         Ok(Edge {
             delay: most(&|measured| pick(measured).delay)?,
@@ -1192,7 +1207,7 @@ mod tests {
     }
 
     #[test]
-    fn slowest_takes_each_figure_alone_in_either_order() {
+    fn bounds_take_each_figure_alone_in_either_order() {
         let mut first = Measured::default();
         let mut second = Measured::default();
         first.rise.delay = 259.5e-12;
@@ -1202,14 +1217,19 @@ mod tests {
         first.input_rising_charge = 1.0;
         second.input_rising_charge = 2.0;
         for found in [[&first, &second], [&second, &first]] {
-            let slowest = slowest_of(&found).unwrap();
+            let slowest = bound_of(&found, Bound::Slowest).unwrap();
             assert_eq!(slowest.rise.delay, 259.5e-12);
             assert_eq!(slowest.fall.delay, 12.0e-12);
             assert_eq!(slowest.input_rising_charge, 2.0);
+            let fastest = bound_of(&found, Bound::Fastest).unwrap();
+            assert_eq!(fastest.rise.delay, 239.2e-12);
+            assert_eq!(fastest.fall.delay, -23.0e-12);
+            assert_eq!(fastest.input_rising_charge, 1.0);
         }
         second.fall.transition = f64::NAN;
-        assert!(slowest_of(&[&first, &second]).is_err());
-        assert!(slowest_of(&[]).is_err());
+        assert!(bound_of(&[&first, &second], Bound::Slowest).is_err());
+        assert!(bound_of(&[&second, &first], Bound::Fastest).is_err());
+        assert!(bound_of(&[], Bound::Slowest).is_err());
     }
 
     #[test]

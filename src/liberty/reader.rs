@@ -1,5 +1,7 @@
 use std::path::Path;
 
+const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
+
 use crate::liberty::{InputPin, LibCell, Library, Table, TimingArc};
 use crate::{fail, read_text, Result};
 
@@ -262,6 +264,11 @@ pub fn read(path: &Path) -> Result<Library> {
         let Some(conditions) = library.children("operating_conditions").next() else {
             fail!("operating_conditions is missing");
         };
+        let condition = conditions.args.first().cloned().unwrap_or_default();
+        let process = match condition.split('_').next() {
+            Some(process) if PROCESSES.contains(&process) => process.to_string(),
+            _ => fail!("operating_conditions (\"{condition}\") names no process corner ({})", PROCESSES.join(", ")),
+        };
 
         let mut cells = Vec::new();
         for cell in library.children("cell") {
@@ -343,7 +350,7 @@ pub fn read(path: &Path) -> Result<Library> {
         Ok(Library {
             name: library.args.first().cloned().unwrap_or_default(),
             comment: library.get("comment").unwrap_or("").to_string(),
-            process: "tt".to_string(),
+            process,
             vdd: conditions.number("voltage")?,
             temp: conditions.number("temperature")?,
             cells,

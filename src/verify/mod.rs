@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use crate::corners::{self, Corner};
 use crate::flow::Context;
 use crate::jobs;
-use crate::liberty::characterise::{delay_ratio, run_job, shift_error_at, slowest_of, Axes, Figure, Job, Measured, Point, SLEW_MIN_S};
+use crate::liberty::characterise::{bound_of, delay_ratio, run_job, shift_error_at, Axes, Figure, Job, Measured, Point, SLEW_MIN_S};
 use crate::liberty::kit::KitHeader;
 use crate::liberty::{reader, LibCell, Library, Table};
 use crate::{fail, greatest, read_text, spice, write_text, Result};
@@ -201,6 +201,7 @@ pub struct Bench {
     pub corner: Corner,
     pub header: String,
     pub folder: PathBuf,
+    pub netlist: Option<PathBuf>, // signoff's $SIGNOFF_NETLIST, which the decks of its own corner include
 }
 
 impl Bench {
@@ -226,16 +227,62 @@ impl Bench {
             Ok(folder) => PathBuf::from(folder),
             Err(_) => root.join("build/verify").join(&name),
         };
-        Ok(Bench { corner, header, folder })
+        let netlist = std::env::var("SIGNOFF_NETLIST").ok().map(PathBuf::from);
+        Ok(Bench { corner, header, folder, netlist })
     }
 }
 
-/// ngspice at the unseen points for every cell at each simulated corner, one process per cell and corner.
+/// The corner whose netlists signoff's cells file includes: every line is a comment or an
+/// .include of build/netlists/CORNER/CELL.sp for one corner and each cell of the family.
+pub fn netlist_corner(context: &Context, path: &Path) -> Result<String> {
+    let mut found: BTreeMap<String, BTreeSet<String>> = BTreeMap::new();
+    for (number, line) in read_text(path)?.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        let Some(included) = line.strip_prefix(".include").map(|rest| rest.trim().trim_matches('"')) else {
+            fail!("{}:{}: '{line}' is neither a comment nor an .include", path.display(), number + 1);
+        };
+        let included = Path::new(included);
+        let known = included.parent().and_then(|folder| folder.file_name()).zip(included.file_stem()).map(|(corner, cell)| (corner.to_string_lossy().to_string(), cell.to_string_lossy().to_string()));
+        match known {
+            Some((corner, cell)) if context.netlist_path(&corner, &cell) == included || std::fs::canonicalize(context.netlist_path(&corner, &cell)).ok().as_deref() == Some(included) => {
+                found.entry(corner).or_default().insert(cell);
+            }
+            _ => fail!("{}:{}: {} is not a netlist that kilodaydrift characterise wrote", path.display(), number + 1, included.display()),
+        }
+    }
+    let family: BTreeSet<String> = context.cells.iter().map(|cell| cell.name.clone()).collect();
+    match found.into_iter().collect::<Vec<_>>().as_slice() {
+        [(corner, cells)] if *cells == family => Ok(corner.clone()),
+        [(corner, cells)] => fail!("{}: it includes the netlists of {} at {corner}, not of every cell of the family", path.display(), cells.iter().cloned().collect::<Vec<_>>().join(", ")),
+        [] => fail!("{}: it includes no netlist", path.display()),
+        _ => fail!("{}: it includes netlists of more than one corner", path.display()),
+    }
+}
+
+/// ngspice at the unseen points for every cell at each simulated corner, one process per cell and
+/// corner. The corner of signoff's netlist file includes that file, and no other corner may. That
+/// file brings every cell of the corner, and ngspice keeps the first of the identical device
+/// wrappers that each netlist carries and ignores the others with a warning.
 fn simulate(context: &Context, bench: &Bench, kit: &KitHeader, corners: &[Corner], points: &[Unseen]) -> Result<BTreeMap<(String, String), BTreeMap<Point, Measured>>> {
+    let given = match &bench.netlist {
+        Some(path) => Some((netlist_corner(context, path)?, path.clone())),
+        None => None,
+    };
+    if let Some((corner, path)) = &given {
+        if !corners.iter().any(|one| &one.name == corner) {
+            fail!("{}: signoff's netlists are those of {corner}, which the bench at {} does not simulate", path.display(), bench.corner.name);
+        }
+    }
     let mut jobs_list = Vec::new();
     for corner in corners {
         for cell in &context.cells {
-            let netlist = context.netlist_path(&corner.name, &cell.name);
+            let netlist = match &given {
+                Some((name, path)) if *name == corner.name => path.clone(),
+                _ => context.netlist_path(&corner.name, &cell.name),
+            };
             if !netlist.is_file() {
                 fail!("{}: the netlist is missing; run kilodaydrift characterise first", netlist.display());
             }
@@ -296,129 +343,131 @@ fn check_inside(cell: &LibCell, slew: f64, load: f64, what: &str) -> Result<()> 
     Ok(())
 }
 
-/// The aged corners built in a mode, each envelope with its held-state corners.
-fn aged_in_mode(context: &Context, mode: &str) -> Result<Vec<Corner>> {
-    let mut found = Vec::new();
-    for name in corners::BUILT {
-        let corner = corners::corner(&context.root, name)?;
-        if !corner.is_aged() || corner.mode != mode {
-            continue;
+/// The corners to simulate for a judged corner: a bound is the corners it is taken from, and
+/// fresh is simulated once for the shift.
+pub fn simulated_corners(context: &Context, judged: &Corner) -> Result<Vec<Corner>> {
+    let fresh = corners::corner(&context.root, &format!("fresh_{}", judged.mode))?;
+    let mut simulated = vec![fresh];
+    if judged.is_bound() {
+        for state in 0..context.held_states()? {
+            simulated.push(corners::corner(&context.root, &corners::held_name(judged.static_name(), state))?);
         }
-        if corner.is_envelope() {
-            for state in 0..context.held_states()? {
-                found.push(corners::corner(&context.root, &corners::held_name(&corner.name, state))?);
-            }
-        }
-        found.push(corner);
-    }
-    Ok(found)
-}
-
-/// The corners to simulate for the judged libraries: an envelope is its held states, and each
-/// corner is simulated once however many judged libraries need it.
-pub fn simulated_corners(context: &Context, judged: &[Corner]) -> Result<Vec<Corner>> {
-    let mut simulated: Vec<Corner> = Vec::new();
-    for one in judged {
-        let parts = if one.is_envelope() { (0..context.held_states()?).map(|state| corners::corner(&context.root, &corners::held_name(&one.name, state))).collect::<Result<Vec<_>>>()? } else { vec![one.clone()] };
-        for part in parts {
-            if !simulated.iter().any(|known| known.name == part.name) {
-                simulated.push(part);
-            }
-        }
+    } else if judged.is_aged() {
+        simulated.push(judged.clone());
     }
     Ok(simulated)
 }
 
+/// One cell of one library against ngspice at the unseen points: the delay and slew where the
+/// library has no netlist of its own, and the relative shift of every delay against fresh.
+#[derive(Debug)]
+pub struct Judged {
+    pub ratios: Vec<f64>,
+    pub shifts: Vec<f64>,
+    pub rows: Vec<String>,
+}
+
+pub fn judge_cell(library: &str, lib: &LibCell, fresh_lib: Option<&LibCell>, measured: &BTreeMap<Point, Measured>, fresh_measured: &BTreeMap<Point, Measured>, delays: bool) -> Result<Judged> {
+    let mut judged = Judged { ratios: Vec::new(), shifts: Vec::new(), rows: Vec::new() };
+    let what = format!("{library} {}", lib.name);
+    for (point, found) in measured {
+        let (slew, load) = (point.slew as f64 * 1e-15, point.load as f64 * 1e-18);
+        check_inside(lib, slew, load, &what)?;
+        for figure in Figure::ALL {
+            let model_table = table(lib, point.arc, figure);
+            check_unseen(model_table, slew, load, &format!("{what} {}", figure.name()))?;
+            let (model, sim) = (model_table.at(slew, load)?, figure.of(found));
+            let mut row = format!("{library},{},{},{},{:.1},{:.3},{:.3},{:.3}", lib.name, point.arc, figure.name(), slew * 1e12, load * 1e15, model * 1e12, sim * 1e12);
+            if delays {
+                let ratio = delay_ratio(model, sim);
+                judged.ratios.push(ratio);
+                row += &format!(",{ratio:.3}");
+            } else {
+                row += ",";
+            }
+            match fresh_lib {
+                Some(fresh_lib) if figure.is_delay() => {
+                    check_inside(fresh_lib, slew, load, &format!("fresh {}", lib.name))?;
+                    let Some(fresh_found) = fresh_measured.get(point) else {
+                        fail!("{what}: no fresh simulation at ({:.1} ps, {:.2} fF)", slew * 1e12, load * 1e15);
+                    };
+                    let (model_fresh, sim_fresh) = (table(fresh_lib, point.arc, figure).at(slew, load)?, figure.of(fresh_found));
+                    let error = shift_error_at(&what, point.arc, figure, slew, load, (model_fresh, model), (sim_fresh, sim))?;
+                    judged.shifts.push(error);
+                    row += &format!(",{:.3},{:.3},{:.3},{:.3}", 100.0 * (model - model_fresh) / model_fresh, 100.0 * (sim - sim_fresh) / sim_fresh, error, sim_fresh * 1e12);
+                }
+                _ => row += ",,,,",
+            }
+            judged.rows.push(row);
+        }
+    }
+    Ok(judged)
+}
+
 #[derive(Debug)]
 pub struct UnseenOutcome {
-    pub delay_ratio: f64,
+    pub bound_ratio: Option<f64>,
     pub shift_points: Option<f64>,
-    pub held_ratio: Option<f64>,
     pub rows: Vec<String>,
     pub notes: Vec<String>,
 }
 
-/// The unseen-point bench, on the committed points or on a fresh draw, which is a score. Each library judged at this corner is held to ngspice in delay and slew,
-/// each fresh and aged pair in relative shift, and each envelope must not be faster than any held
-/// state. At a fresh corner every aged library of its mode is judged with it; an envelope's
-/// reference is the slowest of its held states. Every point must lie inside each library's
-/// declared domain, and a cell that signoff/pending lists as left out is absent, not an error.
-pub fn shift_unseen(context: &Context, bench: &Bench, listed: &BTreeSet<(String, String)>, drawn: Option<Vec<Unseen>>) -> Result<UnseenOutcome> {
+/// The unseen-point bench at one aged corner, on the committed points or on a fresh draw, which
+/// is a score. A library with a netlist of its own is judged in shift against fresh, because
+/// signoff's arcs check judges its delays. A bound is judged in delay and slew against the same
+/// bound of the ngspice runs it is taken from, and in shift. Every point must lie inside each
+/// library's declared domain, and a cell that signoff/pending lists as left out is absent.
+pub fn unseen(context: &Context, bench: &Bench, listed: &BTreeSet<(String, String)>, drawn: Option<Vec<Unseen>>) -> Result<UnseenOutcome> {
     let corner = &bench.corner;
+    if !corner.is_aged() {
+        fail!("corner {} is fresh, so it has no shift, and signoff's arcs check judges its delays on and off the grid", corner.name);
+    }
     let points = match drawn {
         Some(points) => points,
         None => read_points(&points_path(&context.root, &context.family, &corner.mode))?,
     };
     let kit = KitHeader::nearest(&corner.process, corner.vdd, corner.temp)?;
-    let fresh = corners::corner(&context.root, if corner.mode == "nominal" { "fresh_nominal" } else { "fresh_safe" })?;
-    let judged: Vec<Corner> = if corner.is_aged() { vec![fresh.clone(), corner.clone()] } else { [vec![fresh.clone()], aged_in_mode(context, &corner.mode)?].concat() };
-    let simulated = simulated_corners(context, &judged)?;
+    let simulated = simulated_corners(context, corner)?;
+    let fresh = simulated[0].clone();
     let runs = simulate(context, bench, &kit, &simulated, &points)?;
 
-    let reference = |one: &Corner, cell: &str| -> Result<BTreeMap<Point, Measured>> {
-        if !one.is_envelope() {
-            return Ok(runs[&(one.name.clone(), cell.to_string())].clone());
-        }
-        let parts: Vec<&BTreeMap<Point, Measured>> = simulated.iter().filter(|part| part.held.is_some() && part.base_name() == one.name).map(|part| &runs[&(part.name.clone(), cell.to_string())]).collect();
-        let mut slowest = BTreeMap::new();
-        for point in parts[0].keys() {
-            slowest.insert(*point, slowest_of(&parts.iter().map(|part| &part[point]).collect::<Vec<_>>())?);
-        }
-        Ok(slowest)
-    };
-
     let mut rows = vec![format!("# {}", context.params.provenance()), "library,cell,arc,figure,slew_ps,load_ff,library_ps,ngspice_ps,delay_ratio,shift_library_pct,shift_ngspice_pct,shift_error_pt,ngspice_fresh_ps".to_string()];
-    let (mut ratios, mut shifts, mut held, mut notes) = (Vec::new(), Vec::new(), Vec::new(), Vec::new());
+    let (mut ratios, mut shifts, mut notes) = (Vec::new(), Vec::new(), Vec::new());
     let fresh_path = context.library_path(&fresh.name);
     let fresh_library = reader::read(&fresh_path)?;
-    for one in &judged {
-        let path = context.library_path(&one.name);
-        let library = if path.is_file() || !context.cells.iter().all(|cell| listed.contains(&(cell.name.clone(), one.name.clone()))) { Some(reader::read(&path)?) } else { None };
-        for cell in &context.cells {
-            let Some(lib) = library.as_ref().map(|library| lib_cell(library, &cell.name, &one.name, &path, listed)).transpose()?.flatten() else {
-                notes.push(format!("{} is left out of {} and listed in signoff/pending, so it is not judged there", cell.name, one.name));
-                continue;
-            };
-            let fresh_lib = lib_cell(&fresh_library, &cell.name, &fresh.name, &fresh_path, listed)?;
-            if one.is_aged() && fresh_lib.is_none() {
-                notes.push(format!("{} is left out of {}, so its shift at {} is not judged", cell.name, fresh.name, one.name));
-            }
-            let measured = reference(one, &cell.name)?;
-            let fresh_measured = &runs[&(fresh.name.clone(), cell.name.clone())];
-            for (point, found) in &measured {
-                let (slew, load) = (point.slew as f64 * 1e-15, point.load as f64 * 1e-18);
-                let what = format!("{} {}", one.name, cell.name);
-                check_inside(lib, slew, load, &what)?;
-                for figure in Figure::ALL {
-                    let model_table = table(lib, point.arc, figure);
-                    check_unseen(model_table, slew, load, &format!("{what} {}", figure.name()))?;
-                    let (model, sim) = (model_table.at(slew, load)?, figure.of(found));
-                    let ratio = delay_ratio(model, sim);
-                    ratios.push(ratio);
-                    let mut row = format!("{},{},{},{},{:.1},{:.3},{:.3},{:.3},{:.3}", one.name, cell.name, point.arc, figure.name(), slew * 1e12, load * 1e15, model * 1e12, sim * 1e12, ratio);
-                    match fresh_lib {
-                        Some(fresh_lib) if one.is_aged() && figure.is_delay() => {
-                            check_inside(fresh_lib, slew, load, &format!("{} {}", fresh.name, cell.name))?;
-                            let (model_fresh, sim_fresh) = (table(fresh_lib, point.arc, figure).at(slew, load)?, figure.of(&fresh_measured[point]));
-                            let error = shift_error_at(&what, point.arc, figure, slew, load, (model_fresh, model), (sim_fresh, sim))?;
-                            shifts.push(error);
-                            row += &format!(",{:.3},{:.3},{:.3},{:.3}", 100.0 * (model - model_fresh) / model_fresh, 100.0 * (sim - sim_fresh) / sim_fresh, error, sim_fresh * 1e12);
-                        }
-                        _ => row += ",,,,",
-                    }
-                    if one.is_envelope() {
-                        held.push(if sim > model { ratio } else { 0.0 });
-                    }
-                    rows.push(row);
-                }
-            }
+    let path = context.library_path(&corner.name);
+    let library = if path.is_file() || !context.cells.iter().all(|cell| listed.contains(&(cell.name.clone(), corner.name.clone()))) { Some(reader::read(&path)?) } else { None };
+    for cell in &context.cells {
+        let Some(lib) = library.as_ref().map(|library| lib_cell(library, &cell.name, &corner.name, &path, listed)).transpose()?.flatten() else {
+            notes.push(format!("{} is left out of {} and listed in signoff/pending, so it is not judged there", cell.name, corner.name));
+            continue;
+        };
+        let fresh_lib = lib_cell(&fresh_library, &cell.name, &fresh.name, &fresh_path, listed)?;
+        if fresh_lib.is_none() {
+            notes.push(format!("{} is left out of {}, so its shift at {} is not judged", cell.name, fresh.name, corner.name));
         }
+        let fresh_measured = &runs[&(fresh.name.clone(), cell.name.clone())];
+        let measured = match corner.bound {
+            None => runs[&(corner.name.clone(), cell.name.clone())].clone(),
+            Some(kind) => {
+                let parts: Vec<&BTreeMap<Point, Measured>> = simulated.iter().filter(|part| part.enters(corner)).map(|part| &runs[&(part.name.clone(), cell.name.clone())]).collect();
+                let mut taken = BTreeMap::new();
+                for point in fresh_measured.keys() {
+                    taken.insert(*point, bound_of(&parts.iter().map(|part| &part[point]).collect::<Vec<_>>(), kind)?);
+                }
+                taken
+            }
+        };
+        let judged = judge_cell(&corner.name, lib, fresh_lib, &measured, fresh_measured, corner.is_bound())?;
+        ratios.extend(judged.ratios);
+        shifts.extend(judged.shifts);
+        rows.extend(judged.rows);
     }
-
-    let Some(delay_ratio) = greatest(ratios)? else {
-        fail!("no delay was compared");
-    };
-    Ok(UnseenOutcome { delay_ratio, shift_points: greatest(shifts)?, held_ratio: greatest(held)?, rows, notes })
+    let bound_ratio = greatest(ratios)?;
+    if corner.is_bound() && bound_ratio.is_none() {
+        fail!("no delay of {} was compared", corner.name);
+    }
+    Ok(UnseenOutcome { bound_ratio, shift_points: greatest(shifts)?, rows, notes })
 }
 
 pub fn write_rows(bench: &Bench, name: &str, rows: &[String]) -> Result<PathBuf> {
@@ -515,13 +564,107 @@ mod tests {
     }
 
     #[test]
-    fn repeated_corners_are_simulated_once() {
+    fn each_judged_corner_simulates_fresh_and_what_it_is_taken_from() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let context = Context::load(root, "kdd_hvt").unwrap();
-        let judged: Vec<Corner> = ["fresh_nominal", "aged_hold_nominal_held0", "aged_hold_nominal_held1", "aged_hold_nominal"].iter().map(|name| corners::corner(root, name).unwrap()).collect();
-        let names: Vec<String> = simulated_corners(&context, &judged).unwrap().into_iter().map(|corner| corner.name).collect();
-        assert_eq!(names, ["fresh_nominal", "aged_hold_nominal_held0", "aged_hold_nominal_held1"]);
-        let reversed: Vec<Corner> = judged.iter().rev().cloned().collect();
-        assert_eq!(simulated_corners(&context, &reversed).unwrap().len(), 3);
+        let names = |judged: &str| -> Vec<String> { simulated_corners(&context, &corners::corner(root, judged).unwrap()).unwrap().into_iter().map(|corner| corner.name).collect() };
+        assert_eq!(names("aged_hold_nominal_held1"), ["fresh_nominal", "aged_hold_nominal_held1"]);
+        assert_eq!(names("aged_hold_nominal"), ["fresh_nominal", "aged_hold_nominal_held0", "aged_hold_nominal_held1"]);
+        assert_eq!(names("aged_hold_nominal_min"), ["fresh_nominal", "aged_hold_nominal_held0", "aged_hold_nominal_held1"]);
+        assert_eq!(names("fresh_safe"), ["fresh_safe"]);
+    }
+
+    fn bilinear(offset: f64) -> Table {
+        let index_1 = vec![5e-12, 100e-12, 1.5e-9];
+        let index_2 = vec![1e-15, 10e-15, 100e-15];
+        let values = index_1.iter().map(|slew| index_2.iter().map(|load| offset + 0.3 * slew + 3000.0 * load + slew * load * 2e12).collect()).collect();
+        Table { index_1, index_2, values }
+    }
+
+    fn constructed() -> LibCell {
+        let arc = crate::liberty::TimingArc {
+            related_pin: "A".into(),
+            when: None,
+            negative: true,
+            cell_rise: bilinear(80e-12),
+            cell_fall: bilinear(60e-12),
+            rise_transition: bilinear(90e-12),
+            fall_transition: bilinear(70e-12),
+            rise_power: bilinear(0.0),
+            fall_power: bilinear(0.0),
+        };
+        LibCell {
+            name: "kdd_hvt__inv_1".into(),
+            area: 3.7536,
+            leakage: vec![("!A".into(), 5.7e-12), ("A".into(), 3.8e-12)],
+            inputs: vec![crate::liberty::InputPin { name: "A".into(), rise_capacitance: 1.9e-15, fall_capacitance: 1.9e-15 }],
+            output: "Y".into(),
+            function: "!A".into(),
+            arcs: vec![arc],
+            max_transition: 1.5e-9,
+            min_capacitance: 1e-15,
+            max_capacitance: 100e-15,
+        }
+    }
+
+    #[test]
+    fn a_bound_ten_percent_fast_at_one_entry_passes_one() {
+        // 105 ps and 10.5 fF sit next to the entry (100 ps, 10 fF), with a bilinear weight of 0.99
+        let (slew, load) = (105e-12, 10.5e-15);
+        let exact = |offset: f64| bilinear(offset).at(slew, load).unwrap();
+        let mut found = Measured::default();
+        (found.rise.delay, found.fall.delay, found.rise.transition, found.fall.transition) = (exact(80e-12), exact(60e-12), exact(90e-12), exact(70e-12));
+        let measured = BTreeMap::from([(Point { arc: 0, slew: 105_000, load: 10_500 }, found)]);
+        let good = judge_cell("aged_hold_nominal", &constructed(), None, &measured, &BTreeMap::new(), true).unwrap();
+        assert!(greatest(good.ratios).unwrap().unwrap() < 1e-9);
+        let mut fast = constructed();
+        fast.arcs[0].cell_fall.values[1][1] *= 0.9;
+        let judged = judge_cell("aged_hold_nominal", &fast, None, &measured, &BTreeMap::new(), true).unwrap();
+        let worst = greatest(judged.ratios).unwrap().unwrap();
+        // 0.1 x 0.991 x 122.0 ps off at a 125.2 ps fall is 12.09 ps against a 6.26 ps allowance
+        assert!(worst > 1.0 && (worst - 1.931).abs() < 0.002, "{worst}");
+        assert_eq!(judged.rows.iter().filter(|row| row.contains("cell_fall")).count(), 1);
+        let without = judge_cell("aged_hold_nominal_held0", &fast, None, &measured, &BTreeMap::new(), false).unwrap();
+        assert!(without.ratios.is_empty());
+    }
+
+    #[test]
+    fn a_point_outside_the_domain_or_on_a_line_fails() {
+        let on_line = BTreeMap::from([(Point { arc: 0, slew: 100_000, load: 10_500 }, Measured::default())]);
+        assert!(judge_cell("x", &constructed(), None, &on_line, &BTreeMap::new(), true).unwrap_err().0.contains("grid line"));
+        let outside = BTreeMap::from([(Point { arc: 0, slew: 105_000, load: 150_000 }, Measured::default())]);
+        assert!(judge_cell("x", &constructed(), None, &outside, &BTreeMap::new(), true).unwrap_err().0.contains("outside the declared domain"));
+    }
+
+    #[test]
+    fn signoff_netlists_name_one_corner_of_every_cell() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let mut context = Context::load(root, "kdd_hvt").unwrap();
+        let folder = std::env::temp_dir().join(format!("kilodaydrift-netlists-{}", std::process::id()));
+        context.build = folder.join("build");
+        for corner in ["aged_hold_nominal_held0", "aged_hold_nominal_held1"] {
+            for cell in ["kdd_hvt__inv_1", "kdd_hvt__inv_4"] {
+                write_text(&context.netlist_path(corner, cell), "* netlist\n").unwrap();
+            }
+        }
+        let include = |corner: &str, cell: &str| format!(".include \"{}\"\n", context.netlist_path(corner, cell).display());
+        let cases = [
+            ("good", format!("* The cells of bench static\n{}{}", include("aged_hold_nominal_held0", "kdd_hvt__inv_1"), include("aged_hold_nominal_held0", "kdd_hvt__inv_4")), None),
+            ("one_cell", include("aged_hold_nominal_held0", "kdd_hvt__inv_1"), Some("not of every cell")),
+            ("two_corners", format!("{}{}", include("aged_hold_nominal_held0", "kdd_hvt__inv_1"), include("aged_hold_nominal_held1", "kdd_hvt__inv_4")), Some("more than one corner")),
+            ("garbled", format!("{}R1 a b 1k\n", include("aged_hold_nominal_held0", "kdd_hvt__inv_1")), Some(":2:")),
+            ("foreign", ".include \"/tmp/nokit/inv_1.sp\"\n".to_string(), Some("not a netlist")),
+            ("empty", "* nothing\n".to_string(), Some("no netlist")),
+        ];
+        for (name, text, problem) in cases {
+            let path = folder.join(format!("{name}.spice"));
+            write_text(&path, &text).unwrap();
+            match problem {
+                None => assert_eq!(netlist_corner(&context, &path).unwrap(), "aged_hold_nominal_held0"),
+                Some(words) => assert!(netlist_corner(&context, &path).unwrap_err().0.contains(words), "{name}"),
+            }
+        }
+        assert!(netlist_corner(&context, &folder.join("absent.spice")).is_err());
+        std::fs::remove_dir_all(&folder).ok();
     }
 }

@@ -14,9 +14,10 @@ report and into the `comment` attribute of every Liberty library.
 | command | does |
 |---|---|
 | `make run` | the main job on the shipped defaults: netlists and Liberty of every built corner, with the reports in `build/reports/` |
-| `make test` | the unit and ngspice tests, the CI sample characterisation, and `signoff run signoff/ci.toml` |
+| `make test` | the unit and ngspice tests, the CI sample characterisation, and `signoff run` on `signoff/ci.toml` and `signoff/ci_static.toml` |
 
-`.ci/run` installs what the project uses and calls `make test`. It needs Rust, ngspice on `PATH`,
+`.ci/run` installs what the project uses, calls `make test`, and runs `kilodaydrift pending check`,
+which fails on a pending row of a class that may not stand there. It needs Rust, ngspice on `PATH`,
 the sky130A kit under `$PDK_ROOT`, and `signoff`.
 
 ## Sign-off
@@ -32,11 +33,12 @@ release is cut while it holds a row.
 |---|---|
 | BTI engine | DC stress and the superposition of static stress pulses; the AC and duty sums are not built yet |
 | cells | kdd_hvt inv_1 and inv_4 |
-| corners | fresh_nominal, fresh_safe, and aged_hold_nominal with one corner per held input state (`_held0`, `_held1`) |
+| corners | fresh_nominal, fresh_safe, one aged corner per held input state of the hold mission's nominal mode (`aged_hold_nominal_held0`, `_held1`), and their slowest-of (`aged_hold_nominal`) and fastest-of (`aged_hold_nominal_min`) bounds |
 | domain | each cell declares `max_transition`, `min_capacitance` and `max_capacitance` per mode, chosen from the measured grid so that every fresh delay stays clear of zero and every output transition at `max_capacitance` stays on the slew axis |
-| checks | the characteriser's grid-centre check with axis refinement; the `delay_unseen`, `shift_unseen` and `held_state` rows of `signoff/ci.toml` at fixed unseen points inside the domain of each mode (`tests/cases/unseen/`) |
+| checks | the characteriser's grid-centre check with axis refinement; signoff's checks on every library that has a netlist (`signoff/ci.toml`); at fixed unseen points inside the domain of each mode (`tests/cases/unseen/`), the `shift_unseen` row on each aged library and the `static_unseen` row on the slowest-of and fastest-of libraries (`signoff/ci_static.toml`) |
 
-A static mode holds each input at one level, so the aged library of the hold mission's nominal mode
-takes each table entry as the slowest of its held-state libraries. The method is in
+A static mode holds each input at one level, so it is characterised once per held input state. The
+slowest-of and fastest-of libraries bound a cell whose held state is unknown, and timed paths never
+read them. The method is in
 `doc/characterisation.md`, and `doc/design_review.rst` keeps the review findings with the test or run
 that covers each.

@@ -49,9 +49,11 @@ to simulate them, so a table never holds a point that was not simulated.
 A cell that still misses after the last round is left out of the library of that corner, and the
 rest of the library is written. The characterisation report gives its pending row under signoff's
 key for the configuration (`ci:liberty:CELL/CORNER/present` with `--config ci`) with the worst
-error, and the row goes into `signoff/pending` by hand. An envelope leaves out every cell that one of
-its held states left out. The unseen-point bench treats a cell that `signoff/pending` lists as left
-out as absent, and fails on any other missing cell.
+error, and the row goes into `signoff/pending` by hand. A cell whose measured domain is empty (no
+load is both clear of zero and within the slew axis) is left out of every corner of the mode in the
+same way. A slowest-of or fastest-of library leaves out every cell that a corner it is taken from
+left out. The unseen-point bench treats a cell that `signoff/pending` lists as left out as absent,
+and fails on any other missing cell.
 
 ## Declared domain
 
@@ -101,7 +103,29 @@ moves, and the bench fails on a point outside any judged library's domain.
 In a static mode each input holds one level, and only the devices whose gate condition holds are
 stressed. An inverter held low for five years has its pfet at 59.9 mV and its nfet fresh, and the
 fresh nfet opposes the rising output more than an aged one would. We therefore simulate one corner
-per held input state (`aged_hold_nominal_held0` and `_held1`), and the library of the static corner
-takes each table entry as the slowest of them. Ageing every device at once is not a bound: in the
-probe recorded in `runs/first-cells/summary.md`, at 1.5 ns and 0.5 fF it gives a rise 8.5% faster
-than the input-low state.
+per held input state (`aged_hold_nominal_held0` and `_held1`), and signoff judges each of those
+libraries against its own netlist. Ageing every device at once is not a bound: in the probe
+recorded in `runs/first-cells/summary.md`, at 1.5 ns and 0.5 fF it gives a rise 8.5% faster than the
+input-low state.
+
+Two more libraries bound a cell whose held state is unknown. Each takes every figure of every table
+entry on its own (delay, transition, pin charge, energy and leakage), so a library may mix states.
+
+| corner | each entry | for |
+|---|---|---|
+| `aged_hold_nominal` | the slowest of the held states | setup checks |
+| `aged_hold_nominal_min` | the fastest of the held states and fresh | hold checks, because ageing speeds some arcs (held low, inv_1 falls 21.7 ps sooner than fresh at 1.5 ns and 0.5 fF) |
+
+Timed paths never read either bound. A path held in one input vector has stages in alternating
+states (an inverter chain held low ages the pfets of odd stages and the nfets of even stages), and
+the slowest-of library would time such a chain at least 15.9% slow. The path step therefore gives
+each instance the cell of its own held state.
+
+Neither bound has a netlist, so signoff can't simulate it. They stand in `signoff/ci_static.toml`,
+whose cells take signoff's bench route: signoff still reads both libraries with OpenSTA and Yosys
+and checks their pins and senses, while our `static_unseen` row stands in for the logic and arcs
+checks. The row simulates the held states, and fresh for the fastest-of library, at the unseen
+points of the mode and takes the same bound of the ngspice results, which each library must match
+within 5% or 2 ps in delay and transition. Held state 0 comes from the netlist file that signoff
+hands the bench, so the bench reads the netlist that signoff names. A `shift_unseen` row in the same
+configuration holds each bound's relative shift against fresh to 0.5 point.
