@@ -144,6 +144,13 @@ fn characterise(root: &Path, options: &Options) -> Result<()> {
             report += &format!("| {} | {cell} | {} | {} |\n", group[0].mode, slews.join(" "), loads.join(" "));
         }
     }
+    let bounds: Vec<&str> = done.corners.iter().filter(|corner| corner.is_bound()).map(|corner| corner.name.as_str()).collect();
+    if !bounds.is_empty() {
+        report += &format!(
+            "\n{} take each table entry from the held states (the fastest-of also from fresh) and bound a cell whose held state is unknown. Timed paths never read them, because a path held in one input vector gives each instance the cell of its own held state.\n",
+            bounds.join(" and ")
+        );
+    }
     if !done.left_out.is_empty() {
         report += "\nLeft out of the written libraries, with their measured error:\n\n";
         for row in &done.left_out {
