@@ -722,11 +722,7 @@ pub fn characterise_mode(setup: &ModeSetup) -> Result<ModeResult> {
             let kind = bound.bound.unwrap();
             for cell in setup.cells {
                 let maps: Vec<&BTreeMap<Point, Measured>> = parts.iter().map(|part| &result.measured[&(part.name.clone(), cell.name.clone())]).collect();
-                let mut taken = BTreeMap::new();
-                for point in maps[0].keys() {
-                    let found: Vec<&Measured> = maps.iter().map(|map| map.get(point).ok_or_else(|| crate::error(format!("{} lacks point {point:?} in one corner of {}", cell.name, bound.name)))).collect::<Result<_>>()?;
-                    taken.insert(*point, bound_of(&found, kind)?);
-                }
+                let taken = bound_of_points(&maps, kind).map_err(|problem| crate::error(format!("{} at {}: {}", cell.name, bound.name, problem.0)))?;
                 let leakages: Vec<&Vec<f64>> = parts.iter().map(|part| &result.leakage[&(part.name.clone(), cell.name.clone())]).collect();
                 let leakage = (0..leakages[0].len()).map(|state| extreme(leakages.iter().map(|values| values[state]), kind)).collect::<Result<Vec<f64>>>()?;
                 result.measured.insert((bound.name.clone(), cell.name.clone()), taken);
@@ -921,6 +917,19 @@ pub fn bound_of(found: &[&Measured], kind: Bound) -> Result<Measured> {
         input_rising_charge: most(&|measured| measured.input_rising_charge)?,
         input_falling_charge: most(&|measured| measured.input_falling_charge)?,
     })
+}
+
+/// The bound at every point of the first map, which every other map must hold too.
+pub fn bound_of_points(maps: &[&BTreeMap<Point, Measured>], kind: Bound) -> Result<BTreeMap<Point, Measured>> {
+    let Some(first) = maps.first() else {
+        fail!("no corner to take a bound of");
+    };
+    let mut taken = BTreeMap::new();
+    for point in first.keys() {
+        let found: Vec<&Measured> = maps.iter().map(|map| map.get(point).ok_or_else(|| crate::error(format!("point {point:?} is missing in one corner")))).collect::<Result<_>>()?;
+        taken.insert(*point, bound_of(&found, kind)?);
+    }
+    Ok(taken)
 }
 
 fn median(mut values: Vec<f64>) -> Result<f64> {
@@ -1230,6 +1239,12 @@ mod tests {
         assert!(bound_of(&[&first, &second], Bound::Slowest).is_err());
         assert!(bound_of(&[&second, &first], Bound::Fastest).is_err());
         assert!(bound_of(&[], Bound::Slowest).is_err());
+        let at = |slew: i64| Point { arc: 0, slew, load: 500 };
+        let held = BTreeMap::from([(at(5000), Measured::default()), (at(9000), Measured::default())]);
+        let fresh = BTreeMap::from([(at(5000), Measured::default())]);
+        assert_eq!(bound_of_points(&[&fresh, &held], Bound::Slowest).unwrap().len(), 1);
+        assert!(bound_of_points(&[&held, &fresh], Bound::Slowest).unwrap_err().0.contains("missing"));
+        assert!(bound_of_points(&[], Bound::Fastest).is_err());
     }
 
     #[test]

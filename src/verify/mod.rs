@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use crate::corners::{self, Corner};
 use crate::flow::Context;
 use crate::jobs;
-use crate::liberty::characterise::{bound_of, delay_ratio, run_job, shift_error_at, Axes, Figure, Job, Measured, Point, SLEW_MIN_S};
+use crate::liberty::characterise::{bound_of_points, delay_ratio, run_job, shift_error_at, Axes, Figure, Job, Measured, Point, SLEW_MIN_S};
 use crate::liberty::kit::KitHeader;
 use crate::liberty::{reader, LibCell, Library, Table};
 use crate::{fail, greatest, read_text, spice, write_text, Result};
@@ -451,11 +451,7 @@ pub fn unseen(context: &Context, bench: &Bench, listed: &BTreeSet<(String, Strin
             None => runs[&(corner.name.clone(), cell.name.clone())].clone(),
             Some(kind) => {
                 let parts: Vec<&BTreeMap<Point, Measured>> = simulated.iter().filter(|part| part.enters(corner)).map(|part| &runs[&(part.name.clone(), cell.name.clone())]).collect();
-                let mut taken = BTreeMap::new();
-                for point in fresh_measured.keys() {
-                    taken.insert(*point, bound_of(&parts.iter().map(|part| &part[point]).collect::<Vec<_>>(), kind)?);
-                }
-                taken
+                bound_of_points(&parts, kind)?
             }
         };
         let judged = judge_cell(&corner.name, lib, fresh_lib, &measured, fresh_measured, corner.is_bound())?;
