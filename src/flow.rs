@@ -119,6 +119,11 @@ impl Context {
         Ok(())
     }
 
+    /// The held-state corners of the static corner that a bound or a held state belongs to.
+    pub fn held_corners(&self, corner: &Corner) -> Result<Vec<Corner>> {
+        (0..self.held_states()?).map(|state| corners::corner(&self.root, &corners::held_name(corner.static_name(), state))).collect()
+    }
+
     /// The number of held input states, which every cell of a static-mode run must share.
     pub fn held_states(&self) -> Result<usize> {
         let counts: std::collections::BTreeSet<usize> = self.cells.iter().map(|cell| cell.states().len()).collect();
@@ -139,12 +144,7 @@ pub fn mode_groups(context: &Context, names: &[String]) -> Result<Vec<Vec<Corner
     let mut groups: Vec<Vec<Corner>> = Vec::new();
     for name in names {
         let corner = corners::corner(root, name)?;
-        let mut members = Vec::new();
-        if corner.is_bound() {
-            for state in 0..context.held_states()? {
-                members.push(corners::corner(root, &corners::held_name(corner.static_name(), state))?);
-            }
-        }
+        let mut members = if corner.is_bound() { context.held_corners(&corner)? } else { Vec::new() };
         members.push(corner);
         let group = match groups.iter_mut().position(|group| group[0].mode == members[0].mode) {
             Some(index) => &mut groups[index],

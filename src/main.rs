@@ -173,9 +173,7 @@ fn shifts(root: &Path, options: &Options) -> Result<()> {
     for name in corners::BUILT {
         let corner = corners::corner(root, name)?;
         if corner.bound == Some(corners::Bound::Slowest) {
-            for state in 0..context.held_states()? {
-                aged.push(corners::corner(root, &corners::held_name(name, state))?);
-            }
+            aged.extend(context.held_corners(&corner)?);
         } else if corner.is_aged() && !corner.is_bound() {
             aged.push(corner);
         }

@@ -349,9 +349,7 @@ pub fn simulated_corners(context: &Context, judged: &Corner) -> Result<Vec<Corne
     let fresh = corners::corner(&context.root, &format!("fresh_{}", judged.mode))?;
     let mut simulated = vec![fresh];
     if judged.is_bound() {
-        for state in 0..context.held_states()? {
-            simulated.push(corners::corner(&context.root, &corners::held_name(judged.static_name(), state))?);
-        }
+        simulated.extend(context.held_corners(judged)?);
     } else if judged.is_aged() {
         simulated.push(judged.clone());
     }
