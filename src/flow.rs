@@ -5,7 +5,7 @@ use crate::bti::stress::{mode_shift, Held};
 use crate::bti::Params;
 use crate::cells::Cell;
 use crate::corners::{self, Bound, Corner};
-use crate::liberty::characterise::{self, Axes, Miss, ModeResult, ModeSetup};
+use crate::characterise::{self, Axes, Miss, ModeResult, ModeSetup};
 use crate::liberty::kit::KitHeader;
 use crate::liberty::{writer, Library};
 use crate::mission::Mission;
@@ -204,6 +204,7 @@ pub fn generated_by(family: &str, corners: &[String]) -> String {
 /// every cell that a corner it is taken from left out.
 pub fn left_out(config: &str, cells: &[Cell], corners: &[Corner], mode: &ModeResult) -> Result<BTreeMap<(String, String), String>> {
     let mut rows = BTreeMap::new();
+    let rounds = |cell: &str| mode.rounds.get(cell).copied().unwrap_or(0);
     for corner in corners {
         for cell in cells {
             let misses: Vec<&Miss> = mode.misses.iter().filter(|miss| miss.cell == cell.name && miss.corner == corner.name).collect();
@@ -221,13 +222,13 @@ pub fn left_out(config: &str, cells: &[Cell], corners: &[Corner], mode: &ModeRes
             let figures: Vec<String> = [worst(false)?, worst(true)?].into_iter().filter(|words| !words.is_empty()).collect();
             rows.insert(
                 (corner.name.clone(), cell.name.clone()),
-                format!("{config}:liberty:{}/{}/present  {} grid-cell centres missed after {} rounds; {}", cell.name, corner.name, misses.len(), mode.rounds, figures.join(", ")),
+                format!("{config}:liberty:{}/{}/present  {} grid-cell centres missed after {} rounds; {}", cell.name, corner.name, misses.len(), rounds(&cell.name), figures.join(", ")),
             );
         }
     }
     for (cell, reason) in &mode.no_domain {
         for corner in corners {
-            rows.insert((corner.name.clone(), cell.clone()), format!("{config}:liberty:{cell}/{}/present  its measured domain in mode {} is empty after {} rounds: {reason}", corner.name, corner.mode, mode.rounds));
+            rows.insert((corner.name.clone(), cell.clone()), format!("{config}:liberty:{cell}/{}/present  its measured domain in mode {} is empty after {} rounds: {reason}", corner.name, corner.mode, rounds(cell)));
         }
     }
     for bound in corners.iter().filter(|corner| corner.is_bound()) {
@@ -242,23 +243,42 @@ pub fn left_out(config: &str, cells: &[Cell], corners: &[Corner], mode: &ModeRes
     Ok(rows)
 }
 
-/// Netlists, characterisation on shared axes per mode, and one Liberty file per corner. A cell that
-/// still misses after the last round is left out of that corner's library, and the rest is written.
+/// Netlists, characterisation on shared axes per mode, and one Liberty file per corner. Every cell
+/// of every mode runs in its own ngspice process, which loads the fresh netlist and enters each
+/// corner by its shifts. A cell that still misses after the last round is left out of that
+/// corner's library, and the rest is written.
 pub fn characterise(context: &Context, names: &[String], run: &Run) -> Result<Characterised> {
     let groups = mode_groups(context, names)?;
     let runs = context.build.join("runs");
-    let mut done = Characterised { corners: Vec::new(), modes: Vec::new(), libraries: Vec::new(), left_out: Vec::new() };
-    for group in groups {
-        for corner in &group {
-            context.write_netlists(corner, &command(&context.family, names))?;
-        }
-        let kit = KitHeader::nearest(&group[0].process, group[0].vdd, group[0].temp)?;
-        let header = |corner: &Corner| spice::header(&corner.process, corner.vdd, corner.temp);
-        let netlist = |corner: &Corner, cell: &Cell| context.netlist_path(&corner.name, &cell.name);
-        let setup = ModeSetup { cells: &context.cells, corners: &group, kit: &kit, header: &header, netlist: &netlist, runs: &runs, workers: run.workers, keep: run.keep, rounds: run.rounds, start: run.start.as_ref() };
-        let mode = characterise::characterise_mode(&setup)?;
-        let rows = left_out(&run.config, &context.cells, &group, &mode)?;
+    for corner in groups.iter().flatten() {
+        context.write_netlists(corner, &command(&context.family, names))?;
+    }
+    let kits = groups.iter().map(|group| KitHeader::nearest(&group[0].process, group[0].vdd, group[0].temp)).collect::<Result<Vec<_>>>()?;
+    let netlists: Vec<Box<dyn Fn(&Cell) -> PathBuf + Sync>> = groups.iter().map(|group| -> Box<dyn Fn(&Cell) -> PathBuf + Sync> {
+        let fresh = group[0].name.clone();
+        Box::new(move |cell: &Cell| context.netlist_path(&fresh, &cell.name))
+    }).collect();
+    let shifts = |corner: &Corner, cell: &Cell| context.shifts(cell, corner);
+    let mut setups = Vec::new();
+    for ((group, kit), netlist) in groups.iter().zip(&kits).zip(&netlists) {
+        setups.push(ModeSetup {
+            cells: &context.cells,
+            corners: group,
+            kit,
+            header: spice::header(&group[0].process, group[0].vdd, group[0].temp)?,
+            netlist: netlist.as_ref(),
+            shifts: &shifts,
+            runs: &runs,
+            keep: run.keep,
+            rounds: run.rounds,
+            start: run.start.as_ref(),
+        });
+    }
+    let modes = characterise::characterise_modes(&setups, run.workers)?;
 
+    let mut done = Characterised { corners: Vec::new(), modes: Vec::new(), libraries: Vec::new(), left_out: Vec::new() };
+    for ((group, kit), mode) in groups.into_iter().zip(&kits).zip(modes) {
+        let rows = left_out(&run.config, &context.cells, &group, &mode)?;
         for corner in &group {
             let mut cells = Vec::new();
             for cell in &context.cells {
@@ -281,7 +301,7 @@ pub fn characterise(context: &Context, names: &[String], run: &Run) -> Result<Ch
                 temp: corner.temp,
                 cells,
             };
-            write_text(&path, &writer::write(&library, &kit, &generated_by(&context.family, names))?)?;
+            write_text(&path, &writer::write(&library, kit, &generated_by(&context.family, names))?)?;
             done.libraries.push(path);
         }
         done.corners.extend(group);
@@ -293,7 +313,7 @@ pub fn characterise(context: &Context, names: &[String], run: &Run) -> Result<Ch
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::characterise::Figure;
+    use crate::characterise::Figure;
 
     #[test]
     fn missed_cells_are_left_out_with_their_worst_error() {
@@ -314,7 +334,7 @@ mod tests {
             error,
         };
         for misses in [vec![miss("aged_hold_nominal_held1", false, 0.9), miss("aged_hold_nominal_held1", false, 1.3), miss("aged_hold_nominal_held1", true, 0.45)], vec![miss("aged_hold_nominal_held1", true, 0.45), miss("aged_hold_nominal_held1", false, 1.3), miss("aged_hold_nominal_held1", false, 0.9)]] {
-            let mode = ModeResult { misses, rounds: 12, ..empty() };
+            let mode = ModeResult { misses, rounds: BTreeMap::from([("kdd_hvt__inv_4".to_string(), 12)]), ..ModeResult::default() };
             let rows = left_out("ci", &context.cells, &corners, &mode).unwrap();
             assert_eq!(rows.len(), 3, "{rows:?}");
             let held = &rows[&("aged_hold_nominal_held1".to_string(), "kdd_hvt__inv_4".to_string())];
@@ -324,32 +344,16 @@ mod tests {
             assert!(rows[&("aged_hold_nominal_min".to_string(), "kdd_hvt__inv_4".to_string())].contains("taken from aged_hold_nominal_held1, which left the cell out"));
         }
         // fresh enters the fastest-of bound and not the slowest-of
-        let fresh_miss = ModeResult { misses: vec![miss("fresh_nominal", false, 1.2)], ..empty() };
+        let fresh_miss = ModeResult { misses: vec![miss("fresh_nominal", false, 1.2)], ..ModeResult::default() };
         let rows = left_out("ci", &context.cells, &corners, &fresh_miss).unwrap();
         let keys: Vec<&str> = rows.keys().map(|(corner, _)| corner.as_str()).collect();
         assert_eq!(keys, ["aged_hold_nominal_min", "fresh_nominal"]);
         // an empty domain leaves the cell out at every corner of the mode
-        let domainless = ModeResult { no_domain: BTreeMap::from([("kdd_hvt__inv_1".to_string(), "min_capacitance 34.64 fF is not below max_capacitance 34.64 fF".to_string())]), rounds: 1, ..empty() };
+        let domainless = ModeResult { no_domain: BTreeMap::from([("kdd_hvt__inv_1".to_string(), "min_capacitance 34.64 fF is not below max_capacitance 34.64 fF".to_string())]), rounds: BTreeMap::from([("kdd_hvt__inv_1".to_string(), 1)]), ..ModeResult::default() };
         let rows = left_out("ci", &context.cells, &corners, &domainless).unwrap();
         assert_eq!(rows.len(), corners.len());
         assert!(rows.values().all(|row| row.contains("kdd_hvt__inv_1/") && row.contains("domain in mode nominal is empty after 1 rounds")), "{rows:?}");
-        let nan = ModeResult { misses: vec![miss("fresh_nominal", false, f64::NAN)], ..empty() };
+        let nan = ModeResult { misses: vec![miss("fresh_nominal", false, f64::NAN)], ..ModeResult::default() };
         assert!(left_out("ci", &context.cells, &corners, &nan).is_err());
-    }
-
-    fn empty() -> ModeResult {
-        ModeResult {
-            axes: BTreeMap::new(),
-            domains: BTreeMap::new(),
-            no_domain: BTreeMap::new(),
-            measured: BTreeMap::new(),
-            leakage: BTreeMap::new(),
-            misses: Vec::new(),
-            rounds: 1,
-            simulated_points: 0,
-            processes: 0,
-            process_seconds: 0.0,
-            worst_centre: BTreeMap::new(),
-        }
     }
 }

@@ -1,5 +1,6 @@
 pub mod bti;
 pub mod cells;
+pub mod characterise;
 pub mod corners;
 pub mod flow;
 pub mod jobs;

@@ -2,7 +2,7 @@ use std::path::Path;
 use std::process::ExitCode;
 
 use kilodaydrift::corners;
-use kilodaydrift::liberty::characterise;
+use kilodaydrift::characterise;
 use kilodaydrift::flow::{self, Context};
 use kilodaydrift::{fail, jobs, verify, write_text, Result};
 
@@ -77,10 +77,24 @@ fn characterise(root: &Path, options: &Options) -> Result<()> {
 
     let mut report = format!("# Characterisation of {}\n\n{}\n\n", context.family, context.params.provenance());
     report += &format!("Corners {} on {} workers took {seconds:.0} s.\n\n", names.join(", "), jobs::workers());
-    report += "| mode | rounds | points simulated | ngspice processes | process seconds |\n|---|---|---|---|---|\n";
+    report += "| mode | cell | rounds | transients | process seconds | of which loading the circuit |\n|---|---|---|---|---|---|\n";
+    let (mut process_seconds, mut load_seconds, mut group_corners) = (0.0, 0.0, 0);
     for (mode, group) in done.modes.iter().zip(done.corners.chunk_by(|a, b| a.mode == b.mode)) {
-        report += &format!("| {} | {} | {} | {} | {:.0} |\n", group[0].mode, mode.rounds, mode.simulated_points, mode.processes, mode.process_seconds);
+        for cell in &context.cells {
+            let transients: usize = mode.round_points.iter().filter(|((name, _), _)| *name == cell.name).map(|(_, count)| count).sum();
+            let rounds = mode.rounds.get(&cell.name).copied().unwrap_or(0);
+            report += &format!("| {} | {} | {rounds} | {transients} | | |\n", group[0].mode, cell.name);
+            group_corners += cell.arcs().len() * group.iter().filter(|corner| !corner.is_bound()).count();
+        }
+        report += &format!("| {} | every cell | | {} | {:.0} | {:.0} |\n", group[0].mode, mode.simulated_points, mode.process_seconds, mode.load_seconds);
+        process_seconds += mode.process_seconds;
+        load_seconds += mode.load_seconds;
     }
+    report += &format!(
+        "\nOne ngspice process per cell and mode: loading the circuit and its models took {load_seconds:.0} of {process_seconds:.0} process seconds ({:.1}%), and one timing group at one simulated corner took {:.1} core seconds.\n",
+        100.0 * load_seconds / process_seconds,
+        process_seconds / group_corners as f64
+    );
     report += "\n| corner | cell | worst centre delay or slew ratio | worst centre shift error (points) |\n|---|---|---|---|\n";
     for mode in &done.modes {
         for ((corner, cell), (ratio, shift)) in &mode.worst_centre {
@@ -134,6 +148,17 @@ fn characterise(root: &Path, options: &Options) -> Result<()> {
         }
         for (cell, reason) in &mode.no_domain {
             report += &format!("| {} | {cell} | none | | {reason} |\n", group[0].mode);
+        }
+    }
+    report += "\nAxis points added by refinement, each with the grid-cell centres that missed in the interval it splits (none for a capacitance limit put on the axis):\n\n";
+    report += "| mode | cell | round | axis | point | misses | worst miss |\n|---|---|---|---|---|---|---|\n";
+    for (mode, group) in done.modes.iter().zip(done.corners.chunk_by(|a, b| a.mode == b.mode)) {
+        for added in &mode.added {
+            let (axis, value) = if added.slew_axis { ("slew", format!("{:.1} ps", added.value as f64 * 1e-3)) } else { ("load", format!("{:.2} fF", added.value as f64 * 1e-3)) };
+            let worst = added.misses.iter().max_by(|a, b| a.error.total_cmp(&b.error)).map(|miss| {
+                format!("{} {} at {}, {:.3}{} at {:.1} ps and {:.2} fF", miss.figure.name(), if miss.shift { "shift" } else { "ratio" }, miss.corner, miss.error, if miss.shift { " point" } else { "" }, miss.slew as f64 * 1e-3, miss.load as f64 * 1e-3)
+            });
+            report += &format!("| {} | {} | {} | {axis} | {value} | {} | {} |\n", group[0].mode, added.cell, added.round + 1, added.misses.len(), worst.unwrap_or_else(|| "capacitance limit".into()));
         }
     }
     report += "\n| mode | cell | input slew axis (ps) | load axis (fF) |\n|---|---|---|---|\n";

@@ -4,7 +4,8 @@ use std::path::{Path, PathBuf};
 use kilodaydrift::cells::Cell;
 use kilodaydrift::corners;
 use kilodaydrift::flow::{self, Context, Run};
-use kilodaydrift::liberty::characterise::{log_axis, run_job, Axes, Job, Point, LOAD_MAX_F, LOAD_MIN_F, SLEW_MAX_S, SLEW_MIN_S};
+use kilodaydrift::characterise::simulate::Simulator;
+use kilodaydrift::characterise::{log_axis, Axes, Point, LOAD_MAX_F, LOAD_MIN_F, SLEW_MAX_S, SLEW_MIN_S};
 use kilodaydrift::liberty::kit::KitHeader;
 use kilodaydrift::liberty::reader;
 use kilodaydrift::spice;
@@ -18,42 +19,79 @@ fn scratch(name: &str) -> PathBuf {
     std::env::temp_dir().join(format!("kilodaydrift-{name}-{}", std::process::id()))
 }
 
+fn fresh_netlist(context: &Context, cell: &Cell, folder: &Path) -> PathBuf {
+    let fresh = corners::corner(root(), "fresh_nominal").unwrap();
+    let path = folder.join(format!("{}.sp", cell.name));
+    std::fs::create_dir_all(folder).unwrap();
+    std::fs::write(&path, cell.netlist(&context.wrappers, &context.shifts(cell, &fresh).unwrap(), "fresh").unwrap()).unwrap();
+    path
+}
+
 #[test]
 fn measurement_that_never_triggers_stops_the_cell() {
     let cell = Cell::load(root(), "kdd_hvt", "inv_1").unwrap();
     let corner = corners::corner(root(), "fresh_nominal").unwrap();
     let kit = KitHeader::nearest("tt", corner.vdd, corner.temp).unwrap();
     let folder = scratch("stuck");
-    let job = Job {
-        cell: &cell,
-        corner: &corner,
-        header: spice::header("tt", corner.vdd, corner.temp).unwrap(),
-        netlist: root().join("tests/cases/stuck/kdd_hvt__inv_1.sp"),
-        folder: folder.clone(),
-        points: vec![Point { arc: 0, slew: 86_603, load: 8_660 }],
-    };
-    let problem = run_job(&job, &kit, &cell.arcs(), &cell.states()).unwrap_err().0;
-    assert!(problem.contains("never triggered") && problem.contains("deck.sp"), "{problem}");
-    assert!(folder.join("deck.sp").is_file() && folder.join("deck.log").is_file());
+    let header = spice::header("tt", corner.vdd, corner.temp).unwrap();
+    let mut simulator = Simulator::start("kdd_hvt__inv_1 in mode nominal", &folder, &cell, &kit, corner.vdd, &header, &root().join("tests/cases/stuck/kdd_hvt__inv_1.sp")).unwrap();
+    let point = Point { arc: 0, slew: 86_603, load: 8_660 };
+    let problem = simulator.run("fresh_nominal", None, &[point]).unwrap_err().0;
+    assert!(problem.starts_with("kdd_hvt__inv_1 in mode nominal at fresh_nominal, arc 0 at 86603 fs and 8660 aF: measure e1d never triggered"), "{problem}");
+    assert!(problem.contains("session.log"), "{problem}");
+    drop(simulator);
+    assert!(folder.join("deck.sp").is_file() && folder.join("session.log").is_file());
     std::fs::remove_dir_all(&folder).ok();
 }
 
 #[test]
-fn aged_delay_matches_a_literal_deck() {
-    // The tool's own path (engine, wrapper, aged netlist, characterisation deck) at one point,
-    // against a hand-written deck of kit devices with the shift as a literal gate source.
+fn a_process_that_dies_keeps_the_points_it_finished() {
+    let context = Context::load(root(), "kdd_hvt").unwrap();
+    let cell = context.cells.iter().find(|cell| cell.name == "kdd_hvt__inv_1").unwrap();
+    let corner = corners::corner(root(), "fresh_nominal").unwrap();
+    let kit = KitHeader::nearest("tt", corner.vdd, corner.temp).unwrap();
+    let folder = scratch("dies");
+    let netlist = fresh_netlist(&context, cell, &folder.join("netlists"));
+    let header = spice::header("tt", corner.vdd, corner.temp).unwrap();
+    let mut simulator = Simulator::start("kdd_hvt__inv_1 in mode nominal", &folder.join("run"), cell, &kit, corner.vdd, &header, &netlist).unwrap();
+    let first = Point { arc: 0, slew: 86_603, load: 8_660 };
+    simulator.run("fresh_nominal", None, &[first]).unwrap();
+    // the process is killed from inside while the next point's transient is queued
+    std::process::Command::new("kill").arg("-9").arg(simulator.pid().to_string()).status().unwrap();
+    let problem = simulator.run("fresh_nominal", None, &[Point { arc: 0, slew: 5_000, load: 500 }]).unwrap_err().0;
+    assert!(problem.starts_with("kdd_hvt__inv_1 in mode nominal: ngspice"), "{problem}");
+    assert!(problem.contains("while running '"), "{problem}");
+    drop(simulator);
+    let kept = std::fs::read_to_string(folder.join("run/points.csv")).unwrap();
+    assert_eq!(kept.lines().count(), 2, "{kept}");
+    assert!(kept.lines().nth(1).unwrap().starts_with("fresh_nominal,0,86603,8660,"), "{kept}");
+    assert!(folder.join("run/session.log").is_file());
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn aged_delay_matches_a_literal_deck_and_the_aged_netlist() {
+    // The tool's own path (engine, wrapper, shifts altered into the fresh netlist, testbench) at one
+    // point, against a hand-written deck of kit devices with the shift as a literal gate source,
+    // and against the aged netlist that signoff simulates, loaded as it stands.
     let context = Context::load(root(), "kdd_hvt").unwrap();
     let cell = context.cells.iter().find(|cell| cell.name == "kdd_hvt__inv_1").unwrap();
     let corner = corners::corner(root(), "aged_hold_nominal_held0").unwrap();
     let kit = KitHeader::nearest("tt", corner.vdd, corner.temp).unwrap();
     let folder = scratch("second");
-    let netlist = folder.join("netlist.sp");
-    std::fs::create_dir_all(&folder).unwrap();
-    std::fs::write(&netlist, cell.netlist(&context.wrappers, &context.shifts(cell, &corner).unwrap(), "aged").unwrap()).unwrap();
+    let fresh = fresh_netlist(&context, cell, &folder.join("fresh"));
+    let aged = folder.join("aged.sp");
+    let shifts = context.shifts(cell, &corner).unwrap();
+    std::fs::write(&aged, cell.netlist(&context.wrappers, &shifts, "aged").unwrap()).unwrap();
     let header = spice::header("tt", corner.vdd, corner.temp).unwrap();
     let point = Point { arc: 0, slew: 86_603, load: 8_660 };
-    let job = Job { cell, corner: &corner, header: header.clone(), netlist, folder: folder.join("tool"), points: vec![point] };
-    let tool = run_job(&job, &kit, &cell.arcs(), &cell.states()).unwrap().measured[&point];
+    let mut altered = Simulator::start("altered", &folder.join("altered"), cell, &kit, corner.vdd, &header, &fresh).unwrap();
+    let tool = altered.run(&corner.name, Some(&shifts), &[point]).unwrap().0[&point];
+    let mut loaded = Simulator::start("loaded", &folder.join("loaded"), cell, &kit, corner.vdd, &header, &aged).unwrap();
+    let netlist = loaded.run(&corner.name, None, &[point]).unwrap().0[&point];
+    for (what, a, b) in [("rise", tool.rise.delay, netlist.rise.delay), ("fall", tool.fall.delay, netlist.fall.delay), ("rise slew", tool.rise.transition, netlist.rise.transition), ("fall slew", tool.fall.transition, netlist.fall.transition)] {
+        assert!((a - b).abs() < 1e-15, "{what}: altered {a:e}, aged netlist {b:e}");
+    }
 
     let literal = std::fs::read_to_string(root().join("tests/cases/literal/inv_1_held.sp")).unwrap();
     let deck = literal.replacen('\n', &format!("\n{header}"), 1);

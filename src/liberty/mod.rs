@@ -1,4 +1,3 @@
-pub mod characterise;
 pub mod kit;
 pub mod reader;
 pub mod writer;

@@ -7,6 +7,11 @@ use crate::{fail, write_text, Result};
 /// The same start-up options that signoff gives ngspice, so both simulate alike.
 pub const SPICEINIT: &str = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n";
 
+/// Simulator options of every characterisation deck, and of signoff's runs through each
+/// configuration's [spice] table. The default reltol of 1e-3 moved a 2.1 ns delay by 0.4 ps when the
+/// step was halved, past the 0.1 ps that a delay is claimed to.
+pub const OPTIONS: &str = "reltol=1e-5";
+
 pub fn model_library() -> Result<PathBuf> {
     let Ok(root) = std::env::var("PDK_ROOT") else {
         fail!("PDK_ROOT is not set, so the sky130 device models can't be found");
@@ -77,7 +82,7 @@ pub fn errors(log: &str) -> Vec<String> {
         .filter(|line| {
             let lower = line.trim().to_ascii_lowercase();
             markers.iter().any(|marker| lower.starts_with(marker))
-                || ["timestep too small", "simulation(s) aborted", "is not a valid", "interrupted due to error"].iter().any(|marker| lower.contains(marker))
+                || ["timestep too small", "simulation(s) aborted", "is not a valid", "interrupted due to error", "no such command available"].iter().any(|marker| lower.contains(marker))
         })
         .map(|line| line.trim().to_string())
         .collect()
@@ -138,6 +143,27 @@ mod tests {
         assert_eq!(failed_measures(log), vec!["bad".to_string()]);
         assert!(errors(log).is_empty(), "{:?}", errors(log));
         assert_eq!(errors("Error: unknown subckt: x1\n").len(), 1);
+        assert_eq!(errors("bogus: no such command available in ngspice\n").len(), 1);
         assert_eq!(errors("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n").len(), 1);
+    }
+
+    #[test]
+    fn every_models_configuration_gives_signoff_the_same_options() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff");
+        let mut seen = 0;
+        for entry in std::fs::read_dir(&folder).unwrap() {
+            let path = entry.unwrap().path();
+            if path.extension().and_then(|ext| ext.to_str()) != Some("toml") {
+                continue;
+            }
+            let config: toml::Table = std::fs::read_to_string(&path).unwrap().parse().unwrap();
+            if config.get("kind").and_then(|kind| kind.as_str()) != Some("models") {
+                continue;
+            }
+            let options = config.get("spice").and_then(|spice| spice.get("options")).and_then(|options| options.as_str());
+            assert_eq!(options, Some(OPTIONS), "{}: [spice] options", path.display());
+            seen += 1;
+        }
+        assert!(seen >= 2, "only {seen} models configurations were read");
     }
 }

@@ -4,7 +4,8 @@ use std::path::{Path, PathBuf};
 use crate::corners::{self, Corner};
 use crate::flow::Context;
 use crate::jobs;
-use crate::liberty::characterise::{bound_of_points, delay_ratio, run_job, shift_error_at, Axes, Figure, Job, Measured, Point, SLEW_MIN_S};
+use crate::characterise::simulate::Simulator;
+use crate::characterise::{bound_of_points, delay_ratio, shift_error_at, Axes, Figure, Measured, Point, SLEW_MIN_S};
 use crate::liberty::kit::KitHeader;
 use crate::liberty::{reader, LibCell, Library, Table};
 use crate::{fail, greatest, read_text, spice, write_text, Result};
@@ -276,7 +277,7 @@ fn simulate(context: &Context, bench: &Bench, kit: &KitHeader, corners: &[Corner
             fail!("{}: signoff's netlists are those of {corner}, which the bench at {} does not simulate", path.display(), bench.corner.name);
         }
     }
-    let mut jobs_list = Vec::new();
+    let mut work = Vec::new();
     for corner in corners {
         for cell in &context.cells {
             let netlist = match &given {
@@ -292,13 +293,18 @@ fn simulate(context: &Context, bench: &Bench, kit: &KitHeader, corners: &[Corner
                     wanted.push(Point { arc, slew: (point.slew * 1e15).round() as i64, load: (point.load * cell.drive * 1e18).round() as i64 });
                 }
             }
-            jobs_list.push(Job { cell, corner, header: bench.header.clone(), netlist, folder: bench.folder.join(format!("{}_{}", corner.name, cell.name)), points: wanted });
+            work.push((corner, cell, netlist, wanted));
         }
     }
-    let results = jobs::run_all("unseen points", &jobs_list, jobs::workers(), |job| run_job(job, kit, &job.cell.arcs(), &job.cell.states()));
+    // one process per cell and corner, each running the netlist as it stands
+    let results = jobs::run_all("unseen points", &work, jobs::workers(), |(corner, cell, netlist, wanted)| {
+        let name = format!("{} at {}", cell.name, corner.name);
+        let mut simulator = Simulator::start(&name, &bench.folder.join(format!("{}_{}", corner.name, cell.name)), cell, kit, corner.vdd, &bench.header, netlist)?;
+        Ok(simulator.run(&corner.name, None, wanted)?.0)
+    });
     let mut found = BTreeMap::new();
-    for (job, result) in jobs_list.iter().zip(results) {
-        found.insert((job.corner.name.clone(), job.cell.name.clone()), result?.measured);
+    for ((corner, cell, _, _), result) in work.iter().zip(results) {
+        found.insert((corner.name.clone(), cell.name.clone()), result?);
     }
     Ok(found)
 }
