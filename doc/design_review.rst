@@ -311,9 +311,9 @@ cells' code and by a probe at 24 points drawn with a new seed.
        so pipe mode with ``alterparam`` and ``reset`` saves less than planned.
      - The CI sample is inv_1 and nand2_1. Shifts, edges and loads change by ``alter`` without
        ``reset``. Budgets are restated from the measured figure.
-     - CI time on 2 cores in each run summary; one ngspice process per cell and mode with the repair of
-       the characteriser's process count
-     - CI time yes, one process no
+     - CI time on 2 cores in each run summary; one ngspice process per cell and mode
+       (``src/characterise/session.rs``, ``runs/characterise-speed/summary.md``)
+     - yes
    * - TR3
      - serious
      - A variant keyed by its most stressed device's duty names an inverter after a nand2 (nfet 0.75,

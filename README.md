@@ -35,6 +35,7 @@ release is cut while it holds a row.
 | cells | kdd_hvt inv_1 and inv_4 |
 | corners | fresh_nominal, fresh_safe, one aged corner per held input state of the hold mission's nominal mode (`aged_hold_nominal_held0`, `_held1`), and their slowest-of (`aged_hold_nominal`) and fastest-of (`aged_hold_nominal_min`) bounds |
 | domain | each cell declares `max_transition`, `min_capacitance` and `max_capacitance` per mode, chosen from the measured grid so that every fresh delay stays clear of zero and every output transition at `max_capacitance` stays on the slew axis |
+| characterisation | one ngspice process per cell and mode in pipe mode, entering corners and points with `alter`; a step rule that the time-step probe holds to 0.1 ps |
 | checks | the characteriser's grid-centre check with axis refinement; signoff's checks on every library that has a netlist (`signoff/ci.toml`); at fixed unseen points inside the domain of each mode (`tests/cases/unseen/`), the `shift_unseen` row on each aged library and the `static_unseen` row on the slowest-of and fastest-of libraries (`signoff/ci_static.toml`) |
 
 A static mode holds each input at one level, so it is characterised once per held input state. The

@@ -1,19 +1,32 @@
 # Characterisation
 
-We characterise each cell in batch ngspice with the kit's combined sky130 models, the same models
-and start-up options that signoff uses. One ngspice process runs every point of one cell at one
-corner, changing the slew and load with `alterparam` and `reset`, so the model load (about 8 s) is
-paid once per process. A process has its own run folder under `build/runs/`, which is deleted when
-it passes unless `--keep` is given and kept with its deck and log when it fails.
+We characterise each cell in ngspice with the kit's combined sky130 models and the start-up options
+that signoff uses. One ngspice process per cell and mode runs in pipe mode (`ngspice -p`) and stays
+up through every corner and every refinement round of that mode. It loads the cell's fresh netlist
+once. A corner is entered by setting each device's gate source to its shift with `alter`, and a
+point by altering the input sources and the load capacitor, so no point needs a `reset`. A `reset`
+rebuilds the circuit and took 11.8 ms on inv_1 (200 in a row, `runs/characterise-speed/summary.md`),
+and the model load takes about 3.5 s. Every process of a run works on its own thread, and the cells of
+both modes share the workers.
+
+Each batch of commands ends in an echoed marker, and the lines before it are that batch's output.
+A process that exits, or that prints nothing for 3000 polls of 100 ms, ends its cell and mode with
+an error naming the cell, the mode, the corner and the last command. Each process has its own run
+folder under `build/runs/MODE/CELL/` with the deck, the session log and `points.csv`, to which every
+finished point is written as soon as it is read. The folder is deleted when the cell passes unless
+`--keep` is given, and kept when it fails. Nothing takes a default for a point that failed.
 
 ## Testbench
 
-The cell netlist is `build/netlists/CORNER/CELL.sp`, the very file that signoff simulates. It holds
-the gate-source wrappers of `templates/devices.sp` and the cell template of `cells/` with each
-device's shift written in. Each point is one transient. The switching input rises at 10 ps and
-falls once the output has settled, so one run gives both output edges. The input edge is a straight
-ramp whose 20% to 80% time, divided by `slew_derate_from_library`, is the table's input slew. The
-thresholds are read from the kit's sky130_fd_sc_hd Liberty of the nearest corner.
+The cell netlist that each process loads is `build/netlists/FRESH_CORNER/CELL.sp`, written beside
+the netlist of every aged corner that signoff simulates. Each holds the gate-source wrappers of
+`templates/devices.sp` and the cell template of `cells/`, and they differ only in the shifts. The
+shift that a corner alters into a gate source is written exactly as the aged netlist writes it, and
+a test holds the altered cell to the aged netlist loaded as it stands within 0.001 ps. Each point is
+one transient. The switching input rises at 10 ps and falls once the output has settled, so one run
+gives both output edges. The input edge is a straight ramp whose 20% to 80% time, divided by
+`slew_derate_from_library`, is the table's input slew. The thresholds are read from the kit's
+sky130_fd_sc_hd Liberty of the nearest corner.
 
 | figure | measured |
 |---|---|
@@ -23,11 +36,27 @@ thresholds are read from the kit's sky130_fd_sc_hd Liberty of the nearest corner
 | internal energy | supply charge times supply, less the load's CV^2 on a rising output and less leakage over the window |
 | leakage | supply current in every input state, from an operating point |
 
-The window after each edge is ten times a deliberately weak RC estimate (25 kOhm at 1.8 V per unit
-of drive, scaled by (1.8/VDD)^3), and the output must end within 1% of its rail or the point fails.
-The largest time step is a sixtieth of that estimate. A step tied to the input ramp instead moved the
-fall delay at 1.34 ns and 2.4 fF by 0.23 ps in a probe recorded in `runs/first-cells/summary.md`,
-which is 0.3 point of relative shift on that 77 ps fall.
+The window after each edge is four times a deliberately weak RC estimate (25 kOhm at 1.8 V per unit
+of drive, scaled by (1.8/VDD)^3). That is 3.3 times the slowest pull-up measured, so the window
+holds more than the 4.6 time constants that settling to 1% takes, and the output must end within
+1% of its rail or the point fails. Ten time constants moved no delay or transition by more than
+0.01 ps and no energy by more than 0.7%, over every table of the CI sample.
+
+The largest time step h is set by h^2 = tau x 0.01 ps, with tau that RC estimate, and is never more
+than tau / 60. The error of a crossing time grows as h^2 / tau, so a step that grows as the square
+root of tau holds every delay to the same absolute resolution. Every deck runs with `reltol=1e-5`,
+and the signoff configurations give signoff's runs the same option. The time-step probe
+(`tests/timestep.rs`) simulates the heaviest load (150 fF per unit of drive) and the lightest, each
+with the fastest input and the slowest that the domain keeps, at both modes and every held state of
+the nominal mode, with the step and with half of it. Halving the step moves no delay or transition by
+more than 0.050 ps there (0.020 ps at the heavy load), against the 0.1 ps that the declared domain
+assumes. The earlier rule, a
+step of tau / 60 with the default reltol of 1e-3, moved a 1.19 ns fall transition by 7.7 ps and a
+2.13 ns delay by 0.4 ps. That rule also left a 1.8% error in the safe fall at 224 ps and 150 fF and
+up to 55% in internal energy at heavy loads, where the energy is a small residue of the supply
+charge, so the committed samples moved when the rule changed (`runs/characterise-speed/summary.md`).
+A step tied to the input ramp moved the fall delay at 1.34 ns and 2.4 fF by 0.23 ps in a probe
+recorded in `runs/first-cells/summary.md`.
 
 ## Grid and refinement
 
@@ -44,7 +73,12 @@ OpenSTA reads a table.
 A missed cell gains a point at the geometric middle of the interval whose second difference
 predicts the larger interpolation error, on the delay table or, for a shift, on the aged-minus-fresh
 table. Each axis may gain 16 points in 12 rounds. Points are added only when another round follows
-to simulate them, so a table never holds a point that was not simulated.
+to simulate them, so a table never holds a point that was not simulated. The characterisation
+report lists each added point with the round and the misses that asked for it.
+
+A capacitance limit is put on the load axis when it moves, and an earlier limit stays there. We
+measured dropping the stale limits: the nominal mode then took 6 rounds and 4029 transients instead
+of 5 and 3858, because the refinement asked for points next to the dropped ones.
 
 A cell that still misses after the last round is left out of the library of that corner, and the
 rest of the library is written. The characterisation report gives its pending row under signoff's
