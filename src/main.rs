@@ -77,13 +77,13 @@ fn characterise(root: &Path, options: &Options) -> Result<()> {
 
     let mut report = format!("# Characterisation of {}\n\n{}\n\n", context.family, context.params.provenance());
     report += &format!("Corners {} on {} workers took {seconds:.0} s.\n\n", names.join(", "), jobs::workers());
-    report += "| mode | cell | rounds | transients | process seconds | of which loading the circuit |\n|---|---|---|---|---|---|\n";
+    report += "| mode | cell | rounds | points simulated (two transients each) | process seconds | of which loading the circuit |\n|---|---|---|---|---|---|\n";
     let (mut process_seconds, mut load_seconds, mut group_corners) = (0.0, 0.0, 0);
     for (mode, group) in done.modes.iter().zip(done.corners.chunk_by(|a, b| a.mode == b.mode)) {
         for cell in &context.cells {
-            let transients: usize = mode.round_points.iter().filter(|((name, _), _)| *name == cell.name).map(|(_, count)| count).sum();
+            let points: usize = mode.round_points.iter().filter(|((name, _), _)| *name == cell.name).map(|(_, count)| count).sum();
             let rounds = mode.rounds.get(&cell.name).copied().unwrap_or(0);
-            report += &format!("| {} | {} | {rounds} | {transients} | | |\n", group[0].mode, cell.name);
+            report += &format!("| {} | {} | {rounds} | {points} | | |\n", group[0].mode, cell.name);
             group_corners += cell.arcs().len() * group.iter().filter(|corner| !corner.is_bound()).count();
         }
         report += &format!("| {} | every cell | | {} | {:.0} | {:.0} |\n", group[0].mode, mode.simulated_points, mode.process_seconds, mode.load_seconds);

@@ -5,7 +5,7 @@ use crate::liberty::kit::KitHeader;
 use crate::spice;
 use crate::{fail, Result};
 
-use super::deck::Window;
+use super::deck::START_S;
 
 const SETTLED_FRACTION: f64 = 0.01;
 
@@ -57,12 +57,13 @@ pub fn leakage(output: &str, index: usize) -> Result<f64> {
     Ok(watts)
 }
 
-/// Every figure of one point from the output of its batch. `leakage` is by input state, and each
-/// edge's supply energy is taken less the leakage of the state it ends in.
-pub fn point(output: &str, arc: &Arc, span: &Window, load: f64, vdd: f64, kit: &KitHeader, leakage: &[f64]) -> Result<Measured> {
+/// Every figure of one point from the output of its batch. `leakage` is by input state. Each edge's
+/// internal energy is the supply's, less the charge it put into the load up to the final output
+/// (on a rising output), and less the leakage of the state it ends in over the transient.
+pub fn point(output: &str, arc: &Arc, load: f64, vdd: f64, kit: &KitHeader, leakage: &[f64]) -> Result<Measured> {
     let values = spice::values(output);
     let mut found = Measured::default();
-    for (edge, start, end, input_rising) in span.edges() {
+    for (edge, input_rising) in [(1, true), (2, false)] {
         let output_rising = input_rising != arc.negative;
         let name = format!("e{edge}");
         let mut state_after = (input_rising as usize) << arc.input;
@@ -72,19 +73,22 @@ pub fn point(output: &str, arc: &Arc, span: &Window, load: f64, vdd: f64, kit: &
         let Some(state_leakage) = leakage.get(state_after) else {
             fail!("no leakage was measured in input state {state_after}");
         };
-        let supplied = -take(output, &values, &format!("{name}p"))? * vdd;
-        let load_energy = if output_rising { load * vdd * vdd } else { 0.0 };
-        let result = Edge {
-            delay: take(output, &values, &format!("{name}d"))?,
-            transition: take(output, &values, &format!("{name}t"))? / kit.slew_derate_from_library,
-            input_charge: take(output, &values, &format!("{name}q"))?.abs(),
-            energy: supplied - load_energy - state_leakage * (end - start),
-        };
+        let delay = take(output, &values, &format!("{name}d"))?;
+        let transition = take(output, &values, &format!("{name}t"))? / kit.slew_derate_from_library;
         let settled = take(output, &values, &format!("{name}s"))?;
+        let end = take(output, &values, &format!("{name}e"))?;
         let rail = if output_rising { vdd } else { 0.0 };
         if !is_settled(settled, rail, vdd) {
             fail!("the output is at {settled:.4} V, not settled to {rail} V, at the end of edge {edge}");
         }
+        let supplied = -take(output, &values, &format!("{name}p"))? * vdd;
+        let load_energy = if output_rising { load * vdd * settled } else { 0.0 };
+        let result = Edge {
+            delay,
+            transition,
+            input_charge: take(output, &values, &format!("{name}q"))?.abs(),
+            energy: supplied - load_energy - state_leakage * (end - START_S),
+        };
         if !(result.transition > 0.0) {
             fail!("edge {edge} has transition {:e} s", result.transition);
         }
@@ -106,28 +110,25 @@ pub fn point(output: &str, arc: &Arc, span: &Window, load: f64, vdd: f64, kit: &
 mod tests {
     use super::*;
 
-    fn span() -> Window {
-        Window { ramp_rise: 1e-11, ramp_fall: 1e-11, t1: 1e-9, stop: 2e-9, step: 1e-12 }
-    }
-
     const OUTPUT: &str = "ngspice 12 -> meas tran e1d trig v(a)\ne1d                 =  4.000000e-11 targ=  6.000000e-11 trig=  2.000000e-11\n\
-e1t = 5.0e-11\ne1q = -2.0e-15\ne1p = -1.0e-14\ne1s = 1.0e-3\n\
-e2d = 3.0e-11\ne2t = 4.0e-11\ne2q = 1.5e-15\ne2p = -4.0e-14\ne2s = 1.799\n";
+e1t = 5.0e-11\ne1q = -2.0e-15\ne1p = -1.0e-14\ne1e = 1.01e-9\ne1s = 1.0e-3\n\
+e2d = 3.0e-11\ne2t = 4.0e-11\ne2q = 1.5e-15\ne2p = -4.0e-14\ne2e = 2.01e-9\ne2s = 1.799\n";
 
     #[test]
     fn an_inverter_point_reads_each_edge_the_right_way_round() {
         let kit = KitHeader::nearest("tt", 1.8, 85.0).unwrap();
         let arc = Arc { input: 0, side: vec![], negative: true };
         // leakage 1 nW with the input low (state 0) and 2 nW with it high
-        let found = point(OUTPUT, &arc, &span(), 10e-15, 1.8, &kit, &[1e-9, 2e-9]).unwrap();
+        let found = point(OUTPUT, &arc, 10e-15, 1.8, &kit, &[1e-9, 2e-9]).unwrap();
         assert_eq!(found.fall.delay, 4e-11);
         assert_eq!(found.rise.delay, 3e-11);
         assert_eq!(found.input_rising_charge, 2e-15);
         assert_eq!(found.input_falling_charge, 1.5e-15);
-        // the rise ends in state 0: 4e-14 x 1.8 less 10 fF x 1.8^2 and 1 nW for 1 ns
-        assert!((found.rise.energy - (7.2e-14 - 3.24e-14 - 1e-18)).abs() < 1e-22, "{}", found.rise.energy);
-        // the fall ends in state 1: 1e-14 x 1.8 less 2 nW for the 0.99 ns from 10 ps to t1
-        assert!((found.fall.energy - (1.8e-14 - 1.98e-18)).abs() < 1e-22, "{}", found.fall.energy);
+        // the rise ends in state 0: 4e-14 C x 1.8 V, less 10 fF x 1.8 V x 1.799 V put into the load,
+        // less 1 nW for the 2 ns from 10 ps to its end
+        assert!((found.rise.energy - (7.2e-14 - 3.2382e-14 - 2e-18)).abs() < 1e-22, "{}", found.rise.energy);
+        // the fall ends in state 1: 1e-14 C x 1.8 V less 2 nW for 1 ns
+        assert!((found.fall.energy - (1.8e-14 - 2e-18)).abs() < 1e-22, "{}", found.fall.energy);
     }
 
     #[test]
@@ -135,12 +136,12 @@ e2d = 3.0e-11\ne2t = 4.0e-11\ne2q = 1.5e-15\ne2p = -4.0e-14\ne2s = 1.799\n";
         let kit = KitHeader::nearest("tt", 1.8, 85.0).unwrap();
         let arc = Arc { input: 0, side: vec![], negative: true };
         let stuck = OUTPUT.replace("e2d = 3.0e-11\n", " meas tran e2d when v(y)=0.9 rise=1 failed!\n");
-        assert!(point(&stuck, &arc, &span(), 10e-15, 1.8, &kit, &[1e-9, 2e-9]).unwrap_err().0.contains("measure e2d never triggered"));
+        assert!(point(&stuck, &arc, 10e-15, 1.8, &kit, &[1e-9, 2e-9]).unwrap_err().0.contains("measure e2d never triggered"));
         let silent = OUTPUT.replace("e1t = 5.0e-11\n", "");
-        assert!(point(&silent, &arc, &span(), 10e-15, 1.8, &kit, &[1e-9, 2e-9]).unwrap_err().0.contains("measure e1t printed no value"));
+        assert!(point(&silent, &arc, 10e-15, 1.8, &kit, &[1e-9, 2e-9]).unwrap_err().0.contains("measure e1t printed no value"));
         let unsettled = OUTPUT.replace("e2s = 1.799", "e2s = 1.7");
-        assert!(point(&unsettled, &arc, &span(), 10e-15, 1.8, &kit, &[1e-9, 2e-9]).unwrap_err().0.contains("not settled to 1.8 V"));
-        assert!(point(OUTPUT, &arc, &span(), 10e-15, 1.8, &kit, &[1e-9]).unwrap_err().0.contains("input state 1"));
+        assert!(point(&unsettled, &arc, 10e-15, 1.8, &kit, &[1e-9, 2e-9]).unwrap_err().0.contains("not settled to 1.8 V"));
+        assert!(point(OUTPUT, &arc, 10e-15, 1.8, &kit, &[1e-9]).unwrap_err().0.contains("input state 1"));
         assert!(leakage("lk0 = -1e-12\n", 0).is_err());
         assert!(leakage("lk0 = garbled\n", 0).unwrap_err().0.contains("printed no value"));
         assert_eq!(leakage("lk3 = 2.5e-12\n", 3).unwrap(), 2.5e-12);

@@ -200,7 +200,7 @@ pub struct ModeResult {
     pub load_seconds: f64,    // of which loading the circuit and its models
     pub worst_centre: BTreeMap<(String, String), (f64, f64)>, // (corner, cell): worst delay ratio, worst shift points
     pub added: Vec<Added>,
-    pub round_points: BTreeMap<(String, usize), usize>, // (cell, round): transients
+    pub round_points: BTreeMap<(String, usize), usize>, // (cell, round): points simulated
 }
 
 impl ModeResult {

@@ -28,7 +28,7 @@ pub struct CellResult {
     pub leakage: BTreeMap<String, Vec<f64>>,
     pub misses: Vec<Miss>,
     pub rounds: usize,
-    pub round_points: Vec<usize>, // transients by round
+    pub round_points: Vec<usize>, // points simulated, by round
     pub worst_centre: BTreeMap<String, (f64, f64)>,
     pub added: Vec<Added>,
     pub load_seconds: f64,
@@ -107,7 +107,7 @@ fn wanted(cell: &Cell, axes: &Axes) -> BTreeSet<Point> {
 
 fn simulate_missing(setup: &ModeSetup, cell: &Cell, simulator: &mut Simulator, result: &mut CellResult) -> Result<()> {
     let wanted = wanted(cell, &result.axes);
-    let before = simulator.transients;
+    let before = simulator.simulated;
     for corner in setup.corners.iter().filter(|corner| !corner.is_bound()) {
         let known = result.measured.entry(corner.name.clone()).or_default();
         let points: Vec<Point> = wanted.iter().filter(|point| !known.contains_key(point)).copied().collect();
@@ -119,7 +119,7 @@ fn simulate_missing(setup: &ModeSetup, cell: &Cell, simulator: &mut Simulator, r
         known.extend(found);
         result.leakage.insert(corner.name.clone(), leakage);
     }
-    result.round_points.push(simulator.transients - before);
+    result.round_points.push(simulator.simulated - before);
     Ok(())
 }
 
@@ -309,7 +309,7 @@ fn raise_floor(misses: &[&Miss], axes: &Axes, domain: &Domain) -> Result<Option<
 
 /// Puts both capacitance limits on the load axis, so the next round simulates them, and raises the
 /// floor of min_capacitance above shift misses that no axis point mended. A limit that later moves
-/// stays on the axis: dropping such points was measured to cost more rounds and transients than it
+/// stays on the axis: dropping such points was measured to cost more rounds and points than it
 /// saved, because the refinement then asks for points next to them. Returns whether anything moved.
 fn move_edges(result: &mut CellResult, domain: &Domain, grew: bool, floor: &mut (i64, String), round: usize) -> Result<bool> {
     let mut moved = false;

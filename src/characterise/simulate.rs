@@ -21,7 +21,7 @@ pub struct Simulator<'a> {
     corner: String,
     leakage: BTreeMap<String, Vec<f64>>,
     points: std::fs::File,
-    pub transients: usize,
+    pub simulated: usize, // points, each two transients
 }
 
 impl<'a> Simulator<'a> {
@@ -34,7 +34,7 @@ impl<'a> Simulator<'a> {
         let mut points = std::fs::File::create(folder.join("points.csv")).map_err(|problem| crate::error(format!("{}: {problem}", folder.join("points.csv").display())))?;
         let _ = writeln!(points, "corner,arc,slew_fs,load_af,rise_delay,rise_transition,rise_input_charge,rise_energy,fall_delay,fall_transition,fall_input_charge,fall_energy,input_rising_charge,input_falling_charge");
         let session = Session::start(name, folder, &deck::circuit(&format!("kilodaydrift characterise {name}"), cell, header, netlist))?;
-        Ok(Simulator { session, cell, kit, vdd, corner: String::new(), leakage: BTreeMap::new(), points, transients: 0 })
+        Ok(Simulator { session, cell, kit, vdd, corner: String::new(), leakage: BTreeMap::new(), points, simulated: 0 })
     }
 
     /// Enters a corner: with `shifts`, every device's gate source takes its shift, and without, the
@@ -67,9 +67,8 @@ impl<'a> Simulator<'a> {
             crate::fail!("{} has no arc {}", self.cell.name, point.arc);
         };
         let output = self.session.run(&deck::point_commands(self.cell, self.vdd, self.kit, arc, point, divisor))?;
-        self.transients += 1;
-        let span = deck::window(self.cell, self.vdd, self.kit, point, divisor);
-        let found = measure::point(&output, arc, &span, point.load as f64 * 1e-18, self.vdd, self.kit, &leakage)
+        self.simulated += 1;
+        let found = measure::point(&output, arc, point.load as f64 * 1e-18, self.vdd, self.kit, &leakage)
             .map_err(|problem| self.failed(&format!("arc {} at {} fs and {} aF", point.arc, point.slew, point.load), &problem.0))?;
         let (rise, fall) = (found.rise, found.fall);
         let _ = writeln!(

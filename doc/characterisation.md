@@ -23,9 +23,9 @@ the netlist of every aged corner that signoff simulates. Each holds the gate-sou
 `templates/devices.sp` and the cell template of `cells/`, and they differ only in the shifts. The
 shift that a corner alters into a gate source is written exactly as the aged netlist writes it, and
 a test holds the altered cell to the aged netlist loaded as it stands within 0.001 ps. Each point is
-one transient. The switching input rises at 10 ps and falls once the output has settled, so one run
-gives both output edges. The input edge is a straight ramp whose 20% to 80% time, divided by
-`slew_derate_from_library`, is the table's input slew. The thresholds are read from the kit's
+two transients, one for each input edge, and each starts from the operating point before its edge.
+The switching input ramps at 10 ps. The input edge is a straight ramp whose 20% to 80% time, divided
+by `slew_derate_from_library`, is the table's input slew. The thresholds are read from the kit's
 sky130_fd_sc_hd Liberty of the nearest corner.
 
 | figure | measured |
@@ -33,14 +33,17 @@ sky130_fd_sc_hd Liberty of the nearest corner.
 | delay | input threshold to output threshold (50%) |
 | transition | 20% to 80% of the output, divided by the slew derate |
 | pin capacitance | charge drawn from the input source over its edge, divided by the supply; the median over the grid |
-| internal energy | supply charge times supply, less the load's CV^2 on a rising output and less leakage over the window |
+| internal energy | supply charge times supply, less the charge put into the load up to its final voltage on a rising output, and less leakage over the transient |
 | leakage | supply current in every input state, from an operating point |
 
-The window after each edge is four times a deliberately weak RC estimate (25 kOhm at 1.8 V per unit
-of drive, scaled by (1.8/VDD)^3). That is 3.3 times the slowest pull-up measured, so the window
-holds more than the 4.6 time constants that settling to 1% takes, and the output must end within
-1% of its rail or the point fails. Ten time constants moved no delay or transition by more than
-0.01 ps and no energy by more than 0.7%, over every table of the CI sample.
+A transient stops as soon as its output is within 0.1% of the supply of its rail (ngspice's
+`stop when`, armed once the input ramp is over). Its bound is ten times a deliberately weak RC
+estimate (25 kOhm at 1.8 V per unit of drive, scaled by (1.8/VDD)^3), 3.3 times the slowest pull-up
+measured, and an output further than 1% from its rail at the bound fails the point. Most of a fixed
+window was settled tail, so stopping at 0.1% halved the process time of the CI sample. Against the
+samples made with a fixed window of four such time constants it moved no delay or transition by more
+than 0.01 ps and no rise energy by more than 0.6%. The fall energy is a residue of about -0.4 fJ and
+moved by up to 0.06 fJ (16%), because the leakage subtracted over the shorter transient changed.
 
 The largest time step h is set by h^2 = tau x 0.01 ps, with tau that RC estimate, and is never more
 than tau / 60. The error of a crossing time grows as h^2 / tau, so a step that grows as the square
@@ -48,13 +51,13 @@ root of tau holds every delay to the same absolute resolution. Every deck runs w
 and the signoff configurations give signoff's runs the same option. The time-step probe
 (`tests/timestep.rs`) simulates the heaviest load (150 fF per unit of drive) and the lightest, each
 with the fastest input and the slowest that the domain keeps, at both modes and every held state of
-the nominal mode, with the step and with half of it. Halving the step moves no delay or transition by
-more than 0.050 ps there (0.020 ps at the heavy load), against the 0.1 ps that the declared domain
-assumes. The earlier rule, a
-step of tau / 60 with the default reltol of 1e-3, moved a 1.19 ns fall transition by 7.7 ps and a
-2.13 ns delay by 0.4 ps. That rule also left a 1.8% error in the safe fall at 224 ps and 150 fF and
-up to 55% in internal energy at heavy loads, where the energy is a small residue of the supply
-charge, so the committed samples moved when the rule changed (`runs/characterise-speed/summary.md`).
+the nominal mode, with the step and with half of it. Halving the step moves no delay or transition
+by more than 0.048 ps there (0.026 ps at the heavy load), against the 0.1 ps that the declared
+domain assumes. The earlier rule, a step of tau / 60 with the default reltol of 1e-3, moved a
+1.19 ns fall transition by 7.7 ps and a 2.13 ns delay by 0.4 ps. It also left a 1.8% error in the
+safe fall at 224 ps and 150 fF and up to 55% in internal energy at heavy loads, where the energy is a
+small residue of the supply charge, so the committed samples moved when the rule changed
+(`runs/characterise-speed/summary.md`).
 A step tied to the input ramp moved the fall delay at 1.34 ns and 2.4 fF by 0.23 ps in a probe
 recorded in `runs/first-cells/summary.md`.
 
