@@ -42,7 +42,7 @@ estimate (25 kOhm at 1.8 V per unit of drive, scaled by (1.8/VDD)^3), 3.3 times 
 measured, and an output further than 1% from its rail at the bound fails the point. Most of a fixed
 window was settled tail, so stopping at 0.1% halved the process time of the CI sample. Against the
 samples made with a fixed window of four such time constants it moved no delay or transition by more
-than 0.01 ps and no rise energy by more than 0.6%. The fall energy is a residue of about -0.4 fJ and
+than 0.05 ps and no rise energy by more than 0.6%. The fall energy is a residue of about -0.4 fJ and
 moved by up to 0.06 fJ (16%), because the leakage subtracted over the shorter transient changed.
 
 The largest time step h is set by h^2 = tau x 0.01 ps, with tau that RC estimate, and is never more
