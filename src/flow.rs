@@ -254,19 +254,16 @@ pub fn characterise(context: &Context, names: &[String], run: &Run) -> Result<Ch
         context.write_netlists(corner, &command(&context.family, names))?;
     }
     let kits = groups.iter().map(|group| KitHeader::nearest(&group[0].process, group[0].vdd, group[0].temp)).collect::<Result<Vec<_>>>()?;
-    let netlists: Vec<Box<dyn Fn(&Cell) -> PathBuf + Sync>> = groups.iter().map(|group| -> Box<dyn Fn(&Cell) -> PathBuf + Sync> {
-        let fresh = group[0].name.clone();
-        Box::new(move |cell: &Cell| context.netlist_path(&fresh, &cell.name))
-    }).collect();
+    let netlist = |corner: &Corner, cell: &Cell| context.netlist_path(&corner.name, &cell.name);
     let shifts = |corner: &Corner, cell: &Cell| context.shifts(cell, corner);
     let mut setups = Vec::new();
-    for ((group, kit), netlist) in groups.iter().zip(&kits).zip(&netlists) {
+    for (group, kit) in groups.iter().zip(&kits) {
         setups.push(ModeSetup {
             cells: &context.cells,
             corners: group,
             kit,
             header: spice::header(&group[0].process, group[0].vdd, group[0].temp)?,
-            netlist: netlist.as_ref(),
+            netlist: &netlist,
             shifts: &shifts,
             runs: &runs,
             keep: run.keep,

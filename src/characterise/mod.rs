@@ -162,7 +162,7 @@ pub struct ModeSetup<'a> {
     pub corners: &'a [Corner],
     pub kit: &'a KitHeader,
     pub header: String,                                                               // models, temperature and supply of the mode
-    pub netlist: &'a (dyn Fn(&Cell) -> std::path::PathBuf + Sync),                     // the fresh netlist that each cell's process loads
+    pub netlist: &'a (dyn Fn(&Corner, &Cell) -> std::path::PathBuf + Sync),           // each cell's netlist at a corner; its process loads the fresh one
     pub shifts: &'a (dyn Fn(&Corner, &Cell) -> Result<BTreeMap<String, f64>> + Sync), // each device's shift at a simulated corner
     pub runs: &'a Path,
     pub keep: bool,

@@ -43,7 +43,7 @@ pub fn characterise_cell(setup: &ModeSetup, cell: &Cell) -> Result<CellResult> {
     let fresh = setup.fresh()?;
     let folder = setup.runs.join(&fresh.mode).join(&cell.name);
     let name = format!("{} in mode {}", cell.name, fresh.mode);
-    let mut simulator = Simulator::start(&name, &folder, cell, setup.kit, fresh.vdd, &setup.header, &(setup.netlist)(cell))?;
+    let mut simulator = Simulator::start(&name, &folder, cell, setup.kit, fresh.vdd, &setup.header, &(setup.netlist)(fresh, cell))?;
     let axes = setup.start.and_then(|start| start.get(&cell.name).cloned()).unwrap_or_else(|| Axes::base(cell.drive));
     let mut result = CellResult {
         cell: cell.name.clone(),

@@ -60,8 +60,12 @@ impl Session {
         let input = child.stdin.take().unwrap();
         let (sender, lines) = mpsc::channel();
         std::thread::spawn(move || {
-            for line in BufReader::new(reader).lines() {
-                let Ok(line) = line else { break };
+            let mut reader = BufReader::new(reader);
+            let mut bytes = Vec::new();
+            // read as bytes, so a stray non-UTF-8 byte in ngspice's output can't end the session
+            while matches!(reader.read_until(b'\n', &mut bytes), Ok(count) if count > 0) {
+                let line = String::from_utf8_lossy(&bytes).trim_end_matches(['\n', '\r']).to_string();
+                bytes.clear();
                 if sender.send(line).is_err() {
                     break;
                 }

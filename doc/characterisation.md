@@ -36,14 +36,15 @@ sky130_fd_sc_hd Liberty of the nearest corner.
 | internal energy | supply charge times supply, less the charge put into the load up to its final voltage on a rising output, and less leakage over the transient |
 | leakage | supply current in every input state, from an operating point |
 
-A transient stops as soon as its output is within 0.1% of the supply of its rail (ngspice's
-`stop when`, armed once the input ramp is over). Its bound is ten times a deliberately weak RC
-estimate (25 kOhm at 1.8 V per unit of drive, scaled by (1.8/VDD)^3), 3.3 times the slowest pull-up
-measured, and an output further than 1% from its rail at the bound fails the point. Most of a fixed
-window was settled tail, so stopping at 0.1% halved the process time of the CI sample. Against the
-samples made with a fixed window of four such time constants it moved no delay or transition by more
-than 0.05 ps and no rise energy by more than 0.6%. The fall energy is a residue of about -0.4 fJ and
-moved by up to 0.06 fJ (16%), because the leakage subtracted over the shorter transient changed.
+A transient stops as soon as its output is within 0.1% of the supply of its rail (ngspice's `stop
+when`, armed once the input ramp is over). Its bound is ten times a deliberately weak RC estimate
+(25 kOhm at 1.8 V per unit of drive, scaled by (1.8/VDD)^3), 3.3 times the slowest pull-up measured,
+and an output further than 1% from its rail at the bound fails the point. Most of a fixed window was
+settled tail, so stopping at 0.1% cut the process time of the CI sample from 322 s to 211 s. Against
+the samples made with a fixed window of four such time constants it moved no delay or transition by
+more than 0.05 ps and no rise energy by more than 0.6%. The fall energy is a residue of about -0.4
+fJ and moved by up to 0.06 fJ (16%), because the leakage subtracted over the shorter transient
+changed.
 
 The largest time step h is set by h^2 = tau x 0.01 ps, with tau that RC estimate, and is never more
 than tau / 60. The error of a crossing time grows as h^2 / tau, so a step that grows as the square
