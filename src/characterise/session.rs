@@ -213,6 +213,8 @@ mod tests {
     fn a_silent_process_is_killed_after_the_poll_limit() {
         let folder = folder("silent");
         let mut session = Session::start_with("kdd_hvt__inv_4 in mode safe", &folder, CIRCUIT, 20).unwrap();
+        // a second of silence is 10 polls, inside the limit; thirty seconds is past it
+        session.run(&["shell sleep 1".into()]).unwrap();
         let problem = session.run(&["shell sleep 30".into()]).unwrap_err().0;
         assert!(problem.contains("kdd_hvt__inv_4 in mode safe: ngspice stopped answering for 20 polls") && problem.contains("'shell sleep 30'"), "{problem}");
         std::fs::remove_dir_all(&folder).ok();
