@@ -78,7 +78,7 @@ fn characterise(root: &Path, options: &Options) -> Result<()> {
     let mut report = format!("# Characterisation of {}\n\n{}\n\n", context.family, context.params.provenance());
     report += &format!("Corners {} on {} workers took {seconds:.0} s.\n\n", names.join(", "), jobs::workers());
     report += "| mode | cell | rounds | points simulated (two transients each) | process seconds | of which loading the circuit |\n|---|---|---|---|---|---|\n";
-    let (mut process_seconds, mut load_seconds, mut group_corners) = (0.0, 0.0, 0);
+    let (mut process_seconds, mut load_seconds, mut group_corners, mut processes) = (0.0, 0.0, 0, 0);
     for (mode, group) in done.modes.iter().zip(done.corners.chunk_by(|a, b| a.mode == b.mode)) {
         for cell in &context.cells {
             let points: usize = mode.round_points.iter().filter(|((name, _), _)| *name == cell.name).map(|(_, count)| count).sum();
@@ -89,9 +89,10 @@ fn characterise(root: &Path, options: &Options) -> Result<()> {
         report += &format!("| {} | every cell | | {} | {:.0} | {:.0} |\n", group[0].mode, mode.simulated_points, mode.process_seconds, mode.load_seconds);
         process_seconds += mode.process_seconds;
         load_seconds += mode.load_seconds;
+        processes += mode.processes;
     }
     report += &format!(
-        "\nOne ngspice process per cell and mode: loading the circuit and its models took {load_seconds:.0} of {process_seconds:.0} process seconds ({:.1}%), and one timing group at one simulated corner took {:.1} core seconds.\n",
+        "\nOne ngspice process per cell and mode ({processes} in all): loading the circuit and its models took {load_seconds:.0} of {process_seconds:.0} process seconds ({:.1}%), and one timing group at one simulated corner took {:.1} core seconds.\n",
         100.0 * load_seconds / process_seconds,
         process_seconds / group_corners as f64
     );

@@ -32,7 +32,9 @@ against no reset). The new code issues none, and the old code's 4254 would have 
 
 `.ci/run` on a clean clone of ec40adb with an empty HOME, pinned to two cores (`taskset -c 2,3`),
 took 3 minutes and ended in SIGNOFF PASS for `ci` and `ci_static`, with the characterisation at
-121 s. It shared the machine with the benchmark above. The same run at f02bb8b took 12 minutes.
+121 s. It shared the machine with the benchmark above. Run again alone at 835554b on two cores
+(`taskset -c 0,1`), it took 3 minutes, with the characterisation at 125 s and 6.7% of its process
+time loading the circuit. The same run at f02bb8b took 12 minutes.
 
 ## What changed besides the processes
 
