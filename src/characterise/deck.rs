@@ -50,10 +50,13 @@ pub fn window(cell: &Cell, vdd: f64, kit: &KitHeader, point: &Point, divisor: f6
     Window { ramp_rise, ramp_fall, bound_rise: bound(ramp_rise), bound_fall: bound(ramp_fall), step }
 }
 
+/// Each edge's number, which names its measures (e1, e2), and whether its input rises.
+pub const EDGES: [(usize, bool); 2] = [(1, true), (2, false)];
+
 impl Window {
     /// Each edge's number, whether its input rises, its ramp and its bound.
     pub fn edges(&self) -> [(usize, bool, f64, f64); 2] {
-        [(1, true, self.ramp_rise, self.bound_rise), (2, false, self.ramp_fall, self.bound_fall)]
+        EDGES.map(|(edge, rising)| if rising { (edge, rising, self.ramp_rise, self.bound_rise) } else { (edge, rising, self.ramp_fall, self.bound_fall) })
     }
 }
 

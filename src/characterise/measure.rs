@@ -5,7 +5,7 @@ use crate::liberty::kit::KitHeader;
 use crate::spice;
 use crate::{fail, Result};
 
-use super::deck::START_S;
+use super::deck::{EDGES, START_S};
 
 const SETTLED_FRACTION: f64 = 0.01;
 
@@ -22,7 +22,7 @@ pub struct Edge {
     pub delay: f64,
     pub transition: f64,
     pub input_charge: f64, // coulombs drawn from the input source, magnitude
-    pub energy: f64,       // joules from the supply, less leakage and the load's CV^2
+    pub energy: f64,       // joules from the supply, less leakage and what it put into the load
 }
 
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
@@ -63,7 +63,7 @@ pub fn leakage(output: &str, index: usize) -> Result<f64> {
 pub fn point(output: &str, arc: &Arc, load: f64, vdd: f64, kit: &KitHeader, leakage: &[f64]) -> Result<Measured> {
     let values = spice::values(output);
     let mut found = Measured::default();
-    for (edge, input_rising) in [(1, true), (2, false)] {
+    for (edge, input_rising) in EDGES {
         let output_rising = input_rising != arc.negative;
         let name = format!("e{edge}");
         let mut state_after = (input_rising as usize) << arc.input;

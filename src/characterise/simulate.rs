@@ -32,7 +32,8 @@ impl<'a> Simulator<'a> {
             crate::fail!("{name}: the netlist {} is missing", netlist.display());
         }
         let mut points = std::fs::File::create(folder.join("points.csv")).map_err(|problem| crate::error(format!("{}: {problem}", folder.join("points.csv").display())))?;
-        let _ = writeln!(points, "corner,arc,slew_fs,load_af,rise_delay,rise_transition,rise_input_charge,rise_energy,fall_delay,fall_transition,fall_input_charge,fall_energy,input_rising_charge,input_falling_charge");
+        writeln!(points, "corner,arc,slew_fs,load_af,rise_delay,rise_transition,rise_input_charge,rise_energy,fall_delay,fall_transition,fall_input_charge,fall_energy,input_rising_charge,input_falling_charge")
+            .map_err(|problem| crate::error(format!("{}: {problem}", folder.join("points.csv").display())))?;
         let session = Session::start(name, folder, &deck::circuit(&format!("kilodaydrift characterise {name}"), cell, header, netlist))?;
         Ok(Simulator { session, cell, kit, vdd, corner: String::new(), leakage: BTreeMap::new(), points, simulated: 0 })
     }
@@ -71,11 +72,12 @@ impl<'a> Simulator<'a> {
         let found = measure::point(&output, arc, point.load as f64 * 1e-18, self.vdd, self.kit, &leakage)
             .map_err(|problem| self.failed(&format!("arc {} at {} fs and {} aF", point.arc, point.slew, point.load), &problem.0))?;
         let (rise, fall) = (found.rise, found.fall);
-        let _ = writeln!(
+        writeln!(
             self.points,
             "{},{},{},{},{:e},{:e},{:e},{:e},{:e},{:e},{:e},{:e},{:e},{:e}",
             self.corner, point.arc, point.slew, point.load, rise.delay, rise.transition, rise.input_charge, rise.energy, fall.delay, fall.transition, fall.input_charge, fall.energy, found.input_rising_charge, found.input_falling_charge
-        );
+        )
+        .map_err(|problem| self.failed("points.csv", &problem.to_string()))?;
         Ok(found)
     }
 
@@ -90,11 +92,7 @@ impl<'a> Simulator<'a> {
     }
 
     fn failed(&self, what: &str, problem: &str) -> crate::Error {
-        crate::error(format!("{} at {}, {what}: {problem}; its log is {}", self.session_name(), self.corner, self.session.log_path().display()))
-    }
-
-    fn session_name(&self) -> &str {
-        self.session.name()
+        crate::error(format!("{} at {}, {what}: {problem}; its log is {}", self.session.name(), self.corner, self.session.log_path().display()))
     }
 
     pub fn pid(&self) -> u32 {
