@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use crate::bti::stress::{mode_shift, Held};
+use crate::bti::stress::{mode_shift, stress_in, ModeShift};
 use crate::bti::Params;
 use crate::cells::Cell;
 use crate::corners::{self, Bound, Corner};
@@ -47,9 +47,15 @@ impl Context {
         self.build.join("liberty").join(format!("{}__{corner}.lib", self.family))
     }
 
-    /// Each device's shift at a corner: zero when fresh, else the engine's largest value in the mode,
-    /// with only the devices whose gate condition holds stressed at a held-state corner.
+    /// Each device's shift at a corner in volts.
     pub fn shifts(&self, cell: &Cell, corner: &Corner) -> Result<BTreeMap<String, f64>> {
+        Ok(self.mode_shifts(cell, corner)?.into_iter().map(|(device, shift)| (device, shift.volts)).collect())
+    }
+
+    /// Each device's shift at a corner: zero when fresh, else the engine's largest value in the mode.
+    /// A static mode stresses only the devices whose gate condition holds in the corner's held state,
+    /// and an AC mode each device for the probability of its gate condition.
+    pub fn mode_shifts(&self, cell: &Cell, corner: &Corner) -> Result<BTreeMap<String, ModeShift>> {
         if corner.is_bound() {
             fail!("corner {} is a bound taken from other corners and has no netlist of its own", corner.name);
         }
@@ -58,19 +64,27 @@ impl Context {
             None => None,
         };
         let states = cell.states();
+        let held = match corner.held {
+            None => None,
+            Some(index) => match states.get(index) {
+                Some(state) => Some(state),
+                None => fail!("{} has {} input states, and corner {} holds state {index}", cell.name, states.len(), corner.name),
+            },
+        };
         let mut shifts = BTreeMap::new();
         for device in &cell.devices {
             let shift = match &mission {
-                None => 0.0,
+                None => ModeShift { volts: 0.0, seconds: 0.0, ramp_segments: 0 },
                 Some(mission) => {
-                    let rule = match corner.held {
-                        None => Held::Every,
-                        Some(index) => match states.get(index) {
-                            Some(state) => Held::Gate(cell.gate_stressed(device, state)?),
-                            None => fail!("{} has {} input states, and corner {} holds state {index}", cell.name, states.len(), corner.name),
-                        },
+                    let stress = |mode: &crate::mission::Mode| {
+                        let condition = match held {
+                            Some(state) => Some(cell.gate_stressed(device, state)?),
+                            None => None,
+                        };
+                        stress_in(mode, condition, cell.duty(device, mode.signal_probability)?)
+                            .map_err(|problem| crate::error(format!("{}, corner {}, {} {}: {problem}", mission.path.display(), corner.name, cell.name, device.instance)))
                     };
-                    mode_shift(mission, &self.params, device.kind, &corner.mode, rule)?
+                    mode_shift(mission, &self.params, device.kind, &corner.mode, &stress)?
                 }
             };
             shifts.insert(device.instance.clone(), shift);

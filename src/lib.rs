@@ -7,6 +7,7 @@ pub mod jobs;
 pub mod liberty;
 pub mod mission;
 pub mod pending;
+pub mod report;
 pub mod spice;
 pub mod verify;
 

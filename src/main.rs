@@ -1,6 +1,7 @@
 use std::path::Path;
 use std::process::ExitCode;
 
+use kilodaydrift::bti;
 use kilodaydrift::corners;
 use kilodaydrift::characterise;
 use kilodaydrift::flow::{self, Context};
@@ -11,6 +12,14 @@ const USAGE: &str = "usage:
   kilodaydrift characterise [--family F] [--corners A,B] [--config NAME] [--keep]
                                                      NAME keys the pending rows of cells left out (default: the family)
   kilodaydrift bti shifts [--family F]               each device's shift at every built aged corner
+  kilodaydrift bti cycles [--years Y] [--clock-hz F] [--activity A]
+                                                     the cycle count, by default of the paper's case
+  kilodaydrift bti trace FILE [--duty D] [--held relaxed] [--times N] [--out PREFIX]
+                                                     NBTI and PBTI shifts over a CSV trace or a mission,
+                                                     as CSV on standard output and in PREFIX.csv, and
+                                                     as a plot in PREFIX.svg
+  kilodaydrift bti missions                          the shipped missions' shifts beside DC stress
+  kilodaydrift bti bench                             timings of the sums on one core
   kilodaydrift unseen [--family F] --mode M [--seed N] [--count K]
                                                      draws the unseen points inside the built domain of mode M
   kilodaydrift verify unseen [--family F] [--corner C] [--seed N --count K]
@@ -33,10 +42,13 @@ struct Options {
     seed_given: bool,
     count: usize,
     keep: bool,
+    numbers: std::collections::BTreeMap<String, f64>,
+    held: bool,
+    out: Option<String>,
 }
 
 fn options(arguments: &[String]) -> Result<Options> {
-    let mut found = Options { words: Vec::new(), family: "kdd_hvt".into(), corners: None, corner: None, mode: None, config: None, seed: DEFAULT_SEED, seed_given: false, count: 16, keep: false };
+    let mut found = Options { words: Vec::new(), family: "kdd_hvt".into(), corners: None, corner: None, mode: None, config: None, seed: DEFAULT_SEED, seed_given: false, count: 16, keep: false, numbers: Default::default(), held: true, out: None };
     let mut index = 0;
     while index < arguments.len() {
         let word = &arguments[index];
@@ -59,6 +71,21 @@ fn options(arguments: &[String]) -> Result<Options> {
             }
             "--count" => found.count = value()?.parse().map_err(|_| kilodaydrift::error("--count takes a whole number"))?,
             "--keep" => found.keep = true,
+            "--duty" | "--years" | "--clock-hz" | "--activity" | "--times" => {
+                let text = value()?;
+                let Ok(number) = text.parse::<f64>() else {
+                    fail!("{word} takes a number, and '{text}' is not one");
+                };
+                found.numbers.insert(word.trim_start_matches('-').to_string(), number);
+            }
+            "--held" => {
+                found.held = match value()?.as_str() {
+                    "stressed" => true,
+                    "relaxed" => false,
+                    other => fail!("--held takes stressed or relaxed, and '{other}' is neither"),
+                }
+            }
+            "--out" => found.out = Some(value()?),
             other if other.starts_with("--") => fail!("unknown option {other}\n{USAGE}"),
             other => found.words.push(other.to_string()),
         }
@@ -194,7 +221,7 @@ fn characterise(root: &Path, options: &Options) -> Result<()> {
 fn shifts(root: &Path, options: &Options) -> Result<()> {
     let context = Context::load(root, &options.family)?;
     println!("# {}", context.params.provenance());
-    println!("corner,cell,device,kind,shift_mv");
+    println!("corner,cell,device,kind,shift_mv,at_s,ramp_segments");
     let mut aged = Vec::new();
     for name in corners::BUILT {
         let corner = corners::corner(root, name)?;
@@ -207,9 +234,10 @@ fn shifts(root: &Path, options: &Options) -> Result<()> {
     for corner in &aged {
         let name = &corner.name;
         for cell in &context.cells {
-            let values = context.shifts(cell, corner)?;
+            let values = context.mode_shifts(cell, corner)?;
             for device in &cell.devices {
-                println!("{name},{},{},{},{:.3}", cell.name, device.instance, device.kind.mechanism_name(), values[&device.instance] * 1e3);
+                let shift = &values[&device.instance];
+                println!("{name},{},{},{},{:.3},{:.6e},{}", cell.name, device.instance, device.kind.mechanism_name(), shift.volts * 1e3, shift.seconds, shift.ramp_segments);
             }
         }
     }
@@ -231,6 +259,37 @@ fn main_inner(arguments: &[String]) -> Result<()> {
     match words.as_slice() {
         ["run"] | ["characterise"] => characterise(&root, &options),
         ["bti", "shifts"] => shifts(&root, &options),
+        ["bti", "cycles"] => {
+            let number = |name: &str, default: f64| options.numbers.get(name).copied().unwrap_or(default);
+            print!("{}", bti::report::cycles_text(number("years", bti::report::PAPER_YEARS), number("clock-hz", bti::report::PAPER_CLOCK_HZ), number("activity", bti::report::PAPER_ACTIVITY))?);
+            Ok(())
+        }
+        ["bti", "trace", file] => {
+            let params = bti::Params::load(&root.join(flow::PARAMS))?;
+            let duty = options.numbers.get("duty").copied().unwrap_or(0.5);
+            let times = options.numbers.get("times").copied().unwrap_or(400.0);
+            if times.fract() != 0.0 || times < 2.0 {
+                fail!("--times takes a whole number of 2 or more");
+            }
+            let run = bti::report::trace(&params, Path::new(file), duty, options.held, times as usize)?;
+            let stem = Path::new(file).file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
+            let prefix = options.out.clone().unwrap_or_else(|| format!("build/reports/bti_trace_{stem}"));
+            write_text(Path::new(&format!("{prefix}.csv")), &run.csv)?;
+            write_text(Path::new(&format!("{prefix}.svg")), &run.svg)?;
+            print!("{}", run.csv);
+            eprintln!("wrote {prefix}.csv and {prefix}.svg");
+            Ok(())
+        }
+        ["bti", "missions"] => {
+            let params = bti::Params::load(&root.join(flow::PARAMS))?;
+            print!("{}", bti::report::missions(&root, &params)?);
+            Ok(())
+        }
+        ["bti", "bench"] => {
+            let params = bti::Params::load(&root.join(flow::PARAMS))?;
+            print!("{}", bti::report::bench(&root, &params)?);
+            Ok(())
+        }
         ["unseen"] => {
             let Some(mode) = options.mode.as_deref() else {
                 fail!("unseen needs --mode nominal or --mode safe");

@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 use toml::Spanned;
 
+use crate::bti::trace::Trace;
 use crate::bti::{TEMP_MAX_C, TEMP_MIN_C};
 use crate::{fail, read_text, Result};
 
@@ -39,14 +40,7 @@ pub struct Mission {
     pub pattern: Vec<Step>,
     pub ramp_seconds: f64,
     pub total_seconds: f64,
-}
-
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Segment {
-    pub mode: usize,
-    pub start: f64,
-    pub end: f64,
-    pub repetition: usize,
+    pub trace: Option<Trace>, // in place of the pattern, each row named by its mode
 }
 
 #[derive(Deserialize)]
@@ -72,9 +66,10 @@ struct ModeFile {
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct ScheduleFile {
-    total_seconds: Spanned<f64>,
-    ramp_seconds: Spanned<f64>,
-    step: Vec<StepFile>,
+    total_seconds: Option<Spanned<f64>>,
+    ramp_seconds: Option<Spanned<f64>>,
+    step: Option<Vec<StepFile>>,
+    trace: Option<Spanned<String>>,
 }
 
 #[derive(Deserialize)]
@@ -123,8 +118,28 @@ impl Mission {
             fail!("{file}: a mission names two or more modes, and this one names {}", modes.len());
         }
 
+        let schedule = &parsed.schedule;
+        if let Some(trace) = &schedule.trace {
+            let line = line_of(&text, trace.span().start);
+            if schedule.step.is_some() || schedule.total_seconds.is_some() || schedule.ramp_seconds.is_some() {
+                fail!("{file}:{line}: a schedule is either a trace or steps with total_seconds and ramp_seconds, never both");
+            }
+            let folder = path.parent().unwrap_or(Path::new("."));
+            let trace = Trace::load(&folder.join(trace.get_ref()))?;
+            for row in &trace.rows {
+                let Some(mode) = modes.iter().find(|mode| mode.name == row.mode.name) else {
+                    fail!("{}:{}: mode = '{}' is not a mode of {file}", trace.path.display(), row.line, row.mode.name);
+                };
+                if mode.is_static() != row.mode.is_static() {
+                    fail!("{}:{}: the row is {} and its mode {} is {}", trace.path.display(), row.line, words(row.mode.is_static()), mode.name, words(mode.is_static()));
+                }
+            }
+            let total_seconds = trace.total_seconds();
+            return Ok(Mission { name: parsed.name, path: path.to_path_buf(), modes, pattern: Vec::new(), ramp_seconds: 0.0, total_seconds, trace: Some(trace) });
+        }
+
         let mut pattern = Vec::new();
-        for step in &parsed.schedule.step {
+        for step in schedule.step.iter().flatten() {
             let Some(mode) = modes.iter().position(|mode| mode.name == *step.mode.get_ref()) else {
                 fail!("{file}:{}: mode = \"{}\" is not a mode of this mission", line_of(&text, step.mode.span().start), step.mode.get_ref());
             };
@@ -132,12 +147,16 @@ impl Mission {
             pattern.push(Step { mode, seconds });
         }
         if pattern.is_empty() {
-            fail!("{file}: the schedule has no step");
+            fail!("{file}: the schedule has neither a step nor a trace");
         }
-        let schedule = &parsed.schedule;
-        let ramp_seconds = check(&schedule.ramp_seconds, "ramp_seconds", *schedule.ramp_seconds.get_ref() >= 0.0, "a ramp can't be negative")?;
-        let total_seconds = check(&schedule.total_seconds, "total_seconds", *schedule.total_seconds.get_ref() > 0.0, "a duration must be above zero")?;
-        Ok(Mission { name: parsed.name, path: path.to_path_buf(), modes, pattern, ramp_seconds, total_seconds })
+        let (Some(ramp), Some(total)) = (&schedule.ramp_seconds, &schedule.total_seconds) else {
+            fail!("{file}: a schedule of steps needs total_seconds and ramp_seconds");
+        };
+        let ramp_seconds = check(ramp, "ramp_seconds", *ramp.get_ref() >= 0.0, "a ramp can't be negative")?;
+        let shortest = pattern.iter().map(|step| step.seconds).fold(f64::INFINITY, f64::min);
+        check(ramp, "ramp_seconds", ramp_seconds < shortest, &format!("a ramp must end inside the shortest step, of {shortest} s"))?;
+        let total_seconds = check(total, "total_seconds", *total.get_ref() > 0.0, "a duration must be above zero")?;
+        Ok(Mission { name: parsed.name, path: path.to_path_buf(), modes, pattern, ramp_seconds, total_seconds, trace: None })
     }
 
     pub fn mode(&self, name: &str) -> Result<usize> {
@@ -151,22 +170,19 @@ impl Mission {
         self.pattern.iter().map(|step| step.seconds).sum()
     }
 
-    /// The schedule written out, the pattern repeated until the total and the last one cut short.
-    pub fn segments(&self) -> Vec<Segment> {
-        let mut segments = Vec::new();
-        let mut start = 0.0;
-        let mut repetition = 0;
-        while start < self.total_seconds {
-            for step in &self.pattern {
-                let end = (start + step.seconds).min(self.total_seconds);
-                segments.push(Segment { mode: step.mode, start, end, repetition });
-                start = end;
-                if start >= self.total_seconds {
-                    break;
-                }
-            }
-            repetition += 1;
-        }
-        segments
+    /// Whole repetitions of the pattern, and the seconds of the cut one after them.
+    pub fn repetitions(&self) -> (usize, f64) {
+        let period = self.pattern_seconds();
+        let whole = (self.total_seconds / period).floor();
+        let rest = self.total_seconds - whole * period;
+        (whole as usize, if rest < 1e-9 * period { 0.0 } else { rest })
+    }
+}
+
+fn words(static_rule: bool) -> &'static str {
+    if static_rule {
+        "static"
+    } else {
+        "AC"
     }
 }

@@ -1,8 +1,9 @@
 use std::path::{Path, PathBuf};
 
-use kilodaydrift::bti::stress::{mode_shift, Held};
+use kilodaydrift::bti::schedule::Stress;
+use kilodaydrift::bti::stress::{mode_shift, stress_in};
 use kilodaydrift::bti::{Kind, Params};
-use kilodaydrift::mission::Mission;
+use kilodaydrift::mission::{Mission, Mode};
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -25,12 +26,10 @@ fn shipped_missions_load() {
     let hold = Mission::load(&root().join("missions/hold.toml")).unwrap();
     assert!(hold.modes[hold.mode("nominal").unwrap()].is_static());
     assert!(!hold.modes[hold.mode("safe").unwrap()].is_static());
-    assert_eq!(hold.segments().len(), 2);
+    assert_eq!(hold.repetitions(), (1, 0.0));
     let orbit = Mission::load(&root().join("missions/orbit.toml")).unwrap();
     assert_eq!(orbit.pattern_seconds(), 5700.0);
-    let segments = orbit.segments();
-    assert_eq!(segments.last().unwrap().end, 157680000.0);
-    assert_eq!(segments.last().unwrap().repetition, 27663);
+    assert_eq!(orbit.repetitions(), (27663, 900.0));
 }
 
 #[test]
@@ -45,6 +44,7 @@ fn value_just_past_each_limit_fails_with_file_line_and_value() {
         ("activity = 0.02", "activity = 0.02\nsignal_probability = 1.000001", "signal_probability = 1.000001"),
         ("seconds = 10.0", "seconds = 0.0", "seconds = 0"),
         ("ramp_seconds = 100e-6", "ramp_seconds = -1e-12", "ramp_seconds = -0.000000000001"),
+        ("ramp_seconds = 100e-6", "ramp_seconds = 10.0", "ramp_seconds = 10"),
     ];
     for (index, (from, to, named)) in cases.iter().enumerate() {
         let text = shipped("hold.toml").replacen(from, to, 1);
@@ -82,16 +82,31 @@ fn garbled_and_missing_missions_fail() {
     assert!(Mission::load(&no_mode).unwrap_err().0.contains("sleep"));
 }
 
+fn held(condition: bool) -> impl Fn(&Mode) -> kilodaydrift::Result<Stress> {
+    move |mode: &Mode| stress_in(mode, Some(condition), 0.5)
+}
+
 #[test]
 fn hold_shifts_match_the_dc_form_and_the_gate_condition() {
     let params = Params::load(&root().join("params/bti_assumed.toml")).unwrap();
     let hold = Mission::load(&root().join("missions/hold.toml")).unwrap();
-    let pfet = mode_shift(&hold, &params, Kind::Pfet, "nominal", Held::Every).unwrap();
-    let nfet = mode_shift(&hold, &params, Kind::Nfet, "nominal", Held::Every).unwrap();
-    assert!((pfet - 0.05993).abs() < 1e-4 && (nfet - 0.03498).abs() < 1e-4, "{pfet} {nfet}");
-    assert_eq!(mode_shift(&hold, &params, Kind::Pfet, "nominal", Held::Gate(false)).unwrap(), 0.0);
-    // the safe mode is AC, which the engine does not sum yet, so it is refused rather than guessed
-    assert!(mode_shift(&hold, &params, Kind::Pfet, "safe", Held::Every).unwrap_err().0.contains("not built yet"));
+    let pfet = mode_shift(&hold, &params, Kind::Pfet, "nominal", &held(true)).unwrap();
+    let nfet = mode_shift(&hold, &params, Kind::Nfet, "nominal", &held(true)).unwrap();
+    assert!((pfet.volts - 0.05993).abs() < 1e-4 && (nfet.volts - 0.03498).abs() < 1e-4, "{pfet:?} {nfet:?}");
+    assert_eq!(pfet.seconds, 157680000.0);
+    assert_eq!(mode_shift(&hold, &params, Kind::Pfet, "nominal", &held(false)).unwrap().volts, 0.0);
+    // safe mode is entered with the whole nominal shift, which then relaxes
+    let safe = mode_shift(&hold, &params, Kind::Pfet, "safe", &held(true)).unwrap();
+    assert_eq!((safe.volts, safe.seconds), (pfet.volts, pfet.seconds));
+}
+
+#[test]
+fn static_mode_without_a_held_state_fails() {
+    let params = Params::load(&root().join("params/bti_assumed.toml")).unwrap();
+    let hold = Mission::load(&root().join("missions/hold.toml")).unwrap();
+    let unknown = |mode: &Mode| stress_in(mode, None, 0.5);
+    let problem = mode_shift(&hold, &params, Kind::Pfet, "safe", &unknown).unwrap_err().0;
+    assert!(problem.contains("'nominal' is static") && problem.contains("held input state"), "{problem}");
 }
 
 #[test]
@@ -99,6 +114,6 @@ fn shift_past_the_switching_limit_is_an_error() {
     let text = std::fs::read_to_string(root().join("params/bti_assumed.toml")).unwrap().replacen("a = 2.62e-5", "a = 2.62e-4", 1);
     let params = Params::load(&written("strong.toml", &text)).unwrap();
     let hold = Mission::load(&root().join("missions/hold.toml")).unwrap();
-    let problem = mode_shift(&hold, &params, Kind::Pfet, "nominal", Held::Every).unwrap_err().0;
+    let problem = mode_shift(&hold, &params, Kind::Pfet, "nominal", &held(true)).unwrap_err().0;
     assert!(problem.contains("599.2 mV") && problem.contains("350 mV"), "{problem}");
 }

@@ -1,5 +1,9 @@
 pub mod params;
+pub mod report;
+pub mod schedule;
 pub mod stress;
+pub mod sums;
+pub mod trace;
 
 pub use params::{Mechanism, Params};
 

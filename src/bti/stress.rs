@@ -1,73 +1,259 @@
-use crate::bti::{prefactor, pulse_shift, Kind, Params, Pulse, SHIFT_MAX_V};
-use crate::mission::Mission;
+use crate::bti::schedule::{At, Instant, Piece, Schedule, Stress};
+use crate::bti::trace::Trace;
+use crate::bti::{prefactor, Kind, Mechanism, Params, SHIFT_MAX_V};
+use crate::mission::{Mission, Mode};
 use crate::{fail, greatest, Result};
 
-/// Evaluation points inside each segment of the asked mode, besides its two ends.
-const POINTS_PER_SEGMENT: usize = 64;
+/// Log-spaced samples from each end of a piece, besides the ends themselves.
+const SAMPLES: usize = 64;
 
-/// Which devices a static mode stresses: all of them for a library, which can't know the held
-/// state, or those whose gate condition holds in one held input state.
-#[derive(Clone, Copy, Debug)]
-pub enum Held {
-    Every,
-    Gate(bool), // the device's stress condition holds in the held state
+/// Steps of the ternary search around the best sample.
+const SEARCH_STEPS: usize = 80;
+
+/// The ramp is cut finely enough once doubling its segments moves the shift by less than this
+/// fraction (0.01 percentage point).
+pub const RAMP_TOLERANCE: f64 = 1e-4;
+
+/// Ramp segment counts are doubled up to this many.
+pub const MOST_RAMP_SEGMENTS: usize = 4096;
+
+/// A device's largest shift while the chip is in one mode in the last pattern.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ModeShift {
+    pub volts: f64,
+    pub seconds: f64,         // when it is reached, from the start of the mission
+    pub ramp_segments: usize, // 0 where the schedule has no ramp
 }
 
-/// The largest shift of one device while the chip is in `mode` during the last pattern of the mission.
-pub fn mode_shift(mission: &Mission, params: &Params, kind: Kind, mode: &str, held: Held) -> Result<f64> {
-    let target = mission.mode(mode)?;
-    let segments = mission.segments();
-    let last = segments.last().map(|segment| segment.repetition).unwrap_or(0);
-    let mechanism = kind.mechanism(params);
-
-    let mut times = Vec::new();
-    for segment in segments.iter().filter(|segment| segment.mode == target && segment.repetition == last) {
-        times.push(segment.start);
-        times.push(segment.end);
-        let span = segment.end - segment.start;
-        for index in 0..POINTS_PER_SEGMENT {
-            let fraction = 10f64.powf(-6.0 * (1.0 - index as f64 / POINTS_PER_SEGMENT as f64));
-            times.push(segment.start + span * fraction);
-        }
-    }
-    if times.is_empty() {
-        fail!("{}: mode '{mode}' never occurs in the last pattern", mission.path.display());
-    }
-    let latest = times.iter().cloned().fold(0.0, f64::max);
-
-    let mut pulses = Vec::new();
-    for (index, segment) in segments.iter().enumerate().filter(|(_, segment)| segment.start < latest) {
-        let state = &mission.modes[segment.mode];
-        if !state.is_static() {
-            fail!(
-                "{}: segment {index} ({} from {} s) is an AC mode, and the AC and duty sums are not built yet",
-                mission.path.display(),
-                state.name,
-                segment.start
-            );
-        }
-        let stressed = match held {
-            Held::Every => true,
-            Held::Gate(condition) => condition,
+/// How a device is stressed in a mode: for the whole mode or not at all where the clock is
+/// stopped (`held` is its gate condition in the held input state), else for its duty.
+pub fn stress_in(mode: &Mode, held: Option<bool>, duty: f64) -> Result<Stress> {
+    if mode.is_static() {
+        return match held {
+            Some(true) => Ok(Stress::Dc),
+            Some(false) => Ok(Stress::Relaxed),
+            None => fail!("mode '{}' is static, so a device's stress needs the held input state, and none was given", mode.name),
         };
-        if stressed {
-            pulses.push(Pulse { k: prefactor(mechanism, state.vdd, state.temp)?, start: segment.start, end: segment.end });
-        }
+    }
+    Stress::ac(1.0 / (mode.clock_hz * mode.activity), duty)
+}
+
+/// The mission written out as pieces of constant supply for one mechanism. A ramp into a step
+/// is cut into `ramp_segments` pieces, each at its midpoint voltage with the step's own
+/// temperature and stress.
+pub fn schedule(mission: &Mission, mechanism: &Mechanism, stress: &dyn Fn(&Mode) -> Result<Stress>, ramp_segments: usize) -> Result<Schedule> {
+    let file = mission.path.display().to_string();
+    if let Some(trace) = &mission.trace {
+        return trace_schedule(trace, mechanism, stress, &|name| mission.mode(name));
     }
 
-    let mut shifts = Vec::with_capacity(times.len());
-    for time in times {
-        shifts.push(pulse_shift(&pulses, mechanism.n, time)?);
+    let count = mission.pattern.len();
+    let repetition = |ramp_first: bool| -> Result<Vec<Piece>> {
+        let mut pieces = Vec::new();
+        let mut start = 0.0;
+        for (index, step) in mission.pattern.iter().enumerate() {
+            let mode = &mission.modes[step.mode];
+            let before = &mission.modes[mission.pattern[(index + count - 1) % count].mode];
+            let end = start + step.seconds;
+            let stress = stress(mode)?;
+            let label = format!("{file}: step {} ({})", index + 1, mode.name);
+            let mut main = start;
+            if mission.ramp_seconds > 0.0 && (index > 0 || ramp_first) && before.vdd != mode.vdd {
+                let share = mission.ramp_seconds / ramp_segments as f64;
+                for segment in 0..ramp_segments {
+                    let vdd = before.vdd + (mode.vdd - before.vdd) * (segment as f64 + 0.5) / ramp_segments as f64;
+                    let k = prefactor(mechanism, vdd, mode.temp).map_err(|problem| crate::error(format!("{label}, ramp segment {}: {problem}", segment + 1)))?;
+                    let (from, to) = (start + share * segment as f64, start + share * (segment + 1) as f64);
+                    pieces.push(Piece { start: from, end: to, k, stress, mode: step.mode, ramp: true, label: format!("{label}, ramp segment {} of {ramp_segments}", segment + 1) });
+                }
+                main = start + mission.ramp_seconds;
+            }
+            let k = prefactor(mechanism, mode.vdd, mode.temp).map_err(|problem| crate::error(format!("{label}: {problem}")))?;
+            pieces.push(Piece { start: main, end, k, stress, mode: step.mode, ramp: false, label });
+            start = end;
+        }
+        Ok(pieces)
+    };
+
+    let cut = |pieces: Vec<Piece>, length: f64| -> Vec<Piece> {
+        pieces
+            .into_iter()
+            .filter(|piece| piece.start < length)
+            .map(|mut piece| {
+                piece.end = piece.end.min(length);
+                piece
+            })
+            .collect()
+    };
+    let (whole, rest) = mission.repetitions();
+    let first = repetition(false)?;
+    let pattern = repetition(true)?;
+    let period = mission.pattern_seconds();
+    if whole == 0 {
+        return Ok(Schedule { first: cut(first, rest), pattern, period, repetitions: 1, tail: Vec::new() });
     }
-    let shift = greatest(shifts)?.unwrap_or(0.0);
-    if shift > SHIFT_MAX_V {
+    let tail = if rest > 0.0 { cut(pattern.clone(), rest) } else { Vec::new() };
+    Ok(Schedule { first, pattern, period, repetitions: whole, tail })
+}
+
+/// A trace written out as one repetition of pieces, one per row.
+pub fn trace_schedule(trace: &Trace, mechanism: &Mechanism, stress: &dyn Fn(&Mode) -> Result<Stress>, mode_of: &dyn Fn(&str) -> Result<usize>) -> Result<Schedule> {
+    let mut pieces = Vec::new();
+    let mut start = 0.0;
+    for row in &trace.rows {
+        let end = start + row.seconds;
+        let label = format!("{}:{} ({})", trace.path.display(), row.line, row.mode.name);
+        let k = prefactor(mechanism, row.mode.vdd, row.mode.temp).map_err(|problem| crate::error(format!("{label}: {problem}")))?;
+        pieces.push(Piece { start, end, k, stress: stress(&row.mode)?, mode: mode_of(&row.mode.name)?, ramp: false, label });
+        start = end;
+    }
+    Ok(Schedule { first: pieces, pattern: Vec::new(), period: start, repetitions: 1, tail: Vec::new() })
+}
+
+/// The largest shift of one device while the chip is in `mode` within the last pattern of the
+/// mission (the last pattern length before its end, or the whole of a trace). Within an AC piece
+/// only cycle bottoms count, as in the paper, because a device has just relaxed when it switches.
+/// The ramps are cut into more segments until the result settles.
+pub fn mode_shift(mission: &Mission, params: &Params, kind: Kind, mode: &str, stress: &dyn Fn(&Mode) -> Result<Stress>) -> Result<ModeShift> {
+    let target = mission.mode(mode)?;
+    let mechanism = kind.mechanism(params);
+    let ramped = mission.trace.is_none() && mission.ramp_seconds > 0.0;
+    let mut segments = 1;
+    let mut found = largest_in(&schedule(mission, mechanism, stress, segments)?, mechanism.n, target)?;
+    if ramped {
+        loop {
+            if segments >= MOST_RAMP_SEGMENTS {
+                fail!("{}: the {} shift in mode '{mode}' still moves by more than {RAMP_TOLERANCE:e} of itself with the ramps cut into {segments} segments", mission.path.display(), kind.mechanism_name());
+            }
+            segments *= 2;
+            let next = largest_in(&schedule(mission, mechanism, stress, segments)?, mechanism.n, target)?;
+            let moved = (next.volts - found.volts).abs();
+            found = next;
+            if moved <= RAMP_TOLERANCE * found.volts.abs() {
+                break;
+            }
+        }
+    }
+    let Some(found) = found.volts.is_finite().then_some(found) else {
+        fail!("{}: the {} shift in mode '{mode}' is not finite", mission.path.display(), kind.mechanism_name());
+    };
+    if found.volts > SHIFT_MAX_V {
         fail!(
             "{}: the {} shift in mode '{mode}' is {:.1} mV, above the {:.0} mV that every cell can still switch with",
             mission.path.display(),
             kind.mechanism_name(),
-            shift * 1e3,
+            found.volts * 1e3,
             SHIFT_MAX_V * 1e3
         );
     }
-    Ok(shift)
+    Ok(ModeShift { ramp_segments: if ramped { segments } else { 0 }, ..found })
+}
+
+/// The largest shift at the instants of one mode in the last pattern.
+pub fn largest_in(schedule: &Schedule, n: f64, target: usize) -> Result<ModeShift> {
+    let last = schedule.last_repetition();
+    let window = if schedule.tail.is_empty() {
+        vec![(last, 0.0)]
+    } else {
+        let cut = schedule.tail.last().map_or(0.0, |piece| piece.end);
+        vec![(last - 1, cut), (last, 0.0)]
+    };
+    let mut found = Vec::new();
+    for (repetition, from) in window {
+        let pieces = schedule.pieces(repetition);
+        for (index, piece) in pieces.iter().enumerate().filter(|(_, piece)| piece.mode == target && piece.end > from) {
+            let value = |at: At| schedule.shift(n, &Instant { repetition, piece: index, at }, true);
+            let when = |at: At| repetition as f64 * schedule.period + piece.start + piece.seconds(at);
+            let entered = index == 0 || pieces[index - 1].mode != target;
+            if piece.ramp {
+                if entered && piece.start >= from {
+                    found.push((value(At::Seconds(0.0))?, when(At::Seconds(0.0))));
+                }
+                continue;
+            }
+            let lower = (from - piece.start).max(0.0);
+            if entered && lower == 0.0 {
+                found.push((value(At::Seconds(0.0))?, when(At::Seconds(0.0))));
+            }
+            let (volts, at) = search(&value, piece, lower)?;
+            found.push((volts, when(at)));
+        }
+    }
+    match largest_of(&found)? {
+        Some((volts, seconds)) => Ok(ModeShift { volts, seconds, ramp_segments: 0 }),
+        None => fail!("mode {target} never occurs in the last pattern"),
+    }
+}
+
+/// The largest value and what goes with it, refusing a NaN anywhere among the values.
+pub fn largest_of<T: Copy>(values: &[(f64, T)]) -> Result<Option<(f64, T)>> {
+    let Some(most) = greatest(values.iter().map(|(value, _)| *value))? else {
+        return Ok(None);
+    };
+    Ok(values.iter().find(|(value, _)| *value == most).copied())
+}
+
+/// Samples log-spaced from both ends of a piece, then a ternary search between the neighbours of
+/// the best sample. AC pieces are searched over whole cycles.
+fn search(value: &dyn Fn(At) -> Result<f64>, piece: &Piece, lower: f64) -> Result<(f64, At)> {
+    let (whole, _) = piece.cycles();
+    let (low, high, discrete) = match piece.stress {
+        Stress::Ac { period, .. } if whole >= 1.0 => ((lower / period).ceil().min(whole), whole, true),
+        _ => (lower, piece.end - piece.start, false),
+    };
+    let at = |point: f64| if discrete { At::Cycles(point) } else { At::Seconds(point) };
+    let snap = |point: f64| if discrete { point.round().clamp(low, high) } else { point.clamp(low, high) };
+
+    let mut points = vec![low, high];
+    for index in 0..=SAMPLES {
+        let fraction = 10f64.powf(-6.0 * (1.0 - index as f64 / SAMPLES as f64));
+        points.push(snap(low + (high - low) * fraction));
+        points.push(snap(high - (high - low) * fraction));
+    }
+    points.sort_by(f64::total_cmp);
+    points.dedup();
+    let mut tried = Vec::with_capacity(points.len() + 2 * SEARCH_STEPS);
+    for point in &points {
+        tried.push((value(at(*point))?, *point));
+    }
+    let (_, best_point) = largest_of(&tried)?.unwrap_or((0.0, low));
+    let best = points.iter().position(|point| *point == best_point).unwrap_or(0);
+    let (mut left, mut right) = (points[best.saturating_sub(1)], points[(best + 1).min(points.len() - 1)]);
+    for _ in 0..SEARCH_STEPS {
+        if right - left <= if discrete { 2.0 } else { 0.0 } {
+            break;
+        }
+        let (one, two) = (snap(left + (right - left) / 3.0), snap(right - (right - left) / 3.0));
+        let (first, second) = (value(at(one))?, value(at(two))?);
+        tried.push((first, one));
+        tried.push((second, two));
+        if first < second {
+            left = one;
+        } else {
+            right = two;
+        }
+    }
+    if discrete {
+        let mut point = left;
+        while point <= right {
+            tried.push((value(at(point))?, point));
+            point += 1.0;
+        }
+    }
+    let (volts, point) = largest_of(&tried)?.unwrap_or((0.0, low));
+    Ok((volts, at(point)))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn largest_of_unequal_values_in_both_orders_and_nan_fails() {
+        assert_eq!(largest_of(&[(0.035, 1), (0.0599, 2)]).unwrap(), Some((0.0599, 2)));
+        assert_eq!(largest_of(&[(0.0599, 2), (0.035, 1)]).unwrap(), Some((0.0599, 2)));
+        assert!(largest_of(&[(f64::NAN, 1), (0.035, 2)]).is_err());
+        assert!(largest_of(&[(0.035, 2), (f64::NAN, 1)]).is_err());
+        assert_eq!(largest_of::<u8>(&[]).unwrap(), None);
+    }
 }

@@ -162,6 +162,19 @@ impl Cell {
         })
     }
 
+    /// The probability of a device's gate condition with every input high with probability
+    /// `signal_probability`: an nfet is stressed while its gate is high, a pfet while it is low.
+    /// Inside a stack the gate condition alone is taken, which bounds the stress from above.
+    pub fn duty(&self, device: &Device, signal_probability: f64) -> Result<f64> {
+        if !self.inputs.iter().any(|pin| *pin == device.gate) {
+            fail!("{}: device {} has its gate on internal net {}, and probabilities of internal nets are not built yet", self.name, device.instance, device.gate);
+        }
+        Ok(match device.kind {
+            Kind::Nfet => signal_probability,
+            Kind::Pfet => 1.0 - signal_probability,
+        })
+    }
+
     /// The cell netlist with each device's shift written in; the wrappers come first so the file stands alone.
     pub fn netlist(&self, wrappers: &str, shifts: &BTreeMap<String, f64>, note: &str) -> Result<String> {
         let mut text = String::new();
@@ -215,6 +228,15 @@ mod tests {
         assert!(cell.gate_stressed(pfet, &[false]).unwrap());
         assert!(cell.gate_stressed(nfet, &[true]).unwrap());
         assert!(!cell.gate_stressed(pfet, &[true]).unwrap());
+    }
+
+    #[test]
+    fn duty_follows_the_gate_condition() {
+        let cell = Cell::load(root(), "kdd_hvt", "inv_1").unwrap();
+        let nfet = cell.devices.iter().find(|device| device.kind == Kind::Nfet).unwrap();
+        let pfet = cell.devices.iter().find(|device| device.kind == Kind::Pfet).unwrap();
+        assert_eq!((cell.duty(nfet, 0.2).unwrap(), cell.duty(pfet, 0.2).unwrap()), (0.2, 0.8));
+        assert_eq!((cell.duty(nfet, 0.7).unwrap(), cell.duty(pfet, 0.7).unwrap()), (0.7, 1.0 - 0.7));
     }
 
     #[test]

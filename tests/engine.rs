@@ -1,0 +1,197 @@
+use std::path::{Path, PathBuf};
+
+use kilodaydrift::bti::schedule::{Instant, Stress};
+use kilodaydrift::bti::stress::{largest_in, mode_shift, schedule, stress_in, RAMP_TOLERANCE};
+use kilodaydrift::bti::sums::ac_stress;
+use kilodaydrift::bti::trace::Trace;
+use kilodaydrift::bti::{prefactor, Kind, Params};
+use kilodaydrift::mission::{Mission, Mode};
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn params() -> Params {
+    Params::load(&root().join("params/bti_assumed.toml")).unwrap()
+}
+
+fn written(name: &str, text: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("kilodaydrift-engine-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let path = folder.join(name);
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
+fn half_duty(held: bool) -> impl Fn(&Mode) -> kilodaydrift::Result<Stress> {
+    move |mode: &Mode| stress_in(mode, Some(held), 0.5)
+}
+
+fn relative(a: f64, b: f64) -> f64 {
+    (a - b).abs() / b.abs()
+}
+
+#[test]
+fn orbit_repetitions_summed_equal_every_piece_added() {
+    let params = params();
+    let orbit = Mission::load(&root().join("missions/orbit.toml")).unwrap();
+    for kind in [Kind::Pfet, Kind::Nfet] {
+        let mechanism = kind.mechanism(&params);
+        let written_out = schedule(&orbit, mechanism, &half_duty(true), 2).unwrap();
+        for mode in ["nominal", "safe"] {
+            let found = mode_shift(&orbit, &params, kind, mode, &half_duty(true)).unwrap();
+            let peak = written_out.instant_at(found.seconds).unwrap();
+            let inside = written_out.instant_at(found.seconds - if mode == "nominal" { 1234.5 } else { -345.6 }).unwrap();
+            for instant in [peak, inside] {
+                let direct = written_out.shift(mechanism.n, &instant, false).unwrap();
+                let periodic = written_out.shift(mechanism.n, &instant, true).unwrap();
+                assert!(relative(periodic, direct) < 1e-6, "{kind:?} {mode} at {instant:?}: {periodic} against {direct}");
+            }
+        }
+    }
+}
+
+#[test]
+fn trace_shifts_equal_the_hand_sums() {
+    let params = params();
+    let mission = Mission::load(&root().join("tests/cases/traces/dvfs.toml")).unwrap();
+    let pbti = &params.pbti;
+    let n = pbti.n;
+    let nominal = prefactor(pbti, 1.8, 85.0).unwrap();
+    let safe = prefactor(pbti, 1.3, 85.0).unwrap();
+
+    // ten 1 s cycles at duty 0.5: the end of the train is equation (3) with t_s0 = 0.5 s
+    let found = mode_shift(&mission, &params, Kind::Nfet, "nominal", &half_duty(false)).unwrap();
+    let three = nominal * ac_stress(n, 0.5, 10);
+    assert!(relative(found.volts, three) < 1e-12 && found.seconds == 10.0, "{found:?} against {three}");
+
+    // the nfet is held off while parked, so safe mode is entered at 14 s with the relaxed train,
+    // and its own 5 s cycle at duty 0.5 is added by 19 s
+    let train = |time: f64| (0..10).map(|start| (time - start as f64).powf(n) - (time - start as f64 - 0.5).powf(n)).sum::<f64>();
+    let entry = nominal * train(14.0);
+    let bottom = nominal * train(19.0) + safe * (5f64.powf(n) - 2.5f64.powf(n));
+    let found = mode_shift(&mission, &params, Kind::Nfet, "safe", &half_duty(false)).unwrap();
+    let expected = entry.max(bottom);
+    assert!(relative(found.volts, expected) < 1e-12, "{found:?}: entry {entry}, bottom {bottom}");
+    assert_eq!(found.seconds, if entry > bottom { 14.0 } else { 19.0 });
+    assert_eq!(found.ramp_segments, 0);
+
+    // held on while parked, the nfet takes 4 s of DC stress at 1.80 V after the train
+    let found = mode_shift(&mission, &params, Kind::Nfet, "parked", &half_duty(true)).unwrap();
+    let dc = nominal * (train(14.0) + 4f64.powf(n));
+    assert!(relative(found.volts, dc) < 1e-12, "{found:?} against {dc}");
+}
+
+#[test]
+fn ramp_segments_double_until_the_shift_settles() {
+    let params = params();
+    let text = std::fs::read_to_string(root().join("missions/orbit.toml")).unwrap().replacen("ramp_seconds = 100e-6", "ramp_seconds = 900.0", 1);
+    let mission = Mission::load(&written("long_ramp.toml", &text)).unwrap();
+    let mechanism = &params.nbti;
+    let found = mode_shift(&mission, &params, Kind::Pfet, "safe", &half_duty(true)).unwrap();
+    assert!(found.ramp_segments >= 4, "{found:?}");
+    let target = mission.mode("safe").unwrap();
+    let at = |segments: usize| largest_in(&schedule(&mission, mechanism, &half_duty(true), segments).unwrap(), mechanism.n, target).unwrap().volts;
+    let (coarse, chosen, finer) = (at(found.ramp_segments / 2), at(found.ramp_segments), at(2 * found.ramp_segments));
+    assert_eq!(chosen, found.volts);
+    assert!((chosen - coarse).abs() <= RAMP_TOLERANCE * chosen, "the chosen count settled: {coarse} {chosen}");
+    assert!((finer - chosen).abs() <= RAMP_TOLERANCE * chosen, "{chosen} {finer}");
+    assert!((at(found.ramp_segments / 4) - coarse).abs() > RAMP_TOLERANCE * coarse, "the count before it had not settled");
+}
+
+#[test]
+fn stopped_clock_and_zero_activity_follow_the_static_rule() {
+    let params = params();
+    let orbit = std::fs::read_to_string(root().join("missions/orbit.toml")).unwrap();
+    for (index, change) in [("activity = 0.02", "activity = 0.0"), ("clock_hz = 10e6", "clock_hz = 0.0")].iter().enumerate() {
+        let mission = Mission::load(&written(&format!("still_{index}.toml"), &orbit.replacen(change.0, change.1, 1))).unwrap();
+        let safe = &mission.modes[mission.mode("safe").unwrap()];
+        assert!(safe.is_static());
+        assert_eq!(stress_in(safe, Some(true), 0.5).unwrap(), Stress::Dc);
+        assert_eq!(stress_in(safe, Some(false), 0.5).unwrap(), Stress::Relaxed);
+        let problem = mode_shift(&mission, &params, Kind::Pfet, "nominal", &|mode: &Mode| stress_in(mode, None, 0.5)).unwrap_err().0;
+        assert!(problem.contains("'safe' is static"), "{problem}");
+        let relaxed = mode_shift(&mission, &params, Kind::Pfet, "nominal", &half_duty(false)).unwrap();
+        let stressed = mode_shift(&mission, &params, Kind::Pfet, "nominal", &half_duty(true)).unwrap();
+        assert!(stressed.volts > relaxed.volts && relaxed.volts > 0.0, "{relaxed:?} {stressed:?}");
+    }
+}
+
+#[test]
+fn non_finite_prefactor_names_its_step() {
+    let text = std::fs::read_to_string(root().join("params/bti_assumed.toml")).unwrap().replacen("gamma = 4.0", "gamma = 500.0", 1);
+    let params = Params::load(&written("wild.toml", &text)).unwrap();
+    let orbit = Mission::load(&root().join("missions/orbit.toml")).unwrap();
+    let problem = mode_shift(&orbit, &params, Kind::Pfet, "nominal", &half_duty(true)).unwrap_err().0;
+    assert!(problem.contains("step 1 (nominal)") && problem.contains("not finite"), "{problem}");
+}
+
+fn trace_text() -> String {
+    std::fs::read_to_string(root().join("tests/cases/traces/dvfs.csv")).unwrap()
+}
+
+#[test]
+fn trace_value_just_past_each_limit_fails_with_file_line_and_value() {
+    let cases = [
+        ("10,1.80,85,1,1,0.5", "0,1.80,85,1,1,0.5", "duration_s = 0"),
+        ("10,1.80,85,1,1,0.5", "-1e-9,1.80,85,1,1,0.5", "duration_s = -0.000000001"),
+        ("10,1.80,85,1,1,0.5", "10,0,85,1,1,0.5", "vdd = 0"),
+        ("10,1.80,85,1,1,0.5", "10,1.80,125.001,1,1,0.5", "temp = 125.001"),
+        ("10,1.80,85,1,1,0.5", "10,1.80,-40.001,1,1,0.5", "temp = -40.001"),
+        ("10,1.80,85,1,1,0.5", "10,1.80,85,-1e-9,1,0.5", "clock_hz = -0.000000001"),
+        ("10,1.80,85,1,1,0.5", "10,1.80,85,1,1.000001,0.5", "activity = 1.000001"),
+        ("10,1.80,85,1,1,0.5", "10,1.80,85,1,-0.000001,0.5", "activity = -0.000001"),
+        ("10,1.80,85,1,1,0.5", "10,1.80,85,1,1,1.000001", "signal_probability = 1.000001"),
+        ("10,1.80,85,1,1,0.5", "10,1.80,85,1,1,-0.000001", "signal_probability = -0.000001"),
+        ("10,1.80,85,1,1,0.5", "10,1.80,85,1,1,0.5x", "signal_probability = '0.5x'"),
+        ("10,1.80,85,1,1,0.5,false", "10,1.80,85,1,1,0.5,no", "static = 'no'"),
+    ];
+    for (index, (from, to, named)) in cases.iter().enumerate() {
+        let text = trace_text().replacen(from, to, 1);
+        assert_ne!(text, trace_text(), "case {index} changed nothing");
+        let path = written(&format!("trace_past_{index}.csv"), &text);
+        let problem = Trace::load(&path).expect_err(&format!("case {index} was accepted")).0;
+        assert!(problem.contains(&format!("{}:3:", path.display())), "case {index}: {problem}");
+        assert!(problem.contains(named), "case {index}: {problem}");
+    }
+    let edges = trace_text().replacen("10,1.80,85,1,1,0.5", "10,1.80,125,0,0,1", 1).replacen("5,1.30,85,0.2,1,0.5", "5,1.30,-40,0.2,1,0", 1);
+    let trace = Trace::load(&written("trace_edges.csv", &edges)).unwrap();
+    assert!(trace.rows[0].mode.is_static(), "a stopped clock follows the static rule");
+    assert_eq!((trace.rows[2].mode.temp, trace.rows[2].mode.signal_probability), (-40.0, 0.0));
+}
+
+#[test]
+fn garbled_missing_and_mislabelled_traces_fail() {
+    assert!(Trace::load(&root().join("tests/cases/traces/absent.csv")).unwrap_err().0.contains("absent.csv"));
+    let short = written("short_row.csv", &trace_text().replacen("5,1.30,85,0.2,1,0.5,false,safe", "5,1.30,85", 1));
+    assert!(Trace::load(&short).unwrap_err().0.contains(":5: 3 fields"), "{:?}", Trace::load(&short).err());
+    let column = written("column.csv", &trace_text().replacen("clock_hz", "clock", 1));
+    assert!(Trace::load(&column).unwrap_err().0.contains("unknown column 'clock'"));
+    let missing = written("missing.csv", &trace_text().replacen(",activity", "", 1));
+    assert!(Trace::load(&missing).is_err());
+    let empty = written("empty.csv", "# nothing\n");
+    assert!(Trace::load(&empty).unwrap_err().0.contains("no header"));
+
+    let folder = written("dvfs.csv", &trace_text().replacen("true,parked", "true,idle", 1)).parent().unwrap().to_path_buf();
+    let mission = std::fs::read_to_string(root().join("tests/cases/traces/dvfs.toml")).unwrap();
+    let path = folder.join("dvfs.toml");
+    std::fs::write(&path, &mission).unwrap();
+    let problem = Mission::load(&path).unwrap_err().0;
+    assert!(problem.contains("dvfs.csv:4") && problem.contains("idle"), "{problem}");
+    std::fs::write(folder.join("dvfs.csv"), trace_text().replacen("4,1.80,85,0,1,0.5,true,parked", "4,1.80,85,1,1,0.5,false,parked", 1)).unwrap();
+    let problem = Mission::load(&path).unwrap_err().0;
+    assert!(problem.contains("dvfs.csv:4") && problem.contains("static"), "{problem}");
+    std::fs::write(&path, mission.replacen("trace = \"dvfs.csv\"", "trace = \"dvfs.csv\"\nramp_seconds = 1.0", 1)).unwrap();
+    assert!(Mission::load(&path).unwrap_err().0.contains("never both"));
+}
+
+#[test]
+fn instants_of_the_trace_are_cycle_bottoms() {
+    let params = params();
+    let mission = Mission::load(&root().join("tests/cases/traces/dvfs.toml")).unwrap();
+    let written_out = schedule(&mission, &params.nbti, &half_duty(true), 1).unwrap();
+    assert_eq!(written_out.total_seconds(), 19.0);
+    let instant = written_out.instant_at(3.7).unwrap();
+    assert_eq!(instant, Instant { repetition: 0, piece: 0, at: kilodaydrift::bti::schedule::At::Cycles(3.0) });
+    assert!(written_out.instant_at(19.5).is_err());
+}
