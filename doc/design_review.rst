@@ -59,17 +59,21 @@ First review
        2,100 s, and an exhaustive test to m = 1e6 takes over 8 minutes.
      - Only the 32 nearest pulses are added directly; older trains and repetitions are
        Euler-Maclaurin sums; the test covers every m to 2048 and 50 log-spaced m to 1e6.
-     - engine benchmark in the engine run summary; test time in CI
-     - no
+     - ``sums::tests::closed_form_equals_a_running_direct_sum`` (every m to 2048 and 50 log-spaced m
+       to 1e6, within 1e-9); ``orbit_repetitions_summed_equal_every_piece_added`` in
+       ``tests/engine.rs`` (within 1e-6); ``kilodaydrift bti bench`` in ``runs/bti-engine/summary.md``
+       (1.0 to 1.1 s for the orbit at 1e4 times on one core)
+     - yes
    * - DR6
      - serious
      - A trace row with clock 0, or a mode with activity 0, gives NaN, and ``fold(0.0, f64::max)``
        over [0, NaN] returns 0, so the aged library equals the fresh one.
      - Zero clock times activity follows the static rule; the loaders refuse values past their limits;
        a non-finite shift is an error; extremes are taken with an explicit NaN test.
-     - ``greatest`` and ``least`` tests (both orders, NaN in each place); mission and parameter limits
-       just past each edge; ``Mode::is_static``
-     - partly: traces not built
+     - ``greatest``, ``least`` and ``largest_of`` tests (both orders, NaN in each place); mission,
+       trace and parameter limits just past each edge (``tests/mission.rs``, ``tests/engine.rs``); a
+       stopped clock and zero activity taking the static rule; a non-finite prefactor naming its step
+     - yes
    * - DR7
      - serious
      - A kdd_hvt rise arc at 1.80 V, hold-aged, at 23.2 ps and 0.5 fF: ngspice shift +6.24%, library

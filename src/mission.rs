@@ -79,6 +79,18 @@ struct StepFile {
     seconds: Spanned<f64>,
 }
 
+/// The rule of a mode or step value, shared by mission files and trace rows.
+pub fn limit(key: &str) -> (fn(f64) -> bool, &'static str) {
+    match key {
+        "vdd" => (|value| value > 0.0, "a supply must be positive"),
+        "temp" => (|value| (TEMP_MIN_C..=TEMP_MAX_C).contains(&value), "the temperature must lie within -40 to 125 C"),
+        "clock_hz" => (|value| value >= 0.0, "a clock can't be negative"),
+        "activity" => (|value| (0.0..=1.0).contains(&value), "activity must lie within 0 to 1"),
+        "signal_probability" => (|value| (0.0..=1.0).contains(&value), "a signal probability must lie within 0 to 1"),
+        _ => (|value| value > 0.0, "a duration must be above zero"),
+    }
+}
+
 fn line_of(text: &str, offset: usize) -> usize {
     text[..offset.min(text.len())].matches('\n').count() + 1
 }
@@ -104,12 +116,16 @@ impl Mission {
 
         let mut modes = Vec::new();
         for (name, mode) in &parsed.modes {
-            let vdd = check(&mode.vdd, "vdd", *mode.vdd.get_ref() > 0.0, "a supply must be positive")?;
-            let temp = check(&mode.temp, "temp", (TEMP_MIN_C..=TEMP_MAX_C).contains(mode.temp.get_ref()), "the temperature must lie within -40 to 125 C")?;
-            let clock_hz = check(&mode.clock_hz, "clock_hz", *mode.clock_hz.get_ref() >= 0.0, "a clock can't be negative")?;
-            let activity = check(&mode.activity, "activity", (0.0..=1.0).contains(mode.activity.get_ref()), "activity must lie within 0 to 1")?;
+            let limited = |value: &Spanned<f64>, key: &str| {
+                let (ok, rule) = limit(key);
+                check(value, key, ok(*value.get_ref()), rule)
+            };
+            let vdd = limited(&mode.vdd, "vdd")?;
+            let temp = limited(&mode.temp, "temp")?;
+            let clock_hz = limited(&mode.clock_hz, "clock_hz")?;
+            let activity = limited(&mode.activity, "activity")?;
             let signal_probability = match &mode.signal_probability {
-                Some(value) => check(value, "signal_probability", (0.0..=1.0).contains(value.get_ref()), "a signal probability must lie within 0 to 1")?,
+                Some(value) => limited(value, "signal_probability")?,
                 None => 0.5,
             };
             modes.push(Mode { name: name.clone(), vdd, temp, clock_hz, activity, signal_probability, clock_gated: mode.clock_gated });
@@ -143,7 +159,8 @@ impl Mission {
             let Some(mode) = modes.iter().position(|mode| mode.name == *step.mode.get_ref()) else {
                 fail!("{file}:{}: mode = \"{}\" is not a mode of this mission", line_of(&text, step.mode.span().start), step.mode.get_ref());
             };
-            let seconds = check(&step.seconds, "seconds", *step.seconds.get_ref() > 0.0, "a duration must be above zero")?;
+            let (ok, rule) = limit("seconds");
+            let seconds = check(&step.seconds, "seconds", ok(*step.seconds.get_ref()), rule)?;
             pattern.push(Step { mode, seconds });
         }
         if pattern.is_empty() {

@@ -202,5 +202,32 @@ pub fn bench(root: &Path, params: &Params) -> Result<String> {
     if !keep.is_finite() {
         fail!("a timed sum was not finite");
     }
+
+    // AGREEMENT
+    let mut worst: f64 = 0.0;
+    for n in [0.1, 0.2, 0.5] {
+        for d in [0.05, 0.5, 0.95] {
+            let mut running = Compensated::default();
+            for m in 1..=1_000_000u64 {
+                running.add(power_difference(n, d, m as f64));
+                if m <= 2048 || m % 997 == 0 {
+                    worst = worst.max((train_sum(n, d, 1.0, m as f64) - running.value()).abs() / running.value());
+                }
+            }
+        }
+    }
+    text += &format!("| closed form against a running compensated sum, every m to 2048 and every 997th to 1e6, n 0.1 0.2 0.5, d 0.05 0.5 0.95 | worst relative difference {worst:.1e} | | |\n");
+    let mut worst: f64 = 0.0;
+    for (kind, mechanism) in [(Kind::Pfet, &params.nbti), (Kind::Nfet, &params.pbti)] {
+        let stress = |mode: &Mode| stress_in(mode, Some(true), 0.5);
+        let written = schedule(&orbit, mechanism, &stress, 2)?;
+        for mode in ["nominal", "safe"] {
+            let found = mode_shift(&orbit, params, kind, mode, &stress)?;
+            let instant = written.instant_at(found.seconds)?;
+            let direct = written.shift(mechanism.n, &instant, false)?;
+            worst = worst.max((written.shift(mechanism.n, &instant, true)? - direct).abs() / direct);
+        }
+    }
+    text += &format!("| orbit, sum over repetitions against every step added, at the largest shift of each mode, NBTI and PBTI | worst relative difference {worst:.1e} | | |\n");
     Ok(text)
 }

@@ -1,7 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use crate::bti::{TEMP_MAX_C, TEMP_MIN_C};
-use crate::mission::Mode;
+use crate::mission::{limit, Mode};
 use crate::{fail, read_text, Result};
 
 /// Rows of a measured trace are summed one by one, so their number is limited.
@@ -57,23 +56,24 @@ impl Trace {
                 fail!("{file}:{line}: {} fields where the header names {} columns", fields.len(), columns.len());
             }
             let field = |name: &str| columns.iter().position(|column| *column == name).map(|index| fields[index]);
-            let number = |name: &str, ok: &dyn Fn(f64) -> bool, rule: &str| -> Result<f64> {
+            let number = |name: &str| -> Result<f64> {
                 let text = field(name).unwrap_or_default();
                 let Ok(value) = text.parse::<f64>() else {
                     fail!("{file}:{line}: {name} = '{text}' is not a number");
                 };
+                let (ok, rule) = limit(if name == "duration_s" { "seconds" } else { name });
                 if !value.is_finite() || !ok(value) {
                     fail!("{file}:{line}: {name} = {value}: {rule}");
                 }
                 Ok(value)
             };
-            let seconds = number("duration_s", &|value| value > 0.0, "a duration must be above zero")?;
-            let vdd = number("vdd", &|value| value > 0.0, "a supply must be positive")?;
-            let temp = number("temp", &|value| (TEMP_MIN_C..=TEMP_MAX_C).contains(&value), "the temperature must lie within -40 to 125 C")?;
-            let clock_hz = number("clock_hz", &|value| value >= 0.0, "a clock can't be negative")?;
-            let activity = number("activity", &|value| (0.0..=1.0).contains(&value), "activity must lie within 0 to 1")?;
+            let seconds = number("duration_s")?;
+            let vdd = number("vdd")?;
+            let temp = number("temp")?;
+            let clock_hz = number("clock_hz")?;
+            let activity = number("activity")?;
             let signal_probability = match field("signal_probability") {
-                Some(_) => number("signal_probability", &|value| (0.0..=1.0).contains(&value), "a signal probability must lie within 0 to 1")?,
+                Some(_) => number("signal_probability")?,
                 None => 0.5,
             };
             let clock_gated = match field("static") {

@@ -31,7 +31,7 @@ release is cut while it holds a row.
 
 | part | state |
 |---|---|
-| BTI engine | DC stress and the superposition of static stress pulses; the AC and duty sums are not built yet |
+| BTI engine | the paper's superposition model over stepped missions with ramps and over CSV supply traces, with DC, AC and arbitrary-duty stress; each device's duty from its gate condition, and the held state in a clock-gated mode; `kilodaydrift bti cycles`, `bti trace`, `bti missions` and `bti bench` |
 | cells | kdd_hvt inv_1 and inv_4 |
 | corners | fresh_nominal, fresh_safe, one aged corner per held input state of the hold mission's nominal mode (`aged_hold_nominal_held0`, `_held1`), and their slowest-of (`aged_hold_nominal`) and fastest-of (`aged_hold_nominal_min`) bounds |
 | domain | each cell declares `max_transition`, `min_capacitance` and `max_capacitance` per mode, chosen from the measured grid so that every fresh delay stays clear of zero and every output transition at `max_capacitance` stays on the slew axis |
@@ -40,6 +40,6 @@ release is cut while it holds a row.
 
 A static mode holds each input at one level, so it is characterised once per held input state. The
 slowest-of and fastest-of libraries bound a cell whose held state is unknown, and timed paths never
-read them. The method is in
-`doc/characterisation.md`, and `doc/design_review.rst` keeps the review findings with the test or run
+read them. The engine is described in `doc/bti_engine.md` and the characterisation in
+`doc/characterisation.md`. `doc/design_review.rst` keeps the review findings with the test or run
 that covers each.

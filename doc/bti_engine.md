@@ -1,0 +1,104 @@
+# BTI engine
+
+The engine turns a mission and the assumed parameters into the threshold shift of each device. It
+follows the superposition model of "Estimation of Instantaneous Frequency Fluctuation in a Fast DVFS
+Environment Using an Empirical BTI Stress-Relaxation Model" (section II). Every parameter it uses is
+assumed, because the kit ships no ageing data.
+
+## Model
+
+A stretch of constant supply V and temperature T has the prefactor K = A exp(gamma V - Ea/kT). A
+stress pulse from a to b adds K (t - a)^n while t <= b and K [(t - a)^n - (t - b)^n] after it. The
+shift at t is the sum over every pulse that began before t. In an AC stretch of period t_p and
+duty d, each cycle starts with d t_p of stress and then relaxes, so at the end of m cycles the sum
+is the paper's equation (5), K t_p^n sum over i = 1..m of i^n - (i - d)^n. Duty 0.5 gives
+equation (3), and the same sum seen from a later time gives equation (4). We read a shift at the
+end of a cycle, the bottom of the zigzag, because a device has just relaxed when it switches.
+
+## Sums
+
+A term i^n - (i - d)^n is computed as -i^n expm1(n log1p(-d/i)). The plain difference loses every
+digit once i passes about 1e12, and the paper's 5-year case at 1 GHz and 5% activity has
+m = 7.884e15.
+
+A pulse train is summed as follows:
+
+- the 32 pulses nearest the evaluation time are added one by one, with Neumaier compensation
+- the older pulses are one Euler-Maclaurin sum, with the integral, the two end terms and the B2, B4 and B6 corrections, whose derivatives are again power differences
+- a train whose last pulse is more than 32 periods old is one Euler-Maclaurin sum from its first pulse
+- a cut last cycle is its own pulse, of width the smaller of the duty and what is left of the cycle
+
+Where the train is short beside its distance (a 100 us ramp seen from years later), the integral's
+two ends cancel, so it is taken as a Taylor series about the near end instead.
+
+The closed form agrees with a running compensated sum of every term to 2e-15 relative, for every m
+up to 2048 and at 50 log-spaced m up to 1e6, at n of 0.1, 0.2 and 0.5 and d of 0.05, 0.5 and 0.95
+(`cargo test`, `sums::tests::closed_form_equals_a_running_direct_sum`, limit 1e-9).
+
+## Schedules
+
+A mission is written out as pieces of constant conditions, each with its own K and its own stress
+(relaxed, DC, or AC at a period and duty). A stepped mission repeats its pattern until its total
+time, and the last repetition is cut. A ramp into a step is cut into N equal pieces, each at its
+midpoint voltage with the entered step's temperature and stress. The first repetition has no ramp
+into its first step, and a switch between equal supplies has none. A CSV trace is one piece per
+row.
+
+The orbit mission has 27,663 whole repetitions of its 95-minute pattern, so a shift is not summed
+piece by piece. The repetition that holds the evaluation time and the two before it are added piece
+by piece, and so is the first repetition. The others are one Euler-Maclaurin sum over the
+repetition index, whose terms are the far-field pulse-train sums and their time derivatives. The
+periodic sum agrees with the piece-by-piece sum of all 55,000 steps to 4e-8 relative at the
+largest shift of each orbit mode (`tests/engine.rs`, limit 1e-6).
+
+## Shift of a device in a mode
+
+A pfet is stressed while its gate is low and an nfet while its gate is high. In a stack we take the
+gate condition alone, which bounds the stress from above. In an AC mode the duty of a device is
+the probability of its gate condition at the mode's signal probability. A mode whose clock is gated
+or stopped, or whose activity is zero, is static: each device is then stressed for the whole mode or
+relaxed, as the held input state of the corner says. A static mode without a held state is an
+error.
+
+The aged shift of a device for a mode is its largest value while the chip is in that mode during
+the last pattern, which is the last pattern length before the end of the mission (the whole of a
+trace). The instant the mode is entered counts, so a safe mode that follows the nominal mode starts
+from the nominal shift. Within a piece the engine samples 64 log-spaced cycle bottoms from each end
+and then runs a ternary search between the neighbours of the best sample. The largest value is taken
+with an explicit test for NaN, and any shift that is not finite is an error that names its step or
+trace line. The ramps are cut into twice as many pieces until the shift moves by less than 1e-4 of
+itself, and the count is reported (`kilodaydrift bti shifts`). With the shipped 100 us ramps two
+pieces already settle it, and a 900 s ramp in the orbit test needs more.
+
+## Traces
+
+A trace is a CSV file with a header line naming its columns in any order. Lines that are blank or
+start with `#` are skipped.
+
+| column | meaning | required |
+|---|---|---|
+| `duration_s` | how long the row holds, above zero | yes |
+| `vdd` | supply in volts, above zero | yes |
+| `temp` | temperature in C, within -40 to 125 | yes |
+| `clock_hz` | clock, zero or more | yes |
+| `activity` | toggle fraction, within 0 to 1 | yes |
+| `signal_probability` | fraction of time an input is high, within 0 to 1 (0.5 if absent) | no |
+| `static` | `true` where the clock is gated (`false` if absent) | no |
+| `mode` | the mission mode the row belongs to | in a mission |
+
+A mission names its trace with `trace = "FILE"` in `[schedule]`, relative to the mission file, in
+place of steps. Each row must name a mode of the mission and follow the same static rule as that
+mode. A trace holds at most 10,000 rows, each summed on its own, and the evaluation times are spread
+over the cores. Every loader error names the file, the line and the value.
+
+## Commands
+
+| command | prints |
+|---|---|
+| `kilodaydrift bti cycles` | the cycle count m, by default of the paper's case (7.884e15) |
+| `kilodaydrift bti trace FILE` | NBTI and PBTI shifts over a trace or a mission at `--duty` (0.5), with clock-gated rows `--held stressed` or `relaxed`, as CSV and an SVG plot that both say the parameters are assumed |
+| `kilodaydrift bti missions` | the shipped missions' shifts beside DC stress, and the AC to DC ratio at 200 MHz |
+| `kilodaydrift bti bench` | timings of the sums on one core |
+| `kilodaydrift bti shifts` | each device's shift at every built aged corner, when it is reached, and the ramp count |
+
+The measured cost and the mission figures are in `runs/bti-engine/summary.md`.
