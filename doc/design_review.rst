@@ -371,3 +371,124 @@ cells' code and by a probe at 24 points drawn with a new seed.
        error is taken with ``greatest``. ``verify`` treats a listed left-out cell as absent.
      - ``missed_cells_are_left_out_with_their_worst_error`` in ``src/flow.rs``; ``cell_without_a_domain_is_left_out_and_verify_judges_the_rest`` in ``tests/characterise.rs`` (a 3 x 3 grid on which inv_4 has no domain)
      - yes
+
+Review of the BTI engine
+------------------------
+
+One reviewer, who saw only the engine's requirements, the plan as built and the code, wrote 33
+cases in a clone of the project, each against a sum of every pulse written from the mission file
+or worked by hand. Nineteen passed and fourteen failed, from the thirteen causes below. The
+reviewer's brute force started every piece's clock with stress. The fix for ER6 to ER8 keeps the
+clock running from one AC piece to the next, so the covering cases in ``tests/engine_brute.rs`` are
+the reviewer's missions and instants with a brute force that follows that rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 16 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - ER1
+     - serious
+     - The hold mission with its nominal mode at the paper's 1 GHz and 5% activity (m = 7.884e15) failed
+       with a NaN where 29.95 mV was due.
+     - At a cycle bottom past 2^52, u - duty rounds up to u, so the count of ended pulses came out one
+       too high and the nearest term was taken at x = 0. The count is now stepped back until the
+       nearest term lies at or past the duty.
+     - ``paper_rate_for_five_years``; ``bottoms_past_two_to_the_52_and_with_duty_near_zero``
+     - yes
+   * - ER2
+     - serious
+     - ``Schedule::shift`` at the bottoms 7883999999999998 and 5e15 of one piece of the paper's length:
+       NaN.
+     - As ER1.
+     - ``bottoms_past_two_to_the_52_and_with_duty_near_zero``
+     - yes
+   * - ER3
+     - serious
+     - The orbit with signal probability 1e-7 in nominal (an nfet duty of 1e-7): NaN in repetition 27662.
+     - As ER1, where the duty is below half the float spacing at u.
+     - ``orbit_with_a_rarely_high_net``
+     - yes
+   * - ER4
+     - serious
+     - Duty 2e-7 at the bottoms 3e10 and 3e10 + 1: NaN.
+     - As ER1.
+     - ``bottoms_past_two_to_the_52_and_with_duty_near_zero``
+     - yes
+   * - ER5
+     - minor
+     - ``At::Seconds`` one float step before a pulse ends (1000.29999999999995453 at duty 0.3): NaN.
+     - As ER1.
+     - ``time_just_before_a_pulse_ends``
+     - yes
+   * - ER6
+     - serious
+     - A 0.375 s ramp into a mode of period 1 s and duty 0.3: every ramp segment restarted its clock with
+       stress, so short segments were stressed throughout. The engine reported 1.111 mV at the top of
+       a pulse, where the largest bottom was 0.354 mV, and kept doubling to 1,024 segments.
+     - The clock runs on through a ramp's pieces and into the step, and the search counts a piece's
+       start only where the mode is entered. Each ramp piece offers its last bottom.
+     - ``ramped_missions``; ``fixed_ramp_count_against_every_pulse``
+     - yes
+   * - ER7
+     - serious
+     - A pattern (fast 2 s, slow 5 s, fast 6.25 s) whose last step ends inside a pulse, after which the
+       next repetition starts in the same mode: the repetition's start was taken as an entry, 1.369 mV
+       against 0.421 mV.
+     - An instant counts as an entry only where the piece before it, in the previous repetition if
+       need be, is of another mode.
+     - ``same_mode_across_the_repetition_boundary``
+     - yes
+   * - ER8
+     - serious
+     - Trace rows of 6.5 and 2.25 nominal cycles: the second row's start, at the top of a pulse, was
+       reported (1.549 mV against 0.559 mV).
+     - As ER6 and ER7; the clock also runs on from one trace row to the next.
+     - ``trace_rows_of_one_mode_carry_the_clock``; ``trace_mission_against_every_pulse``
+     - yes
+   * - ER9
+     - moderate
+     - A cut tail 0.25 s into a step of period 2 s has no whole cycle, and it was searched in seconds,
+       inside a pulse: 5% and 13% high.
+     - An AC piece is searched only at its cycle bottoms, and a piece without one offers none.
+     - ``three_step_mission_with_a_cut_tail``; ``few_repetitions_through_the_repetition_sum``
+     - yes
+   * - ER10
+     - minor
+     - The orbit's safe step held 359999979 whole cycles and a cut one where 359999980 are due, and a
+       safe ramp segment ended in a sliver of 4e-8 cycle.
+     - The whole-cycle tolerance also covers the rounding of the piece's end times.
+     - ``orbit_steps_hold_whole_cycles``
+     - yes
+   * - ER11
+     - minor
+     - A ramp between equal supplies reported 2 ramp segments, though no piece is a ramp.
+     - The count is reported only where the written schedule holds a ramp piece.
+     - ``ramp_between_equal_supplies_reports_no_segments``
+     - yes
+   * - ER12
+     - minor
+     - A mission that ends before its parked step: "mode 1 never occurs in the last pattern".
+     - The error names the file, the mode and the mechanism.
+     - ``mode_absent_from_the_last_pattern_is_named``
+     - yes
+   * - ER13
+     - minor
+     - A trace without a ``mode`` column, used by a mission: "mode = '' is not a mode".
+     - The mission loader says that its trace needs a mode column, at the row's line.
+     - ``mission_trace_without_a_mode_column_fails_on_its_row``
+     - yes
+
+The cases that passed are kept in the same file:
+
+- ``train_sum`` against every term at n from 0.01 to 0.99 and duty from 1e-9 to 1 - 1e-9, and equation (5) worked by hand
+- shifts at 800 drawn times inside pulses and cut cycles, one repetition and 25 with a cut tail
+- the sum over repetitions at small n and wide pulses, worst 5.3e-7 against the 1e-6 limit in the reviewer's run
+- missions of one step, shorter than one pattern, an exact multiple of it, and with periods longer than their step
+- the orbit's reported nominal instant against the sum of every step
+- the mission and trace loaders on NaN, infinity, blank fields and modes, missing keys, a single mode, comment lines and CRLF line ends

@@ -143,6 +143,9 @@ impl Mission {
             let folder = path.parent().unwrap_or(Path::new("."));
             let trace = Trace::load(&folder.join(trace.get_ref()))?;
             for row in &trace.rows {
+                if row.mode.name.is_empty() {
+                    fail!("{}:{}: the row names no mode, and a mission's trace needs a mode column", trace.path.display(), row.line);
+                }
                 let Some(mode) = modes.iter().find(|mode| mode.name == row.mode.name) else {
                     fail!("{}:{}: mode = '{}' is not a mode of {file}", trace.path.display(), row.line, row.mode.name);
                 };

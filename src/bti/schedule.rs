@@ -46,6 +46,7 @@ pub struct Piece {
     pub stress: Stress,
     pub mode: usize,
     pub ramp: bool,
+    pub phase: f64, // cycles of the clock already run at the start, within 0 to 1
     pub label: String,
 }
 
@@ -68,23 +69,76 @@ impl Piece {
     pub fn seconds(&self, at: At) -> f64 {
         match (at, self.stress) {
             (At::Seconds(seconds), _) => seconds,
-            (At::Cycles(cycles), Stress::Ac { period, .. }) => cycles * period,
+            (At::Cycles(cycles), Stress::Ac { period, .. }) => (cycles + self.origin()) * period,
             (At::Cycles(cycles), _) => cycles,
         }
     }
 
-    /// Whole cycles, and the stress width of the cut cycle at the end, in periods.
+    /// Cycle counts closer than this to a whole number are whole. Besides WHOLE_CYCLE it covers
+    /// the rounding of the piece's two ends, which grows with their distance from time zero.
+    fn tolerance(&self) -> f64 {
+        match self.stress {
+            Stress::Ac { period, .. } => WHOLE_CYCLE.max(8.0 * f64::EPSILON * (self.start.abs() + self.end.abs()) / period),
+            _ => WHOLE_CYCLE,
+        }
+    }
+
+    /// The piece's length in its own cycles.
+    fn span(&self) -> f64 {
+        match self.stress {
+            Stress::Ac { period, .. } => (self.end - self.start) / period,
+            _ => 0.0,
+        }
+    }
+
+    /// Where the piece's own train of whole cycles starts, in cycles: after the cycle that was
+    /// in progress when the piece began.
+    pub fn origin(&self) -> f64 {
+        if self.phase > 0.0 {
+            1.0 - self.phase
+        } else {
+            0.0
+        }
+    }
+
+    /// The stress left in the cycle in progress at the start, in cycles.
+    fn head(&self) -> f64 {
+        match self.stress {
+            Stress::Ac { duty, .. } if self.phase > 0.0 && self.phase < duty => (duty - self.phase).min(self.span()),
+            _ => 0.0,
+        }
+    }
+
+    /// Whole cycles of the piece's own train, and the stress width of its cut last cycle, in
+    /// periods. A cycle bottom of the piece is At::Cycles(k) for k from 0 to the whole count.
     pub fn cycles(&self) -> (f64, f64) {
-        let Stress::Ac { period, duty } = self.stress else {
+        let Stress::Ac { duty, .. } = self.stress else {
             return (0.0, 0.0);
         };
-        let cycles = (self.end - self.start) / period;
-        let mut whole = cycles.floor();
-        if cycles - whole > 1.0 - WHOLE_CYCLE {
+        let cycles = self.span() - self.origin();
+        let tolerance = self.tolerance();
+        if cycles < -tolerance {
+            return (-1.0, 0.0);
+        }
+        let mut whole = cycles.floor().max(0.0);
+        if cycles - whole > 1.0 - tolerance {
             whole += 1.0;
         }
         let rest = cycles - whole;
-        (whole, if rest < WHOLE_CYCLE { 0.0 } else { rest.min(duty) })
+        (whole, if rest < tolerance { 0.0 } else { rest.min(duty) })
+    }
+
+    /// The clock's phase at the end of the piece, 0 after a piece that is not AC.
+    pub fn end_phase(&self) -> f64 {
+        if !matches!(self.stress, Stress::Ac { .. }) {
+            return 0.0;
+        }
+        let total = self.phase + self.span();
+        if (total - total.round()).abs() <= self.tolerance() {
+            0.0
+        } else {
+            total - total.floor()
+        }
     }
 
     /// The piece's contribution, or its derivative of the given order in time (-1 for the
@@ -112,27 +166,42 @@ impl Piece {
                 Ok(self.k * since.powf(n))
             }
             Stress::Ac { period, duty } => {
-                let u = match at {
-                    At::Seconds(seconds) => seconds / period,
-                    At::Cycles(cycles) => cycles,
+                let (within, own) = match at {
+                    At::Seconds(seconds) => (seconds / period, seconds / period - self.origin()),
+                    At::Cycles(cycles) => (cycles + self.origin(), cycles),
                 };
-                if u <= 0.0 {
+                if within <= 0.0 {
                     return Ok(0.0);
                 }
-                let (whole, cut) = self.cycles();
                 let mut sum = Compensated::default();
+                let head = self.head();
+                if head > 0.0 {
+                    if within >= head {
+                        sum.add(power_difference(p, head, within));
+                    } else {
+                        inside("the stress left in the cycle in progress")?;
+                        sum.add(within.powf(n));
+                    }
+                }
+                let (whole, cut) = self.cycles();
                 let mut next = 0.0;
-                if whole >= 1.0 && u >= duty {
-                    let ended = (u - duty).floor().min(whole - 1.0);
-                    sum.add(train_sum(p, duty, u - ended, ended + 1.0));
-                    next = ended + 1.0;
+                if whole >= 1.0 && own >= duty {
+                    // (own - duty) can round up to a whole number, past the pulse that has just ended
+                    let mut ended = (own - duty).floor().min(whole - 1.0);
+                    while ended >= 0.0 && own - ended < duty {
+                        ended -= 1.0;
+                    }
+                    if ended >= 0.0 {
+                        sum.add(train_sum(p, duty, own - ended, ended + 1.0));
+                        next = ended + 1.0;
+                    }
                 }
-                if next < whole && u > next {
+                if next < whole && own > next {
                     inside("a stress pulse")?;
-                    sum.add((u - next).powf(n));
+                    sum.add((own - next).powf(n));
                 }
-                if cut > 0.0 && u > whole {
-                    let since = u - whole;
+                if cut > 0.0 && own > whole {
+                    let since = own - whole;
                     if since >= cut {
                         sum.add(power_difference(p, cut, since));
                     } else {
@@ -143,6 +212,17 @@ impl Piece {
                 Ok(self.k * falling(n, order) * period.powf(p) * sum.value())
             }
         }
+    }
+}
+
+/// Gives each AC piece the clock phase at which the piece before it ended, so that the clock runs
+/// on through a ramp and from one AC step or trace row to the next. A piece that is not AC stops
+/// it, and the caller starts each repetition at phase 0.
+pub fn carry_phase(pieces: &mut [Piece]) {
+    let mut phase = 0.0;
+    for piece in pieces {
+        piece.phase = if matches!(piece.stress, Stress::Ac { .. }) { phase } else { 0.0 };
+        phase = piece.end_phase();
     }
 }
 
@@ -261,7 +341,7 @@ impl Schedule {
     }
 
     /// The instant at a time from the start of the schedule, at the bottom of the cycle that
-    /// holds it in an AC piece.
+    /// holds it in an AC piece, or at the piece's start before its first bottom.
     pub fn instant_at(&self, seconds: f64) -> Result<Instant> {
         if !(seconds >= 0.0) || seconds > self.total_seconds() {
             fail!("{seconds} s lies outside the schedule, which lasts {} s", self.total_seconds());
@@ -273,7 +353,15 @@ impl Schedule {
         let piece = &pieces[index];
         let into = (offset - piece.start).max(0.0);
         let at = match piece.stress {
-            Stress::Ac { period, .. } => At::Cycles((into / period).floor().min(piece.cycles().0)),
+            Stress::Ac { period, .. } => {
+                let (whole, _) = piece.cycles();
+                let own = (into / period - piece.origin()).floor();
+                if whole < 0.0 || own < 0.0 {
+                    At::Seconds(0.0)
+                } else {
+                    At::Cycles(own.min(whole))
+                }
+            }
             _ => At::Seconds(into.min(piece.end - piece.start)),
         };
         Ok(Instant { repetition, piece: index, at })
@@ -292,7 +380,7 @@ mod tests {
     use super::*;
 
     fn piece(start: f64, end: f64, k: f64, stress: Stress) -> Piece {
-        Piece { start, end, k, stress, mode: 0, ramp: false, label: format!("piece from {start} s") }
+        Piece { start, end, k, stress, mode: 0, ramp: false, phase: 0.0, label: format!("piece from {start} s") }
     }
 
     /// A short pattern: 60 s of AC at 1 ms and duty 0.3, 20 s of DC at a lower K, 40 s relaxed.

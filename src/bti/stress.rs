@@ -1,4 +1,4 @@
-use crate::bti::schedule::{At, Instant, Piece, Schedule, Stress};
+use crate::bti::schedule::{carry_phase, At, Instant, Piece, Schedule, Stress};
 use crate::bti::trace::Trace;
 use crate::bti::{prefactor, Kind, Mechanism, Params, SHIFT_MAX_V};
 use crate::mission::{Mission, Mode};
@@ -64,26 +64,29 @@ pub fn schedule(mission: &Mission, mechanism: &Mechanism, stress: &dyn Fn(&Mode)
                     let vdd = before.vdd + (mode.vdd - before.vdd) * (segment as f64 + 0.5) / ramp_segments as f64;
                     let k = prefactor(mechanism, vdd, mode.temp).map_err(|problem| crate::error(format!("{label}, ramp segment {}: {problem}", segment + 1)))?;
                     let (from, to) = (start + share * segment as f64, start + share * (segment + 1) as f64);
-                    pieces.push(Piece { start: from, end: to, k, stress, mode: step.mode, ramp: true, label: format!("{label}, ramp segment {} of {ramp_segments}", segment + 1) });
+                    pieces.push(Piece { start: from, end: to, k, stress, mode: step.mode, ramp: true, phase: 0.0, label: format!("{label}, ramp segment {} of {ramp_segments}", segment + 1) });
                 }
                 main = start + mission.ramp_seconds;
             }
             let k = prefactor(mechanism, mode.vdd, mode.temp).map_err(|problem| crate::error(format!("{label}: {problem}")))?;
-            pieces.push(Piece { start: main, end, k, stress, mode: step.mode, ramp: false, label });
+            pieces.push(Piece { start: main, end, k, stress, mode: step.mode, ramp: false, phase: 0.0, label });
             start = end;
         }
+        carry_phase(&mut pieces);
         Ok(pieces)
     };
 
     let cut = |pieces: Vec<Piece>, length: f64| -> Vec<Piece> {
-        pieces
+        let mut kept: Vec<Piece> = pieces
             .into_iter()
             .filter(|piece| piece.start < length)
             .map(|mut piece| {
                 piece.end = piece.end.min(length);
                 piece
             })
-            .collect()
+            .collect();
+        carry_phase(&mut kept);
+        kept
     };
     let (whole, rest) = mission.repetitions();
     let first = repetition(false)?;
@@ -104,9 +107,10 @@ pub fn trace_schedule(trace: &Trace, mechanism: &Mechanism, stress: &dyn Fn(&Mod
         let end = start + row.seconds;
         let label = format!("{}:{} ({})", trace.path.display(), row.line, row.mode.name);
         let k = prefactor(mechanism, row.mode.vdd, row.mode.temp).map_err(|problem| crate::error(format!("{label}: {problem}")))?;
-        pieces.push(Piece { start, end, k, stress: stress(&row.mode)?, mode: mode_of(&row.mode.name)?, ramp: false, label });
+        pieces.push(Piece { start, end, k, stress: stress(&row.mode)?, mode: mode_of(&row.mode.name)?, ramp: false, phase: 0.0, label });
         start = end;
     }
+    carry_phase(&mut pieces);
     Ok(Schedule { first: pieces, pattern: Vec::new(), period: start, repetitions: 1, tail: Vec::new() })
 }
 
@@ -117,16 +121,18 @@ pub fn trace_schedule(trace: &Trace, mechanism: &Mechanism, stress: &dyn Fn(&Mod
 pub fn mode_shift(mission: &Mission, params: &Params, kind: Kind, mode: &str, stress: &dyn Fn(&Mode) -> Result<Stress>) -> Result<ModeShift> {
     let target = mission.mode(mode)?;
     let mechanism = kind.mechanism(params);
-    let ramped = mission.trace.is_none() && mission.ramp_seconds > 0.0;
+    let named = |problem: crate::Error| crate::error(format!("{}: mode '{mode}', {}: {problem}", mission.path.display(), kind.mechanism_name()));
     let mut segments = 1;
-    let mut found = largest_in(&schedule(mission, mechanism, stress, segments)?, mechanism.n, target)?;
+    let written = schedule(mission, mechanism, stress, segments)?;
+    let ramped = written.first.iter().chain(&written.pattern).any(|piece| piece.ramp);
+    let mut found = largest_in(&written, mechanism.n, target).map_err(named)?;
     if ramped {
         loop {
             if segments >= MOST_RAMP_SEGMENTS {
                 fail!("{}: the {} shift in mode '{mode}' still moves by more than {RAMP_TOLERANCE:e} of itself with the ramps cut into {segments} segments", mission.path.display(), kind.mechanism_name());
             }
             segments *= 2;
-            let next = largest_in(&schedule(mission, mechanism, stress, segments)?, mechanism.n, target)?;
+            let next = largest_in(&schedule(mission, mechanism, stress, segments)?, mechanism.n, target).map_err(named)?;
             let moved = (next.volts - found.volts).abs();
             found = next;
             if moved <= RAMP_TOLERANCE * found.volts.abs() {
@@ -149,7 +155,9 @@ pub fn mode_shift(mission: &Mission, params: &Params, kind: Kind, mode: &str, st
     Ok(ModeShift { ramp_segments: if ramped { segments } else { 0 }, ..found })
 }
 
-/// The largest shift at the instants of one mode in the last pattern.
+/// The largest shift at the instants of one mode in the last pattern: the instant the mode is
+/// entered, the cycle bottoms of its AC pieces (only the last one of a ramp piece), and any time in
+/// its static pieces.
 pub fn largest_in(schedule: &Schedule, n: f64, target: usize) -> Result<ModeShift> {
     let last = schedule.last_repetition();
     let window = if schedule.tail.is_empty() {
@@ -164,24 +172,47 @@ pub fn largest_in(schedule: &Schedule, n: f64, target: usize) -> Result<ModeShif
         for (index, piece) in pieces.iter().enumerate().filter(|(_, piece)| piece.mode == target && piece.end > from) {
             let value = |at: At| schedule.shift(n, &Instant { repetition, piece: index, at }, true);
             let when = |at: At| repetition as f64 * schedule.period + piece.start + piece.seconds(at);
-            let entered = index == 0 || pieces[index - 1].mode != target;
-            if piece.ramp {
-                if entered && piece.start >= from {
-                    found.push((value(At::Seconds(0.0))?, when(At::Seconds(0.0))));
-                }
-                continue;
-            }
-            let lower = (from - piece.start).max(0.0);
-            if entered && lower == 0.0 {
+            let before = match (index, repetition) {
+                (0, 0) => None,
+                (0, _) => schedule.pieces(repetition - 1).last(),
+                _ => pieces.get(index - 1),
+            };
+            let entered = before.is_none_or(|before| before.mode != target);
+            if entered && piece.start >= from {
                 found.push((value(At::Seconds(0.0))?, when(At::Seconds(0.0))));
             }
-            let (volts, at) = search(&value, piece, lower)?;
-            found.push((volts, when(at)));
+            let lower = (from - piece.start).max(0.0);
+            match piece.stress {
+                Stress::Ac { period, .. } => {
+                    // a start that carries on from the same mode can lie inside a stress pulse
+                    let (whole, _) = piece.cycles();
+                    let earliest = if piece.phase > 0.0 || entered { 0.0 } else { 1.0 };
+                    let first = (lower / period - piece.origin()).ceil().max(earliest);
+                    if whole < 0.0 || first > whole {
+                        continue;
+                    }
+                    if piece.ramp {
+                        found.push((value(At::Cycles(whole))?, when(At::Cycles(whole))));
+                        continue;
+                    }
+                    let (volts, at) = search(&value, first, whole, true)?;
+                    found.push((volts, when(at)));
+                }
+                _ => {
+                    let length = piece.end - piece.start;
+                    if piece.ramp {
+                        found.push((value(At::Seconds(length))?, when(At::Seconds(length))));
+                        continue;
+                    }
+                    let (volts, at) = search(&value, lower, length, false)?;
+                    found.push((volts, when(at)));
+                }
+            }
         }
     }
     match largest_of(&found)? {
         Some((volts, seconds)) => Ok(ModeShift { volts, seconds, ramp_segments: 0 }),
-        None => fail!("mode {target} never occurs in the last pattern"),
+        None => fail!("the mode has no instant in the last pattern"),
     }
 }
 
@@ -193,14 +224,9 @@ pub fn largest_of<T: Copy>(values: &[(f64, T)]) -> Result<Option<(f64, T)>> {
     Ok(values.iter().find(|(value, _)| *value == most).copied())
 }
 
-/// Samples log-spaced from both ends of a piece, then a ternary search between the neighbours of
-/// the best sample. AC pieces are searched over whole cycles.
-fn search(value: &dyn Fn(At) -> Result<f64>, piece: &Piece, lower: f64) -> Result<(f64, At)> {
-    let (whole, _) = piece.cycles();
-    let (low, high, discrete) = match piece.stress {
-        Stress::Ac { period, .. } if whole >= 1.0 => ((lower / period).ceil().min(whole), whole, true),
-        _ => (lower, piece.end - piece.start, false),
-    };
+/// Samples log-spaced from both ends of a range, then a ternary search between the neighbours of
+/// the best sample. A discrete range is of whole cycles.
+fn search(value: &dyn Fn(At) -> Result<f64>, low: f64, high: f64, discrete: bool) -> Result<(f64, At)> {
     let at = |point: f64| if discrete { At::Cycles(point) } else { At::Seconds(point) };
     let snap = |point: f64| if discrete { point.round().clamp(low, high) } else { point.clamp(low, high) };
 

@@ -31,9 +31,10 @@ A pulse train is summed as follows:
 Where the train is short beside its distance (a 100 us ramp seen from years later), the integral's
 two ends cancel, so it is taken as a Taylor series about the near end instead.
 
-The closed form agrees with a running compensated sum of every term to 2e-15 relative, for every m
-up to 2048 and at 50 log-spaced m up to 1e6, at n of 0.1, 0.2 and 0.5 and d of 0.05, 0.5 and 0.95
-(`cargo test`, `sums::tests::closed_form_equals_a_running_direct_sum`, limit 1e-9).
+The closed form agrees with a running compensated sum of every term to 1.9e-15 relative, for every m
+up to 2048 and every 997th m up to 1e6, at n of 0.1, 0.2 and 0.5 and d of 0.05, 0.5 and 0.95 (the
+`bti bench` run in `runs/bti-engine/summary.md`). The unit test holds it to 1e-9 at every m up to
+2048 and 50 log-spaced m up to 1e6.
 
 ## Schedules
 
@@ -44,12 +45,18 @@ midpoint voltage with the entered step's temperature and stress. The first repet
 into its first step, and a switch between equal supplies has none. A CSV trace is one piece per
 row.
 
+The clock runs on from one AC piece to the next, through the pieces of a ramp and across steps and
+trace rows, so a piece that starts partway into a cycle first finishes that cycle's stress and
+relaxation. Each repetition starts its clock again with stress, and so does an AC piece after a
+static one. A cycle count within 1e-9 of a whole number, or within the rounding of the piece's end
+times, is taken as whole, so that no sliver of a pulse is left at the end of a step.
+
 The orbit mission has 27,663 whole repetitions of its 95-minute pattern, so a shift is not summed
 piece by piece. The repetition that holds the evaluation time and the two before it are added piece
 by piece, and so is the first repetition. The others are one Euler-Maclaurin sum over the
 repetition index, whose terms are the far-field pulse-train sums and their time derivatives. The
-periodic sum agrees with the piece-by-piece sum of all 55,000 steps to 4e-8 relative at the
-largest shift of each orbit mode (`tests/engine.rs`, limit 1e-6).
+periodic sum agrees with the piece-by-piece sum of all 55,000 steps to 6.3e-9 relative at the
+largest shift of each orbit mode (the same run), and `tests/engine.rs` holds it to 1e-6.
 
 ## Shift of a device in a mode
 
@@ -62,9 +69,16 @@ error.
 
 The aged shift of a device for a mode is its largest value while the chip is in that mode during
 the last pattern, which is the last pattern length before the end of the mission (the whole of a
-trace). The instant the mode is entered counts, so a safe mode that follows the nominal mode starts
-from the nominal shift. Within a piece the engine samples 64 log-spaced cycle bottoms from each end
-and then runs a ternary search between the neighbours of the best sample. The largest value is taken
+trace). The instants that count are these:
+
+- the instant the mode is entered from another mode, so a safe mode that follows the nominal mode starts from the nominal shift
+- every cycle bottom of the mode's AC pieces, where a piece that carries on from the same mode (at a repetition boundary, say) does not count its own start, because that can lie inside a stress pulse
+- the last cycle bottom of each ramp piece
+- any time in the mode's static pieces
+
+Within a piece the engine samples 64 log-spaced bottoms from each end and then runs a ternary
+search between the neighbours of the best sample. Brute-force tests that list every pulse of short
+missions (`tests/engine_brute.rs`) find the same largest value and time. The largest value is taken
 with an explicit test for NaN, and any shift that is not finite is an error that names its step or
 trace line. The ramps are cut into twice as many pieces until the shift moves by less than 1e-4 of
 itself, and the count is reported (`kilodaydrift bti shifts`). With the shipped 100 us ramps two
