@@ -195,3 +195,25 @@ fn instants_of_the_trace_are_cycle_bottoms() {
     assert_eq!(instant, Instant { repetition: 0, piece: 0, at: kilodaydrift::bti::schedule::At::Cycles(3.0) });
     assert!(written_out.instant_at(19.5).is_err());
 }
+
+#[test]
+fn trace_printout_says_assumed_and_matches_equation_three() {
+    let params = params();
+    let run = kilodaydrift::bti::report::trace(&params, &root().join("tests/cases/traces/dvfs.csv"), 0.5, true, 20).unwrap();
+    assert!(run.csv.contains("The parameters are assumed") && run.svg.contains("assumed BTI parameters"), "{}", run.csv);
+    // the bottom after the tenth 1 s cycle at 1.80 V and 85 C
+    let row = run.csv.lines().find(|line| line.starts_with("1.000000e1,")).expect("a row at 10 s");
+    let fields: Vec<f64> = row.split(',').map(|field| field.parse().unwrap()).collect();
+    let nbti = prefactor(&params.nbti, 1.8, 85.0).unwrap() * ac_stress(params.nbti.n, 0.5, 10) * 1e3;
+    let pbti = prefactor(&params.pbti, 1.8, 85.0).unwrap() * ac_stress(params.pbti.n, 0.5, 10) * 1e3;
+    assert!((fields[1] - nbti).abs() < 1e-6 && (fields[2] - pbti).abs() < 1e-6, "{row}: {nbti} {pbti}");
+    assert!(kilodaydrift::bti::report::trace(&params, &root().join("tests/cases/traces/absent.csv"), 0.5, true, 20).is_err());
+    assert!(kilodaydrift::bti::report::trace(&params, &root().join("tests/cases/traces/dvfs.csv"), 1.5, true, 20).is_err());
+}
+
+#[test]
+fn cycle_count_of_the_paper() {
+    let text = kilodaydrift::bti::report::cycles_text(5.0, 1e9, 0.05).unwrap();
+    assert!(text.contains("m = 7.884e15") && text.contains("(7884000000000000)"), "{text}");
+    assert!(kilodaydrift::bti::report::cycles_text(5.0, 1e9, 0.0).is_err());
+}
