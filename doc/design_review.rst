@@ -432,7 +432,8 @@ the reviewer's missions and instants with a brute force that follows that rule.
        stress, so short segments were stressed throughout. The engine reported 1.111 mV at the top of
        a pulse, where the largest bottom was 0.354 mV, and kept doubling to 1,024 segments.
      - The clock runs on through a ramp's pieces and into the step, and the search counts a piece's
-       start only where the mode is entered. Each ramp piece offers its last bottom.
+       start only where the mode is entered. Ramp pieces are searched at their cycle bottoms like the
+       rest.
      - ``ramped_missions``; ``fixed_ramp_count_against_every_pulse``
      - yes
    * - ER7
@@ -484,7 +485,31 @@ the reviewer's missions and instants with a brute force that follows that rule.
      - ``mission_trace_without_a_mode_column_fails_on_its_row``
      - yes
 
-The cases that passed are kept in the same file:
+One more case was found while the fixes were checked, by searching the ramp pieces of the hold
+mission with DC stress in every mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 16 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - ER14
+     - serious
+     - Nanoseconds into the ramp into safe mode, after 5 years of DC stress, the shift read 59.96 mV
+       where the nominal end gives 59.92 mV and the ramp can only lower it. The gap since the DC piece
+       ended was taken as the difference of two times near 1.5768e8 s, which round to 3e-8 s, so the
+       relaxation was lost while the ramp's own new pulse grew.
+     - A piece that has ended is summed from the gap to its start and the gap to its end, each taken
+       from the nearby piece boundaries.
+     - ``dc_stress_into_a_ramp_after_five_years_does_not_rise`` in ``tests/engine.rs``
+     - yes
+
+The cases that passed are kept in ``tests/engine_brute.rs``:
 
 - ``train_sum`` against every term at n from 0.01 to 0.99 and duty from 1e-9 to 1 - 1e-9, and equation (5) worked by hand
 - shifts at 800 drawn times inside pulses and cut cycles, one repetition and 25 with a cut tail

@@ -85,7 +85,7 @@ fn trace_shifts_equal_the_hand_sums() {
 #[test]
 fn ramp_segments_double_until_the_shift_settles() {
     let params = params();
-    let text = std::fs::read_to_string(root().join("missions/orbit.toml")).unwrap().replacen("ramp_seconds = 100e-6", "ramp_seconds = 900.0", 1);
+    let text = std::fs::read_to_string(root().join("missions/orbit.toml")).unwrap().replacen("ramp_seconds = 100e-6", "ramp_seconds = 30.0", 1);
     let mission = Mission::load(&written("long_ramp.toml", &text)).unwrap();
     let mechanism = &params.nbti;
     let found = mode_shift(&mission, &params, Kind::Pfet, "safe", &half_duty(true)).unwrap();
@@ -216,4 +216,16 @@ fn cycle_count_of_the_paper() {
     let text = kilodaydrift::bti::report::cycles_text(5.0, 1e9, 0.05).unwrap();
     assert!(text.contains("m = 7.884e15") && text.contains("(7884000000000000)"), "{text}");
     assert!(kilodaydrift::bti::report::cycles_text(5.0, 1e9, 0.0).is_err());
+}
+
+#[test]
+fn dc_stress_into_a_ramp_after_five_years_does_not_rise() {
+    // the first nanoseconds of the ramp into safe mode lie 1.5768e8 s from the start, where a
+    // time step rounds to 3e-8 s; the safe mode must still start from the nominal shift and fall
+    let params = params();
+    let hold = Mission::load(&root().join("missions/hold.toml")).unwrap();
+    let everywhere = |_: &Mode| Ok(Stress::Dc);
+    let nominal = mode_shift(&hold, &params, Kind::Pfet, "nominal", &everywhere).unwrap();
+    let safe = mode_shift(&hold, &params, Kind::Pfet, "safe", &everywhere).unwrap();
+    assert_eq!((safe.volts, safe.seconds), (nominal.volts, 157680000.0), "{nominal:?} {safe:?}");
 }

@@ -215,6 +215,21 @@ impl Piece {
     }
 }
 
+impl Piece {
+    /// The contribution of a piece that has ended, seen `since_start` and `since_end` seconds after
+    /// its two ends. The gap to the end is passed on its own because a DC piece years long, seen
+    /// nanoseconds after it ended, would lose that gap in the rounding of the first.
+    pub fn after(&self, n: f64, since_start: f64, since_end: f64, order: i32) -> Result<f64> {
+        match self.stress {
+            Stress::Dc if since_end >= 0.0 && since_end < 0.5 * since_start => {
+                let p = n - order as f64;
+                Ok(self.k * falling(n, order) * (since_start.powf(p) - since_end.powf(p)))
+            }
+            _ => self.value(n, At::Seconds(since_start), order),
+        }
+    }
+}
+
 /// Gives each AC piece the clock phase at which the piece before it ended, so that the clock runs
 /// on through a ramp and from one AC step or trace row to the next. A piece that is not AC stops
 /// it, and the caller starts each repetition at phase 0.
@@ -277,8 +292,8 @@ impl Schedule {
         let mut sum = Compensated::default();
 
         for (index, piece) in own.iter().enumerate().take(instant.piece + 1) {
-            let at = if index == instant.piece { instant.at } else { At::Seconds((here.start - piece.start) + offset) };
-            sum.add(finite(piece.value(n, at, 0)?, piece, repetition)?);
+            let value = if index == instant.piece { piece.value(n, instant.at, 0)? } else { piece.after(n, (here.start - piece.start) + offset, (here.start - piece.end) + offset, 0)? };
+            sum.add(finite(value, piece, repetition)?);
         }
 
         let summed = if periodic && repetition > DIRECT_REPETITIONS + SHORTEST_SUM { Some(repetition - DIRECT_REPETITIONS - 1) } else { None };
@@ -287,8 +302,9 @@ impl Schedule {
                 continue;
             }
             for piece in self.pieces(older) {
-                let since = (repetition - older) as f64 * self.period + ((here.start - piece.start) + offset);
-                sum.add(finite(piece.value(n, At::Seconds(since), 0)?, piece, older)?);
+                let back = (repetition - older) as f64 * self.period;
+                let value = piece.after(n, back + ((here.start - piece.start) + offset), back + ((here.start - piece.end) + offset), 0)?;
+                sum.add(finite(value, piece, older)?);
             }
         }
         if let Some(last) = summed {
@@ -309,8 +325,8 @@ impl Schedule {
         let at = |z: f64, order: i32| -> Result<f64> {
             let mut sum = Compensated::default();
             for piece in &self.pattern {
-                let since = (repetition as f64 - z) * period + (offset - piece.start);
-                sum.add(finite(piece.value(n, At::Seconds(since), order)?, piece, z as usize)?);
+                let back = (repetition as f64 - z) * period;
+                sum.add(finite(piece.after(n, back + (offset - piece.start), back + (offset - piece.end), order)?, piece, z as usize)?);
             }
             Ok(sum.value())
         };

@@ -4,8 +4,10 @@ use crate::bti::{prefactor, Kind, Mechanism, Params, SHIFT_MAX_V};
 use crate::mission::{Mission, Mode};
 use crate::{fail, greatest, Result};
 
-/// Log-spaced samples from each end of a piece, besides the ends themselves.
+/// Log-spaced samples from each end of a piece, besides the ends themselves. A ramp piece is one
+/// of many short slices, so it takes fewer.
 const SAMPLES: usize = 64;
+const RAMP_SAMPLES: usize = 8;
 
 /// Steps of the ternary search around the best sample.
 const SEARCH_STEPS: usize = 80;
@@ -156,8 +158,7 @@ pub fn mode_shift(mission: &Mission, params: &Params, kind: Kind, mode: &str, st
 }
 
 /// The largest shift at the instants of one mode in the last pattern: the instant the mode is
-/// entered, the cycle bottoms of its AC pieces (only the last one of a ramp piece), and any time in
-/// its static pieces.
+/// entered, the cycle bottoms of its AC pieces, ramps included, and any time in its static pieces.
 pub fn largest_in(schedule: &Schedule, n: f64, target: usize) -> Result<ModeShift> {
     let last = schedule.last_repetition();
     let window = if schedule.tail.is_empty() {
@@ -191,20 +192,11 @@ pub fn largest_in(schedule: &Schedule, n: f64, target: usize) -> Result<ModeShif
                     if whole < 0.0 || first > whole {
                         continue;
                     }
-                    if piece.ramp {
-                        found.push((value(At::Cycles(whole))?, when(At::Cycles(whole))));
-                        continue;
-                    }
-                    let (volts, at) = search(&value, first, whole, true)?;
+                    let (volts, at) = search(&value, first, whole, true, if piece.ramp { RAMP_SAMPLES } else { SAMPLES })?;
                     found.push((volts, when(at)));
                 }
                 _ => {
-                    let length = piece.end - piece.start;
-                    if piece.ramp {
-                        found.push((value(At::Seconds(length))?, when(At::Seconds(length))));
-                        continue;
-                    }
-                    let (volts, at) = search(&value, lower, length, false)?;
+                    let (volts, at) = search(&value, lower, piece.end - piece.start, false, if piece.ramp { RAMP_SAMPLES } else { SAMPLES })?;
                     found.push((volts, when(at)));
                 }
             }
@@ -226,13 +218,13 @@ pub fn largest_of<T: Copy>(values: &[(f64, T)]) -> Result<Option<(f64, T)>> {
 
 /// Samples log-spaced from both ends of a range, then a ternary search between the neighbours of
 /// the best sample. A discrete range is of whole cycles.
-fn search(value: &dyn Fn(At) -> Result<f64>, low: f64, high: f64, discrete: bool) -> Result<(f64, At)> {
+fn search(value: &dyn Fn(At) -> Result<f64>, low: f64, high: f64, discrete: bool, samples: usize) -> Result<(f64, At)> {
     let at = |point: f64| if discrete { At::Cycles(point) } else { At::Seconds(point) };
     let snap = |point: f64| if discrete { point.round().clamp(low, high) } else { point.clamp(low, high) };
 
     let mut points = vec![low, high];
-    for index in 0..=SAMPLES {
-        let fraction = 10f64.powf(-6.0 * (1.0 - index as f64 / SAMPLES as f64));
+    for index in 0..=samples {
+        let fraction = 10f64.powf(-6.0 * (1.0 - index as f64 / samples as f64));
         points.push(snap(low + (high - low) * fraction));
         points.push(snap(high - (high - low) * fraction));
     }

@@ -58,6 +58,10 @@ repetition index, whose terms are the far-field pulse-train sums and their time 
 periodic sum agrees with the piece-by-piece sum of all 55,000 steps to 6.3e-9 relative at the
 largest shift of each orbit mode (the same run), and `tests/engine.rs` holds it to 1e-6.
 
+A DC piece seen shortly after it ended is summed from the gap to its end, passed apart from the
+gap to its start. After 5 years a time rounds to 3e-8 s, and a gap of a few nanoseconds taken as
+the difference of the two would be lost.
+
 ## Shift of a device in a mode
 
 A pfet is stressed while its gate is low and an nfet while its gate is high. In a stack we take the
@@ -72,17 +76,17 @@ the last pattern, which is the last pattern length before the end of the mission
 trace). The instants that count are these:
 
 - the instant the mode is entered from another mode, so a safe mode that follows the nominal mode starts from the nominal shift
-- every cycle bottom of the mode's AC pieces, where a piece that carries on from the same mode (at a repetition boundary, say) does not count its own start, because that can lie inside a stress pulse
-- the last cycle bottom of each ramp piece
+- every cycle bottom of the mode's AC pieces, ramps included, where a piece that carries on from the same mode (at a repetition boundary, say) does not count its own start, because that can lie inside a stress pulse
 - any time in the mode's static pieces
 
-Within a piece the engine samples 64 log-spaced bottoms from each end and then runs a ternary
-search between the neighbours of the best sample. Brute-force tests that list every pulse of short
+Within a piece the engine samples 64 log-spaced bottoms from each end (8 in a ramp piece, which is
+one of many short slices) and then runs a ternary search between the neighbours of the best
+sample. Brute-force tests that list every pulse of short
 missions (`tests/engine_brute.rs`) find the same largest value and time. The largest value is taken
 with an explicit test for NaN, and any shift that is not finite is an error that names its step or
 trace line. The ramps are cut into twice as many pieces until the shift moves by less than 1e-4 of
 itself, and the count is reported (`kilodaydrift bti shifts`). With the shipped 100 us ramps two
-pieces already settle it, and a 900 s ramp in the orbit test needs more.
+pieces already settle it, and a 30 s ramp in the orbit test needs 8.
 
 ## Traces
 
