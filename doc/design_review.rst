@@ -517,3 +517,80 @@ The cases that passed are kept in ``tests/engine_brute.rs``:
 - missions of one step, shorter than one pattern, an exact multiple of it, and with periods longer than their step
 - the orbit's reported nominal instant against the sum of every step
 - the mission and trace loaders on NaN, infinity, blank fields and modes, missing keys, a single mode, comment lines and CRLF line ends
+
+Second review of the BTI engine
+-------------------------------
+
+A second reviewer, who saw the engine's requirements, the rules as built after the first review
+and the code, wrote a brute force of its own that keeps each pulse edge as a pair of doubles, and
+23 cases against it. Fifteen passed and eight failed, from the six causes ER15 to ER20, and
+ER21 was noted in a passing case. The cases are kept in ``tests/engine_phase.rs``. The three that
+waited on a wall-clock timeout now call the engine directly, because every loop is bounded by a
+count, and the one past 2^53 now expects the refusal. The ER16 case at n = 0.05 was added there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 16 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - ER15
+     - serious
+     - The hold mission's nominal mode at 1 GHz and 10% activity (1.5768e16 cycles, past 2^53), and a
+       piece of that length asked for its last bottom: no answer after 60 s. Stepping the count of
+       ended pulses back by one changed nothing, so the loop never ended.
+     - The step back is taken at most twice. The schedule builders write a step of more than 8e15
+       cycles as several pieces that meet at whole cycles, and a piece built by hand past that is
+       refused with a named error.
+     - ``five_years_at_one_gigahertz_and_ten_percent``; ``piece_past_two_to_the_53_cycles_is_refused``
+     - yes
+   * - ER16
+     - serious
+     - A 0.1 s ramp into a held-stressed 1.6 V step of a 2.8 s pattern: the largest shift lies inside the
+       ramp and moved 2.3e-4 from 128 to 256 pieces, while each doubling cost four times the last
+       (75 s at 256 pieces).
+     - Each ramp piece offers its last bottom and only the best one is searched, so a doubling costs
+       about twice the last. The count stops at 1,024 with an error naming the mode. This case settles
+       at 1,024 pieces. At n = 0.05 it does not, and that case stands in ``signoff/pending``.
+     - ``ramp_into_a_stressed_hold_settles``; ``ramp_into_a_stressed_hold_at_small_n`` (row
+       ``kdd:engine:ramp_settling``)
+     - yes, and one listed miss
+   * - ER17
+     - minor
+     - With a whole-cycle tolerance of a cycle or more (1e15 cycles ending near 1e8 s) a whole count was
+       always rounded up, so the paper's case reported its largest shift inside the next mode's ramp.
+     - The tolerance is capped at a quarter cycle.
+     - ``exact_whole_cycle_count_with_a_wide_tolerance``; ``paper_case_reached_inside_its_own_mode``
+     - yes
+   * - ER18
+     - minor
+     - An AC piece of 1e15 cycles ending at 1e8 s, read 1.3e-7 to 1e-4 s after its end: 1.7e-4 to 8e-7
+       off, partly from ER17 and partly because only DC pieces were summed from the gap to their end.
+     - An ended AC piece places its pulses from its end as well.
+     - ``ended_ac_piece_seen_just_after_a_late_end``
+     - yes
+   * - ER19
+     - minor
+     - At the cycle bottoms a shift rose, fell and rose again to an end nearly level with the inner
+       peak. The ternary search ran only around the best sample, so the peak was missed by up to 3.4e-5
+       in a main piece and 3.4e-3 in a ramp piece.
+     - The search runs around each of the four largest samples that are larger than their neighbours.
+     - ``search_when_the_end_nearly_equals_an_inner_peak``; ``search_with_two_humps``
+     - yes
+   * - ER20
+     - minor
+     - A pattern of one mode whose 10 s period outlasts its 5 s step never finishes a cycle, and the
+       engine found no instant of the mode in the last pattern.
+     - Such a mode is read at the starts and ends of its pieces.
+     - ``one_mode_whose_cycle_outlasts_its_step``
+     - yes
+   * - ER21
+     - minor
+     - An overflowing shift named the mission file twice in its message.
+     - The path is added only where the message lacks it.
+     - ``overflowing_shift_names_its_step``
+     - yes

@@ -11,6 +11,11 @@ const SHORTEST_SUM: usize = 8;
 /// Cycle counts within this of a whole number are taken as whole, so that a step of 3900 s at a
 /// period that is not a binary fraction does not end in a sliver of a pulse.
 const WHOLE_CYCLE: f64 = 1e-9;
+const MOST_TOLERANCE: f64 = 0.25;
+
+/// An AC piece holds at most this many cycles, below 2^53, so that a cycle count and the count one
+/// below it stay apart in a double. Longer stretches are written as several pieces.
+pub const MOST_CYCLES: f64 = 8e15;
 
 /// How a device is stressed through one piece of the schedule.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -75,10 +80,11 @@ impl Piece {
     }
 
     /// Cycle counts closer than this to a whole number are whole. Besides WHOLE_CYCLE it covers
-    /// the rounding of the piece's two ends, which grows with their distance from time zero.
+    /// the rounding of the piece's two ends, which grows with their distance from time zero. It
+    /// stays below half a cycle, so that a whole count is never rounded up.
     fn tolerance(&self) -> f64 {
         match self.stress {
-            Stress::Ac { period, .. } => WHOLE_CYCLE.max(8.0 * f64::EPSILON * (self.start.abs() + self.end.abs()) / period),
+            Stress::Ac { period, .. } => WHOLE_CYCLE.max(8.0 * f64::EPSILON * (self.start.abs() + self.end.abs()) / period).min(MOST_TOLERANCE),
             _ => WHOLE_CYCLE,
         }
     }
@@ -112,20 +118,38 @@ impl Piece {
     /// Whole cycles of the piece's own train, and the stress width of its cut last cycle, in
     /// periods. A cycle bottom of the piece is At::Cycles(k) for k from 0 to the whole count.
     pub fn cycles(&self) -> (f64, f64) {
+        let (whole, _, cut) = self.layout();
+        (whole, cut)
+    }
+
+    /// Whole cycles, what is left after them in cycles (0 where it rounds away), and the stress
+    /// width of that cut cycle. The whole count is -1 where the piece ends before its first bottom.
+    fn layout(&self) -> (f64, f64, f64) {
         let Stress::Ac { duty, .. } = self.stress else {
-            return (0.0, 0.0);
+            return (0.0, 0.0, 0.0);
         };
         let cycles = self.span() - self.origin();
         let tolerance = self.tolerance();
         if cycles < -tolerance {
-            return (-1.0, 0.0);
+            return (-1.0, 0.0, 0.0);
         }
         let mut whole = cycles.floor().max(0.0);
         if cycles - whole > 1.0 - tolerance {
             whole += 1.0;
         }
         let rest = cycles - whole;
-        (whole, if rest < tolerance { 0.0 } else { rest.min(duty) })
+        if rest < tolerance {
+            (whole, 0.0, 0.0)
+        } else {
+            (whole, rest, rest.min(duty))
+        }
+    }
+
+    fn countable(&self) -> Result<()> {
+        if self.span() > MOST_CYCLES + 2.0 {
+            fail!("{}: {:e} cycles are more than the {MOST_CYCLES:e} that a double counts one by one, so the step must be written as several pieces", self.label, self.span());
+        }
+        Ok(())
     }
 
     /// The clock's phase at the end of the piece, 0 after a piece that is not AC.
@@ -166,6 +190,7 @@ impl Piece {
                 Ok(self.k * since.powf(n))
             }
             Stress::Ac { period, duty } => {
+                self.countable()?;
                 let (within, own) = match at {
                     At::Seconds(seconds) => (seconds / period, seconds / period - self.origin()),
                     At::Cycles(cycles) => (cycles + self.origin(), cycles),
@@ -188,8 +213,13 @@ impl Piece {
                 if whole >= 1.0 && own >= duty {
                     // (own - duty) can round up to a whole number, past the pulse that has just ended
                     let mut ended = (own - duty).floor().min(whole - 1.0);
-                    while ended >= 0.0 && own - ended < duty {
-                        ended -= 1.0;
+                    for _ in 0..2 {
+                        if ended >= 0.0 && own - ended < duty {
+                            ended -= 1.0;
+                        }
+                    }
+                    if ended >= 0.0 && own - ended < duty {
+                        fail!("{}: {own} cycles in, the pulse that has just ended can't be told apart in a double", self.label);
                     }
                     if ended >= 0.0 {
                         sum.add(train_sum(p, duty, own - ended, ended + 1.0));
@@ -220,10 +250,26 @@ impl Piece {
     /// its two ends. The gap to the end is passed on its own because a DC piece years long, seen
     /// nanoseconds after it ended, would lose that gap in the rounding of the first.
     pub fn after(&self, n: f64, since_start: f64, since_end: f64, order: i32) -> Result<f64> {
+        let p = n - order as f64;
         match self.stress {
-            Stress::Dc if since_end >= 0.0 && since_end < 0.5 * since_start => {
-                let p = n - order as f64;
-                Ok(self.k * falling(n, order) * (since_start.powf(p) - since_end.powf(p)))
+            Stress::Dc if since_end >= 0.0 && since_end < 0.5 * since_start => Ok(self.k * falling(n, order) * (since_start.powf(p) - since_end.powf(p))),
+            Stress::Ac { period, duty } if since_end >= 0.0 => {
+                // the pulses are placed from the piece's end, where they are nearest
+                self.countable()?;
+                let (whole, rest, cut) = self.layout();
+                let beyond = since_end / period;
+                let mut sum = Compensated::default();
+                let head = self.head();
+                if head > 0.0 {
+                    sum.add(power_difference(p, head, since_start / period));
+                }
+                if whole >= 1.0 {
+                    sum.add(train_sum(p, duty, 1.0 + rest + beyond, whole));
+                }
+                if cut > 0.0 {
+                    sum.add(power_difference(p, cut, rest + beyond));
+                }
+                Ok(self.k * falling(n, order) * period.powf(p) * sum.value())
             }
             _ => self.value(n, At::Seconds(since_start), order),
         }

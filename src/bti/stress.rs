@@ -1,4 +1,4 @@
-use crate::bti::schedule::{carry_phase, At, Instant, Piece, Schedule, Stress};
+use crate::bti::schedule::{carry_phase, At, Instant, Piece, Schedule, Stress, MOST_CYCLES};
 use crate::bti::trace::Trace;
 use crate::bti::{prefactor, Kind, Mechanism, Params, SHIFT_MAX_V};
 use crate::mission::{Mission, Mode};
@@ -9,15 +9,17 @@ use crate::{fail, greatest, Result};
 const SAMPLES: usize = 64;
 const RAMP_SAMPLES: usize = 8;
 
-/// Steps of the ternary search around the best sample.
+/// Steps of the ternary search around a sample larger than its neighbours, and how many of the
+/// largest such samples are searched.
 const SEARCH_STEPS: usize = 80;
+const MOST_PEAKS: usize = 4;
 
 /// The ramp is cut finely enough once doubling its segments moves the shift by less than this
 /// fraction (0.01 percentage point).
 pub const RAMP_TOLERANCE: f64 = 1e-4;
 
 /// Ramp segment counts are doubled up to this many.
-pub const MOST_RAMP_SEGMENTS: usize = 4096;
+pub const MOST_RAMP_SEGMENTS: usize = 1024;
 
 /// A device's largest shift while the chip is in one mode in the last pattern.
 #[derive(Clone, Debug, PartialEq)]
@@ -74,8 +76,7 @@ pub fn schedule(mission: &Mission, mechanism: &Mechanism, stress: &dyn Fn(&Mode)
             pieces.push(Piece { start: main, end, k, stress, mode: step.mode, ramp: false, phase: 0.0, label });
             start = end;
         }
-        carry_phase(&mut pieces);
-        Ok(pieces)
+        Ok(finished(pieces))
     };
 
     let cut = |pieces: Vec<Piece>, length: f64| -> Vec<Piece> {
@@ -101,6 +102,31 @@ pub fn schedule(mission: &Mission, mechanism: &Mechanism, stress: &dyn Fn(&Mode)
     Ok(Schedule { first, pattern, period, repetitions: whole, tail })
 }
 
+/// Splits AC pieces longer than MOST_CYCLES at whole cycles and runs the clock through them.
+fn finished(pieces: Vec<Piece>) -> Vec<Piece> {
+    let mut out = Vec::with_capacity(pieces.len());
+    for piece in pieces {
+        let Stress::Ac { period, .. } = piece.stress else {
+            out.push(piece);
+            continue;
+        };
+        let cycles = (piece.end - piece.start) / period;
+        if cycles <= MOST_CYCLES {
+            out.push(piece);
+            continue;
+        }
+        let parts = (cycles / MOST_CYCLES).ceil();
+        let share = (cycles / parts).floor() * period;
+        for part in 0..parts as usize {
+            let start = piece.start + share * part as f64;
+            let end = if part + 1 == parts as usize { piece.end } else { piece.start + share * (part + 1) as f64 };
+            out.push(Piece { start, end, label: format!("{}, part {} of {parts}", piece.label, part + 1), ..piece.clone() });
+        }
+    }
+    carry_phase(&mut out);
+    out
+}
+
 /// A trace written out as one repetition of pieces, one per row.
 pub fn trace_schedule(trace: &Trace, mechanism: &Mechanism, stress: &dyn Fn(&Mode) -> Result<Stress>, mode_of: &dyn Fn(&str) -> Result<usize>) -> Result<Schedule> {
     let mut pieces = Vec::new();
@@ -112,8 +138,7 @@ pub fn trace_schedule(trace: &Trace, mechanism: &Mechanism, stress: &dyn Fn(&Mod
         pieces.push(Piece { start, end, k, stress: stress(&row.mode)?, mode: mode_of(&row.mode.name)?, ramp: false, phase: 0.0, label });
         start = end;
     }
-    carry_phase(&mut pieces);
-    Ok(Schedule { first: pieces, pattern: Vec::new(), period: start, repetitions: 1, tail: Vec::new() })
+    Ok(Schedule { first: finished(pieces), pattern: Vec::new(), period: start, repetitions: 1, tail: Vec::new() })
 }
 
 /// The largest shift of one device while the chip is in `mode` within the last pattern of the
@@ -123,7 +148,11 @@ pub fn trace_schedule(trace: &Trace, mechanism: &Mechanism, stress: &dyn Fn(&Mod
 pub fn mode_shift(mission: &Mission, params: &Params, kind: Kind, mode: &str, stress: &dyn Fn(&Mode) -> Result<Stress>) -> Result<ModeShift> {
     let target = mission.mode(mode)?;
     let mechanism = kind.mechanism(params);
-    let named = |problem: crate::Error| crate::error(format!("{}: mode '{mode}', {}: {problem}", mission.path.display(), kind.mechanism_name()));
+    let file = mission.path.display().to_string();
+    let named = |problem: crate::Error| {
+        let place = if problem.0.contains(&file) { String::new() } else { format!("{file}: ") };
+        crate::error(format!("{place}mode '{mode}', {}: {problem}", kind.mechanism_name()))
+    };
     let mut segments = 1;
     let written = schedule(mission, mechanism, stress, segments)?;
     let ramped = written.first.iter().chain(&written.pattern).any(|piece| piece.ramp);
@@ -159,6 +188,9 @@ pub fn mode_shift(mission: &Mission, params: &Params, kind: Kind, mode: &str, st
 
 /// The largest shift at the instants of one mode in the last pattern: the instant the mode is
 /// entered, the cycle bottoms of its AC pieces, ramps included, and any time in its static pieces.
+/// A ramp piece is one of many short slices, so each offers its last bottom (or its end) and only
+/// the best of them is searched. A mode that never finishes a cycle in the last pattern is read at
+/// the starts and ends of its pieces.
 pub fn largest_in(schedule: &Schedule, n: f64, target: usize) -> Result<ModeShift> {
     let last = schedule.last_repetition();
     let window = if schedule.tail.is_empty() {
@@ -168,7 +200,9 @@ pub fn largest_in(schedule: &Schedule, n: f64, target: usize) -> Result<ModeShif
         vec![(last - 1, cut), (last, 0.0)]
     };
     let mut found = Vec::new();
-    for (repetition, from) in window {
+    let mut ramps: Vec<(f64, (f64, usize, usize, f64))> = Vec::new(); // value, and time, repetition, piece, lower
+    let mut edges = Vec::new();
+    for (repetition, from) in window.iter().copied() {
         let pieces = schedule.pieces(repetition);
         for (index, piece) in pieces.iter().enumerate().filter(|(_, piece)| piece.mode == target && piece.end > from) {
             let value = |at: At| schedule.shift(n, &Instant { repetition, piece: index, at }, true);
@@ -183,28 +217,53 @@ pub fn largest_in(schedule: &Schedule, n: f64, target: usize) -> Result<ModeShif
                 found.push((value(At::Seconds(0.0))?, when(At::Seconds(0.0))));
             }
             let lower = (from - piece.start).max(0.0);
-            match piece.stress {
-                Stress::Ac { period, .. } => {
-                    // a start that carries on from the same mode can lie inside a stress pulse
-                    let (whole, _) = piece.cycles();
-                    let earliest = if piece.phase > 0.0 || entered { 0.0 } else { 1.0 };
-                    let first = (lower / period - piece.origin()).ceil().max(earliest);
-                    if whole < 0.0 || first > whole {
-                        continue;
-                    }
-                    let (volts, at) = search(&value, first, whole, true, if piece.ramp { RAMP_SAMPLES } else { SAMPLES })?;
-                    found.push((volts, when(at)));
-                }
-                _ => {
-                    let (volts, at) = search(&value, lower, piece.end - piece.start, false, if piece.ramp { RAMP_SAMPLES } else { SAMPLES })?;
-                    found.push((volts, when(at)));
-                }
+            edges.push((repetition, index, At::Seconds(lower)));
+            edges.push((repetition, index, At::Seconds(piece.end - piece.start)));
+            let Some((low, high, discrete)) = range(piece, lower, entered) else {
+                continue;
+            };
+            let at = |point: f64| if discrete { At::Cycles(point) } else { At::Seconds(point) };
+            if piece.ramp {
+                ramps.push((value(at(high))?, (when(at(high)), repetition, index, lower)));
+                continue;
             }
+            let (volts, point) = search(&value, low, high, discrete, SAMPLES)?;
+            found.push((volts, when(point)));
+        }
+    }
+    if let Some((volts, (seconds, repetition, index, lower))) = largest_of(&ramps)? {
+        found.push((volts, seconds));
+        let piece = &schedule.pieces(repetition)[index];
+        let value = |at: At| schedule.shift(n, &Instant { repetition, piece: index, at }, true);
+        if let Some((low, high, discrete)) = range(piece, lower, false) {
+            let (volts, point) = search(&value, low, high, discrete, RAMP_SAMPLES)?;
+            found.push((volts, repetition as f64 * schedule.period + piece.start + piece.seconds(point)));
+        }
+    }
+    if found.is_empty() {
+        for (repetition, index, at) in edges {
+            let piece = &schedule.pieces(repetition)[index];
+            found.push((schedule.shift(n, &Instant { repetition, piece: index, at }, true)?, repetition as f64 * schedule.period + piece.start + piece.seconds(at)));
         }
     }
     match largest_of(&found)? {
         Some((volts, seconds)) => Ok(ModeShift { volts, seconds, ramp_segments: 0 }),
         None => fail!("the mode has no instant in the last pattern"),
+    }
+}
+
+/// Where a piece is searched from `lower` seconds on: its cycle bottoms in whole cycles, or any
+/// time of a static piece. A start that carries on from the same mode can lie inside a stress
+/// pulse, so it counts only where the mode is entered or the piece begins partway into a cycle.
+fn range(piece: &Piece, lower: f64, entered: bool) -> Option<(f64, f64, bool)> {
+    match piece.stress {
+        Stress::Ac { period, .. } => {
+            let (whole, _) = piece.cycles();
+            let earliest = if piece.phase > 0.0 || entered { 0.0 } else { 1.0 };
+            let first = (lower / period - piece.origin()).ceil().max(earliest);
+            (whole >= 0.0 && first <= whole).then_some((first, whole, true))
+        }
+        _ => Some((lower, piece.end - piece.start, false)),
     }
 }
 
@@ -217,7 +276,7 @@ pub fn largest_of<T: Copy>(values: &[(f64, T)]) -> Result<Option<(f64, T)>> {
 }
 
 /// Samples log-spaced from both ends of a range, then a ternary search between the neighbours of
-/// the best sample. A discrete range is of whole cycles.
+/// each sample that is larger than both of its own. A discrete range is of whole cycles.
 fn search(value: &dyn Fn(At) -> Result<f64>, low: f64, high: f64, discrete: bool, samples: usize) -> Result<(f64, At)> {
     let at = |point: f64| if discrete { At::Cycles(point) } else { At::Seconds(point) };
     let snap = |point: f64| if discrete { point.round().clamp(low, high) } else { point.clamp(low, high) };
@@ -234,28 +293,32 @@ fn search(value: &dyn Fn(At) -> Result<f64>, low: f64, high: f64, discrete: bool
     for point in &points {
         tried.push((value(at(*point))?, *point));
     }
-    let (_, best_point) = largest_of(&tried)?.unwrap_or((0.0, low));
-    let best = points.iter().position(|point| *point == best_point).unwrap_or(0);
-    let (mut left, mut right) = (points[best.saturating_sub(1)], points[(best + 1).min(points.len() - 1)]);
-    for _ in 0..SEARCH_STEPS {
-        if right - left <= if discrete { 2.0 } else { 0.0 } {
-            break;
+    largest_of(&tried)?;
+    let mut peaks: Vec<usize> = (0..points.len()).filter(|index| (*index == 0 || tried[*index].0 > tried[index - 1].0) && (*index + 1 == points.len() || tried[*index].0 >= tried[index + 1].0)).collect();
+    peaks.sort_by(|a, b| tried[*b].0.total_cmp(&tried[*a].0));
+    for peak in peaks.into_iter().take(MOST_PEAKS) {
+        let (mut left, mut right) = (points[peak.saturating_sub(1)], points[(peak + 1).min(points.len() - 1)]);
+        for _ in 0..SEARCH_STEPS {
+            if right - left <= if discrete { 2.0 } else { 0.0 } {
+                break;
+            }
+            let (one, two) = (snap(left + (right - left) / 3.0), snap(right - (right - left) / 3.0));
+            let (first, second) = (value(at(one))?, value(at(two))?);
+            tried.push((first, one));
+            tried.push((second, two));
+            if first < second {
+                left = one;
+            } else {
+                right = two;
+            }
         }
-        let (one, two) = (snap(left + (right - left) / 3.0), snap(right - (right - left) / 3.0));
-        let (first, second) = (value(at(one))?, value(at(two))?);
-        tried.push((first, one));
-        tried.push((second, two));
-        if first < second {
-            left = one;
-        } else {
-            right = two;
-        }
-    }
-    if discrete {
-        let mut point = left;
-        while point <= right {
-            tried.push((value(at(point))?, point));
-            point += 1.0;
+        if discrete {
+            for step in 0..3 {
+                let point = left + step as f64;
+                if point <= right {
+                    tried.push((value(at(point))?, point));
+                }
+            }
         }
     }
     let (volts, point) = largest_of(&tried)?.unwrap_or((0.0, low));

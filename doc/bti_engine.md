@@ -49,7 +49,10 @@ The clock runs on from one AC piece to the next, through the pieces of a ramp an
 trace rows, so a piece that starts partway into a cycle first finishes that cycle's stress and
 relaxation. Each repetition starts its clock again with stress, and so does an AC piece after a
 static one. A cycle count within 1e-9 of a whole number, or within the rounding of the piece's end
-times, is taken as whole, so that no sliver of a pulse is left at the end of a step.
+times (at most a quarter cycle), is taken as whole, so that no sliver of a pulse is left at the end
+of a step. An AC piece holds at most 8e15 cycles, below 2^53, where a cycle count and the one below
+it are still apart in a double, so a longer step (5 years at 100 MHz of toggling) is written as
+several pieces that meet at whole cycles.
 
 The orbit mission has 27,663 whole repetitions of its 95-minute pattern, so a shift is not summed
 piece by piece. The repetition that holds the evaluation time and the two before it are added piece
@@ -79,14 +82,20 @@ trace). The instants that count are these:
 - every cycle bottom of the mode's AC pieces, ramps included, where a piece that carries on from the same mode (at a repetition boundary, say) does not count its own start, because that can lie inside a stress pulse
 - any time in the mode's static pieces
 
-Within a piece the engine samples 64 log-spaced bottoms from each end (8 in a ramp piece, which is
-one of many short slices) and then runs a ternary search between the neighbours of the best
-sample. Brute-force tests that list every pulse of short
+Within a piece the engine samples 64 log-spaced bottoms from each end and then runs a ternary
+search between the neighbours of each of the four largest samples that are larger than their
+neighbours. A ramp piece is one of many short slices, so each offers only its last bottom, and the
+best of them is then searched with 8 samples from each end. A mode that never finishes a cycle in
+the last pattern (a step shorter than its period, repeated on its own) is read at the starts and
+ends of its pieces. Brute-force tests that list every pulse of short
 missions (`tests/engine_brute.rs`) find the same largest value and time. The largest value is taken
 with an explicit test for NaN, and any shift that is not finite is an error that names its step or
 trace line. The ramps are cut into twice as many pieces until the shift moves by less than 1e-4 of
 itself, and the count is reported (`kilodaydrift bti shifts`). With the shipped 100 us ramps two
-pieces already settle it, and a 30 s ramp in the orbit test needs 8.
+pieces already settle it, and a 30 s ramp in the orbit test needs 8. Where the largest shift lies
+inside a ramp, the pieces converge only about as 1/N. The count stops at 1,024 with an error that
+names the mode, and a case at n = 0.05 that stops there stands in `signoff/pending`
+(`kdd:engine:ramp_settling`).
 
 ## Traces
 
