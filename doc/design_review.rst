@@ -62,7 +62,7 @@ First review
      - ``sums::tests::closed_form_equals_a_running_direct_sum`` (every m to 2048 and 50 log-spaced m
        to 1e6, within 1e-9); ``orbit_repetitions_summed_equal_every_piece_added`` in
        ``tests/engine.rs`` (within 1e-6); ``kilodaydrift bti bench`` in ``runs/bti-engine/summary.md``
-       (1.0 to 1.1 s for the orbit at 1e4 times on one core)
+       (0.79 to 1.07 s for the orbit at 1e4 times on one core)
      - yes
    * - DR6
      - serious

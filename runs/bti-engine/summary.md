@@ -1,26 +1,26 @@
 # BTI engine: cost of the sums and the shipped missions' shifts
 
-Commands `kilodaydrift bti bench` and `kilodaydrift bti missions`, release build of commit ab0df34,
+Commands `kilodaydrift bti bench` and `kilodaydrift bti missions`, release build of commit 8762585,
 run on 2026-12-20 on this machine (8 cores, Intel Xeon at 2.00 GHz), the bench pinned to one core
 with `taskset -c 5` and run three times. Every BTI parameter is assumed: bti_assumed.toml, status
 assumed, sha256 9836edd92eb9082313186bc46e20ac12377654394c74e1cb70b5beb910167dfe.
 
 ## Cost
 
-The machine's timings moved by up to a factor of 2 between the three runs, so each figure is given
+The machine's timings moved by up to a factor of 1.6 between the three runs, so each figure is given
 as the range of the three. A term is one power difference x^p - (x - d)^p, counted by the engine.
 
 | case | time | terms | cost per term |
 |---|---|---|---|
-| paper's case, 5 years at 1 GHz and 5% activity (m = 7.884e15), duty 0.5, n = 0.2 | 2.6 to 5.3 us per sum | 42 | 62 to 126 ns |
-| orbit, NBTI, duty 0.5, 1e4 evaluation times | 0.80 to 1.19 s | 998 per time | 80 to 119 ns |
-| orbit, PBTI, duty 0.5, 1e4 evaluation times | 0.71 to 1.24 s | 998 per time | 71 to 124 ns |
+| paper's case, 5 years at 1 GHz and 5% activity (m = 7.884e15), duty 0.5, n = 0.2 | 2.4 to 3.8 us per sum | 42 | 58 to 91 ns |
+| orbit, NBTI, duty 0.5, 1e4 evaluation times | 0.80 to 1.07 s | 998 per time | 80 to 108 ns |
+| orbit, PBTI, duty 0.5, 1e4 evaluation times | 0.79 to 0.89 s | 998 per time | 79 to 89 ns |
 
-At m = 1e6 and duty 0.5 the running compensated sum of every term took 63 to 111 ms and the closed
-form 2.6 to 3.9 us, a ratio of 24,000 to 29,000 within each run. The two agree to 7.1e-16.
+At m = 1e6 and duty 0.5 the running compensated sum of every term took 74 to 91 ms and the closed
+form 2.6 to 4.4 us, a ratio of 20,600 to 28,500 within each run. The two agree to 7.1e-16.
 
 The paper reports 0.054 s for its case in Mathematica. The plan put the orbit at about 1 s per 1e4
-times from about 50 ns per term. We measured 0.7 to 1.2 s, from 62 to 126 ns per term, because
+times from about 50 ns per term. We measured 0.79 to 1.07 s, from 58 to 108 ns per term, because
 each term costs a power, a log1p and an expm1.
 
 ## Agreement
@@ -30,7 +30,7 @@ each term costs a power, a log1p and an expm1.
 | closed form against a running compensated sum, every m to 2048 and every 997th m to 1e6, n 0.1, 0.2 and 0.5, d 0.05, 0.5 and 0.95 | 1.9e-15 |
 | orbit, sum over repetitions against every step added, at the largest shift of each mode, NBTI and PBTI at duty 0.5 | 6.3e-9 |
 
-Three further runs of the bench gave the same two figures. The tests hold them to 1e-9 and 1e-6.
+All three runs gave the same two figures. The tests hold them to 1e-9 and 1e-6.
 
 ## Shipped missions, for comparison only
 
@@ -54,5 +54,6 @@ is no pass mark.
 
 ## Test time
 
-In `cargo test --release` on this machine the engine's tests take 1.7 s (`tests/engine.rs`),
-4.7 s (`tests/engine_brute.rs`) and about 1 s (the unit tests of `src/bti/`).
+In `cargo test --release` on this machine the engine's tests take 1.5 s (`tests/engine.rs`),
+4.4 s (`tests/engine_brute.rs`), 30 s (`tests/engine_phase.rs`, of which about 20 s is the ramp
+case at n = 0.05 that runs to the count limit) and about 1 s (the unit tests of `src/bti/`).
