@@ -61,9 +61,9 @@ repetition index, whose terms are the far-field pulse-train sums and their time 
 periodic sum agrees with the piece-by-piece sum of all 55,000 steps to 6.3e-9 relative at the
 largest shift of each orbit mode (the same run), and `tests/engine.rs` holds it to 1e-6.
 
-A DC piece seen shortly after it ended is summed from the gap to its end, passed apart from the
-gap to its start. After 5 years a time rounds to 3e-8 s, and a gap of a few nanoseconds taken as
-the difference of the two would be lost.
+A piece seen after it ended is summed from the gap to its end, passed apart from the gap to its
+start, and an AC piece places its pulses from its end. After 5 years a time rounds to 3e-8 s, and a
+gap of a few nanoseconds taken as the difference of the two would be lost.
 
 ## Shift of a device in a mode
 
@@ -87,10 +87,11 @@ search between the neighbours of each of the four largest samples that are large
 neighbours. A ramp piece is one of many short slices, so each offers only its last bottom, and the
 best of them is then searched with 8 samples from each end. A mode that never finishes a cycle in
 the last pattern (a step shorter than its period, repeated on its own) is read at the starts and
-ends of its pieces. Brute-force tests that list every pulse of short
-missions (`tests/engine_brute.rs`) find the same largest value and time. The largest value is taken
-with an explicit test for NaN, and any shift that is not finite is an error that names its step or
-trace line. The ramps are cut into twice as many pieces until the shift moves by less than 1e-4 of
+ends of its pieces. Two brute-force tests that list every pulse of short missions
+(`tests/engine_brute.rs` and `tests/engine_phase.rs`) find the same largest value and time.
+
+The largest value is taken with an explicit test for NaN, and any shift that is not finite is an
+error that names its step or trace line. The ramps are cut into twice as many pieces until the shift moves by less than 1e-4 of
 itself, and the count is reported (`kilodaydrift bti shifts`). With the shipped 100 us ramps two
 pieces already settle it, and a 30 s ramp in the orbit test needs 8. Where the largest shift lies
 inside a ramp, the pieces converge only about as 1/N. The count stops at 1,024 with an error that
