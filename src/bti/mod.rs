@@ -68,30 +68,9 @@ pub fn dc_shift(mechanism: &Mechanism, vdd: f64, temp_c: f64, seconds: f64) -> R
     Ok(prefactor(mechanism, vdd, temp_c)? * seconds.powf(mechanism.n))
 }
 
-/// One stress pulse from `start` to `end` with prefactor `k`.
-#[derive(Clone, Copy, Debug)]
-pub struct Pulse {
-    pub k: f64,
-    pub start: f64,
-    pub end: f64,
-}
-
-/// The superposition rule: K (t - a)^n while stressed, K [(t - a)^n - (t - b)^n] afterwards.
-pub fn pulse_shift(pulses: &[Pulse], n: f64, time: f64) -> Result<f64> {
-    let mut sum = 0.0;
-    for pulse in pulses.iter().filter(|pulse| pulse.start < time) {
-        let grown = (time - pulse.start).powf(n);
-        let relaxed = if time > pulse.end { (time - pulse.end).powf(n) } else { 0.0 };
-        sum += pulse.k * (grown - relaxed);
-    }
-    if !sum.is_finite() {
-        fail!("the shift at t = {time} s is not finite");
-    }
-    Ok(sum)
-}
-
 #[cfg(test)]
 mod tests {
+    use super::schedule::{At, Instant, Piece, Schedule, Stress};
     use super::*;
 
     fn defaults() -> (Mechanism, Mechanism) {
@@ -117,12 +96,14 @@ mod tests {
     fn one_pulse_relaxes_by_equation_two() {
         let (nbti, _) = defaults();
         let k = prefactor(&nbti, 1.8, 85.0).unwrap();
-        let pulses = [Pulse { k, start: 0.0, end: 100.0 }];
-        let during = pulse_shift(&pulses, nbti.n, 50.0).unwrap();
+        let piece = |start: f64, end: f64, k: f64, stress: Stress| Piece { start, end, k, stress, mode: 0, ramp: false, phase: 0.0, label: String::new() };
+        let written = Schedule { first: vec![piece(0.0, 100.0, k, Stress::Dc), piece(100.0, 400.0, 0.0, Stress::Relaxed)], pattern: vec![], period: 400.0, repetitions: 1, tail: vec![] };
+        let shift = |piece: usize, seconds: f64| written.shift(nbti.n, &Instant { repetition: 0, piece, at: At::Seconds(seconds) }, true).unwrap();
+        let during = shift(0, 50.0);
         assert!((during - k * 50f64.powf(0.2)).abs() < 1e-15);
-        let after = pulse_shift(&pulses, nbti.n, 300.0).unwrap();
+        let after = shift(1, 200.0);
         assert!((after - k * (300f64.powf(0.2) - 200f64.powf(0.2))).abs() < 1e-15);
-        assert!(after < pulse_shift(&pulses, nbti.n, 100.0).unwrap());
+        assert!(after < shift(0, 100.0));
     }
 
     #[test]

@@ -24,12 +24,26 @@ pub fn cycles_text(years: f64, clock_hz: f64, activity: f64) -> Result<String> {
     Ok(format!("{years} years of 365 days at {clock_hz:e} Hz and activity {activity}: m = {m:e} cycles ({m:.0}) of period {:e} s\n", 1.0 / (clock_hz * activity)))
 }
 
-/// A mission profile (.toml) or a CSV trace, written out for one mechanism.
-fn written_out(path: &Path, mechanism: &Mechanism, stress: &dyn Fn(&Mode) -> Result<Stress>, ramp_segments: usize) -> Result<Schedule> {
-    if path.extension().is_some_and(|extension| extension == "toml") {
-        schedule(&Mission::load(path)?, mechanism, stress, ramp_segments)
-    } else {
-        trace_schedule(&Trace::load(path)?, mechanism, stress, &|_| Ok(0))
+/// A mission profile (.toml) or a CSV trace.
+enum Source {
+    Mission(Mission),
+    Trace(Trace),
+}
+
+impl Source {
+    fn load(path: &Path) -> Result<Source> {
+        if path.extension().is_some_and(|extension| extension == "toml") {
+            Ok(Source::Mission(Mission::load(path)?))
+        } else {
+            Ok(Source::Trace(Trace::load(path)?))
+        }
+    }
+
+    fn written_out(&self, mechanism: &Mechanism, stress: &dyn Fn(&Mode) -> Result<Stress>, ramp_segments: usize) -> Result<Schedule> {
+        match self {
+            Source::Mission(mission) => schedule(mission, mechanism, stress, ramp_segments),
+            Source::Trace(trace) => trace_schedule(trace, mechanism, stress, &|_| Ok(0)),
+        }
     }
 }
 
@@ -46,11 +60,12 @@ pub fn trace(params: &Params, path: &Path, duty: f64, held: bool, count: usize) 
         fail!("a trace printout needs two or more times");
     }
     let stress = |mode: &Mode| stress_in(mode, Some(held), duty);
+    let source = Source::load(path)?;
     let mut segments = 1;
     let mut previous: Option<Vec<(f64, f64, f64)>> = None;
     let rows = loop {
-        let nbti = written_out(path, &params.nbti, &stress, segments)?;
-        let pbti = written_out(path, &params.pbti, &stress, segments)?;
+        let nbti = source.written_out(&params.nbti, &stress, segments)?;
+        let pbti = source.written_out(&params.pbti, &stress, segments)?;
         let total = nbti.total_seconds();
         let mut wanted: Vec<f64> = (0..count).map(|index| index as f64 / (count - 1) as f64).flat_map(|fraction| [total * 10f64.powf(-9.0 * (1.0 - fraction)), total * fraction]).collect();
         wanted.sort_by(f64::total_cmp);
@@ -61,7 +76,7 @@ pub fn trace(params: &Params, path: &Path, duty: f64, held: bool, count: usize) 
                 instants.push(instant);
             }
         }
-        let times: Vec<f64> = instants.iter().map(|instant| instant.repetition as f64 * nbti.period + nbti.pieces(instant.repetition)[instant.piece].start + nbti.pieces(instant.repetition)[instant.piece].seconds(instant.at)).collect();
+        let times: Vec<f64> = instants.iter().map(|instant| nbti.seconds_at(instant)).collect();
         let nbti_shifts = nbti.shifts(params.nbti.n, &instants, true)?;
         let pbti_shifts = pbti.shifts(params.pbti.n, &instants, true)?;
         let rows: Vec<(f64, f64, f64)> = times.into_iter().zip(nbti_shifts).zip(pbti_shifts).map(|((time, nbti), pbti)| (time, nbti, pbti)).collect();

@@ -243,9 +243,7 @@ impl Piece {
             }
         }
     }
-}
 
-impl Piece {
     /// The contribution of a piece that has ended, seen `since_start` and `since_end` seconds after
     /// its two ends. The gap to the end is passed on its own because a DC piece years long, seen
     /// nanoseconds after it ended, would lose that gap in the rounding of the first.
@@ -316,6 +314,12 @@ impl Schedule {
         } else {
             self.repetitions
         }
+    }
+
+    /// An instant's time from the start of the schedule.
+    pub fn seconds_at(&self, instant: &Instant) -> f64 {
+        let piece = &self.pieces(instant.repetition)[instant.piece];
+        instant.repetition as f64 * self.period + piece.start + piece.seconds(instant.at)
     }
 
     pub fn total_seconds(&self) -> f64 {

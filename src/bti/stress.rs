@@ -206,7 +206,7 @@ pub fn largest_in(schedule: &Schedule, n: f64, target: usize) -> Result<ModeShif
         let pieces = schedule.pieces(repetition);
         for (index, piece) in pieces.iter().enumerate().filter(|(_, piece)| piece.mode == target && piece.end > from) {
             let value = |at: At| schedule.shift(n, &Instant { repetition, piece: index, at }, true);
-            let when = |at: At| repetition as f64 * schedule.period + piece.start + piece.seconds(at);
+            let when = |at: At| schedule.seconds_at(&Instant { repetition, piece: index, at });
             let before = match (index, repetition) {
                 (0, 0) => None,
                 (0, _) => schedule.pieces(repetition - 1).last(),
@@ -237,13 +237,13 @@ pub fn largest_in(schedule: &Schedule, n: f64, target: usize) -> Result<ModeShif
         let value = |at: At| schedule.shift(n, &Instant { repetition, piece: index, at }, true);
         if let Some((low, high, discrete)) = range(piece, lower, false) {
             let (volts, point) = search(&value, low, high, discrete, RAMP_SAMPLES)?;
-            found.push((volts, repetition as f64 * schedule.period + piece.start + piece.seconds(point)));
+            found.push((volts, schedule.seconds_at(&Instant { repetition, piece: index, at: point })));
         }
     }
     if found.is_empty() {
         for (repetition, index, at) in edges {
-            let piece = &schedule.pieces(repetition)[index];
-            found.push((schedule.shift(n, &Instant { repetition, piece: index, at }, true)?, repetition as f64 * schedule.period + piece.start + piece.seconds(at)));
+            let instant = Instant { repetition, piece: index, at };
+            found.push((schedule.shift(n, &instant, true)?, schedule.seconds_at(&instant)));
         }
     }
     match largest_of(&found)? {
