@@ -42,17 +42,22 @@ First review
        checks simulate together, so they all still pass.
      - A golden check on committed reference decks that instantiate the kit devices directly with
        literal gate sources; a sign unit test for both device kinds.
-     - ``tests/wrapper_sign.rs`` (both kinds, 50 mV within 0.5%); fault ``sign_flipped`` caught by ``golden``
-     - unit test yes, golden no
+     - ``tests/wrapper_sign.rs`` (both kinds, 50 mV within 0.5%); fault ``sign_flipped`` caught by
+       ``golden`` (``error_ratio`` 19.9, the sign case 6.9, in signoff's faults check in
+       ``runs/golden-corners/summary.md``)
+     - yes
    * - DR4
      - serious
      - With the recovery term dropped the shift grows about m/((1 + n) d) times, so a golden case of
        1,000 cycles gives about 2 V, the pfet never switches and the crash is no catch.
      - The golden relaxation case has one or two cycles and a true shift of 15 to 25 mV. A shift past
        a table or map axis is a named error.
-     - fault ``recovery_dropped`` caught by ``golden``; shifts above 0.35 V are refused by the engine
-       (``bti::stress::mode_shift``)
-     - limit yes, golden no
+     - fault ``recovery_dropped`` caught by ``golden`` (two cycles, true pfet 16.9 mV, faulty 187 mV);
+       shifts above 0.35 V are refused by the engine, the netlist writer and the testbench
+       (``bti::check_shift``); ``no_planted_fault_takes_a_case_past_what_every_cell_switches_with`` in
+       ``tests/golden.rs``. No table or map exists yet, so their axis errors stand with those parts in
+       ``signoff/pending``
+     - yes, axes with tables and maps
    * - DR5
      - serious
      - On the 5-year orbit at 1e4 times, 1,024 direct repetitions of 1,024-term sums cost 1,200 to
@@ -87,22 +92,27 @@ First review
      - Duty 0.2 read as 0.8 at 1.80 V moves the rise delay 4.4%, inside the 5% delay bound.
      - The golden duty case runs at 1.30 V with a true pfet shift of 10 mV or more, and the golden
        check holds the shift to 0.5 point too.
-     - fault ``duty_swapped`` caught by ``golden``
-     - no
+     - fault ``duty_swapped`` caught by ``golden`` (true pfet 10.8 mV at 1.30 V, faulty 67.8 mV, shift
+       off by 12.2 points)
+     - yes
    * - DR9
      - serious
      - Each fault run remakes what its patch touches, about 10 minutes with tables and maps, against
        7 minutes planned for all five faults.
      - The Rust target folder lives outside the tree, and fault builds remake only the binary and the
        golden decks.
-     - CI time in ``runs/first-cells/summary.md``, measured again when faults land
-     - target folder yes, faults no
+     - CI time with the faults in ``runs/golden-corners/summary.md``. A fault's copy builds into a target
+       folder of its own (``make fault-build``), because a build into the shared one replaced the clean
+       tree's binary
+     - yes
    * - DR10
      - minor
      - The meV fault through a build that runs the hold mission gives about 1.5 V on the pfets, a crash.
      - Golden cases never run the shipped missions; the meV case is a short 25 C stress with a true 2 mV.
-     - fault ``ea_mev`` caught by ``golden``
-     - no
+     - fault ``ea_mev`` caught by ``golden``. The meV fault grows every case's shift by at least 18.4
+       times, so the other cases run at 125 C and the sign case holds 16 mV rather than 25 mV, which
+       would reach 640 mV at 85 C (GR2, GR9)
+     - yes
 
 Second review
 -------------
@@ -593,4 +603,128 @@ count, and the one past 2^53 now expects the refusal. The ER16 case at n = 0.05 
      - An overflowing shift named the mission file twice in its message.
      - The path is added only where the message lacks it.
      - ``overflowing_shift_names_its_step``
+     - yes
+
+Review of the golden check
+--------------------------
+
+A fresh reviewer saw the golden check's requirements and the plan as first built (four cases, the
+four faults of the requirements and two held-state faults, one row) and reported ten cases, each with
+figures from the model and from its own ngspice runs of the cases. Its ngspice delays matched the
+bench's to the printed digits. GR8 needed no change, because every extreme in the check is taken with
+the explicit NaN test of ``greatest``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 16 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - GR1
+     - serious
+     - The golden cases have one or two cycles, and the shipped libraries about 1e15. No independent
+       reference reached the engine's large-count sums: a difference of two sums taken in doubles is
+       exact to 1e10 cycles and 18.5% low at 3.15e15.
+     - A table of the train sum at 60 digits from Hurwitz zeta values, to 7.884e15 cycles, for three
+       exponents and four duties, written by ``tests/cases/sums/hurwitz.py``; the engine's train sum and
+       a one-piece schedule read at its last bottom must each agree to 1e-9.
+     - ``trains_against_the_hurwitz_zeta_to_the_papers_cycle_count`` (132 rows, all within 1e-9)
+     - yes
+   * - GR2
+     - serious
+     - With Ea read as meV the sign case's pfet reached 339.8 mV and the duty case's nfet 328.1 mV, so
+       A raised from 2.62e-5 to 2.70e-5 in the parameter file would turn the catch into the 0.35 V
+       error, and the decks would still be written.
+     - The sign case holds 16 mV (294 mV with Ea in meV). Before it writes a deck, the routine checks
+       the case's pfet band and every fault variant against 0.35 V and names the case, device and
+       fault that breaks it.
+     - ``a_case_that_a_fault_would_take_past_the_limit_is_refused``;
+       ``variants_move_the_shift_as_each_fault_would``
+     - yes
+   * - GR3
+     - serious
+     - No case had two steps, a repetition or a mode read before the mission ends. A clock restarted
+       at every step or a shift read at the end of the mission escaped.
+     - Case ``schedule`` (three steps, twice, read in a mode entered half way through a cycle); faults
+       ``clock_restarted`` and ``end_of_mission``; row ``golden_dvt`` holds each engine shift to the
+       deck's literal source within 1 uV.
+     - ``clock_restarted`` caught by ``golden_dvt`` (119.4 uV); ``end_of_mission`` by ``golden``
+       (4.60, ``schedule`` 3.53)
+     - yes
+   * - GR4
+     - serious
+     - Nothing covered a mode that starts from a held state's shifts (``aged_hold_safe``). A safe mode
+       started from zero shifts escaped golden and CI.
+     - Case ``hold_then_safe``; fault ``history_dropped``, which leaves out the pieces before the one
+       in progress.
+     - ``history_dropped`` caught by ``golden`` (5.40, ``hold_then_safe`` 5.40); ``aged_hold_safe_held0``
+       and ``_held1`` signed off in ``signoff/kdd_hvt.toml``
+     - yes
+   * - GR5
+     - minor
+     - The reference read an AC step also at its end. For 1.25 cycles that is a peak (74.79 mV against
+       11.26 mV at the bottoms), so a correct engine would fail a case that ends part way through a cycle.
+     - The reference reads AC steps at their bottoms only, and at a step's end only where it falls on a
+       whole cycle.
+     - ``the_largest_shift_is_picked_in_either_order`` (1.5 cycles read at the bottom, not the end)
+     - yes
+   * - GR6
+     - minor
+     - A target folder copied with new times left a faulty copy's build fresh, and the clean binary ran.
+     - ``make fault-build`` copies with times kept and cleans our crate before it builds.
+     - signoff's faults check, every fault's own figure in ``runs/golden-corners/summary.md``
+     - yes
+   * - GR7
+     - minor
+     - The row's single figure hid which case caught each fault. Four of the probe figures came from
+       the duty case.
+     - The bench prints each edge of each case, and the run summary gives each fault's figure in its
+       own case.
+     - ``runs/golden-corners/summary.md``
+     - yes
+   * - GR8
+     - minor
+     - A NaN delay would pass a ``fold`` with ``f64::max``.
+     - None needed. ``compare`` and ``worst`` take every extreme with ``greatest``, which refuses a NaN.
+     - ``the_worst_edge_is_picked_in_either_order`` (a NaN ratio fails)
+     - yes
+   * - GR9
+     - minor
+     - The sign case holds less than the 25 mV asked for, and the rise moves 2% rather than 3%.
+     - No case near 25 mV stays under 0.35 V with Ea in meV below 166 C, so the deviation is kept and
+       stated in the golden note.
+     - ``doc/golden.md``
+     - yes
+   * - GR10
+     - minor
+     - ``held_all_aged`` was caught by one edge of one case, with a figure of 2.4.
+     - Cases ``schedule`` and ``hold_then_safe`` hold devices too, and the fault now fails three cases.
+     - ``held_all_aged`` caught by ``golden`` (2.89; ``sign`` 2.20, ``hold_then_safe`` 2.89,
+       ``schedule`` 1.07)
+     - yes
+
+The same cases found a miss in the engine, listed here with the fixes above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 16 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - GR11
+     - minor
+     - In the ``schedule`` case the 1.60 V step of 1.5 cycles ends with its stress, and 1 / 5e-6 is
+       199999.99999999997 s, so the next step's entry lay 2e-16 cycles past the pulse's end. With n =
+       0.2 that read 7e-4 of the pulse as recovered: 10.0579 mV against 10.0652 mV by hand.
+     - A pulse that ends within the rounding of the cycle counts of its piece's end is cut at the end.
+     - ``entry_after_a_step_that_ends_in_stress`` in ``tests/engine.rs``;
+       ``engine_matches_the_pulse_by_pulse_routine_on_every_case``
      - yes

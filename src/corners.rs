@@ -11,8 +11,10 @@ pub enum Bound {
 }
 
 /// One library corner: a state (fresh, or aged by a mission) at one mode's supply and temperature.
-/// A static mode holds each input at one level, so only its held-state corners are simulated, and
-/// its aged corner and its _min corner are bounds taken from them.
+/// A static mode holds each input at one level, so the held input state sets the shifts of every
+/// mode of that mission, the static one and the modes after it. Only the held-state corners of
+/// such a mission are simulated, and each of its aged corners and _min corners is a bound taken
+/// from them.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Corner {
     pub name: String,
@@ -21,8 +23,9 @@ pub struct Corner {
     pub process: String,
     pub vdd: f64,
     pub temp: f64,
-    pub static_mode: bool,
-    pub held: Option<usize>, // the held input state, by the cell's state index
+    pub static_mode: bool,   // the corner's own mode holds every input
+    pub split: bool,         // its mission has a static mode, so it is split by held input state
+    pub held: Option<usize>, // the input state held in the mission's static modes, by the cell's state index
     pub bound: Option<Bound>,
 }
 
@@ -63,16 +66,17 @@ pub const ALL: [(&str, Option<&str>, &str); 6] = [
     ("aged_hold_safe", Some("hold"), "safe"),
 ];
 
-/// Corners built so far. The orbit corners and aged_hold_safe need the AC sums of the engine.
-pub const BUILT: [&str; 4] = ["fresh_nominal", "fresh_safe", "aged_hold_nominal", "aged_hold_nominal_min"];
+/// The corners that `kilodaydrift run` builds: every corner of the corner table, and the fastest-of
+/// bound of each corner that is split by held state.
+pub const BUILT: [&str; 8] = ["fresh_nominal", "fresh_safe", "aged_orbit_nominal", "aged_orbit_safe", "aged_hold_nominal", "aged_hold_nominal_min", "aged_hold_safe", "aged_hold_safe_min"];
 
 pub fn held_name(base: &str, state: usize) -> String {
     format!("{base}_held{state}")
 }
 
 /// Reads a corner's supply and temperature from the shipped missions, whose modes must agree.
-/// A name such as aged_hold_nominal_held1 is that static corner with input state 1 held, and
-/// aged_hold_nominal_min is its fastest-of bound.
+/// A name such as aged_hold_nominal_held1 is that corner with input state 1 held in the mission's
+/// static modes, and aged_hold_nominal_min is its fastest-of bound.
 pub fn corner(root: &Path, name: &str) -> Result<Corner> {
     let (base, held) = match name.split_once("_held") {
         Some((base, state)) => match state.parse::<usize>() {
@@ -90,12 +94,13 @@ pub fn corner(root: &Path, name: &str) -> Result<Corner> {
         fail!("no corner is named '{name}'");
     };
     let mut condition: Option<(f64, f64)> = None;
-    let mut static_mode = false;
+    let (mut static_mode, mut split) = (false, false);
     for source in ["hold", "orbit"] {
         let loaded = Mission::load(&root.join("missions").join(format!("{source}.toml")))?;
         let found = &loaded.modes[loaded.mode(mode)?];
         if Some(source) == *mission {
             static_mode = found.is_static();
+            split = loaded.modes.iter().any(|mode| mode.is_static());
         }
         match condition {
             Some((vdd, temp)) if vdd != found.vdd || temp != found.temp => {
@@ -104,19 +109,19 @@ pub fn corner(root: &Path, name: &str) -> Result<Corner> {
             _ => condition = Some((found.vdd, found.temp)),
         }
     }
-    if held.is_some() && !static_mode {
-        fail!("corner '{name}' holds an input state, and only an aged corner of a static mode has held states");
+    if held.is_some() && !split {
+        fail!("corner '{name}' holds an input state, and only an aged corner of a mission with a static mode has held states");
     }
-    if fastest && !static_mode {
-        fail!("corner '{name}' is a fastest-of bound, and only an aged corner of a static mode has one");
+    if fastest && !split {
+        fail!("corner '{name}' is a fastest-of bound, and only an aged corner of a mission with a static mode has one");
     }
-    let bound = match (static_mode, held, fastest) {
+    let bound = match (split, held, fastest) {
         (true, None, false) => Some(Bound::Slowest),
         (true, None, true) => Some(Bound::Fastest),
         _ => None,
     };
     let (vdd, temp) = condition.unwrap();
-    Ok(Corner { name: name.to_string(), mission: mission.map(str::to_string), mode: mode.to_string(), process: "tt".into(), vdd, temp, static_mode, held, bound })
+    Ok(Corner { name: name.to_string(), mission: mission.map(str::to_string), mode: mode.to_string(), process: "tt".into(), vdd, temp, static_mode, split, held, bound })
 }
 
 #[cfg(test)]
@@ -137,7 +142,16 @@ mod tests {
         assert_eq!((held.held, held.is_bound(), held.static_name()), (Some(1), false, "aged_hold_nominal"));
         let fastest = corner(root(), "aged_hold_nominal_min").unwrap();
         assert_eq!((fastest.bound, fastest.held, fastest.static_name()), (Some(Bound::Fastest), None, "aged_hold_nominal"));
-        assert!(!corner(root(), "aged_orbit_nominal").unwrap().static_mode);
+        let orbit = corner(root(), "aged_orbit_nominal").unwrap();
+        assert!(!orbit.static_mode && !orbit.split && orbit.bound.is_none());
+        // the hold mission's safe mode is AC, and its shifts follow the nominal mode's held state
+        let safe = corner(root(), "aged_hold_safe").unwrap();
+        assert!(!safe.static_mode && safe.split && safe.bound == Some(Bound::Slowest));
+        let safe_held = corner(root(), "aged_hold_safe_held0").unwrap();
+        assert_eq!((safe_held.held, safe_held.vdd, safe_held.static_name()), (Some(0), 1.3, "aged_hold_safe"));
+        assert!(corner(root(), "aged_orbit_safe_held0").unwrap_err().0.contains("mission with a static mode"));
+        assert!(corner(root(), "aged_orbit_nominal_min").is_err());
+        assert!(corner(root(), "fresh_safe_held1").is_err());
     }
 
     #[test]
@@ -147,6 +161,9 @@ mod tests {
         assert!(!fresh.enters(&slowest) && fresh.enters(&fastest));
         assert!(!safe.enters(&fastest) && !slowest.enters(&fastest) && !fastest.enters(&slowest));
         assert!(!held.enters(&fresh));
+        let [fresh_safe, safe_held, safe_slowest, safe_fastest] = ["fresh_safe", "aged_hold_safe_held1", "aged_hold_safe", "aged_hold_safe_min"].map(|name| corner(root(), name).unwrap());
+        assert!(safe_held.enters(&safe_slowest) && safe_held.enters(&safe_fastest) && fresh_safe.enters(&safe_fastest));
+        assert!(!held.enters(&safe_slowest) && !safe_held.enters(&slowest) && !fresh.enters(&safe_fastest) && !fresh_safe.enters(&safe_slowest));
     }
 
     #[test]

@@ -59,35 +59,37 @@ impl Context {
         if corner.is_bound() {
             fail!("corner {} is a bound taken from other corners and has no netlist of its own", corner.name);
         }
-        let mission = match &corner.mission {
-            Some(name) => Some(Mission::load(&self.root.join("missions").join(format!("{name}.toml")))?),
-            None => None,
-        };
+        match &corner.mission {
+            None => Ok(cell.devices.iter().map(|device| (device.instance.clone(), ModeShift { volts: 0.0, seconds: 0.0, ramp_segments: 0 })).collect()),
+            Some(name) => {
+                let mission = Mission::load(&self.root.join("missions").join(format!("{name}.toml")))?;
+                self.device_shifts(cell, &mission, &corner.mode, corner.held, &format!("corner {}", corner.name))
+            }
+        }
+    }
+
+    /// Each device's largest shift in one mode of a mission, from the engine. `held` is the cell's
+    /// input state held in a static mode; `place` names the corner or case in errors.
+    pub fn device_shifts(&self, cell: &Cell, mission: &Mission, mode: &str, held: Option<usize>, place: &str) -> Result<BTreeMap<String, ModeShift>> {
         let states = cell.states();
-        let held = match corner.held {
+        let held = match held {
             None => None,
             Some(index) => match states.get(index) {
                 Some(state) => Some(state),
-                None => fail!("{} has {} input states, and corner {} holds state {index}", cell.name, states.len(), corner.name),
+                None => fail!("{} has {} input states, and {place} holds state {index}", cell.name, states.len()),
             },
         };
         let mut shifts = BTreeMap::new();
         for device in &cell.devices {
-            let shift = match &mission {
-                None => ModeShift { volts: 0.0, seconds: 0.0, ramp_segments: 0 },
-                Some(mission) => {
-                    let stress = |mode: &crate::mission::Mode| {
-                        let condition = match held {
-                            Some(state) => Some(cell.gate_stressed(device, state)?),
-                            None => None,
-                        };
-                        stress_in(mode, condition, cell.duty(device, mode.signal_probability)?)
-                            .map_err(|problem| crate::error(format!("{}, corner {}, {} {}: {problem}", mission.path.display(), corner.name, cell.name, device.instance)))
-                    };
-                    mode_shift(mission, &self.params, device.kind, &corner.mode, &stress)?
-                }
+            let stress = |mode: &crate::mission::Mode| {
+                let condition = match held {
+                    Some(state) => Some(cell.gate_stressed(device, state)?),
+                    None => None,
+                };
+                stress_in(mode, condition, cell.duty(device, mode.signal_probability)?)
+                    .map_err(|problem| crate::error(format!("{}, {place}, {} {}: {problem}", mission.path.display(), cell.name, device.instance)))
             };
-            shifts.insert(device.instance.clone(), shift);
+            shifts.insert(device.instance.clone(), mode_shift(mission, &self.params, device.kind, mode, &stress)?);
         }
         Ok(shifts)
     }
@@ -97,7 +99,10 @@ impl Context {
             (None, _) => "fresh, every shift zero".to_string(),
             (Some(mission), Some(index)) => {
                 let held = self.cells.first().map(|cell| cell.when(&cell.states()[index].iter().cloned().enumerate().collect::<Vec<_>>())).unwrap_or_default();
-                format!("aged by mission {mission} in mode {} with input state {held} held, so only devices whose gate condition holds are stressed", corner.mode)
+                match corner.static_mode {
+                    true => format!("aged by mission {mission} in mode {} with input state {held} held, so only devices whose gate condition holds are stressed", corner.mode),
+                    false => format!("aged by mission {mission} in mode {}, with input state {held} held in its static modes, where only devices whose gate condition holds are stressed, and each device stressed for its duty elsewhere", corner.mode),
+                }
             }
             (Some(mission), None) if corner.bound == Some(Bound::Slowest) => {
                 format!("aged by mission {mission} in mode {}; each table entry is the slowest of the held input states", corner.mode)

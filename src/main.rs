@@ -26,6 +26,11 @@ const USAGE: &str = "usage:
                                                      an aged corner's library against ngspice at the unseen
                                                      points, in shift and, for a bound, in delay; with
                                                      --seed, at a fresh draw, as a score
+  kilodaydrift verify golden                         the tool's aged delays and shifts on the golden cases
+                                                     against their reference decks
+  kilodaydrift netlists [--family F] --corners A,B   writes the cell netlists of those corners alone
+  kilodaydrift golden write                          writes the golden reference decks with the
+                                                     pulse-by-pulse routine
   kilodaydrift pending check                         the classes of signoff/pending's keys
 Workers default to the number of cores; KILODAYDRIFT_JOBS sets them.";
 
@@ -333,6 +338,54 @@ fn main_inner(arguments: &[String]) -> Result<()> {
             match outcome.shift_points {
                 Some(points) => println!("shift_error_pt = {points:.4}"),
                 None => fail!("no shift was compared at {}", bench.corner.name),
+            }
+            Ok(())
+        }
+        ["verify", "golden"] => {
+            let context = Context::load(&root, &options.family)?;
+            let header = match std::env::var("SIGNOFF_HEADER") {
+                Ok(path) => kilodaydrift::spice::header_from_file(Path::new(&path))?,
+                Err(_) => kilodaydrift::spice::header("tt", 1.8, 27.0)?,
+            };
+            let folder = match std::env::var("SIGNOFF_DIR") {
+                Ok(folder) => std::path::PathBuf::from(folder),
+                Err(_) => root.join("build/verify/golden"),
+            };
+            let cases = verify::golden::load_cases(&root.join(verify::golden::CASES))?;
+            let given = std::env::var("SIGNOFF_NETLIST").ok().map(std::path::PathBuf::from);
+            if given.is_some() && !std::env::var("SIGNOFF_CORNER").is_ok_and(|corner| corner.starts_with("fresh_")) {
+                fail!("the golden bench runs at a fresh corner, whose netlist holds no shift");
+            }
+            let outcome = verify::golden::run(&context, &cases, &header, given.as_deref(), &folder)?;
+            let path = folder.join("golden.csv");
+            write_text(&path, &(outcome.rows.join("\n") + "\n"))?;
+            println!("* {}", context.params.provenance());
+            println!("* each case's temperature and supply replace the header's; every row is in {}", path.display());
+            println!("* {}", verify::golden::COMPARED_HEADER);
+            for one in &outcome.compared {
+                println!("* {}", one.row());
+            }
+            println!("delay_ratio = {:.4}", outcome.delay_ratio);
+            println!("shift_error_pt = {:.4}", outcome.shift_error_pt);
+            println!("error_ratio = {:.4}", outcome.error_ratio);
+            println!("dvt_error_uv = {:.4}", outcome.dvt_error_uv);
+            Ok(())
+        }
+        ["netlists"] => {
+            let context = Context::load(&root, &options.family)?;
+            let Some(names) = &options.corners else {
+                fail!("netlists needs --corners");
+            };
+            for name in names {
+                let corner = corners::corner(&root, name)?;
+                context.write_netlists(&corner, &format!("kilodaydrift netlists --family {} --corners {}", options.family, names.join(",")))?;
+                println!("wrote the netlists of {name}");
+            }
+            Ok(())
+        }
+        ["golden", "write"] => {
+            for path in verify::golden::write_decks(&root, &root.join(flow::PARAMS))? {
+                println!("wrote {}", path.display());
             }
             Ok(())
         }

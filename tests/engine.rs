@@ -229,3 +229,50 @@ fn dc_stress_into_a_ramp_after_five_years_does_not_rise() {
     let safe = mode_shift(&hold, &params, Kind::Pfet, "safe", &everywhere).unwrap();
     assert_eq!((safe.volts, safe.seconds), (nominal.volts, 157680000.0), "{nominal:?} {safe:?}");
 }
+
+#[test]
+fn entry_after_a_step_that_ends_in_stress() {
+    // 1.5 cycles of a 2e5 s clock at 1.60 V end with a stress pulse, and the 1.30 V step that follows
+    // is entered at 3e5 s. 1 / 5e-6 is 199999.99999999997 s, so the entry lay 2e-16 cycles past the
+    // pulse's end, and with n = 0.2 that read 7e-4 of the pulse as recovered. By hand at 3e5 s:
+    // K(1.6) (3e5^0.2 - 2e5^0.2 + 1e5^0.2) with the pfet stressed at duty 0.5.
+    let params = params();
+    let modes = "[modes.fast]\nvdd = 1.6\ntemp = 125.0\nclock_hz = 5e-6\nactivity = 1.0\n[modes.safe]\nvdd = 1.3\ntemp = 125.0\nclock_hz = 5e-6\nactivity = 1.0\n";
+    let path = written("ends_in_stress.toml", &format!("name = \"x\"\n{modes}[schedule]\ntotal_seconds = 6e5\nramp_seconds = 0.0\n[[schedule.step]]\nmode = \"fast\"\nseconds = 3e5\n[[schedule.step]]\nmode = \"safe\"\nseconds = 3e5\n"));
+    let mission = Mission::load(&path).unwrap();
+    let mechanism = Kind::Pfet.mechanism(&params);
+    let written_out = schedule(&mission, mechanism, &half_duty(false), 1).unwrap();
+    let k = prefactor(mechanism, 1.6, 125.0).unwrap();
+    let hand = k * (3e5f64.powf(0.2) - 2e5f64.powf(0.2) + 1e5f64.powf(0.2));
+    for (piece, at) in [(1, Instant { repetition: 0, piece: 1, at: kilodaydrift::bti::schedule::At::Seconds(0.0) }), (0, Instant { repetition: 0, piece: 0, at: kilodaydrift::bti::schedule::At::Seconds(3e5) })] {
+        let found = written_out.shift(mechanism.n, &at, true).unwrap();
+        assert!(relative(found, hand) < 1e-12, "piece {piece}: {found} against {hand}");
+    }
+}
+
+#[test]
+fn trains_against_the_hurwitz_zeta_to_the_papers_cycle_count() {
+    // tests/cases/sums/train_sums.csv holds the sum of j^n - (j - d)^n over j = 1..m at 60 digits,
+    // from Hurwitz zeta values, for m up to 7.884e15; the engine's train sum and a one-piece
+    // schedule read at its last bottom must each agree to 1e-9
+    use kilodaydrift::bti::schedule::{At, Piece, Schedule};
+    let text = std::fs::read_to_string(root().join("tests/cases/sums/train_sums.csv")).unwrap();
+    let mut failures = Vec::new();
+    let mut rows = 0;
+    for line in text.lines().filter(|line| !line.starts_with('#') && !line.starts_with("n,")) {
+        let fields: Vec<f64> = line.split(',').map(|field| field.parse().unwrap()).collect();
+        let [n, duty, cycles, exact] = fields[..] else { panic!("{line}") };
+        let summed = kilodaydrift::bti::sums::train_sum(n, duty, 1.0, cycles);
+        let piece = Piece { start: 0.0, end: cycles, k: 1.0, stress: Stress::Ac { period: 1.0, duty }, mode: 0, ramp: false, phase: 0.0, label: "train".into() };
+        let written_out = Schedule { first: vec![piece], pattern: vec![], period: cycles, repetitions: 1, tail: vec![] };
+        let bottom = written_out.shift(n, &Instant { repetition: 0, piece: 0, at: At::Cycles(cycles) }, true).unwrap();
+        for (what, value) in [("train sum", summed), ("schedule", bottom)] {
+            if relative(value, exact) > 1e-9 {
+                failures.push(format!("n {n} duty {duty} m {cycles}: {what} {value:.15e} against {exact:.15e}"));
+            }
+        }
+        rows += 1;
+    }
+    assert_eq!(rows, 132);
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
+}

@@ -17,6 +17,19 @@ pub const TEMP_MAX_C: f64 = 125.0;
 /// Shifts above this stop a device from switching in some cells, so they are refused rather than simulated.
 pub const SHIFT_MAX_V: f64 = 0.35;
 
+/// A shift that a netlist or a testbench may carry: finite, 0 or more and at most SHIFT_MAX_V, so
+/// that a fault which inflates it stops with this error rather than with a device that never
+/// switches. `what` names the device.
+pub fn check_shift(volts: f64, what: &str) -> Result<()> {
+    if !(volts.is_finite() && volts >= 0.0) {
+        fail!("{what} has shift {volts} V, which is not a finite value of 0 or more");
+    }
+    if volts > SHIFT_MAX_V {
+        fail!("{what} has shift {:.1} mV, above the {:.0} mV that every cell can still switch with", volts * 1e3, SHIFT_MAX_V * 1e3);
+    }
+    Ok(())
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub enum Kind {
     Nfet,
@@ -104,6 +117,17 @@ mod tests {
         let after = shift(1, 200.0);
         assert!((after - k * (300f64.powf(0.2) - 200f64.powf(0.2))).abs() < 1e-15);
         assert!(after < shift(0, 100.0));
+    }
+
+    #[test]
+    fn shifts_just_past_each_limit_fail() {
+        assert!(check_shift(0.0, "xmp0").is_ok());
+        assert!(check_shift(SHIFT_MAX_V, "xmp0").is_ok());
+        let above = check_shift(SHIFT_MAX_V + 1e-6, "kdd_hvt__inv_1 xmp0").unwrap_err().0;
+        assert!(above.contains("kdd_hvt__inv_1 xmp0") && above.contains("above the 350 mV"), "{above}");
+        assert!(check_shift(-1e-9, "xmp0").is_err());
+        assert!(check_shift(f64::NAN, "xmp0").is_err());
+        assert!(check_shift(f64::INFINITY, "xmp0").is_err());
     }
 
     #[test]

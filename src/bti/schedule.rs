@@ -110,8 +110,24 @@ impl Piece {
     /// The stress left in the cycle in progress at the start, in cycles.
     fn head(&self) -> f64 {
         match self.stress {
-            Stress::Ac { duty, .. } if self.phase > 0.0 && self.phase < duty => (duty - self.phase).min(self.span()),
+            Stress::Ac { duty, .. } if self.phase > 0.0 && self.phase < duty => self.to_end(duty - self.phase, self.span()),
             _ => 0.0,
+        }
+    }
+
+    /// A pulse of `width` cycles in a piece that ends `left` cycles after the pulse starts. Where
+    /// the pulse ends past the piece or within the rounding of the cycle counts before it, it is
+    /// cut at the piece's end. With n = 0.2, a pulse read as ending 2e-16 cycles before the end of
+    /// its piece loses 7e-4 of its contribution at the next piece's first instant.
+    fn to_end(&self, width: f64, left: f64) -> f64 {
+        let Stress::Ac { period, .. } = self.stress else {
+            return width.min(left);
+        };
+        let rounding = 8.0 * f64::EPSILON * ((self.start.abs() + self.end.abs()) / period + self.span().abs() + 1.0);
+        if width >= left - rounding {
+            left
+        } else {
+            width
         }
     }
 
@@ -141,7 +157,7 @@ impl Piece {
         if rest < tolerance {
             (whole, 0.0, 0.0)
         } else {
-            (whole, rest, rest.min(duty))
+            (whole, rest, self.to_end(duty, rest))
         }
     }
 

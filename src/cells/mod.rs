@@ -189,9 +189,7 @@ impl Cell {
                 let Some(shift) = shifts.get(&device.instance) else {
                     fail!("{}: no shift given for device {}", self.name, device.instance);
                 };
-                if !shift.is_finite() || *shift < 0.0 {
-                    fail!("{}: device {} has shift {shift}, which is not a finite value of 0 or more", self.name, device.instance);
-                }
+                crate::bti::check_shift(*shift, &format!("{} device {}", self.name, device.instance))?;
                 text += &line.replace("dvt=0", &format!("dvt={shift:.6e}"));
             } else {
                 text += line;
@@ -249,6 +247,8 @@ mod tests {
         assert!(cell.netlist("", &partial, "").unwrap_err().0.contains("xmp0"));
         let negative: BTreeMap<String, f64> = [("xmn0".to_string(), -0.001), ("xmp0".to_string(), 0.0)].into();
         assert!(cell.netlist("", &negative, "").is_err());
+        let above: BTreeMap<String, f64> = [("xmn0".to_string(), 0.0), ("xmp0".to_string(), 0.350001)].into();
+        assert!(cell.netlist("", &above, "").unwrap_err().0.contains("kdd_hvt__inv_1 device xmp0 has shift 350.0 mV, above"));
     }
 
     #[test]

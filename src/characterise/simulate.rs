@@ -43,6 +43,9 @@ impl<'a> Simulator<'a> {
     pub fn enter(&mut self, corner: &str, shifts: Option<&BTreeMap<String, f64>>) -> Result<Vec<f64>> {
         self.corner = corner.to_string();
         if let Some(shifts) = shifts {
+            for (device, volts) in shifts {
+                crate::bti::check_shift(*volts, &format!("{} device {device} at {corner}", self.cell.name))?;
+            }
             self.session.run(&deck::shift_commands(shifts))?;
         }
         if let Some(known) = self.leakage.get(corner) {

@@ -1,3 +1,6 @@
+pub mod golden;
+pub mod golden_reference;
+
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
@@ -233,10 +236,9 @@ impl Bench {
     }
 }
 
-/// The corner whose netlists signoff's cells file includes: every line is a comment or an
-/// .include of build/netlists/CORNER/CELL.sp for one corner and each cell of the family.
-pub fn netlist_corner(context: &Context, path: &Path) -> Result<String> {
-    let mut found: BTreeMap<String, BTreeSet<String>> = BTreeMap::new();
+/// The files that signoff's cells file includes, each line being a comment or an .include.
+pub fn included_files(path: &Path) -> Result<Vec<(usize, PathBuf)>> {
+    let mut found = Vec::new();
     for (number, line) in read_text(path)?.lines().enumerate() {
         let line = line.trim();
         if line.is_empty() || line.starts_with('*') {
@@ -245,13 +247,23 @@ pub fn netlist_corner(context: &Context, path: &Path) -> Result<String> {
         let Some(included) = line.strip_prefix(".include").map(|rest| rest.trim().trim_matches('"')) else {
             fail!("{}:{}: '{line}' is neither a comment nor an .include", path.display(), number + 1);
         };
-        let included = Path::new(included);
+        found.push((number + 1, PathBuf::from(included)));
+    }
+    Ok(found)
+}
+
+/// The corner whose netlists signoff's cells file includes: every line is a comment or an
+/// .include of build/netlists/CORNER/CELL.sp for one corner and each cell of the family.
+pub fn netlist_corner(context: &Context, path: &Path) -> Result<String> {
+    let mut found: BTreeMap<String, BTreeSet<String>> = BTreeMap::new();
+    for (number, included) in included_files(path)? {
+        let included = included.as_path();
         let known = included.parent().and_then(|folder| folder.file_name()).zip(included.file_stem()).map(|(corner, cell)| (corner.to_string_lossy().to_string(), cell.to_string_lossy().to_string()));
         match known {
             Some((corner, cell)) if context.netlist_path(&corner, &cell) == included || std::fs::canonicalize(context.netlist_path(&corner, &cell)).ok().as_deref() == Some(included) => {
                 found.entry(corner).or_default().insert(cell);
             }
-            _ => fail!("{}:{}: {} is not a netlist that kilodaydrift characterise wrote", path.display(), number + 1, included.display()),
+            _ => fail!("{}:{number}: {} is not a netlist that kilodaydrift characterise wrote", path.display(), included.display()),
         }
     }
     let family: BTreeSet<String> = context.cells.iter().map(|cell| cell.name.clone()).collect();

@@ -13,8 +13,13 @@ report and into the `comment` attribute of every Liberty library.
 
 | command | does |
 |---|---|
-| `make run` | the main job on the shipped defaults: netlists and Liberty of every built corner, with the reports in `build/reports/` |
-| `make test` | the unit and ngspice tests, the CI sample characterisation, and `signoff run` on `signoff/ci.toml` and `signoff/ci_static.toml` |
+| `make run` | the main job on the shipped defaults: netlists and Liberty of every corner, with the reports in `build/reports/` |
+| `make signoff` | `signoff run` on the family configurations `signoff/kdd_hvt.toml`, `signoff/kdd_hvt_static_nominal.toml` and `signoff/kdd_hvt_static_safe.toml`, after `make run` |
+| `make test` | the unit and ngspice tests, the CI sample characterisation, and `signoff run` on `signoff/ci.toml` (with the planted faults) and `signoff/ci_static.toml` |
+
+The signoff benches run `build/bin/kilodaydrift`, which `make build` copies from the cargo target
+folder. Each planted fault's copy of the project builds its own binary with `make fault-build`,
+because a build into a shared target folder replaces the binary of every tree that uses it.
 
 `.ci/run` installs what the project uses, calls `make test`, and runs `kilodaydrift pending check`,
 which fails on a pending row of a class that may not stand there. It needs Rust, ngspice on `PATH`,
@@ -33,13 +38,15 @@ release is cut while it holds a row.
 |---|---|
 | BTI engine | the paper's superposition model over stepped missions with ramps and over CSV supply traces, with DC, AC and arbitrary-duty stress; each device's duty from its gate condition, and the held state in a clock-gated mode; `kilodaydrift bti cycles`, `bti trace`, `bti missions` and `bti bench` |
 | cells | kdd_hvt inv_1 and inv_4 |
-| corners | fresh_nominal, fresh_safe, one aged corner per held input state of the hold mission's nominal mode (`aged_hold_nominal_held0`, `_held1`), and their slowest-of (`aged_hold_nominal`) and fastest-of (`aged_hold_nominal_min`) bounds |
+| corners | all six of the corner table: `fresh_nominal`, `fresh_safe`, `aged_orbit_nominal`, `aged_orbit_safe`, and both modes of the hold mission, each characterised once per input state held in its nominal mode (`aged_hold_nominal_held0`, `aged_hold_safe_held1` and so on) with its slowest-of (`aged_hold_nominal`, `aged_hold_safe`) and fastest-of (`_min`) bounds; CI characterises all but the hold mission's safe mode |
 | domain | each cell declares `max_transition`, `min_capacitance` and `max_capacitance` per mode, chosen from the measured grid so that every fresh delay stays clear of zero and every output transition at `max_capacitance` stays on the slew axis |
 | characterisation | one ngspice process per cell and mode in pipe mode, entering corners and points with `alter`; a step rule that the time-step probe holds to 0.1 ps |
-| checks | the characteriser's grid-centre check with axis refinement; signoff's checks on every library that has a netlist (`signoff/ci.toml`); at fixed unseen points inside the domain of each mode (`tests/cases/unseen/`), the `shift_unseen` row on each aged library and the `static_unseen` row on the slowest-of and fastest-of libraries (`signoff/ci_static.toml`) |
+| checks | the characteriser's grid-centre check with axis refinement; signoff's checks on every library that has a netlist (`signoff/ci.toml`); at fixed unseen points inside the domain of each mode (`tests/cases/unseen/`), the `shift_unseen` row on each aged library and the `static_unseen` row on the slowest-of and fastest-of libraries (`signoff/ci_static.toml`); the `golden` row, which holds the engine, the gate-source wrapper and the characterisation testbench to reference decks of kit devices with literal gate sources (`tests/cases/golden/`, `doc/golden.md`) |
+| planted faults | `sign_flipped`, `recovery_dropped`, `duty_swapped`, `ea_mev`, `held_rule_swapped` and `held_all_aged`, each a patch in `tests/faults/` that the `golden` row must catch on a delay |
 
 A static mode holds each input at one level, so it is characterised once per held input state. The
 slowest-of and fastest-of libraries bound a cell whose held state is unknown, and timed paths never
-read them. The engine is described in `doc/bti_engine.md` and the characterisation in
-`doc/characterisation.md`. `doc/design_review.rst` keeps the review findings with the test or run
+read them. A mode that follows a static mode starts from the shifts of the held state, so it is split
+by held state too. The engine is described in `doc/bti_engine.md`, the characterisation in
+`doc/characterisation.md` and the golden check in `doc/golden.md`. `doc/design_review.rst` keeps the review findings with the test or run
 that covers each.

@@ -146,21 +146,27 @@ libraries against its own netlist. Ageing every device at once is not a bound: i
 recorded in `runs/first-cells/summary.md`, at 1.5 ns and 0.5 fF it gives a rise 8.5% faster than the
 input-low state.
 
+The hold mission's safe mode is not static, but it starts from the shifts that the nominal held state
+left, so it is split in the same way (`aged_hold_safe_held0` and `_held1`). With the input held low
+the pfet enters safe mode at 59.9 mV and the nfet at 0.15 mV, and with it held high the nfet at 35.0
+mV and the pfet at 0.14 mV.
+
 Two more libraries bound a cell whose held state is unknown. Each takes every figure of every table
 entry on its own (delay, transition, pin charge, energy and leakage), so a library may mix states.
 
 | corner | each entry | for |
 |---|---|---|
-| `aged_hold_nominal` | the slowest of the held states | setup checks |
-| `aged_hold_nominal_min` | the fastest of the held states and fresh | hold checks, because ageing speeds some arcs (held low, inv_1 falls 21.7 ps sooner than fresh at 1.5 ns and 0.5 fF) |
+| `aged_hold_nominal`, `aged_hold_safe` | the slowest of the held states | setup checks |
+| `aged_hold_nominal_min`, `aged_hold_safe_min` | the fastest of the held states and fresh | hold checks, because ageing speeds some arcs (held low, inv_1 falls 21.7 ps sooner than fresh at 1.5 ns and 0.5 fF) |
 
 Timed paths never read either bound. A path held in one input vector has stages in alternating
 states (an inverter chain held low ages the pfets of odd stages and the nfets of even stages), and
 the slowest-of library would time such a chain at least 15.9% slow. The path step therefore gives
 each instance the cell of its own held state.
 
-Neither bound has a netlist, so signoff can't simulate it. They stand in `signoff/ci_static.toml`,
-whose cells take signoff's bench route: signoff still reads both libraries with OpenSTA and Yosys
+No bound has a netlist, so signoff can't simulate it. They stand in `signoff/ci_static.toml` (the
+CI sample) and `signoff/kdd_hvt_static_nominal.toml` and `kdd_hvt_static_safe.toml` (the family, one per mode because the bench reads the held-state netlist of its own mode),
+whose cells take signoff's bench route: signoff still reads every library with OpenSTA and Yosys
 and checks their pins and senses, while our `static_unseen` row stands in for the logic and arcs
 checks. The row simulates the held states, and fresh for the fastest-of library, at the unseen
 points of the mode and takes the same bound of the ngspice results, which each library must match
