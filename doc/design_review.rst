@@ -101,9 +101,9 @@ First review
        7 minutes planned for all five faults.
      - The Rust target folder lives outside the tree, and fault builds remake only the binary and the
        golden decks.
-     - CI time with the faults in ``runs/golden-corners/summary.md``. A fault's copy builds into a target
-       folder of its own (``make fault-build``), because a build into the shared one replaced the clean
-       tree's binary
+     - CI time with the nine faults in ``runs/golden-corners/summary.md`` (17.9 minutes on two cores,
+       382 s of it the faults). A fault's copy builds into a target folder of its own (``make
+       fault-build``), because a build into the shared one replaced the clean tree's binary
      - yes
    * - DR10
      - minor
