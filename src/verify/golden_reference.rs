@@ -117,7 +117,7 @@ pub fn template_devices(path: &Path) -> Result<Vec<TemplateDevice>> {
 /// pfet while it is low. A static mode holds the input at the level of input state `held` (state 0
 /// is the input low); an AC mode gives the gate condition the probability that the input is high.
 pub fn held_rule(pfet: bool, mode: &Mode, held: Option<usize>) -> Result<Held> {
-    if mode.clock_gated || mode.clock_hz * mode.activity == 0.0 {
+    if mode.is_static() {
         let Some(state) = held else {
             fail!("mode '{}' is static and the case names no held input state", mode.name);
         };
@@ -308,7 +308,7 @@ pub fn variant_shift(mission: &Mission, device: &TemplateDevice, constants: &Con
     };
     let held = |mode: &Mode| -> Result<Held> {
         let rule = held_rule(device.pfet, mode, case.held)?;
-        let held = mode.clock_gated || mode.clock_hz * mode.activity == 0.0;
+        let held = mode.is_static();
         Ok(match (variant, rule) {
             (Variant::DutySwapped, Held::Duty(duty)) => Held::Duty(1.0 - duty),
             (Variant::HeldRuleSwapped, Held::Stressed) if held => Held::Relaxed,
@@ -374,9 +374,7 @@ fn number(value: f64) -> String {
 /// aged_rise, fresh_fall and fresh_rise (by output edge) and each output just before the second
 /// edge (aged_low, fresh_low) and at the end (aged_high, fresh_high). The bench puts the models
 /// after the title line; the deck sets the case's temperature and supply itself.
-pub fn deck(case: &Case, shifts: &[DeviceShift], params: &Path, kit: &KitHeader) -> Result<String> {
-    let mission = Mission::load(&case.mission)?;
-    let mode = &mission.modes[mission.mode(&case.mode)?];
+pub fn deck(case: &Case, mode: &Mode, shifts: &[DeviceShift], params: &Path, kit: &KitHeader) -> Result<String> {
     let vdd = mode.vdd;
     let digest = Sha256::digest(read_text(params)?.as_bytes()).iter().map(|byte| format!("{byte:02x}")).collect::<String>();
     let mission_name = case.mission.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default();
