@@ -3,7 +3,7 @@ TARGET_DIR = $(or $(CARGO_TARGET_DIR),target)
 # The signoff benches run this copy of the binary, so a fault's copy of the project runs its own.
 KILODAYDRIFT = build/bin/kilodaydrift
 
-.PHONY: run signoff test build fault-build
+.PHONY: run signoff test build fault-build tables
 
 build:
 	$(CARGO) build --release --locked
@@ -27,6 +27,11 @@ fault-build:
 
 run: build
 	$(KILODAYDRIFT) run
+	$(KILODAYDRIFT) tables
+
+# the device tables of every flavour at each mode temperature
+tables: build
+	$(KILODAYDRIFT) tables
 
 # the family's libraries from make run, each against its family configurations
 signoff:
@@ -37,5 +42,6 @@ signoff:
 test: build
 	$(CARGO) test --release --locked
 	$(KILODAYDRIFT) characterise --family kdd_hvt --corners fresh_nominal,fresh_safe,aged_orbit_nominal,aged_orbit_safe,aged_hold_nominal,aged_hold_nominal_min --config ci
+	$(KILODAYDRIFT) tables --flavours nfet_01v8,pfet_01v8_hvt
 	signoff run signoff/ci.toml
 	signoff run signoff/ci_static.toml

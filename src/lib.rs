@@ -9,6 +9,7 @@ pub mod mission;
 pub mod pending;
 pub mod report;
 pub mod spice;
+pub mod tables;
 pub mod verify;
 
 use std::fmt;

@@ -31,6 +31,12 @@ const USAGE: &str = "usage:
   kilodaydrift netlists [--family F] --corners A,B   writes the cell netlists of those corners alone
   kilodaydrift golden write                          writes the golden reference decks with the
                                                      pulse-by-pulse routine
+  kilodaydrift tables [--flavours A,B]               device tables of those flavours (default: every one)
+                                                     at each mode temperature, under build/tables
+  kilodaydrift tables points                         writes the fixed playback points of both modes
+  kilodaydrift verify tables [--flavours A,B] [--corner C]
+                                                     the tables against ngspice at a fresh corner: shift
+                                                     identity, charge check, table3D and lookup playback
   kilodaydrift pending check                         the classes of signoff/pending's keys
 Workers default to the number of cores; KILODAYDRIFT_JOBS sets them.";
 
@@ -50,10 +56,11 @@ struct Options {
     numbers: std::collections::BTreeMap<String, f64>,
     held: bool,
     out: Option<String>,
+    flavours: Option<Vec<String>>,
 }
 
 fn options(arguments: &[String]) -> Result<Options> {
-    let mut found = Options { words: Vec::new(), family: "kdd_hvt".into(), corners: None, corner: None, mode: None, config: None, seed: DEFAULT_SEED, seed_given: false, count: 16, keep: false, numbers: Default::default(), held: true, out: None };
+    let mut found = Options { words: Vec::new(), family: "kdd_hvt".into(), corners: None, corner: None, mode: None, config: None, seed: DEFAULT_SEED, seed_given: false, count: 16, keep: false, numbers: Default::default(), held: true, out: None, flavours: None };
     let mut index = 0;
     while index < arguments.len() {
         let word = &arguments[index];
@@ -91,6 +98,7 @@ fn options(arguments: &[String]) -> Result<Options> {
                 }
             }
             "--out" => found.out = Some(value()?),
+            "--flavours" => found.flavours = Some(value()?.split(',').map(str::to_string).collect()),
             other if other.starts_with("--") => fail!("unknown option {other}\n{USAGE}"),
             other => found.words.push(other.to_string()),
         }
@@ -257,6 +265,91 @@ fn mode_region(context: &Context, mode: &str) -> Result<verify::Region> {
     verify::Region::of_library(&library, &drives)
 }
 
+const CAPACITANCE_KEY: &str = "kdd:part:charge_capacitance";
+
+/// The device tables of the chosen flavours against ngspice at one corner: the shift identity, the
+/// charge check and the playback at the corner's mode points.
+fn verify_tables(root: &Path, options: &Options) -> Result<()> {
+    use kilodaydrift::tables::{check, playback, Table};
+    let bench = verify::Bench::from_environment(root, options.corner.as_deref())?;
+    let flavours = chosen_flavours(options)?;
+    let points = playback::load_points(&playback::points_path(root, &bench.corner.mode))?;
+    let mut table3d_pct: f64 = 0.0;
+    let mut lookup_pct: f64 = 0.0;
+    let mut charge_pct: f64 = 0.0;
+    let mut capacitance_pct: f64 = 0.0;
+    let mut identity: f64 = 0.0;
+    let mut rows = Vec::new();
+    println!("* corner {} ({} V, {} C), {} playback points of the {} mode", bench.corner.name, bench.corner.vdd, bench.corner.temp, points.len(), bench.corner.mode);
+    println!("* flavour, on-current at 0 / 60 / 45 mV (uA), worst table3D point, worst lookup point, worst charge derivative");
+    for flavour in &flavours {
+        let path = Table::path(&root.join(kilodaydrift::tables::sweep::FOLDER), flavour, bench.corner.temp);
+        if !path.is_file() {
+            fail!("{}: no table of {} at {} C; kilodaydrift tables --flavours {} writes it", path.display(), flavour.name, bench.corner.temp, flavour.name);
+        }
+        let table = Table::load(&path)?;
+        let folder = bench.folder.join(flavour.name);
+        let held = check::shift_identity(&table)?;
+        let charges = check::charge_check(root, &table, &bench.header, &folder.join("charge"))?;
+        let played = playback::run(root, &table, &bench.header, bench.corner.vdd, &points, &folder.join("playback"))?;
+        let by_charge = check::worst(&charges.charges)?;
+        let by_capacitance = check::worst(&charges.capacitances)?;
+        let on: Vec<String> = played.on_currents.iter().map(|current| format!("{:.1}", current * 1e6)).collect();
+        println!(
+            "* {}: on {}; table3D {:.3}% at {} ({}); lookup {:.3}% at {} ({}); {} {:.2}% of its own capacitance at {} against the charges' derivatives, {} {:.2}% at {} against BSIM4's capacitances",
+            flavour.name,
+            on.join(" / "),
+            played.table3d.percent,
+            played.table3d.label,
+            played.table3d.bias,
+            played.lookup.percent,
+            played.lookup.label,
+            played.lookup.bias,
+            by_charge.name,
+            100.0 * by_charge.error,
+            by_charge.bias,
+            by_capacitance.name,
+            100.0 * by_capacitance.error,
+            by_capacitance.bias
+        );
+        rows.extend(played.rows.iter().skip(1).map(|row| format!("{},{row}", flavour.name)));
+        table3d_pct = table3d_pct.max(played.table3d.percent);
+        lookup_pct = lookup_pct.max(played.lookup.percent);
+        charge_pct = charge_pct.max(100.0 * by_charge.error);
+        capacitance_pct = capacitance_pct.max(100.0 * by_capacitance.error);
+        identity = identity.max(held.worst);
+        if held.worst > check::SHIFT_IDENTITY_LIMIT {
+            fail!("{}: the shift slices stand {:.2e} from the fresh slice moved by the shift, at {}", table.describe(), held.worst, held.at);
+        }
+    }
+    // BSIM4's capacitances are not the derivatives of its own charges everywhere, so this figure
+    // stands on the pending list while it misses, and must leave it once it holds
+    let listed = kilodaydrift::read_text(&root.join("signoff/pending"))?.lines().any(|line| line.split_whitespace().next() == Some(CAPACITANCE_KEY));
+    let misses = capacitance_pct > 100.0 * check::CHARGE_LIMIT;
+    if misses && !listed {
+        fail!("the tables' charge derivatives stand {capacitance_pct:.2}% from BSIM4's capacitances, past {}%, and signoff/pending has no {CAPACITANCE_KEY} row", 100.0 * check::CHARGE_LIMIT);
+    }
+    if !misses && listed {
+        println!("* {CAPACITANCE_KEY} now holds at {capacitance_pct:.2}% for these flavours at this corner; its row leaves signoff/pending once every flavour holds");
+    }
+    let path = bench.folder.join("playback.csv");
+    write_text(&path, &(format!("flavour,{}\n", "label,vgs,vds,vbs,dvt_mv,device_a,table3d_a,lookup_a,table3d_pct,lookup_pct") + &rows.join("\n") + "\n"))?;
+    println!("* every playback point is in {}", path.display());
+    println!("table3d_pct = {table3d_pct:.4}");
+    println!("lookup_pct = {lookup_pct:.4}");
+    println!("charge_pct = {charge_pct:.4}");
+    println!("capacitance_pct = {capacitance_pct:.4}");
+    println!("shift_identity = {identity:.3e}");
+    Ok(())
+}
+
+fn chosen_flavours(options: &Options) -> Result<Vec<kilodaydrift::tables::Flavour>> {
+    match &options.flavours {
+        None => Ok(kilodaydrift::tables::FLAVOURS.to_vec()),
+        Some(names) => names.iter().map(|name| kilodaydrift::tables::flavour(name)).collect(),
+    }
+}
+
 fn main_inner(arguments: &[String]) -> Result<()> {
     let root = std::env::current_dir().map_err(|problem| kilodaydrift::error(problem.to_string()))?;
     let options = options(arguments)?;
@@ -389,6 +482,29 @@ fn main_inner(arguments: &[String]) -> Result<()> {
             }
             Ok(())
         }
+        ["tables"] => {
+            let params = bti::Params::load(&root.join(flow::PARAMS))?;
+            let flavours = chosen_flavours(&options)?;
+            let started = std::time::Instant::now();
+            let built = kilodaydrift::tables::sweep::build(&root, &flavours, &params.provenance(), jobs::workers())?;
+            println!("| flavour | temperature | sweep seconds on one core | table size in memory | file |\n|---|---|---|---|---|");
+            for one in &built {
+                println!("| {} | {} C | {:.1} | {:.1} MB | {} |", one.flavour.name, one.temp, one.seconds, one.bytes as f64 / 1e6, one.path.display());
+            }
+            println!("{} tables on {} workers in {:.0} s", built.len(), jobs::workers(), started.elapsed().as_secs_f64());
+            Ok(())
+        }
+        ["tables", "points"] => {
+            for mode in ["nominal", "safe"] {
+                let corner = corners::corner(&root, &format!("fresh_{mode}"))?;
+                let points = kilodaydrift::tables::playback::draw_points(corner.vdd, kilodaydrift::tables::playback::SEED)?;
+                let path = kilodaydrift::tables::playback::points_path(&root, mode);
+                write_text(&path, &kilodaydrift::tables::playback::points_text(mode, corner.vdd, kilodaydrift::tables::playback::SEED, &points))?;
+                println!("wrote {} points to {}", points.len(), path.display());
+            }
+            Ok(())
+        }
+        ["verify", "tables"] => verify_tables(&root, &options),
         ["pending", "check"] => {
             let keys = kilodaydrift::pending::check(&root)?;
             println!("signoff/pending: {} rows, each of a class that may stand there", keys.len());

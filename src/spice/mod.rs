@@ -1,3 +1,5 @@
+pub mod raw;
+
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;

@@ -1,0 +1,376 @@
+pub mod check;
+pub mod hermite;
+pub mod playback;
+pub mod sweep;
+
+use std::path::{Path, PathBuf};
+
+use sha2::{Digest, Sha256};
+
+use crate::{fail, Result};
+use hermite::Dual;
+
+/// One device flavour at the exact geometry of the cells that use it.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Flavour {
+    pub name: &'static str,
+    pub pfet: bool,
+    pub w: f64,
+    pub l: f64,
+    pub ad: f64,
+    pub r#as: f64,
+    pub pd: f64,
+    pub ps: f64,
+}
+
+impl Flavour {
+    pub fn wrapper(&self) -> String {
+        format!("kdd_{}", self.name)
+    }
+
+    pub fn model(&self) -> String {
+        format!("sky130_fd_pr__{}", self.name)
+    }
+
+    /// +1 for an nfet, -1 for a pfet: the sign that takes a bias of the nfet's sense to this device's.
+    pub fn sign(&self) -> f64 {
+        if self.pfet {
+            -1.0
+        } else {
+            1.0
+        }
+    }
+
+    pub fn geometry(&self) -> String {
+        format!("w={:.2} l={:.2} ad={:.4} as={:.4} pd={:.2} ps={:.2}", self.w, self.l, self.ad, self.r#as, self.pd, self.ps)
+    }
+}
+
+pub const FLAVOURS: [Flavour; 5] = [
+    Flavour { name: "nfet_01v8", pfet: false, w: 0.65, l: 0.15, ad: 0.1885, r#as: 0.1885, pd: 1.88, ps: 1.88 },
+    Flavour { name: "nfet_01v8_lvt", pfet: false, w: 0.65, l: 0.15, ad: 0.1885, r#as: 0.1885, pd: 1.88, ps: 1.88 },
+    Flavour { name: "pfet_01v8", pfet: true, w: 1.00, l: 0.15, ad: 0.29, r#as: 0.29, pd: 2.58, ps: 2.58 },
+    Flavour { name: "pfet_01v8_hvt", pfet: true, w: 1.00, l: 0.15, ad: 0.29, r#as: 0.29, pd: 2.58, ps: 2.58 },
+    Flavour { name: "pfet_01v8_lvt", pfet: true, w: 1.00, l: 0.35, ad: 0.29, r#as: 0.29, pd: 2.58, ps: 2.58 },
+];
+
+/// The flavours that the CI sample's family uses.
+pub const CI_PAIR: [&str; 2] = ["nfet_01v8", "pfet_01v8_hvt"];
+
+pub fn flavour(name: &str) -> Result<Flavour> {
+    match FLAVOURS.iter().find(|flavour| flavour.name == name) {
+        Some(flavour) => Ok(*flavour),
+        None => fail!("'{name}' is not a device flavour; the flavours are {}", FLAVOURS.map(|flavour| flavour.name).join(", ")),
+    }
+}
+
+// AXES (nfet sense; a pfet's vds and vbs axes are mirrored)
+pub const STEP: f64 = 0.025;
+pub const VGS_SPAN: (f64, f64) = (-2.0, 2.0);
+pub const VDS_SPAN: (f64, f64) = (0.0, 2.0);
+pub const VBS_NODES: [f64; 7] = [-2.0, -1.5, -1.0, -0.6, -0.3, -0.15, 0.0];
+pub const DVT_NODES: [f64; 5] = [0.0, 0.030, 0.060, 0.100, 0.150];
+
+pub const AXIS_NAMES: [&str; 4] = ["vgs", "vds", "vbs", "dvt"];
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Quantity {
+    Id,
+    Qg,
+    Qd,
+    Qs,
+    Qb,
+}
+
+impl Quantity {
+    pub const ALL: [Quantity; 5] = [Quantity::Id, Quantity::Qg, Quantity::Qd, Quantity::Qs, Quantity::Qb];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Quantity::Id => "id",
+            Quantity::Qg => "qg",
+            Quantity::Qd => "qd",
+            Quantity::Qs => "qs",
+            Quantity::Qb => "qb",
+        }
+    }
+}
+
+/// Evenly spaced nodes from `first` to `last`, each rounded to the microvolt so that sums of the step
+/// do not drift off the values that ngspice's sweep reaches.
+pub fn even(first: f64, last: f64, step: f64) -> Vec<f64> {
+    let count = ((last - first) / step).round() as usize + 1;
+    (0..count).map(|index| ((first + index as f64 * step) * 1e6).round() / 1e6).collect()
+}
+
+/// The four axes of a flavour's table, ascending: vgs, vds, vbs, dvt.
+pub fn axes(flavour: &Flavour) -> [Vec<f64>; 4] {
+    let mirror = |nodes: Vec<f64>| -> Vec<f64> {
+        let mut mirrored: Vec<f64> = nodes.iter().map(|value| if *value == 0.0 { 0.0 } else { -value }).collect();
+        mirrored.reverse();
+        mirrored
+    };
+    let vds = even(VDS_SPAN.0, VDS_SPAN.1, STEP);
+    let vbs = VBS_NODES.to_vec();
+    let (vds, vbs) = if flavour.pfet { (mirror(vds), mirror(vbs)) } else { (vds, vbs) };
+    [even(VGS_SPAN.0, VGS_SPAN.1, STEP), vds, vbs, DVT_NODES.to_vec()]
+}
+
+/// A device's current and charges over its bias grid, at one temperature. Biases are physical: a
+/// pfet's table has vds from -2 to 0 V and vbs from 0 to 2 V. Id flows into the drain, and each
+/// charge is the one on its terminal, intrinsic, overlap and junction parts together.
+#[derive(Clone, Debug)]
+pub struct Table {
+    pub flavour: Flavour,
+    pub temp: f64,
+    pub models: String,
+    pub models_sha256: String,
+    pub provenance: String,
+    pub axes: [Vec<f64>; 4],
+    pub values: Vec<f64>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bias {
+    pub vgs: f64,
+    pub vds: f64,
+    pub vbs: f64,
+    pub dvt: f64,
+}
+
+impl std::fmt::Display for Bias {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(formatter, "vgs {:.4} V, vds {:.4} V, vbs {:.4} V, dvt {:.1} mV", self.vgs, self.vds, self.vbs, self.dvt * 1e3)
+    }
+}
+
+/// A quantity and its derivatives along vgs, vds, vbs and dvt.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Sample {
+    pub value: f64,
+    pub gradient: [f64; 4],
+}
+
+/// Everything a node equation needs from one device at one bias, in its own terminals' sense.
+#[derive(Clone, Copy, Debug)]
+pub struct Terminals {
+    pub id: Sample,
+    pub qg: Sample,
+    pub qd: Sample,
+    pub qs: Sample,
+    pub qb: Sample,
+    pub exchanged: bool,
+}
+
+const MAGIC: &str = "kilodaydrift device table 1";
+
+impl Table {
+    pub fn points(&self) -> usize {
+        self.axes.iter().map(Vec::len).product()
+    }
+
+    pub fn index(&self, quantity: Quantity, nodes: [usize; 4]) -> usize {
+        let [vgs, vds, vbs, _] = &self.axes;
+        quantity as usize * self.points() + ((nodes[3] * vbs.len() + nodes[2]) * vds.len() + nodes[1]) * vgs.len() + nodes[0]
+    }
+
+    pub fn at(&self, quantity: Quantity, nodes: [usize; 4]) -> f64 {
+        self.values[self.index(quantity, nodes)]
+    }
+
+    pub fn describe(&self) -> String {
+        format!("{} at {} C", self.flavour.name, self.temp)
+    }
+
+    /// A quantity at a bias inside the table, with its gradient. Outside any axis it is an error
+    /// naming the device, the bias and the axis.
+    pub fn lookup(&self, quantity: Quantity, bias: &Bias) -> Result<Sample> {
+        let coordinates = [bias.vgs, bias.vds, bias.vbs, bias.dvt];
+        let mut intervals = [0usize; 4];
+        for axis in 0..4 {
+            let nodes = &self.axes[axis];
+            let value = coordinates[axis];
+            match hermite::interval(nodes, value) {
+                Some(index) => intervals[axis] = index,
+                None => fail!(
+                    "{}: {} = {value:.6} {} is {:.3e} {} the table's {} axis ({} to {}), at {bias}",
+                    self.describe(),
+                    AXIS_NAMES[axis],
+                    if axis == 3 { "V of shift" } else { "V" },
+                    if value < nodes[0] { nodes[0] - value } else { value - nodes[nodes.len() - 1] },
+                    if value < nodes[0] { "V below" } else { "V above" },
+                    AXIS_NAMES[axis],
+                    nodes[0],
+                    nodes[nodes.len() - 1]
+                ),
+            }
+        }
+        let stencils: [std::ops::Range<usize>; 4] = std::array::from_fn(|axis| hermite::stencil(self.axes[axis].len(), intervals[axis]));
+        let variables: [Dual; 4] = std::array::from_fn(|axis| Dual::variable(coordinates[axis], axis));
+
+        // along vgs, then vds, vbs and dvt in turn
+        let mut line = Vec::with_capacity(4);
+        let mut along_vds = Vec::with_capacity(64);
+        for dvt in stencils[3].clone() {
+            for vbs in stencils[2].clone() {
+                for vds in stencils[1].clone() {
+                    line.clear();
+                    line.extend(stencils[0].clone().map(|vgs| Dual::constant(self.at(quantity, [vgs, vds, vbs, dvt]))));
+                    along_vds.push(hermite::cubic(&self.axes[0], stencils[0].clone(), &line, intervals[0], variables[0]));
+                }
+            }
+        }
+        let reduce = |values: &[Dual], axis: usize| -> Vec<Dual> {
+            let width = stencils[axis].len();
+            values.chunks(width).map(|chunk| hermite::cubic(&self.axes[axis], stencils[axis].clone(), chunk, intervals[axis], variables[axis])).collect()
+        };
+        let along_vbs = reduce(&along_vds, 1);
+        let along_dvt = reduce(&along_vbs, 2);
+        let result = reduce(&along_dvt, 3)[0];
+        Ok(Sample { value: result.value, gradient: result.slope })
+    }
+
+    /// Current and charges at any bias whose exchanged form lies in the table: a drain below the
+    /// source of an nfet (above it for a pfet) is read with drain and source exchanged.
+    pub fn terminals(&self, bias: &Bias) -> Result<Terminals> {
+        let reversed = self.flavour.sign() * bias.vds < 0.0;
+        if !reversed {
+            let read = |quantity| self.lookup(quantity, bias);
+            return Ok(Terminals { id: read(Quantity::Id)?, qg: read(Quantity::Qg)?, qd: read(Quantity::Qd)?, qs: read(Quantity::Qs)?, qb: read(Quantity::Qb)?, exchanged: false });
+        }
+        let swapped = Bias { vgs: bias.vgs - bias.vds, vds: -bias.vds, vbs: bias.vbs - bias.vds, dvt: bias.dvt };
+        let read = |quantity| -> Result<Sample> {
+            self.lookup(quantity, &swapped).map_err(|problem| crate::error(format!("{problem} (drain and source exchanged from {bias})")))
+        };
+        // d(swapped)/d(original): vgs' = vgs - vds, vds' = -vds, vbs' = vbs - vds
+        let back = |sample: Sample, sign: f64| -> Sample {
+            let [g, d, b, t] = sample.gradient;
+            Sample { value: sign * sample.value, gradient: [sign * g, sign * (-g - d - b), sign * b, sign * t] }
+        };
+        Ok(Terminals {
+            id: back(read(Quantity::Id)?, -1.0),
+            qg: back(read(Quantity::Qg)?, 1.0),
+            qd: back(read(Quantity::Qs)?, 1.0),
+            qs: back(read(Quantity::Qd)?, 1.0),
+            qb: back(read(Quantity::Qb)?, 1.0),
+            exchanged: true,
+        })
+    }
+
+    // FILE
+    pub fn path(folder: &Path, flavour: &Flavour, temp: f64) -> PathBuf {
+        folder.join(format!("{}__{}C.kdt", flavour.name, temp))
+    }
+
+    pub fn to_bytes(&self) -> Vec<u8> {
+        let mut data = Vec::with_capacity(self.values.len() * 8);
+        for value in &self.values {
+            data.extend_from_slice(&value.to_le_bytes());
+        }
+        let mut header = format!("{MAGIC}\nflavour {}\ngeometry {}\ntemp {}\nmodels {}\nmodels_sha256 {}\nprovenance {}\n", self.flavour.name, self.flavour.geometry(), self.temp, self.models, self.models_sha256, self.provenance);
+        for (name, nodes) in AXIS_NAMES.iter().zip(&self.axes) {
+            header += &format!("axis {name} {}\n", nodes.iter().map(|value| format!("{value:?}")).collect::<Vec<_>>().join(" "));
+        }
+        header += &format!("quantities {}\n", Quantity::ALL.map(Quantity::name).join(" "));
+        header += &format!("values {}\ndata_sha256 {:x}\nend\n", self.values.len(), Sha256::digest(&data));
+        let mut bytes = header.into_bytes();
+        bytes.extend(data);
+        bytes
+    }
+
+    pub fn write(&self, path: &Path) -> Result<()> {
+        if let Some(parent) = path.parent() {
+            std::fs::create_dir_all(parent).map_err(|problem| crate::error(format!("{}: {problem}", parent.display())))?;
+        }
+        std::fs::write(path, self.to_bytes()).map_err(|problem| crate::error(format!("{}: {problem}", path.display())))
+    }
+
+    pub fn load(path: &Path) -> Result<Table> {
+        let bytes = std::fs::read(path).map_err(|problem| crate::error(format!("{}: {problem}", path.display())))?;
+        Table::from_bytes(&bytes, &path.display().to_string())
+    }
+
+    pub fn from_bytes(bytes: &[u8], name: &str) -> Result<Table> {
+        let Some(end) = bytes.windows(5).position(|window| window == b"\nend\n") else {
+            fail!("{name}: no 'end' line closes the header, so this is not a device table or it is cut short");
+        };
+        let Ok(header) = std::str::from_utf8(&bytes[..end]) else {
+            fail!("{name}: the header is not text");
+        };
+        let data = &bytes[end + 5..];
+        let mut lines = header.lines().enumerate();
+        match lines.next() {
+            Some((_, MAGIC)) => {}
+            _ => fail!("{name}: line 1 is not '{MAGIC}'"),
+        }
+        let mut fields = std::collections::BTreeMap::new();
+        for (number, line) in lines {
+            let Some((mut key, mut rest)) = line.split_once(' ') else {
+                fail!("{name}:{}: '{line}' is not a key and a value", number + 1);
+            };
+            if key == "axis" {
+                let Some(axis_end) = rest.find(' ') else {
+                    fail!("{name}:{}: '{line}' names an axis and gives no nodes", number + 1);
+                };
+                key = &line[..key.len() + 1 + axis_end];
+                rest = &rest[axis_end + 1..];
+            }
+            if fields.insert(key.to_string(), (number + 1, rest.to_string())).is_some() {
+                fail!("{name}:{}: '{key}' is given twice", number + 1);
+            }
+        }
+        let field = |key: &str| -> Result<&(usize, String)> { fields.get(key).ok_or_else(|| crate::error(format!("{name}: the header has no '{key}' line"))) };
+        let number = |key: &str| -> Result<f64> {
+            let (line, text) = field(key)?;
+            text.parse::<f64>().map_err(|_| crate::error(format!("{name}:{line}: {key} '{text}' is not a number")))
+        };
+        let flavour = flavour(&field("flavour")?.1).map_err(|problem| crate::error(format!("{name}: {problem}")))?;
+        if field("geometry")?.1 != flavour.geometry() {
+            fail!("{name}: geometry '{}' is not {}'s ({})", field("geometry")?.1, flavour.name, flavour.geometry());
+        }
+        let mut axes: [Vec<f64>; 4] = Default::default();
+        for (axis, key) in AXIS_NAMES.iter().enumerate() {
+            let (line, rest) = field(&format!("axis {key}"))?;
+            let line = *line;
+            let mut nodes = Vec::new();
+            for word in rest.split_whitespace() {
+                match word.parse::<f64>() {
+                    Ok(value) if value.is_finite() => nodes.push(value),
+                    _ => fail!("{name}:{line}: '{word}' on the {} axis is not a number", AXIS_NAMES[axis]),
+                }
+            }
+            if nodes.len() < 2 || nodes.windows(2).any(|pair| pair[1] <= pair[0]) {
+                fail!("{name}:{line}: the {} axis must hold two or more ascending nodes", AXIS_NAMES[axis]);
+            }
+            axes[axis] = nodes;
+        }
+        if field("quantities")?.1 != Quantity::ALL.map(Quantity::name).join(" ") {
+            fail!("{name}: quantities '{}' are not {}", field("quantities")?.1, Quantity::ALL.map(Quantity::name).join(" "));
+        }
+        let count = number("values")? as usize;
+        let expected = axes.iter().map(Vec::len).product::<usize>() * Quantity::ALL.len();
+        if count != expected {
+            fail!("{name}: 'values {count}' does not match the axes, which give {expected}");
+        }
+        if data.len() != count * 8 {
+            fail!("{name}: {} bytes of data where {} values need {}; the file is cut short or has more appended", data.len(), count, count * 8);
+        }
+        let digest = format!("{:x}", Sha256::digest(data));
+        if field("data_sha256")?.1 != digest {
+            fail!("{name}: the data's sha256 is {digest}, not the header's {}; the file is garbled", field("data_sha256")?.1);
+        }
+        let values: Vec<f64> = data.chunks_exact(8).map(|chunk| f64::from_le_bytes(chunk.try_into().unwrap())).collect();
+        if let Some(position) = values.iter().position(|value| !value.is_finite()) {
+            fail!("{name}: value {position} is not finite");
+        }
+        Ok(Table {
+            flavour,
+            temp: number("temp")?,
+            models: field("models")?.1.clone(),
+            models_sha256: field("models_sha256")?.1.clone(),
+            provenance: field("provenance")?.1.clone(),
+            axes,
+            values,
+        })
+    }
+}

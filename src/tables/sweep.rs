@@ -1,0 +1,273 @@
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use sha2::{Digest, Sha256};
+
+use super::{axes, Flavour, Quantity, Table};
+use crate::spice::raw::Raw;
+use crate::{fail, mission::Mission, spice, Result};
+
+pub const TEMPLATES: &str = "templates/devices.sp";
+pub const FOLDER: &str = "build/tables";
+
+/// The fine sweeps that give overlap and junction charge by integration, in volts.
+const FINE_STEP: f64 = 0.001;
+const GATE_SPAN: (f64, f64) = (-4.2, 4.2);
+const JUNCTION_REACH: f64 = 4.0;
+
+/// Every temperature at which a mode of a loaded mission runs, ascending and without repeats.
+pub fn temperatures(root: &Path) -> Result<Vec<f64>> {
+    let folder = root.join("missions");
+    let mut files: Vec<PathBuf> = std::fs::read_dir(&folder)
+        .map_err(|problem| crate::error(format!("{}: {problem}", folder.display())))?
+        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
+        .filter(|path| path.extension().is_some_and(|extension| extension == "toml"))
+        .collect();
+    files.sort();
+    if files.is_empty() {
+        fail!("{}: no mission files", folder.display());
+    }
+    let mut temps = Vec::new();
+    for file in &files {
+        for mode in Mission::load(file)?.modes {
+            if !temps.contains(&mode.temp) {
+                temps.push(mode.temp);
+            }
+        }
+    }
+    temps.sort_by(f64::total_cmp);
+    Ok(temps)
+}
+
+/// The kit's typical model file of a flavour, which the table names and hashes in its header.
+pub fn model_file(flavour: &Flavour) -> Result<PathBuf> {
+    let Ok(root) = std::env::var("PDK_ROOT") else {
+        fail!("PDK_ROOT is not set, so the sky130 device models can't be found");
+    };
+    let path = Path::new(&root).join(format!("sky130A/libs.ref/sky130_fd_pr/spice/{}__tt.pm3.spice", flavour.model()));
+    if !path.is_file() {
+        fail!("{}: the model file of {} is missing", path.display(), flavour.name);
+    }
+    Ok(path)
+}
+
+pub fn instance(flavour: &Flavour) -> String {
+    instance_named(flavour, "x1")
+}
+
+/// The BSIM4 instance inside a wrapper instance, as ngspice names it for an @ vector.
+pub fn instance_named(flavour: &Flavour, wrapper: &str) -> String {
+    format!("@m.{wrapper}.xm.m{}", flavour.model())
+}
+
+fn nodes_text(nodes: &[f64]) -> String {
+    let step = ((nodes[1] - nodes[0]) * 1e6).round() / 1e6;
+    format!("{} {} {step}", nodes[0], nodes[nodes.len() - 1])
+}
+
+/// The sweep deck: the fine gate and junction sweeps, then one grid of vgs by vds for each body bias
+/// and shift, each written to its own raw file.
+pub fn deck(root: &Path, flavour: &Flavour, temp: f64) -> Result<String> {
+    let header = spice::header("tt", 1.8, temp)?;
+    let device = instance(flavour);
+    let [vgs, vds, vbs, dvt] = axes(flavour);
+    let junction = if flavour.pfet { (0.0, JUNCTION_REACH) } else { (-JUNCTION_REACH, 0.0) };
+    let mut text = format!("* device table sweep of {} at {temp} C\n{header}", flavour.name);
+    text += &format!(".include \"{}\"\n.param dvt=0\n", root.join(TEMPLATES).display());
+    text += "vg g 0 dc 0\nvd d 0 dc 0\nvb b 0 dc 0\n";
+    text += &format!("x1 d g 0 b {} {} dvt={{dvt}}\n", flavour.wrapper(), flavour.geometry());
+    text += &format!(".options {}\n", spice::OPTIONS);
+    text += ".control\nset filetype=binary\n";
+    text += &format!("save v(g) {device}[cgdo] {device}[cgso] {device}[cgbo]\n");
+    text += &format!("dc vg {} {} {FINE_STEP}\nwrite gate.raw\n", GATE_SPAN.0, GATE_SPAN.1);
+    text += &format!("save v(b) {device}[capbd] {device}[capbs]\n");
+    text += &format!("dc vb {} {} {FINE_STEP}\nwrite junction.raw\n", junction.0, junction.1);
+    for (shift_index, shift) in dvt.iter().enumerate() {
+        text += &format!("alterparam dvt={shift}\nreset\n");
+        text += &format!("save v(d) v(g) i(vd) {device}[qg] {device}[qd] {device}[qs] {device}[qb]\n");
+        for (body_index, body) in vbs.iter().enumerate() {
+            text += &format!("alter vb dc={body}\n");
+            text += &format!("dc vg {} vd {}\nwrite grid_{shift_index}_{body_index}.raw\n", nodes_text(&vgs), nodes_text(&vds));
+        }
+    }
+    text += ".endc\n.end\n";
+    Ok(text)
+}
+
+/// The running integral of a capacitance over a fine sweep, from 0 V, read at whole millivolts.
+struct Integral {
+    first_mv: i64,
+    charge: Vec<f64>,
+}
+
+impl Integral {
+    fn new(volts: &[f64], capacitance: &[f64], name: &str) -> Result<Integral> {
+        if volts.len() < 2 || volts.len() != capacitance.len() {
+            fail!("the fine sweep of {name} has {} points and {} values", volts.len(), capacitance.len());
+        }
+        for (index, volt) in volts.iter().enumerate() {
+            let expected = volts[0] + index as f64 * FINE_STEP;
+            if (volt - expected).abs() > 1e-9 {
+                fail!("the fine sweep of {name} is at {volt} V at point {index}, where {expected} V was swept");
+            }
+        }
+        let first_mv = (volts[0] * 1e3).round() as i64;
+        let mut charge = vec![0.0; volts.len()];
+        for index in 1..volts.len() {
+            charge[index] = charge[index - 1] + 0.5 * (capacitance[index] + capacitance[index - 1]) * FINE_STEP;
+        }
+        let Some(zero) = volts.iter().position(|volt| volt.abs() < 1e-9) else {
+            fail!("the fine sweep of {name} does not pass 0 V");
+        };
+        let offset = charge[zero];
+        charge.iter_mut().for_each(|value| *value -= offset);
+        Ok(Integral { first_mv, charge })
+    }
+
+    fn at(&self, volts: f64, name: &str) -> Result<f64> {
+        let millivolts = (volts * 1e3).round();
+        if (volts * 1e3 - millivolts).abs() > 1e-6 {
+            fail!("{name} is wanted at {volts} V, which is not a whole millivolt of its fine sweep");
+        }
+        let index = millivolts as i64 - self.first_mv;
+        match usize::try_from(index).ok().and_then(|index| self.charge.get(index)) {
+            Some(charge) => Ok(*charge),
+            None => fail!("{name} is wanted at {volts} V, past its fine sweep"),
+        }
+    }
+}
+
+pub struct Swept {
+    pub table: Table,
+    pub seconds: f64,
+    pub folder: PathBuf,
+}
+
+/// Sweeps one flavour at one temperature in batch ngspice in `folder`, and builds its table. A
+/// failed run stops with its deck and log kept in the folder.
+pub fn sweep(root: &Path, flavour: &Flavour, temp: f64, folder: &Path, provenance: &str) -> Result<Swept> {
+    let started = Instant::now();
+    let _ = std::fs::remove_dir_all(folder);
+    let deck = deck(root, flavour, temp)?;
+    spice::run(folder, &deck).map_err(|problem| crate::error(format!("{} at {temp} C: {problem}", flavour.name)))?;
+    let seconds = started.elapsed().as_secs_f64();
+    let table = assemble(flavour, temp, folder, provenance).map_err(|problem| crate::error(format!("{} at {temp} C: {problem}; deck and log are kept in {}", flavour.name, folder.display())))?;
+    for entry in std::fs::read_dir(folder).map_err(|problem| crate::error(format!("{}: {problem}", folder.display())))?.flatten() {
+        if entry.path().extension().is_some_and(|extension| extension == "raw") {
+            let _ = std::fs::remove_file(entry.path());
+        }
+    }
+    Ok(Swept { table, seconds, folder: folder.to_path_buf() })
+}
+
+fn assemble(flavour: &Flavour, temp: f64, folder: &Path, provenance: &str) -> Result<Table> {
+    let device = instance(flavour);
+    let sign = flavour.sign();
+    let axes = axes(flavour);
+    let [vgs, vds, vbs, dvt] = &axes;
+
+    // overlap and junction charge
+    let gate = Raw::load(&folder.join("gate.raw"))?;
+    let gate_volts = gate.column("v(g)")?;
+    let drain_overlap = Integral::new(&gate_volts, &gate.column(&format!("{device}[cgdo]"))?, "cgdo")?;
+    let source_overlap = Integral::new(&gate_volts, &gate.column(&format!("{device}[cgso]"))?, "cgso")?;
+    let body_overlap = gate.column(&format!("{device}[cgbo]"))?;
+    let cgbo = body_overlap[0];
+    if body_overlap.iter().any(|value| (value - cgbo).abs() > 1e-6 * cgbo.abs().max(1e-21)) {
+        fail!("cgbo varies with the gate voltage, and the table takes it as a constant");
+    }
+    let junction = Raw::load(&folder.join("junction.raw"))?;
+    let body_volts = junction.column("v(b)")?;
+    let drain_junction = Integral::new(&body_volts, &junction.column(&format!("{device}[capbd]"))?, "capbd")?;
+    let source_junction = Integral::new(&body_volts, &junction.column(&format!("{device}[capbs]"))?, "capbs")?;
+
+    let points = vgs.len() * vds.len() * vbs.len() * dvt.len();
+    let models = model_file(flavour)?;
+    let models_text = std::fs::read(&models).map_err(|problem| crate::error(format!("{}: {problem}", models.display())))?;
+    let mut table = Table { flavour: *flavour, temp, models: models.display().to_string(), models_sha256: format!("{:x}", Sha256::digest(&models_text)), provenance: provenance.to_string(), axes: axes.clone(), values: vec![0.0; points * Quantity::ALL.len()] };
+    for (shift_index, shift) in dvt.iter().enumerate() {
+        for (body_index, body) in vbs.iter().enumerate() {
+            let name = format!("grid_{shift_index}_{body_index}.raw");
+            let raw = Raw::load(&folder.join(&name))?;
+            if raw.points != vgs.len() * vds.len() {
+                fail!("{name} holds {} points where the grid has {}", raw.points, vgs.len() * vds.len());
+            }
+            let gates = raw.column("v(g)")?;
+            let drains = raw.column("v(d)")?;
+            let current = raw.column("i(vd)")?;
+            let intrinsic: Vec<Vec<f64>> = ["qg", "qd", "qs", "qb"].iter().map(|charge| raw.column(&format!("{device}[{charge}]"))).collect::<Result<_>>()?;
+            for drain_index in 0..vds.len() {
+                for gate_index in 0..vgs.len() {
+                    let point = drain_index * vgs.len() + gate_index;
+                    let (vg, vd) = (vgs[gate_index], vds[drain_index]);
+                    if (gates[point] - vg).abs() > 1e-9 || (drains[point] - vd).abs() > 1e-9 {
+                        fail!("{name} point {point} is at vg {} V and vd {} V, where the grid has {vg} and {vd}", gates[point], drains[point]);
+                    }
+
+                    // the gate inside the wrapper sits dvt below the driven gate of an nfet, above a pfet's
+                    let inner_gate = vg - sign * shift;
+                    let gate_drain = drain_overlap.at(inner_gate - vd, "the drain overlap charge")?;
+                    let gate_source = source_overlap.at(inner_gate, "the source overlap charge")?;
+                    let gate_body = cgbo * (inner_gate - body);
+                    let body_drain = drain_junction.at(body - vd, "the drain junction charge")?;
+                    let body_source = source_junction.at(*body, "the source junction charge")?;
+                    // BSIM4 gives a pfet's intrinsic charges in the nfet's sense
+                    let terminal = [
+                        -current[point],
+                        sign * intrinsic[0][point] + gate_drain + gate_source + gate_body,
+                        sign * intrinsic[1][point] - gate_drain - body_drain,
+                        sign * intrinsic[2][point] - gate_source - body_source,
+                        sign * intrinsic[3][point] - gate_body + body_drain + body_source,
+                    ];
+                    for (quantity, value) in Quantity::ALL.iter().zip(terminal) {
+                        if !value.is_finite() {
+                            fail!("{name}: {} is {value} at vgs {vg}, vds {vd}", quantity.name());
+                        }
+                        let index = table.index(*quantity, [gate_index, drain_index, body_index, shift_index]);
+                        table.values[index] = value;
+                    }
+                }
+            }
+        }
+    }
+    Ok(table)
+}
+
+pub struct Built {
+    pub flavour: Flavour,
+    pub temp: f64,
+    pub path: PathBuf,
+    pub seconds: f64,
+    pub bytes: usize,
+}
+
+/// Sweeps every named flavour at every mode temperature, one ngspice process per flavour and
+/// temperature, each in its own run folder, and writes the tables under build/tables.
+pub fn build(root: &Path, flavours: &[Flavour], provenance: &str, workers: usize) -> Result<Vec<Built>> {
+    let temps = temperatures(root)?;
+    let jobs: Vec<(Flavour, f64)> = flavours.iter().flat_map(|flavour| temps.iter().map(move |temp| (*flavour, *temp))).collect();
+    let folder = root.join(FOLDER);
+    let results = crate::jobs::run_all("device tables", &jobs, workers, |(flavour, temp)| {
+        let run_folder = folder.join("run").join(format!("{}__{temp}C", flavour.name));
+        let swept = sweep(root, flavour, *temp, &run_folder, provenance)?;
+        let held = super::check::shift_identity(&swept.table)?;
+        if held.worst > super::check::SHIFT_IDENTITY_LIMIT {
+            fail!("{}: a shift slice stands {:.2e} from the fresh slice moved by the shift, at {}; deck and log are kept in {}", swept.table.describe(), held.worst, held.at, run_folder.display());
+        }
+        let path = Table::path(&folder, flavour, *temp);
+        swept.table.write(&path)?;
+        Ok(Built { flavour: *flavour, temp: *temp, path, seconds: swept.seconds, bytes: swept.table.values.len() * 8 })
+    });
+    let mut built = Vec::new();
+    let mut problems = Vec::new();
+    for result in results {
+        match result {
+            Ok(one) => built.push(one),
+            Err(problem) => problems.push(problem.0),
+        }
+    }
+    if !problems.is_empty() {
+        fail!("{} of {} sweeps failed:\n{}", problems.len(), jobs.len(), problems.join("\n"));
+    }
+    Ok(built)
+}
