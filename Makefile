@@ -3,7 +3,7 @@ TARGET_DIR = $(or $(CARGO_TARGET_DIR),target)
 # The signoff benches run this copy of the binary, so a fault's copy of the project runs its own.
 KILODAYDRIFT = build/bin/kilodaydrift
 
-.PHONY: run signoff test build fault-build tables
+.PHONY: run signoff test build fault-build fault-build-tables tables
 
 build:
 	$(CARGO) build --release --locked
@@ -24,6 +24,10 @@ fault-build:
 	CARGO_TARGET_DIR=build/target $(CARGO) build --release --locked
 	install -D build/target/release/kilodaydrift $(KILODAYDRIFT)
 	$(KILODAYDRIFT) netlists --family kdd_hvt --corners fresh_nominal,fresh_safe
+
+# a planted fault of the device tables also sweeps the CI pair again with its own binary
+fault-build-tables: fault-build
+	$(KILODAYDRIFT) tables --flavours nfet_01v8,pfet_01v8_hvt
 
 run: build
 	$(KILODAYDRIFT) run

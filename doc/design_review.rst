@@ -26,8 +26,9 @@ First review
        -0.2 V clamped the current 34% to 74% high.
      - Tables span Vgs -2.0 to 2.0 V and Vbs 0 to -2.0 V. A lookup outside a table is an error.
        Playback includes the stack and transmission-gate biases.
-     - ``solver_stage`` on nand2, nor2, aoi21 and mux2 chains; ``table_playback``
-     - no
+     - ``solver_stage`` on nand2, nor2, aoi21 and mux2 chains; ``table_playback`` and ``table_lookup``
+       at the stack and transmission-gate points of both modes; the edge tests of ``tests/tables.rs``
+     - in part: the table rows and tests exist, ``solver_stage`` waits for the solver and the stacked cells
    * - DR2
      - serious
      - On a kdd_hvt chain at 1.30 V with pfets at 60 mV and nfets at 35 mV, maps taken with a fresh

@@ -265,7 +265,7 @@ fn mode_region(context: &Context, mode: &str) -> Result<verify::Region> {
     verify::Region::of_library(&library, &drives)
 }
 
-const CAPACITANCE_KEY: &str = "kdd:part:charge_capacitance";
+const CAPACITANCE_KEY: &str = "kdd:part:charge_small_signal";
 
 /// The device tables of the chosen flavours against ngspice at one corner: the shift identity, the
 /// charge check and the playback at the corner's mode points.
@@ -276,8 +276,9 @@ fn verify_tables(root: &Path, options: &Options) -> Result<()> {
     let points = playback::load_points(&playback::points_path(root, &bench.corner.mode))?;
     let mut table3d_pct: f64 = 0.0;
     let mut lookup_pct: f64 = 0.0;
+    let mut relative_pct: f64 = 0.0;
     let mut charge_pct: f64 = 0.0;
-    let mut capacitance_pct: f64 = 0.0;
+    let mut small_signal_pct: f64 = 0.0;
     let mut identity: f64 = 0.0;
     let mut rows = Vec::new();
     println!("* corner {} ({} V, {} C), {} playback points of the {} mode", bench.corner.name, bench.corner.vdd, bench.corner.temp, points.len(), bench.corner.mode);
@@ -293,10 +294,10 @@ fn verify_tables(root: &Path, options: &Options) -> Result<()> {
         let charges = check::charge_check(root, &table, &bench.header, &folder.join("charge"))?;
         let played = playback::run(root, &table, &bench.header, bench.corner.vdd, &points, &folder.join("playback"))?;
         let by_charge = check::worst(&charges.charges)?;
-        let by_capacitance = check::worst(&charges.capacitances)?;
+        let by_small_signal = check::worst(&charges.small_signal)?;
         let on: Vec<String> = played.on_currents.iter().map(|current| format!("{:.1}", current * 1e6)).collect();
         println!(
-            "* {}: on {}; table3D {:.3}% at {} ({}); lookup {:.3}% at {} ({}); {} {:.2}% of its own capacitance at {} against the charges' derivatives, {} {:.2}% at {} against BSIM4's capacitances",
+            "* {}: on {}; table3D {:.3}% at {} ({}); lookup {:.3}% at {} ({}), {:.2}% of its own current at {} ({}); {} {:.2}% of its own capacitance at {} against the charges' derivatives, {} {:.2}% at {} against ngspice's small-signal capacitances",
             flavour.name,
             on.join(" / "),
             played.table3d.percent,
@@ -305,40 +306,46 @@ fn verify_tables(root: &Path, options: &Options) -> Result<()> {
             played.lookup.percent,
             played.lookup.label,
             played.lookup.bias,
+            played.relative.percent,
+            played.relative.label,
+            played.relative.bias,
             by_charge.name,
             100.0 * by_charge.error,
             by_charge.bias,
-            by_capacitance.name,
-            100.0 * by_capacitance.error,
-            by_capacitance.bias
+            by_small_signal.name,
+            100.0 * by_small_signal.error,
+            by_small_signal.bias
         );
         rows.extend(played.rows.iter().skip(1).map(|row| format!("{},{row}", flavour.name)));
         table3d_pct = table3d_pct.max(played.table3d.percent);
         lookup_pct = lookup_pct.max(played.lookup.percent);
+        relative_pct = relative_pct.max(played.relative.percent);
         charge_pct = charge_pct.max(100.0 * by_charge.error);
-        capacitance_pct = capacitance_pct.max(100.0 * by_capacitance.error);
+        small_signal_pct = small_signal_pct.max(100.0 * by_small_signal.error);
         identity = identity.max(held.worst);
         if held.worst > check::SHIFT_IDENTITY_LIMIT {
             fail!("{}: the shift slices stand {:.2e} from the fresh slice moved by the shift, at {}", table.describe(), held.worst, held.at);
         }
     }
-    // BSIM4's capacitances are not the derivatives of its own charges everywhere, so this figure
-    // stands on the pending list while it misses, and must leave it once it holds
+    // ngspice's small-signal capacitances are not the derivatives of BSIM4's reported charges
+    // everywhere, so this figure stands on the pending list while it misses, and must leave it once
+    // it holds
     let listed = kilodaydrift::read_text(&root.join("signoff/pending"))?.lines().any(|line| line.split_whitespace().next() == Some(CAPACITANCE_KEY));
-    let misses = capacitance_pct > 100.0 * check::CHARGE_LIMIT;
+    let misses = small_signal_pct > 100.0 * check::CHARGE_LIMIT;
     if misses && !listed {
-        fail!("the tables' charge derivatives stand {capacitance_pct:.2}% from BSIM4's capacitances, past {}%, and signoff/pending has no {CAPACITANCE_KEY} row", 100.0 * check::CHARGE_LIMIT);
+        fail!("the tables' charge derivatives stand {small_signal_pct:.2}% from ngspice's small-signal capacitances, past {}%, and signoff/pending has no {CAPACITANCE_KEY} row", 100.0 * check::CHARGE_LIMIT);
     }
     if !misses && listed {
-        println!("* {CAPACITANCE_KEY} now holds at {capacitance_pct:.2}% for these flavours at this corner; its row leaves signoff/pending once every flavour holds");
+        println!("* {CAPACITANCE_KEY} now holds at {small_signal_pct:.2}% for these flavours at this corner; its row leaves signoff/pending once every flavour holds");
     }
     let path = bench.folder.join("playback.csv");
-    write_text(&path, &(format!("flavour,{}\n", "label,vgs,vds,vbs,dvt_mv,device_a,table3d_a,lookup_a,table3d_pct,lookup_pct") + &rows.join("\n") + "\n"))?;
+    write_text(&path, &(format!("flavour,{}\n", "label,vgs,vds,vbs,dvt_mv,exchanged,device_a,table3d_a,lookup_a,table3d_pct,lookup_pct") + &rows.join("\n") + "\n"))?;
     println!("* every playback point is in {}", path.display());
     println!("table3d_pct = {table3d_pct:.4}");
     println!("lookup_pct = {lookup_pct:.4}");
+    println!("lookup_relative_pct = {relative_pct:.4}");
     println!("charge_pct = {charge_pct:.4}");
-    println!("capacitance_pct = {capacitance_pct:.4}");
+    println!("small_signal_pct = {small_signal_pct:.4}");
     println!("shift_identity = {identity:.3e}");
     Ok(())
 }

@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use kilodaydrift::tables::check::{self, compare, differenced, read_rows, shift_identity, terminal_matrix, worst, Compared, ENTRIES};
+use kilodaydrift::tables::check::{self, compare, differenced, read_rows, shift_direction, shift_identity, small_signal_matrix, terminal_matrix, worst, Compared, ENTRIES};
 use kilodaydrift::tables::playback::{self, draw_points, load_points, table3d_text};
 use kilodaydrift::tables::{axes, flavour, sweep, Bias, Quantity, Table, FLAVOURS};
 
@@ -208,14 +208,17 @@ fn a_garbled_or_truncated_table_file_fails_with_its_name() {
 fn the_pfet_axes_are_the_nfet_axes_mirrored() {
     let nfet = axes(&flavour("nfet_01v8").unwrap());
     let pfet = axes(&flavour("pfet_01v8_hvt").unwrap());
-    assert_eq!(nfet[0].len(), 161);
-    assert_eq!(nfet[1].len(), 81);
-    assert_eq!(nfet[2], vec![-2.0, -1.5, -1.0, -0.6, -0.3, -0.15, 0.0]);
+    assert_eq!(nfet[0].len(), 193);
+    assert_eq!((nfet[0][0], nfet[0][192]), (-2.4, 2.4));
+    assert_eq!(nfet[1].len(), 97);
+    assert_eq!(nfet[2], vec![-2.4, -2.0, -1.8, -1.5, -1.3, -1.0, -0.6, -0.3, -0.15, 0.0, 0.15, 0.3]);
     assert_eq!(pfet[0], nfet[0]);
-    assert_eq!(pfet[1].first(), Some(&-2.0));
-    assert_eq!(pfet[1].last(), Some(&0.0));
-    assert_eq!(pfet[2], vec![0.0, 0.15, 0.3, 0.6, 1.0, 1.5, 2.0]);
+    assert_eq!((pfet[1][0], pfet[1][96]), (-2.4, 0.0));
+    assert_eq!(pfet[2], vec![-0.3, -0.15, 0.0, 0.15, 0.3, 0.6, 1.0, 1.3, 1.5, 1.8, 2.0, 2.4]);
     assert_eq!(nfet[3], vec![0.0, 0.03, 0.06, 0.1, 0.15]);
+    for axis in &nfet[..2] {
+        assert!(axis.windows(2).all(|pair| ((pair[1] - pair[0]) - 0.025).abs() < 1e-9));
+    }
 }
 
 #[test]
@@ -256,9 +259,9 @@ fn the_sweep_deck_steps_every_shift_and_body_bias_through_the_wrapper() {
     let deck = sweep::deck(root(), &flavour, 85.0).unwrap();
     assert!(deck.contains("x1 d g 0 b kdd_pfet_01v8_hvt w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58 dvt={dvt}"), "{deck}");
     assert_eq!(deck.matches("alterparam dvt=").count(), 5);
-    assert_eq!(deck.matches("\ndc vg -2 2 0.025 vd -2 0 0.025\n").count(), 35);
-    assert!(deck.contains("alter vb dc=2\n") && deck.contains("alter vb dc=0.15\n"));
-    assert!(deck.contains("dc vb 0 4 0.001"));
+    assert_eq!(deck.matches("\ndc vg -2.4 2.4 0.025 vd -2.4 0 0.025\n").count(), 60);
+    assert!(deck.contains("alter vb dc=2.4\n") && deck.contains("alter vb dc=-0.3\n"));
+    assert!(deck.contains("dc vb -0.3 4.8 0.001") && deck.contains("dc vg -5 5 0.001"));
 }
 
 // SHIFT IDENTITY
@@ -421,11 +424,14 @@ fn the_committed_playback_points_are_the_drawn_ones() {
         assert_eq!(committed[0].0, "stack_a_high");
         assert_eq!(committed[1].1, [-playback::stack_node(vdd).unwrap(), committed[1].1[1], -playback::stack_node(vdd).unwrap()]);
         let nodes = axes(&FLAVOURS[0]);
-        for (label, bias) in committed.iter().skip(3) {
-            for axis in 0..3 {
-                assert!(nodes[axis].iter().all(|node| (bias[axis] - node).abs() >= 0.0005), "{label} axis {axis}");
-                assert!(bias[axis].abs() <= vdd);
+        for (label, [vgs, vds, vbs]) in committed.iter().skip(3) {
+            for (axis, value) in [vgs, vds, vbs].into_iter().enumerate() {
+                assert!(nodes[axis].iter().all(|node| (value - node).abs() >= 0.0005), "{label} axis {axis}");
             }
+            // gate and both channel ends between the rails, the body on its own, the drain the higher end
+            let source = -vbs;
+            assert!((0.0..=vdd).contains(&source) && (0.0..=vdd).contains(&(source + vds)) && (0.0..=vdd + 1e-9).contains(&(source + vgs)), "{label}");
+            assert!(*vds >= 0.0, "{label}");
         }
     }
 }
@@ -451,4 +457,73 @@ fn a_table3d_file_lists_its_sizes_axes_and_rows_in_the_code_model_order() {
     let row: Vec<f64> = lines[7].split_whitespace().map(|word| word.parse().unwrap()).collect();
     assert_eq!(row, vec![U[0] * V[1] * W[0] * Z[1], U[1] * V[1] * W[0] * Z[1], U[2] * V[1] * W[0] * Z[1]]);
     assert_eq!(lines.len(), 6 + 9);
+}
+
+// SHIFT DIRECTION
+fn on_current_table(fresh: f64, shifted: f64) -> Table {
+    let nodes = [vec![1.775, 1.8], vec![1.775, 1.8], vec![-0.15, 0.0], vec![0.0, 0.06]];
+    table_of(nodes, |[i, j, k, l]| if (i, j, k) == (1, 1, 1) { if l == 0 { fresh } else { shifted } } else { 1e-6 })
+}
+
+#[test]
+fn the_shift_direction_holds_a_drop_between_its_limits() {
+    let drop = shift_direction(&on_current_table(272.3e-6, 255.5e-6)).unwrap();
+    assert!((drop - (272.3 - 255.5) / 272.3).abs() < 1e-12);
+
+    // just past each limit, and a shift that raises the current
+    let (low, high) = check::DIRECTION_LIMITS;
+    assert!(shift_direction(&on_current_table(100e-6, 100e-6 * (1.0 - 0.99 * low))).is_err());
+    assert!(shift_direction(&on_current_table(100e-6, 100e-6 * (1.0 - 1.01 * low))).is_ok());
+    assert!(shift_direction(&on_current_table(100e-6, 100e-6 * (1.0 - 1.01 * high))).is_err());
+    assert!(shift_direction(&on_current_table(100e-6, 100e-6 * (1.0 - 0.99 * high))).is_ok());
+    let problem = shift_direction(&on_current_table(255.5e-6, 272.3e-6)).unwrap_err().0;
+    assert!(problem.contains("wrong sense") && problem.contains("nfet_01v8"), "{problem}");
+
+    // a table without the on-bias node
+    let table = table_of([vec![0.0, 1.0], vec![0.0, 1.0], vec![-1.0, 0.0], vec![0.0, 0.06]], |_| 1.0);
+    assert!(shift_direction(&table).unwrap_err().0.contains("not a node of the vgs axis"));
+}
+
+// SMALL-SIGNAL MATRIX
+#[test]
+fn the_small_signal_matrix_takes_the_source_row_from_conservation() {
+    // measured[driven][into]: gate, drain and body driven in turn
+    let measured = [[8.5, -3.6, -1.2], [-0.1, 5.0, -2.5], [-0.4, -2.0, 6.0]];
+    let (entries, own) = small_signal_matrix(&measured);
+    // gate row: gg, gd, gb
+    assert_eq!(&entries[..3], &[8.5, -0.1, -0.4]);
+    // drain row: dg, dd, db
+    assert_eq!(&entries[3..6], &[-3.6, 5.0, -2.0]);
+    // source row: minus the sum into gate, drain and body for each driven terminal
+    assert!((entries[6] - -(8.5 - 3.6 - 1.2)).abs() < 1e-12);
+    assert!((entries[7] - -(-0.1 + 5.0 - 2.5)).abs() < 1e-12);
+    assert!((entries[8] - -(-0.4 - 2.0 + 6.0)).abs() < 1e-12);
+    // body row: bg, bd, bb
+    assert_eq!(&entries[9..], &[-1.2, -2.5, 6.0]);
+    // css = -(csg + csd + csb) = 3.7 + 2.4 + 3.6
+    assert!((own[2] - 9.7).abs() < 1e-12, "{}", own[2]);
+    assert_eq!((own[0], own[1], own[3]), (8.5, 5.0, 6.0));
+}
+
+// MODEL FILES
+#[test]
+fn every_file_that_a_library_section_loads_is_followed_and_hashed() {
+    let folder = scratch("kit");
+    std::fs::create_dir_all(folder.join("models/deep")).unwrap();
+    std::fs::write(folder.join("kit.lib.spice"), ".lib ff\n.include \"models/fast.spice\"\n.endl\n.lib tt\n.param corner=1\n.include \"models/typical.spice\"\n.lib \"models/shared.spice\" core\n.endl\n").unwrap();
+    std::fs::write(folder.join("models/typical.spice"), ".include deep/card.spice\n").unwrap();
+    std::fs::write(folder.join("models/deep/card.spice"), ".model n nmos level=54\n").unwrap();
+    std::fs::write(folder.join("models/shared.spice"), ".lib core\n.param k=1\n.endl\n.lib other\n.include missing.spice\n.endl\n").unwrap();
+    std::fs::write(folder.join("models/fast.spice"), "* not read for tt\n").unwrap();
+    let files = sweep::loaded_files(&folder.join("kit.lib.spice"), "tt").unwrap();
+    let names: Vec<String> = files.iter().map(|file| file.strip_prefix(&folder).unwrap().display().to_string()).collect();
+    assert_eq!(names, vec!["kit.lib.spice", "models/typical.spice", "models/deep/card.spice", "models/shared.spice"]);
+
+    let before = sweep::models_digest(&files).unwrap();
+    std::fs::write(folder.join("models/deep/card.spice"), ".model n nmos level=54 vth0=0.5\n").unwrap();
+    assert_ne!(sweep::models_digest(&files).unwrap(), before);
+
+    assert!(sweep::loaded_files(&folder.join("kit.lib.spice"), "ss").unwrap_err().0.contains("no section ss"));
+    std::fs::write(folder.join("models/typical.spice"), ".include gone.spice\n").unwrap();
+    assert!(sweep::loaded_files(&folder.join("kit.lib.spice"), "tt").unwrap_err().0.contains("gone.spice"));
 }

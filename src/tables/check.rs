@@ -102,6 +102,41 @@ pub fn shift_identity(table: &Table) -> Result<Identity> {
     Ok(worst)
 }
 
+// SHIFT DIRECTION
+/// How far a 60 mV shift must lower the on-current (Vgs = Vds = 1.80 V, Vbs = 0): a shift of the
+/// wrong sense raises it instead, which the shift identity alone cannot see.
+pub const DIRECTION_LIMITS: (f64, f64) = (0.02, 0.20);
+pub const DIRECTION_SHIFT: f64 = 0.060;
+pub const DIRECTION_VDD: f64 = 1.80;
+
+/// The fractional drop of the on-current from the fresh slice to the 60 mV slice, read at nodes.
+pub fn shift_direction(table: &Table) -> Result<f64> {
+    let sign = table.flavour.sign();
+    let node = |axis: usize, value: f64| -> Result<usize> {
+        table.axes[axis].iter().position(|node| (node - value).abs() < 1e-9).ok_or_else(|| crate::error(format!("{}: {value} is not a node of the {} axis", table.describe(), super::AXIS_NAMES[axis])))
+    };
+    let (gate, drain, body) = (node(0, sign * DIRECTION_VDD)?, node(1, sign * DIRECTION_VDD)?, node(2, 0.0)?);
+    let fresh = table.at(Quantity::Id, [gate, drain, body, node(3, 0.0)?]).abs();
+    let shifted = table.at(Quantity::Id, [gate, drain, body, node(3, DIRECTION_SHIFT)?]).abs();
+    if !(fresh > 0.0) {
+        fail!("{}: the on-current is zero", table.describe());
+    }
+    let drop = (fresh - shifted) / fresh;
+    if drop < DIRECTION_LIMITS.0 || drop > DIRECTION_LIMITS.1 {
+        fail!(
+            "{}: a {:.0} mV shift moves the on-current from {:.2} uA to {:.2} uA, a drop of {:.2}%, outside {:.0}% to {:.0}%; the shift has the wrong sense or did not reach the device",
+            table.describe(),
+            DIRECTION_SHIFT * 1e3,
+            fresh * 1e6,
+            shifted * 1e6,
+            100.0 * drop,
+            100.0 * DIRECTION_LIMITS.0,
+            100.0 * DIRECTION_LIMITS.1
+        );
+    }
+    Ok(drop)
+}
+
 // CHARGE CHECK
 /// Each charge's derivative that the check compares: (charge, terminal whose voltage moves).
 pub const ENTRIES: [(Quantity, char); 12] = [
@@ -119,17 +154,14 @@ pub const ENTRIES: [(Quantity, char); 12] = [
     (Quantity::Qb, 'b'),
 ];
 
-/// The instance values read at each point: BSIM4's intrinsic capacitances (each the derivative of a
-/// terminal's charge by a terminal's voltage), the overlap capacitances and the junction
-/// capacitances.
-pub const READ: [&str; 18] = ["cgg", "cgd", "cgb", "cdg", "cdd", "cdb", "csg", "csd", "csb", "cbg", "cbd", "cbb", "css", "cgdo", "cgso", "cgbo", "capbd", "capbs"];
-
-/// The intrinsic derivatives that each reference gives, in the order of ENTRIES, followed by css.
-pub const INTRINSIC: [&str; 13] = ["cgg", "cgd", "cgb", "cdg", "cdd", "cdb", "csg", "csd", "csb", "cbg", "cbd", "cbb", "css"];
+/// The instance values read at each point: the overlap and junction capacitances, which the
+/// instance's charges leave out.
+pub const READ: [&str; 5] = ["cgdo", "cgso", "cgbo", "capbd", "capbs"];
 
 /// The terminal capacitances that a transient integrates, intrinsic with overlap and junction, in
-/// the order of ENTRIES, and each charge's own (gg, dd, ss, bb). `intrinsic` holds INTRINSIC's
-/// values, and `read` the overlap and junction capacitances.
+/// the order of ENTRIES, and each charge's own (gg, dd, ss, bb). `intrinsic` holds the intrinsic
+/// derivatives in the order of ENTRIES followed by css, and `read` the overlap and junction
+/// capacitances.
 pub fn terminal_matrix(intrinsic: &[f64; 13], read: &BTreeMap<&str, f64>) -> Result<([f64; 12], [f64; 4])> {
     let value = |name: &str| -> Result<f64> { read.get(name).copied().ok_or_else(|| crate::error(format!("the instance value {name} was not read"))) };
     let (cgdo, cgso, cgbo, capbd, capbs) = (value("cgdo")?, value("cgso")?, value("cgbo")?, value("capbd")?, value("capbs")?);
@@ -139,13 +171,21 @@ pub fn terminal_matrix(intrinsic: &[f64; 13], read: &BTreeMap<&str, f64>) -> Res
     Ok((entries, own))
 }
 
-/// BSIM4's reported intrinsic capacitances, from the instance values read at a point.
-pub fn reported(read: &BTreeMap<&str, f64>) -> Result<[f64; 13]> {
-    let mut values = [0.0; 13];
-    for (slot, name) in values.iter_mut().zip(INTRINSIC) {
-        *slot = read.get(name).copied().ok_or_else(|| crate::error(format!("the instance value {name} was not read")))?;
-    }
-    Ok(values)
+/// The terminal capacitances of ngspice's small-signal run, in the order of ENTRIES, and each
+/// charge's own. `measured[driven][terminal]` is the capacitance into the gate, drain or body with
+/// the gate, drain or body driven. The source's row follows from charge conservation, and its own
+/// capacitance from the invariance of every charge to a common shift of all four terminals.
+pub fn small_signal_matrix(measured: &[[f64; 3]; 3]) -> ([f64; 12], [f64; 4]) {
+    let into = |row: usize, driven: usize| measured[driven][row];
+    let source = |driven: usize| -(into(0, driven) + into(1, driven) + into(2, driven));
+    let entries = [
+        into(0, 0), into(0, 1), into(0, 2),
+        into(1, 0), into(1, 1), into(1, 2),
+        source(0), source(1), source(2),
+        into(2, 0), into(2, 1), into(2, 2),
+    ];
+    let own_source = -(source(0) + source(1) + source(2));
+    (entries, [into(0, 0), into(1, 1), own_source, into(2, 2)])
 }
 
 /// The intrinsic derivatives of the instance's own charges, by central differences of `step` volts
@@ -214,12 +254,17 @@ pub fn compare(table: &Table, points: &[Bias], references: &[([f64; 12], [f64; 4
 pub const DIFFERENCE_STEP: f64 = 0.002;
 
 const TERMINALS: [&str; 3] = ["g", "d", "b"];
+
+/// The frequency of the small-signal run, low enough that every capacitance reads as it does in a
+/// transient and high enough that the currents stand clear of the solver's tolerance.
+pub const AC_HZ: f64 = 1e6;
 const CHARGES: [&str; 4] = ["qg", "qd", "qs", "qb"];
 
-/// The charge check's deck: one instance per shift among the points, sharing the bias sources. At each
+/// The charge check's deck: one instance per shift among the points, each on its own sources. At each
 /// point an operating point prints every instance value as p<point>_<name>, and six more, with the
 /// gate, drain and body each moved down and up by DIFFERENCE_STEP, print the four charges as
-/// p<point>_<terminal><0 or 1>_<charge>.
+/// p<point>_<terminal><0 or 1>_<charge>. Then an AC run with each of the three sources driven in turn
+/// prints the small-signal capacitances into the gate, drain and body as p<point>_ac<driven>_<terminal>.
 pub fn charge_deck(root: &Path, flavour: &Flavour, header: &str, points: &[Bias]) -> String {
     let mut shifts: Vec<f64> = Vec::new();
     for point in points {
@@ -229,15 +274,24 @@ pub fn charge_deck(root: &Path, flavour: &Flavour, header: &str, points: &[Bias]
     }
     let mut text = format!("* charge check of {}\n{header}", flavour.name);
     text += &format!(".include \"{}\"\n", root.join(TEMPLATES).display());
-    text += "vg g 0 dc 0\nvd d 0 dc 0\nvb b 0 dc 0\n";
+
+    // each instance on sources of its own, so that a small-signal current is that instance's alone
     for (index, shift) in shifts.iter().enumerate() {
-        text += &format!("x{} d g 0 b {} {} dvt={shift}\n", index + 1, flavour.wrapper(), flavour.geometry());
+        let instance = index + 1;
+        for terminal in TERMINALS {
+            text += &format!("v{terminal}{instance} {terminal}{instance} 0 dc 0 ac 0\n");
+        }
+        text += &format!("x{instance} d{instance} g{instance} 0 b{instance} {} {} dvt={shift}\n", flavour.wrapper(), flavour.geometry());
     }
-    text += &format!(".options {}\n.control\n", spice::OPTIONS);
+    text += &format!(".options {}\n.control\nlet omega = 2*pi*{AC_HZ}\n", spice::OPTIONS);
     for (number, point) in points.iter().enumerate() {
-        let device = instance_named(flavour, &format!("x{}", shifts.iter().position(|shift| *shift == point.dvt).unwrap() + 1));
+        let instance = shifts.iter().position(|shift| *shift == point.dvt).unwrap() + 1;
+        let device = instance_named(flavour, &format!("x{instance}"));
         let at = [point.vgs, point.vds, point.vbs];
-        text += &format!("alter vg dc={}\nalter vd dc={}\nalter vb dc={}\nop\n", at[0], at[1], at[2]);
+        for (terminal, value) in TERMINALS.iter().zip(at) {
+            text += &format!("alter v{terminal}{instance} dc={value}\n");
+        }
+        text += "op\n";
         let names: Vec<String> = READ.iter().map(|name| format!("p{number}_{name}")).collect();
         for (name, read) in names.iter().zip(READ) {
             text += &format!("let {name} = {device}[{read}]\n");
@@ -246,14 +300,22 @@ pub fn charge_deck(root: &Path, flavour: &Flavour, header: &str, points: &[Bias]
         for (terminal, source) in TERMINALS.iter().enumerate() {
             for side in 0..2 {
                 let moved = at[terminal] + if side == 0 { -DIFFERENCE_STEP } else { DIFFERENCE_STEP };
-                text += &format!("alter v{source} dc={moved}\nop\n");
+                text += &format!("alter v{source}{instance} dc={moved}\nop\n");
                 let names: Vec<String> = CHARGES.iter().map(|charge| format!("p{number}_{source}{side}_{charge}")).collect();
                 for (name, charge) in names.iter().zip(CHARGES) {
                     text += &format!("let {name} = {device}[{charge}]\n");
                 }
                 text += &format!("print {}\n", names.join(" "));
             }
-            text += &format!("alter v{source} dc={}\n", at[terminal]);
+            text += &format!("alter v{source}{instance} dc={}\n", at[terminal]);
+        }
+        for source in TERMINALS {
+            text += &format!("alter v{source}{instance} acmag=1\nac lin 1 {AC_HZ} {AC_HZ}\n");
+            let names: Vec<String> = TERMINALS.iter().map(|row| format!("p{number}_ac{source}_{row}")).collect();
+            for (name, row) in names.iter().zip(TERMINALS) {
+                text += &format!("let {name} = imag(-i(v{row}{instance}))/omega\n");
+            }
+            text += &format!("print {}\nalter v{source}{instance} acmag=0\n", names.join(" "));
         }
     }
     text += ".endc\n.end\n";
@@ -261,10 +323,10 @@ pub fn charge_deck(root: &Path, flavour: &Flavour, header: &str, points: &[Bias]
 }
 
 pub struct ChargeCheck {
-    /// against the derivatives of the instance's own charges, which a transient integrates
+    /// against the derivatives of the instance's own charges, with overlap and junction
     pub charges: Vec<Compared>,
-    /// against BSIM4's reported capacitances
-    pub capacitances: Vec<Compared>,
+    /// against ngspice's small-signal capacitances, which its transients follow
+    pub small_signal: Vec<Compared>,
 }
 
 /// The largest error of a comparison, refusing an empty one.
@@ -282,7 +344,7 @@ pub fn charge_check(root: &Path, table: &Table, header: &str, folder: &Path) -> 
     let points: Vec<Bias> = rows.iter().map(|row| Bias { vgs: sign * row[0], vds: sign * row[1], vbs: sign * row[2], dvt: row[3] }).collect();
     let outcome = spice::run(folder, &charge_deck(root, &table.flavour, header, &points))?;
     let mut from_charges = Vec::new();
-    let mut from_capacitances = Vec::new();
+    let mut from_small_signal = Vec::new();
     for number in 0..points.len() {
         let mut read = BTreeMap::new();
         for name in READ {
@@ -298,7 +360,13 @@ pub fn charge_check(root: &Path, table: &Table, header: &str, folder: &Path) -> 
             }
         }
         from_charges.push(terminal_matrix(&differenced(&moved, DIFFERENCE_STEP), &read)?);
-        from_capacitances.push(terminal_matrix(&reported(&read)?, &read)?);
+        let mut measured = [[0.0; 3]; 3];
+        for (driven, source) in TERMINALS.iter().enumerate() {
+            for (terminal, row) in TERMINALS.iter().enumerate() {
+                measured[driven][terminal] = spice::take(&outcome, &format!("p{number}_ac{source}_{row}"), folder)?;
+            }
+        }
+        from_small_signal.push(small_signal_matrix(&measured));
     }
-    Ok(ChargeCheck { charges: compare(table, &points, &from_charges)?, capacitances: compare(table, &points, &from_capacitances)? })
+    Ok(ChargeCheck { charges: compare(table, &points, &from_charges)?, small_signal: compare(table, &points, &from_small_signal)? })
 }

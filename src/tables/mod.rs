@@ -65,10 +65,12 @@ pub fn flavour(name: &str) -> Result<Flavour> {
 }
 
 // AXES (nfet sense; a pfet's vds and vbs axes are mirrored)
+// A switching node overshoots its rail by up to about 0.2 V, so the axes reach 2.4 V and a forward
+// body bias of 0.3 V. The body nodes at 1.8 and 1.3 V are the two supply rails.
 pub const STEP: f64 = 0.025;
-pub const VGS_SPAN: (f64, f64) = (-2.0, 2.0);
-pub const VDS_SPAN: (f64, f64) = (0.0, 2.0);
-pub const VBS_NODES: [f64; 7] = [-2.0, -1.5, -1.0, -0.6, -0.3, -0.15, 0.0];
+pub const VGS_SPAN: (f64, f64) = (-2.4, 2.4);
+pub const VDS_SPAN: (f64, f64) = (0.0, 2.4);
+pub const VBS_NODES: [f64; 12] = [-2.4, -2.0, -1.8, -1.5, -1.3, -1.0, -0.6, -0.3, -0.15, 0.0, 0.15, 0.3];
 pub const DVT_NODES: [f64; 5] = [0.0, 0.030, 0.060, 0.100, 0.150];
 
 pub const AXIS_NAMES: [&str; 4] = ["vgs", "vds", "vbs", "dvt"];

@@ -33,8 +33,9 @@ fn near_node(value: f64, nodes: &[f64]) -> bool {
 }
 
 /// The fixed playback points of a mode, in the nfet's sense: the stack and transmission-gate biases,
-/// then points drawn evenly over the mode's supply, none within 0.5 mV of a grid node of the vgs, vds
-/// or vbs axis.
+/// then biases that a cell can reach, drawn as gate and channel-end voltages evenly between the rails
+/// with the body on its rail and the higher end as drain. None lies within 0.5 mV of a node of the
+/// vgs, vds or vbs axis.
 pub fn draw_points(vdd: f64, seed: u64) -> Result<Vec<(String, [f64; 3])>> {
     let stack = stack_node(vdd)?;
     let round = |value: f64| (value * 1e4).round() / 1e4;
@@ -51,13 +52,14 @@ pub fn draw_points(vdd: f64, seed: u64) -> Result<Vec<(String, [f64; 3])>> {
         if tries > 100 * POINT_COUNT {
             fail!("no {POINT_COUNT} off-grid points were found in {tries} draws");
         }
-        let vgs = round(-vdd + 2.0 * vdd * draw.next());
-        let vds = round(vdd * draw.next());
-        let vbs = round(-vdd * draw.next());
-        if near_node(vgs, &axes[0]) || near_node(vds, &axes[1]) || near_node(vbs, &axes[2]) {
+        let gate = round(vdd * draw.next());
+        let (one, other) = (round(vdd * draw.next()), round(vdd * draw.next()));
+        let (drain, source) = (one.max(other), one.min(other));
+        let bias = [round(gate - source), round(drain - source), -source];
+        if near_node(bias[0], &axes[0]) || near_node(bias[1], &axes[1]) || near_node(bias[2], &axes[2]) {
             continue;
         }
-        points.push((format!("drawn_{}", points.len()), [vgs, vds, vbs]));
+        points.push((format!("drawn_{}", points.len()), bias));
     }
     Ok(points)
 }
@@ -153,9 +155,17 @@ pub struct Miss {
 pub struct Playback {
     pub table3d: Miss,
     pub lookup: Miss,
+    /// our lookup's error over the device's own current, where that exceeds RELATIVE_FLOOR of the
+    /// on-current
+    pub relative: Miss,
     pub on_currents: Vec<f64>,
     pub rows: Vec<String>,
 }
+
+/// Sub-threshold currents are judged on their own size down to this share of the on-current, so
+/// that a lookup 1% of on-current out near threshold is seen.
+pub const RELATIVE_FLOOR: f64 = 1e-3;
+pub const RELATIVE_LIMIT_PCT: f64 = 2.0;
 
 fn worse(current: &mut Option<Miss>, candidate: Miss) {
     if current.as_ref().is_none_or(|held| candidate.percent > held.percent) {
@@ -198,31 +208,43 @@ pub fn run(root: &Path, table: &Table, header: &str, vdd: f64, points: &[(String
     if on_currents.iter().any(|current| !(*current > 0.0)) {
         fail!("{}: an on-current at {vdd} V is zero", table.describe());
     }
-    let (mut worst_table3d, mut worst_lookup) = (None, None);
-    let mut rows = vec!["label,vgs,vds,vbs,dvt_mv,device_a,table3d_a,lookup_a,table3d_pct,lookup_pct".to_string()];
+    let (mut worst_table3d, mut worst_lookup, mut worst_relative) = (None, None, None);
+    let mut rows = vec!["label,vgs,vds,vbs,dvt_mv,exchanged,device_a,table3d_a,lookup_a,table3d_pct,lookup_pct".to_string()];
     for (offset, (label, [vgs, vds, vbs])) in points.iter().enumerate() {
         let number = offset + 1;
         for (index, mv) in shifts_mv.iter().enumerate() {
             let bias = Bias { vgs: sign * vgs, vds: sign * vds, vbs: sign * vbs, dvt: mv * 1e-3 };
             let device = devices[index][number];
-            let lookup = table.lookup(Quantity::Id, &bias)?.value;
-            let lookup_pct = 100.0 * (lookup - device).abs() / on_currents[index];
-            worse(&mut worst_lookup, Miss { label: label.clone(), bias, source: "lookup", device, model: lookup, percent: lookup_pct });
-            let mut table3d_text = String::new();
-            if index < SLICES_MV.len() {
-                let played = played[index][number];
-                let percent = 100.0 * (played - device).abs() / on_currents[index];
-                worse(&mut worst_table3d, Miss { label: label.clone(), bias, source: "table3D", device, model: played, percent });
-                table3d_text = format!("{played:.6e},{percent:.4}");
-            } else {
-                table3d_text.push(',');
+
+            // the same bias read forward and with drain and source named the other way round
+            let reversed = Bias { vgs: bias.vgs - bias.vds, vds: -bias.vds, vbs: bias.vbs - bias.vds, dvt: bias.dvt };
+            for (exchanged, at, expected) in [(false, bias, device), (true, reversed, -device)] {
+                let read = table.terminals(&at)?;
+                if read.exchanged != (exchanged && bias.vds != 0.0) {
+                    fail!("{}: the bias {at} was read {} exchange", table.describe(), if read.exchanged { "with an" } else { "without an" });
+                }
+                let lookup = read.id.value;
+                let percent = 100.0 * (lookup - expected).abs() / on_currents[index];
+                let tag = if exchanged { format!("{label} reversed") } else { label.clone() };
+                worse(&mut worst_lookup, Miss { label: tag.clone(), bias: at, source: "lookup", device: expected, model: lookup, percent });
+                if expected.abs() > RELATIVE_FLOOR * on_currents[index] {
+                    let relative = 100.0 * (lookup - expected).abs() / expected.abs();
+                    worse(&mut worst_relative, Miss { label: tag, bias: at, source: "lookup", device: expected, model: lookup, percent: relative });
+                }
+                let mut played_text = ",".to_string();
+                if index < SLICES_MV.len() && !exchanged {
+                    let played = played[index][number];
+                    let played_pct = 100.0 * (played - device).abs() / on_currents[index];
+                    worse(&mut worst_table3d, Miss { label: label.clone(), bias, source: "table3D", device, model: played, percent: played_pct });
+                    played_text = format!("{played:.6e},{played_pct:.4}");
+                }
+                let (played_current, played_pct) = played_text.split_once(',').unwrap();
+                rows.push(format!("{label},{},{},{},{mv},{exchanged},{expected:.6e},{played_current},{lookup:.6e},{played_pct},{percent:.4}", at.vgs, at.vds, at.vbs));
             }
-            let (played, table3d_pct) = table3d_text.split_once(',').unwrap();
-            rows.push(format!("{label},{},{},{},{mv},{device:.6e},{played},{lookup:.6e},{table3d_pct},{lookup_pct:.4}", bias.vgs, bias.vds, bias.vbs));
         }
     }
-    match (worst_table3d, worst_lookup) {
-        (Some(table3d), Some(lookup)) => Ok(Playback { table3d, lookup, on_currents, rows }),
+    match (worst_table3d, worst_lookup, worst_relative) {
+        (Some(table3d), Some(lookup), Some(relative)) => Ok(Playback { table3d, lookup, relative, on_currents, rows }),
         _ => fail!("{}: playback compared no point", table.describe()),
     }
 }

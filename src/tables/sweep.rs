@@ -12,8 +12,8 @@ pub const FOLDER: &str = "build/tables";
 
 /// The fine sweeps that give overlap and junction charge by integration, in volts.
 const FINE_STEP: f64 = 0.001;
-const GATE_SPAN: (f64, f64) = (-4.2, 4.2);
-const JUNCTION_REACH: f64 = 4.0;
+const GATE_SPAN: (f64, f64) = (-5.0, 5.0);
+const JUNCTION_SPAN: (f64, f64) = (-4.8, 0.3);
 
 /// Every temperature at which a mode of a loaded mission runs, ascending and without repeats.
 pub fn temperatures(root: &Path) -> Result<Vec<f64>> {
@@ -39,16 +39,66 @@ pub fn temperatures(root: &Path) -> Result<Vec<f64>> {
     Ok(temps)
 }
 
-/// The kit's typical model file of a flavour, which the table names and hashes in its header.
-pub fn model_file(flavour: &Flavour) -> Result<PathBuf> {
-    let Ok(root) = std::env::var("PDK_ROOT") else {
-        fail!("PDK_ROOT is not set, so the sky130 device models can't be found");
-    };
-    let path = Path::new(&root).join(format!("sky130A/libs.ref/sky130_fd_pr/spice/{}__tt.pm3.spice", flavour.model()));
-    if !path.is_file() {
-        fail!("{}: the model file of {} is missing", path.display(), flavour.name);
+/// Every file that ngspice reads for a section of a model library, in the order it reads them:
+/// the section's own lines, and each .include and nested .lib, followed down.
+pub fn loaded_files(library: &Path, section: &str) -> Result<Vec<PathBuf>> {
+    let mut files = Vec::new();
+    follow(library, Some(section), &mut files, 0)?;
+    Ok(files)
+}
+
+fn follow(path: &Path, section: Option<&str>, files: &mut Vec<PathBuf>, depth: usize) -> Result<()> {
+    if depth > 16 {
+        fail!("{}: includes nest more than 16 deep", path.display());
     }
-    Ok(path)
+    let text = crate::read_text(path)?;
+    if !files.contains(&path.to_path_buf()) {
+        files.push(path.to_path_buf());
+    }
+    let folder = path.parent().unwrap_or(Path::new("."));
+    let mut inside = section.is_none();
+    let mut found = section.is_none();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = words.first().map(|word| word.to_ascii_lowercase()) else { continue };
+        if let Some(wanted) = section {
+            if first == ".lib" && words.len() == 2 && words[1].eq_ignore_ascii_case(wanted) {
+                inside = true;
+                found = true;
+                continue;
+            }
+            if first == ".endl" {
+                inside = false;
+                continue;
+            }
+        }
+        if !inside {
+            continue;
+        }
+        let target = |word: &str| folder.join(word.trim_matches('"').trim_matches('\''));
+        if (first == ".include" || first == ".inc") && words.len() >= 2 {
+            follow(&target(words[1]), None, files, depth + 1)?;
+        } else if first == ".lib" && words.len() == 3 {
+            follow(&target(words[1]), Some(words[2]), files, depth + 1)?;
+        }
+    }
+    if !found {
+        fail!("{}: no section {} in this model library", path.display(), section.unwrap_or(""));
+    }
+    Ok(())
+}
+
+/// One digest over every loaded file's name and content, so that an edit to any model file that the
+/// sweep reads gives the table another header.
+pub fn models_digest(files: &[PathBuf]) -> Result<String> {
+    let mut digest = Sha256::new();
+    for file in files {
+        let bytes = std::fs::read(file).map_err(|problem| crate::error(format!("{}: {problem}", file.display())))?;
+        digest.update(file.display().to_string().as_bytes());
+        digest.update([0]);
+        digest.update(&bytes);
+    }
+    Ok(format!("{:x}", digest.finalize()))
 }
 
 pub fn instance(flavour: &Flavour) -> String {
@@ -71,7 +121,7 @@ pub fn deck(root: &Path, flavour: &Flavour, temp: f64) -> Result<String> {
     let header = spice::header("tt", 1.8, temp)?;
     let device = instance(flavour);
     let [vgs, vds, vbs, dvt] = axes(flavour);
-    let junction = if flavour.pfet { (0.0, JUNCTION_REACH) } else { (-JUNCTION_REACH, 0.0) };
+    let junction = if flavour.pfet { (-JUNCTION_SPAN.1, -JUNCTION_SPAN.0) } else { JUNCTION_SPAN };
     let mut text = format!("* device table sweep of {} at {temp} C\n{header}", flavour.name);
     text += &format!(".include \"{}\"\n.param dvt=0\n", root.join(TEMPLATES).display());
     text += "vg g 0 dc 0\nvd d 0 dc 0\nvb b 0 dc 0\n";
@@ -182,9 +232,10 @@ fn assemble(flavour: &Flavour, temp: f64, folder: &Path, provenance: &str) -> Re
     let source_junction = Integral::new(&body_volts, &junction.column(&format!("{device}[capbs]"))?, "capbs")?;
 
     let points = vgs.len() * vds.len() * vbs.len() * dvt.len();
-    let models = model_file(flavour)?;
-    let models_text = std::fs::read(&models).map_err(|problem| crate::error(format!("{}: {problem}", models.display())))?;
-    let mut table = Table { flavour: *flavour, temp, models: models.display().to_string(), models_sha256: format!("{:x}", Sha256::digest(&models_text)), provenance: provenance.to_string(), axes: axes.clone(), values: vec![0.0; points * Quantity::ALL.len()] };
+    let library = spice::model_library()?;
+    let files = loaded_files(&library, "tt")?;
+    let models = format!("{} section tt, {} files", library.display(), files.len());
+    let mut table = Table { flavour: *flavour, temp, models, models_sha256: models_digest(&files)?, provenance: provenance.to_string(), axes: axes.clone(), values: vec![0.0; points * Quantity::ALL.len()] };
     for (shift_index, shift) in dvt.iter().enumerate() {
         for (body_index, body) in vbs.iter().enumerate() {
             let name = format!("grid_{shift_index}_{body_index}.raw");
@@ -250,6 +301,7 @@ pub fn build(root: &Path, flavours: &[Flavour], provenance: &str, workers: usize
     let results = crate::jobs::run_all("device tables", &jobs, workers, |(flavour, temp)| {
         let run_folder = folder.join("run").join(format!("{}__{temp}C", flavour.name));
         let swept = sweep(root, flavour, *temp, &run_folder, provenance)?;
+        super::check::shift_direction(&swept.table).map_err(|problem| crate::error(format!("{problem}; deck and log are kept in {}", run_folder.display())))?;
         let held = super::check::shift_identity(&swept.table)?;
         if held.worst > super::check::SHIFT_IDENTITY_LIMIT {
             fail!("{}: a shift slice stands {:.2e} from the fresh slice moved by the shift, at {}; deck and log are kept in {}", swept.table.describe(), held.worst, held.at, run_folder.display());

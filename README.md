@@ -13,9 +13,10 @@ report and into the `comment` attribute of every Liberty library.
 
 | command | does |
 |---|---|
-| `make run` | the main job on the shipped defaults: netlists and Liberty of every corner, with the reports in `build/reports/` |
+| `make run` | the main job on the shipped defaults: netlists and Liberty of every corner, with the reports in `build/reports/`, and the device tables of every flavour |
+| `make tables` | the device tables alone (`kilodaydrift tables`), one binary file per flavour and mode temperature under `build/tables/` |
 | `make signoff` | `signoff run` on the family configurations `signoff/kdd_hvt.toml`, `signoff/kdd_hvt_static_nominal.toml` and `signoff/kdd_hvt_static_safe.toml`, after `make run` |
-| `make test` | the unit and ngspice tests, the CI sample characterisation, and `signoff run` on `signoff/ci.toml` (with the planted faults) and `signoff/ci_static.toml` |
+| `make test` | the unit and ngspice tests, the CI sample characterisation, the device tables of the CI pair (nfet_01v8 and pfet_01v8_hvt), and `signoff run` on `signoff/ci.toml` (with the planted faults) and `signoff/ci_static.toml` |
 
 The signoff benches run `build/bin/kilodaydrift`, which `make build` copies from the cargo target
 folder. Each planted fault's copy of the project builds its own binary with `make fault-build`,
@@ -42,11 +43,12 @@ release is cut while it holds a row.
 | domain | each cell declares `max_transition`, `min_capacitance` and `max_capacitance` per mode, chosen from the measured grid so that every fresh delay stays clear of zero and every output transition at `max_capacitance` stays on the slew axis |
 | characterisation | one ngspice process per cell and mode in pipe mode, entering corners and points with `alter`; a step rule that the time-step probe holds to 0.1 ps |
 | checks | the characteriser's grid-centre check with axis refinement; signoff's checks on every library that has a netlist (`signoff/ci.toml`); at fixed unseen points inside the domain of each mode (`tests/cases/unseen/`), the `shift_unseen` row on each aged library and the `static_unseen` row on the slowest-of and fastest-of libraries (`signoff/ci_static.toml`); the `golden` row, which holds the engine, the gate-source wrapper and the characterisation testbench to reference decks of kit devices with literal gate sources (`tests/cases/golden/`, `doc/golden.md`) |
-| planted faults | `sign_flipped`, `recovery_dropped`, `duty_swapped`, `ea_mev`, `held_rule_swapped` and `held_all_aged`, each a patch in `tests/faults/` that the `golden` row must catch on a delay |
+| device tables | Id, Qg, Qd, Qs and Qb of all five flavours over Vgs, Vds, Vbs and the shift, swept in batch ngspice through the gate-source wrapper, with monotone cubic lookup and its gradient (`doc/tables.md`); the `table_charge` row holds their charge derivatives to the instance's own charges, and the `table_playback` and `table_lookup` rows hold an XSPICE `table3D` source built from them, and our own lookup, to the transistor at 200 fixed points per mode |
+| planted faults | `sign_flipped`, `recovery_dropped`, `duty_swapped`, `ea_mev`, `held_rule_swapped`, `held_all_aged`, `history_dropped` and `end_of_mission`, each a patch in `tests/faults/` that the `golden` row must catch on a delay, and `clock_restarted`, which the `golden_dvt` row catches on a shift |
 
 A static mode holds each input at one level, so it is characterised once per held input state. The
 slowest-of and fastest-of libraries bound a cell whose held state is unknown, and timed paths never
 read them. A mode that follows a static mode starts from the shifts of the held state, so it is split
 by held state too. The engine is described in `doc/bti_engine.md`, the characterisation in
-`doc/characterisation.md` and the golden check in `doc/golden.md`. `doc/design_review.rst` keeps the review findings with the test or run
+`doc/characterisation.md` and the golden check in `doc/golden.md` and the device tables in `doc/tables.md`. `doc/design_review.rst` keeps the review findings with the test or run
 that covers each.
