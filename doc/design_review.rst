@@ -729,3 +729,90 @@ The same cases found a miss in the engine, listed here with the fixes above.
      - ``entry_after_a_step_that_ends_in_stress`` in ``tests/engine.rs``;
        ``engine_matches_the_pulse_by_pulse_routine_on_every_case``
      - yes
+
+Review of the device tables
+---------------------------
+
+A fresh reviewer saw the device-table requirements and the plan as first built (axes to 2.0 V, the
+charge check against BSIM4's reported capacitances and against the differences of the instance's own
+charges, 200 playback points drawn evenly over each bias axis) and reported seven cases. TB1 to TB4
+were measured in its own ngspice runs and in a lookup written afresh from the built tables, and TB5
+to TB7 were partly reasoned out. The fixes below were then measured again in the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 16 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - TB1
+     - serious
+     - A 20 ps edge into inv_1 drives its output to -0.154 V and 1.999 V, and a nand2 stack node to
+       -0.088 V, so exchanged nfets see vbs up to +0.18 V for 18 to 41 ps per edge, and vgs and vds
+       reach 1 mV inside the 2.0 V ends. The lookup refuses those biases, so the solver could not run
+       one inverter edge.
+     - The vgs and vds axes reach 2.4 V, and the body axis reaches 0.3 V of forward bias. The solver
+       limits its Newton updates to the table and reports a bias off the table only on an accepted
+       time point.
+     - ``the_pfet_axes_are_the_nfet_axes_mirrored``; ``solver_stage`` on the chains
+     - in part: the axes exist, the solver does not yet
+   * - TB2
+     - serious
+     - ngspice's small-signal capacitances, which a slow transient ramp reproduces to four digits,
+       differ from the derivatives of BSIM4's reported charges in the drain and source rows: on
+       nfet_01v8 at Vgs = Vds = 1.8 V and Vbs = -0.3 V, Cdg is -0.359 fF against -0.329 fF in the
+       table, 7.3% of Cdd, and 10.4% of Cdd on pfet_01v8_hvt. Reference (b) inherits the table's
+       value, and BSIM4's reported cdg matches neither.
+     - The charge check also compares the tables with the small-signal matrix from an AC run with each
+       terminal driven in turn. The tables still follow the reported charges, because the cause inside
+       the model is not found; the figure stands in ``signoff/pending``, and ``table_charge`` holds
+       the construction only.
+     - the tables bench (``small_signal_pct``); ``kdd:part:charge_small_signal``
+     - open
+   * - TB3
+     - serious
+     - Of the uniform playback points, 73% (1.80 V) and 79% (1.30 V) carry under 1% of the on-current,
+       75% put a node outside the rails, and none reads a reversed device, so a 1%-of-on-current bound
+       could not see a lookup error where a delay is decided.
+     - The drawn points are gate and channel-end voltages between the rails with the body on its rail.
+       Our lookup is read at each point forward and reversed against the transistor, and is also held
+       to 2% of the device's own current above 1e-3 of the on-current.
+     - ``table_lookup``, ``table_lookup_relative``;
+       ``the_committed_playback_points_are_the_drawn_ones``
+     - yes
+   * - TB4
+     - minor
+     - The shift identity holds for a series gate source of either sense, so a wrapper of the wrong
+       sense passes it.
+     - A 60 mV shift must lower the on-current by 2% to 20% before a table is written.
+     - ``the_shift_direction_holds_a_drop_between_its_limits``; ``kilodaydrift tables``
+     - yes
+   * - TB5
+     - minor
+     - Successive Hermite passes are continuous in each axis, but a node slope drops to zero where two
+       secants change sign (about 5,000 stencils of Qs along vds in 445,000, at most 0.3% of Css), so a
+       derivative along an earlier axis can kink there. Id at vds = 0 steps by the junction leakage of
+       both ends between the forward and exchanged reading.
+     - Written down in the tables' design note; both are below what a stage delay can show.
+     - the tables' design note
+     - yes
+   * - TB6
+     - minor
+     - The header hashed the libs.ref model card of each flavour, which the sweep never reads; the
+       deck loads the combined library's continuous models, so an edit to those left the header
+       unchanged.
+     - The header hashes every file that the library's tt section loads, followed through each
+       ``.include`` and nested ``.lib``.
+     - ``every_file_that_a_library_section_loads_is_followed_and_hashed``
+     - yes
+   * - TB7
+     - minor
+     - The off transmission-gate and stack points fell between body nodes 0.5 V apart, where the
+       charge check already stood at 1.85% of Cgg against 2%.
+     - Body nodes at both supply rails (1.8 V and 1.3 V).
+     - ``table_charge``
+     - yes

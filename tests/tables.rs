@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 
 use kilodaydrift::tables::check::{self, compare, differenced, read_rows, shift_direction, shift_identity, small_signal_matrix, terminal_matrix, worst, Compared, ENTRIES};
 use kilodaydrift::tables::playback::{self, draw_points, load_points, table3d_text};
-use kilodaydrift::tables::{axes, flavour, sweep, Bias, Quantity, Table, FLAVOURS};
+use kilodaydrift::tables::{axes, flavour, sweep, Bias, Curve, Parts, Quantity, Table, FLAVOURS};
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -43,7 +43,7 @@ const Z: [f64; 3] = [1.0, 1.5, 4.0];
 
 fn table_of(axes: [Vec<f64>; 4], value: impl Fn([usize; 4]) -> f64) -> Table {
     let points: usize = axes.iter().map(Vec::len).product();
-    let mut table = Table { flavour: flavour("nfet_01v8").unwrap(), temp: 85.0, models: "models.spice".into(), models_sha256: "0".into(), provenance: "test".into(), axes, values: vec![0.0; points * 5] };
+    let mut table = Table { flavour: flavour("nfet_01v8").unwrap(), temp: 85.0, models: "models.spice".into(), models_sha256: "0".into(), provenance: "test".into(), axes, values: vec![0.0; points * 5], parts: Parts::none() };
     for (offset, quantity) in Quantity::ALL.iter().enumerate() {
         for l in 0..table.axes[3].len() {
             for k in 0..table.axes[2].len() {
@@ -166,8 +166,63 @@ fn a_reversed_drain_is_read_with_drain_and_source_exchanged() {
 }
 
 // TABLE FILES
+// OVERLAP AND JUNCTION PARTS
+fn linear_curve(capacitance: f64, slope: f64) -> Curve {
+    let volts: Vec<f64> = (-5000..=5000).map(|step| step as f64 * 0.001).collect();
+    let values: Vec<f64> = volts.iter().map(|volt| capacitance + slope * volt).collect();
+    Curve::integrate(&volts, &values, "test").unwrap()
+}
+
+fn parted_table(name: &str) -> Table {
+    let nodes = [vec![-2.0, 0.0, 2.0], vec![-2.0, 0.0, 2.0], vec![-2.0, 0.0, 2.0], vec![0.0, 0.1]];
+    let mut table = table_of(nodes, |_| 0.0);
+    table.flavour = flavour(name).unwrap();
+    // overlap 0.16 fF rising 0.01 fF/V, cgbo 0.001 fF, junctions 0.3 and 0.4 fF falling 0.02 fF/V
+    table.parts = Parts { gate_drain: linear_curve(0.16e-15, 0.01e-15), gate_source: linear_curve(0.16e-15, 0.01e-15), cgbo: 0.001e-15, body_drain: linear_curve(0.3e-15, -0.02e-15), body_source: linear_curve(0.4e-15, -0.02e-15) };
+    table
+}
+
+#[test]
+fn the_parts_are_added_at_the_inner_gate_as_worked_by_hand() {
+    // nfet at vgs 1.2, vds 0.8, vbs -0.4, dvt 0.05: inner gate 1.15 V, vgd 0.35 V, vgb 1.55 V, vbd -1.2 V
+    let table = parted_table("nfet_01v8");
+    let bias = Bias { vgs: 1.2, vds: 0.8, vbs: -0.4, dvt: 0.05 };
+    let q = |c: f64, k: f64, v: f64| c * v + 0.5 * k * v * v;
+    let (gd, gs, gb) = (q(0.16e-15, 0.01e-15, 0.35), q(0.16e-15, 0.01e-15, 1.15), 0.001e-15 * 1.55);
+    let (bd, bs) = (q(0.3e-15, -0.02e-15, -1.2), q(0.4e-15, -0.02e-15, -0.4));
+    let read = |quantity| table.lookup(quantity, &bias).unwrap();
+    for (quantity, expected) in [(Quantity::Qg, gd + gs + gb), (Quantity::Qd, -gd - bd), (Quantity::Qs, -gs - bs), (Quantity::Qb, -gb + bd + bs)] {
+        let value = read(quantity).value;
+        assert!((value - expected).abs() < 1e-9 * expected.abs(), "{}: {value:e} against {expected:e}", quantity.name());
+    }
+
+    // Cgd = 0.16 + 0.01 * 0.35 fF, so dQg/dvds = -0.1635 fF and dQd/dvds = 0.1635 fF + Cbd(-1.2 V)
+    let c_gd = 0.16e-15 + 0.01e-15 * 0.35;
+    let c_bd = 0.3e-15 - 0.02e-15 * -1.2;
+    assert!((read(Quantity::Qg).gradient[1] - -c_gd).abs() < 1e-27);
+    assert!((read(Quantity::Qd).gradient[1] - (c_gd + c_bd)).abs() < 1e-27);
+    // a shift lowers an nfet's inner gate: dQg/ddvt = -(Cgd + Cgs + cgbo)
+    let c_gs = 0.16e-15 + 0.01e-15 * 1.15;
+    assert!((read(Quantity::Qg).gradient[3] - -(c_gd + c_gs + 0.001e-15)).abs() < 1e-27);
+    assert_eq!(read(Quantity::Id).value, 0.0);
+}
+
+#[test]
+fn a_pfet_shift_raises_the_inner_gate() {
+    let table = parted_table("pfet_01v8_hvt");
+    let bias = Bias { vgs: -1.2, vds: -0.8, vbs: 0.4, dvt: 0.05 };
+    let c_gd = 0.16e-15 + 0.01e-15 * (-1.15 + 0.8);
+    let c_gs = 0.16e-15 + 0.01e-15 * -1.15;
+    let sample = table.lookup(Quantity::Qg, &bias).unwrap();
+    assert!((sample.gradient[3] - (c_gd + c_gs + 0.001e-15)).abs() < 1e-27, "{}", sample.gradient[3]);
+}
+
 #[test]
 fn a_written_table_reads_back_exactly() {
+    let table = parted_table("nfet_01v8");
+    let path = scratch("parted.kdt");
+    table.write(&path).unwrap();
+    assert_eq!(Table::load(&path).unwrap().parts, table.parts);
     let table = hand_table();
     let path = scratch("hand.kdt");
     table.write(&path).unwrap();
@@ -200,6 +255,12 @@ fn a_garbled_or_truncated_table_file_fails_with_its_name() {
     let problem = Table::from_bytes(&bad, "hot.kdt").unwrap_err().0;
     assert!(problem.contains("hot.kdt:") && problem.contains("'hot'"), "{problem}");
 
+    let text = String::from_utf8_lossy(&bytes[..header_end]).replace("curve body_drain 0.0 1.0 0", "curve body_drain 0.0 1.0 3");
+    let mut bad = text.into_bytes();
+    bad.extend_from_slice(&bytes[header_end..]);
+    let problem = Table::from_bytes(&bad, "curve.kdt").unwrap_err().0;
+    assert!(problem.contains("curve.kdt") && problem.contains("cut short"), "{problem}");
+
     let missing = Table::load(&scratch("none.kdt")).unwrap_err().0;
     assert!(missing.contains("none.kdt"), "{missing}");
 }
@@ -210,15 +271,16 @@ fn the_pfet_axes_are_the_nfet_axes_mirrored() {
     let pfet = axes(&flavour("pfet_01v8_hvt").unwrap());
     assert_eq!(nfet[0].len(), 193);
     assert_eq!((nfet[0][0], nfet[0][192]), (-2.4, 2.4));
-    assert_eq!(nfet[1].len(), 97);
+    assert_eq!(nfet[1].len(), 100);
+    assert_eq!(&nfet[1][..6], &[0.0, 0.00625, 0.0125, 0.01875, 0.025, 0.05]);
+    assert_eq!(nfet[1][99], 2.4);
     assert_eq!(nfet[2], vec![-2.4, -2.0, -1.8, -1.5, -1.3, -1.0, -0.6, -0.3, -0.15, 0.0, 0.15, 0.3]);
     assert_eq!(pfet[0], nfet[0]);
-    assert_eq!((pfet[1][0], pfet[1][96]), (-2.4, 0.0));
+    assert_eq!((pfet[1][0], pfet[1][95], pfet[1][99]), (-2.4, -0.025, 0.0));
     assert_eq!(pfet[2], vec![-0.3, -0.15, 0.0, 0.15, 0.3, 0.6, 1.0, 1.3, 1.5, 1.8, 2.0, 2.4]);
     assert_eq!(nfet[3], vec![0.0, 0.03, 0.06, 0.1, 0.15]);
-    for axis in &nfet[..2] {
-        assert!(axis.windows(2).all(|pair| ((pair[1] - pair[0]) - 0.025).abs() < 1e-9));
-    }
+    assert!(nfet[0].windows(2).all(|pair| ((pair[1] - pair[0]) - 0.025).abs() < 1e-9));
+    assert!(nfet[1][4..].windows(2).all(|pair| ((pair[1] - pair[0]) - 0.025).abs() < 1e-9));
 }
 
 #[test]
@@ -260,8 +322,9 @@ fn the_sweep_deck_steps_every_shift_and_body_bias_through_the_wrapper() {
     assert!(deck.contains("x1 d g 0 b kdd_pfet_01v8_hvt w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58 dvt={dvt}"), "{deck}");
     assert_eq!(deck.matches("alterparam dvt=").count(), 5);
     assert_eq!(deck.matches("\ndc vg -2.4 2.4 0.025 vd -2.4 0 0.025\n").count(), 60);
+    assert_eq!(deck.matches("\ndc vg -2.4 2.4 0.025 vd -0.01875 -0.00625 0.00625\n").count(), 60);
     assert!(deck.contains("alter vb dc=2.4\n") && deck.contains("alter vb dc=-0.3\n"));
-    assert!(deck.contains("dc vb -0.3 4.8 0.001") && deck.contains("dc vg -5 5 0.001"));
+    assert!(deck.contains("dc vb -0.4 4.8 0.001") && deck.contains("dc vg -5 5 0.001"));
 }
 
 // SHIFT IDENTITY

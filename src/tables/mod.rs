@@ -66,10 +66,13 @@ pub fn flavour(name: &str) -> Result<Flavour> {
 
 // AXES (nfet sense; a pfet's vds and vbs axes are mirrored)
 // A switching node overshoots its rail by up to about 0.2 V, so the axes reach 2.4 V and a forward
-// body bias of 0.3 V. The body nodes at 1.8 and 1.3 V are the two supply rails.
+// body bias of 0.3 V. The body nodes at 1.8 and 1.3 V are the two supply rails. BSIM4 turns its
+// frame round at vds = 0, where the intrinsic drain charge bends sharply, so the first vds step has
+// three more nodes and no node lies below zero.
 pub const STEP: f64 = 0.025;
 pub const VGS_SPAN: (f64, f64) = (-2.4, 2.4);
 pub const VDS_SPAN: (f64, f64) = (0.0, 2.4);
+pub const VDS_FINE: [f64; 3] = [0.00625, 0.0125, 0.01875];
 pub const VBS_NODES: [f64; 12] = [-2.4, -2.0, -1.8, -1.5, -1.3, -1.0, -0.6, -0.3, -0.15, 0.0, 0.15, 0.3];
 pub const DVT_NODES: [f64; 5] = [0.0, 0.030, 0.060, 0.100, 0.150];
 
@@ -112,15 +115,104 @@ pub fn axes(flavour: &Flavour) -> [Vec<f64>; 4] {
         mirrored.reverse();
         mirrored
     };
-    let vds = even(VDS_SPAN.0, VDS_SPAN.1, STEP);
+    let mut vds = even(VDS_SPAN.0, VDS_SPAN.1, STEP);
+    vds.extend(VDS_FINE);
+    vds.sort_by(f64::total_cmp);
     let vbs = VBS_NODES.to_vec();
     let (vds, vbs) = if flavour.pfet { (mirror(vds), mirror(vbs)) } else { (vds, vbs) };
     [even(VGS_SPAN.0, VGS_SPAN.1, STEP), vds, vbs, DVT_NODES.to_vec()]
 }
 
+/// A charge against one voltage from a fine sweep of its capacitance, read by cubic Hermite
+/// interpolation with the capacitance as the slope at each node, so that its derivative is the
+/// capacitance itself at the nodes and continuous between them. A curve with no nodes is zero.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Curve {
+    pub first: f64,
+    pub step: f64,
+    pub charge: Vec<f64>,
+    pub capacitance: Vec<f64>,
+}
+
+impl Curve {
+    pub fn zero() -> Curve {
+        Curve { first: 0.0, step: 1.0, charge: Vec::new(), capacitance: Vec::new() }
+    }
+
+    /// The running trapezoidal integral of `capacitance` over evenly spaced `volts`, zero at 0 V.
+    pub fn integrate(volts: &[f64], capacitance: &[f64], name: &str) -> Result<Curve> {
+        if volts.len() < 2 || volts.len() != capacitance.len() {
+            fail!("the fine sweep of {name} has {} points and {} values", volts.len(), capacitance.len());
+        }
+        let step = volts[1] - volts[0];
+        for (index, volt) in volts.iter().enumerate() {
+            let expected = volts[0] + index as f64 * step;
+            if !(step > 0.0) || (volt - expected).abs() > 1e-9 {
+                fail!("the fine sweep of {name} is at {volt} V at point {index}, where {expected} V was swept");
+            }
+        }
+        let mut charge = vec![0.0; volts.len()];
+        for index in 1..volts.len() {
+            charge[index] = charge[index - 1] + 0.5 * (capacitance[index] + capacitance[index - 1]) * step;
+        }
+        let Some(zero) = volts.iter().position(|volt| volt.abs() < 1e-9) else {
+            fail!("the fine sweep of {name} does not pass 0 V");
+        };
+        let offset = charge[zero];
+        charge.iter_mut().for_each(|value| *value -= offset);
+        Ok(Curve { first: volts[0], step, charge, capacitance: capacitance.to_vec() })
+    }
+
+    pub fn last(&self) -> f64 {
+        self.first + (self.charge.len().saturating_sub(1)) as f64 * self.step
+    }
+
+    /// Charge and capacitance at `volts`; past either end is an error.
+    pub fn at(&self, volts: f64) -> Option<(f64, f64)> {
+        if self.charge.is_empty() {
+            return Some((0.0, 0.0));
+        }
+        let position = (volts - self.first) / self.step;
+        let count = self.charge.len();
+        if !(position >= -1e-9 && position <= (count - 1) as f64 + 1e-9) {
+            return None;
+        }
+        let index = (position.floor().max(0.0) as usize).min(count - 2);
+        let t = (position - index as f64).clamp(0.0, 1.0);
+        let h = self.step;
+        let (y0, y1, m0, m1) = (self.charge[index], self.charge[index + 1], self.capacitance[index], self.capacitance[index + 1]);
+        let (t2, t3) = (t * t, t * t * t);
+        let value = (2.0 * t3 - 3.0 * t2 + 1.0) * y0 + (t3 - 2.0 * t2 + t) * h * m0 + (-2.0 * t3 + 3.0 * t2) * y1 + (t3 - t2) * h * m1;
+        let slope = ((6.0 * t2 - 6.0 * t) * y0 + (-6.0 * t2 + 6.0 * t) * y1) / h + (3.0 * t2 - 4.0 * t + 1.0) * m0 + (3.0 * t2 - 2.0 * t) * m1;
+        Some((value, slope))
+    }
+}
+
+/// The charges that BSIM4's own charges leave out, each a function of one voltage: gate overlap to
+/// drain and source, gate to body (cgbo times vgb), and the two junctions.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Parts {
+    pub gate_drain: Curve,
+    pub gate_source: Curve,
+    pub cgbo: f64,
+    pub body_drain: Curve,
+    pub body_source: Curve,
+}
+
+impl Parts {
+    pub fn none() -> Parts {
+        Parts { gate_drain: Curve::zero(), gate_source: Curve::zero(), cgbo: 0.0, body_drain: Curve::zero(), body_source: Curve::zero() }
+    }
+
+    fn curves(&self) -> [(&'static str, &Curve); 4] {
+        [("gate_drain", &self.gate_drain), ("gate_source", &self.gate_source), ("body_drain", &self.body_drain), ("body_source", &self.body_source)]
+    }
+}
+
 /// A device's current and charges over its bias grid, at one temperature. Biases are physical: a
-/// pfet's table has vds from -2 to 0 V and vbs from 0 to 2 V. Id flows into the drain, and each
-/// charge is the one on its terminal, intrinsic, overlap and junction parts together.
+/// pfet's table has vds from -2.4 to 0 V. Id flows into the drain. The grid holds BSIM4's intrinsic
+/// charges, and a lookup adds the overlap and junction parts from their curves, so that each charge
+/// is the one on its terminal.
 #[derive(Clone, Debug)]
 pub struct Table {
     pub flavour: Flavour,
@@ -130,6 +222,7 @@ pub struct Table {
     pub provenance: String,
     pub axes: [Vec<f64>; 4],
     pub values: Vec<f64>,
+    pub parts: Parts,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -187,6 +280,42 @@ impl Table {
     /// A quantity at a bias inside the table, with its gradient. Outside any axis it is an error
     /// naming the device, the bias and the axis.
     pub fn lookup(&self, quantity: Quantity, bias: &Bias) -> Result<Sample> {
+        let grid = self.grid(quantity, bias)?;
+        if quantity == Quantity::Id {
+            return Ok(grid);
+        }
+
+        // each part at its own voltage, the gate taken inside the wrapper's shift source
+        let sign = self.flavour.sign();
+        let inner_gate = bias.vgs - sign * bias.dvt;
+        let read = |name: &str, curve: &Curve, volts: f64| -> Result<(f64, f64)> {
+            curve.at(volts).ok_or_else(|| crate::error(format!("{}: the {name} curve ends at {} and {} V, and {volts:.4} V is wanted at {bias}", self.describe(), curve.first, curve.last())))
+        };
+        let (gate_drain, c_gate_drain) = read("gate-drain overlap", &self.parts.gate_drain, inner_gate - bias.vds)?;
+        let (gate_source, c_gate_source) = read("gate-source overlap", &self.parts.gate_source, inner_gate)?;
+        let (body_drain, c_body_drain) = read("drain junction", &self.parts.body_drain, bias.vbs - bias.vds)?;
+        let (body_source, c_body_source) = read("source junction", &self.parts.body_source, bias.vbs)?;
+        let gate_body = self.parts.cgbo * (inner_gate - bias.vbs);
+
+        // gradients along vgs, vds, vbs and dvt
+        let of_gate_drain = [c_gate_drain, -c_gate_drain, 0.0, -sign * c_gate_drain];
+        let of_gate_source = [c_gate_source, 0.0, 0.0, -sign * c_gate_source];
+        let of_gate_body = [self.parts.cgbo, 0.0, -self.parts.cgbo, -sign * self.parts.cgbo];
+        let of_body_drain = [0.0, -c_body_drain, c_body_drain, 0.0];
+        let of_body_source = [0.0, 0.0, c_body_source, 0.0];
+        let (value, weights): (f64, [f64; 5]) = match quantity {
+            Quantity::Qg => (gate_drain + gate_source + gate_body, [1.0, 1.0, 1.0, 0.0, 0.0]),
+            Quantity::Qd => (-gate_drain - body_drain, [-1.0, 0.0, 0.0, -1.0, 0.0]),
+            Quantity::Qs => (-gate_source - body_source, [0.0, -1.0, 0.0, 0.0, -1.0]),
+            _ => (-gate_body + body_drain + body_source, [0.0, 0.0, -1.0, 1.0, 1.0]),
+        };
+        let parts = [of_gate_drain, of_gate_source, of_gate_body, of_body_drain, of_body_source];
+        let gradient = std::array::from_fn(|axis| grid.gradient[axis] + (0..5).map(|part| weights[part] * parts[part][axis]).sum::<f64>());
+        Ok(Sample { value: grid.value + value, gradient })
+    }
+
+    /// A quantity of the grid alone: Id, or BSIM4's intrinsic charge.
+    pub fn grid(&self, quantity: Quantity, bias: &Bias) -> Result<Sample> {
         let coordinates = [bias.vgs, bias.vds, bias.vbs, bias.dvt];
         let mut intervals = [0usize; 4];
         for axis in 0..4 {
@@ -266,14 +395,21 @@ impl Table {
 
     pub fn to_bytes(&self) -> Vec<u8> {
         let mut data = Vec::with_capacity(self.values.len() * 8);
-        for value in &self.values {
-            data.extend_from_slice(&value.to_le_bytes());
+        let mut push = |values: &[f64]| values.iter().for_each(|value| data.extend_from_slice(&value.to_le_bytes()));
+        push(&self.values);
+        for (_, curve) in self.parts.curves() {
+            push(&curve.charge);
+            push(&curve.capacitance);
         }
         let mut header = format!("{MAGIC}\nflavour {}\ngeometry {}\ntemp {}\nmodels {}\nmodels_sha256 {}\nprovenance {}\n", self.flavour.name, self.flavour.geometry(), self.temp, self.models, self.models_sha256, self.provenance);
         for (name, nodes) in AXIS_NAMES.iter().zip(&self.axes) {
             header += &format!("axis {name} {}\n", nodes.iter().map(|value| format!("{value:?}")).collect::<Vec<_>>().join(" "));
         }
         header += &format!("quantities {}\n", Quantity::ALL.map(Quantity::name).join(" "));
+        for (name, curve) in self.parts.curves() {
+            header += &format!("curve {name} {:?} {:?} {}\n", curve.first, curve.step, curve.charge.len());
+        }
+        header += &format!("cgbo {:?}\n", self.parts.cgbo);
         header += &format!("values {}\ndata_sha256 {:x}\nend\n", self.values.len(), Sha256::digest(&data));
         let mut bytes = header.into_bytes();
         bytes.extend(data);
@@ -310,7 +446,7 @@ impl Table {
             let Some((mut key, mut rest)) = line.split_once(' ') else {
                 fail!("{name}:{}: '{line}' is not a key and a value", number + 1);
             };
-            if key == "axis" {
+            if key == "axis" || key == "curve" {
                 let Some(axis_end) = rest.find(' ') else {
                     fail!("{name}:{}: '{line}' names an axis and gives no nodes", number + 1);
                 };
@@ -354,17 +490,36 @@ impl Table {
         if count != expected {
             fail!("{name}: 'values {count}' does not match the axes, which give {expected}");
         }
-        if data.len() != count * 8 {
-            fail!("{name}: {} bytes of data where {} values need {}; the file is cut short or has more appended", data.len(), count, count * 8);
+        let mut curve_shapes = Vec::new();
+        for curve_name in ["gate_drain", "gate_source", "body_drain", "body_source"] {
+            let (line, text) = field(&format!("curve {curve_name}"))?;
+            let words: Vec<&str> = text.split_whitespace().collect();
+            let numbers: Vec<f64> = words.iter().filter_map(|word| word.parse::<f64>().ok()).filter(|value| value.is_finite()).collect();
+            if words.len() != 3 || numbers.len() != 3 || numbers[2].fract() != 0.0 || numbers[2] < 0.0 || numbers[2] == 1.0 || !(numbers[1] > 0.0) {
+                fail!("{name}:{line}: curve {curve_name} '{text}' is not a first volt, a positive step and a count other than 1");
+            }
+            curve_shapes.push((numbers[0], numbers[1], numbers[2] as usize));
+        }
+        let curve_values: usize = curve_shapes.iter().map(|(_, _, points)| 2 * points).sum();
+        if data.len() != (count + curve_values) * 8 {
+            fail!("{name}: {} bytes of data where {} values need {}; the file is cut short or has more appended", data.len(), count + curve_values, (count + curve_values) * 8);
         }
         let digest = format!("{:x}", Sha256::digest(data));
         if field("data_sha256")?.1 != digest {
             fail!("{name}: the data's sha256 is {digest}, not the header's {}; the file is garbled", field("data_sha256")?.1);
         }
-        let values: Vec<f64> = data.chunks_exact(8).map(|chunk| f64::from_le_bytes(chunk.try_into().unwrap())).collect();
+        let mut values: Vec<f64> = data.chunks_exact(8).map(|chunk| f64::from_le_bytes(chunk.try_into().unwrap())).collect();
         if let Some(position) = values.iter().position(|value| !value.is_finite()) {
             fail!("{name}: value {position} is not finite");
         }
+        let mut tail = values.split_off(count).into_iter();
+        let mut curves = curve_shapes.iter().map(|(first, step, points)| {
+            let charge: Vec<f64> = tail.by_ref().take(*points).collect();
+            let capacitance: Vec<f64> = tail.by_ref().take(*points).collect();
+            Curve { first: *first, step: *step, charge, capacitance }
+        });
+        let (gate_drain, gate_source, body_drain, body_source) = (curves.next().unwrap(), curves.next().unwrap(), curves.next().unwrap(), curves.next().unwrap());
+        let parts = Parts { gate_drain, gate_source, cgbo: number("cgbo")?, body_drain, body_source };
         Ok(Table {
             flavour,
             temp: number("temp")?,
@@ -373,6 +528,7 @@ impl Table {
             provenance: field("provenance")?.1.clone(),
             axes,
             values,
+            parts,
         })
     }
 }

@@ -3,7 +3,7 @@ use std::time::Instant;
 
 use sha2::{Digest, Sha256};
 
-use super::{axes, Flavour, Quantity, Table};
+use super::{axes, Curve, Flavour, Parts, Quantity, Table};
 use crate::spice::raw::Raw;
 use crate::{fail, mission::Mission, spice, Result};
 
@@ -11,9 +11,9 @@ pub const TEMPLATES: &str = "templates/devices.sp";
 pub const FOLDER: &str = "build/tables";
 
 /// The fine sweeps that give overlap and junction charge by integration, in volts.
-const FINE_STEP: f64 = 0.001;
+pub const FINE_STEP: f64 = 0.001;
 const GATE_SPAN: (f64, f64) = (-5.0, 5.0);
-const JUNCTION_SPAN: (f64, f64) = (-4.8, 0.3);
+const JUNCTION_SPAN: (f64, f64) = (-4.8, 0.4);
 
 /// Every temperature at which a mode of a loaded mission runs, ascending and without repeats.
 pub fn temperatures(root: &Path) -> Result<Vec<f64>> {
@@ -121,6 +121,9 @@ pub fn deck(root: &Path, flavour: &Flavour, temp: f64) -> Result<String> {
     let header = spice::header("tt", 1.8, temp)?;
     let device = instance(flavour);
     let [vgs, vds, vbs, dvt] = axes(flavour);
+    let is_fine = |volts: &f64| super::VDS_FINE.iter().any(|fine| (volts.abs() - fine).abs() < 1e-9);
+    let coarse: Vec<f64> = vds.iter().copied().filter(|volts| !is_fine(volts)).collect();
+    let fine: Vec<f64> = vds.iter().copied().filter(is_fine).collect();
     let junction = if flavour.pfet { (-JUNCTION_SPAN.1, -JUNCTION_SPAN.0) } else { JUNCTION_SPAN };
     let mut text = format!("* device table sweep of {} at {temp} C\n{header}", flavour.name);
     text += &format!(".include \"{}\"\n.param dvt=0\n", root.join(TEMPLATES).display());
@@ -137,60 +140,17 @@ pub fn deck(root: &Path, flavour: &Flavour, temp: f64) -> Result<String> {
         text += &format!("save v(d) v(g) i(vd) {device}[qg] {device}[qd] {device}[qs] {device}[qb]\n");
         for (body_index, body) in vbs.iter().enumerate() {
             text += &format!("alter vb dc={body}\n");
-            text += &format!("dc vg {} vd {}\nwrite grid_{shift_index}_{body_index}.raw\n", nodes_text(&vgs), nodes_text(&vds));
+            text += &format!("dc vg {} vd {}\nwrite grid_{shift_index}_{body_index}.raw\n", nodes_text(&vgs), nodes_text(&coarse));
+            text += &format!("dc vg {} vd {}\nwrite fine_{shift_index}_{body_index}.raw\n", nodes_text(&vgs), nodes_text(&fine));
         }
     }
     text += ".endc\n.end\n";
     Ok(text)
 }
 
-/// The running integral of a capacitance over a fine sweep, from 0 V, read at whole millivolts.
-struct Integral {
-    first_mv: i64,
-    charge: Vec<f64>,
-}
-
-impl Integral {
-    fn new(volts: &[f64], capacitance: &[f64], name: &str) -> Result<Integral> {
-        if volts.len() < 2 || volts.len() != capacitance.len() {
-            fail!("the fine sweep of {name} has {} points and {} values", volts.len(), capacitance.len());
-        }
-        for (index, volt) in volts.iter().enumerate() {
-            let expected = volts[0] + index as f64 * FINE_STEP;
-            if (volt - expected).abs() > 1e-9 {
-                fail!("the fine sweep of {name} is at {volt} V at point {index}, where {expected} V was swept");
-            }
-        }
-        let first_mv = (volts[0] * 1e3).round() as i64;
-        let mut charge = vec![0.0; volts.len()];
-        for index in 1..volts.len() {
-            charge[index] = charge[index - 1] + 0.5 * (capacitance[index] + capacitance[index - 1]) * FINE_STEP;
-        }
-        let Some(zero) = volts.iter().position(|volt| volt.abs() < 1e-9) else {
-            fail!("the fine sweep of {name} does not pass 0 V");
-        };
-        let offset = charge[zero];
-        charge.iter_mut().for_each(|value| *value -= offset);
-        Ok(Integral { first_mv, charge })
-    }
-
-    fn at(&self, volts: f64, name: &str) -> Result<f64> {
-        let millivolts = (volts * 1e3).round();
-        if (volts * 1e3 - millivolts).abs() > 1e-6 {
-            fail!("{name} is wanted at {volts} V, which is not a whole millivolt of its fine sweep");
-        }
-        let index = millivolts as i64 - self.first_mv;
-        match usize::try_from(index).ok().and_then(|index| self.charge.get(index)) {
-            Some(charge) => Ok(*charge),
-            None => fail!("{name} is wanted at {volts} V, past its fine sweep"),
-        }
-    }
-}
-
 pub struct Swept {
     pub table: Table,
     pub seconds: f64,
-    pub folder: PathBuf,
 }
 
 /// Sweeps one flavour at one temperature in batch ngspice in `folder`, and builds its table. A
@@ -207,7 +167,7 @@ pub fn sweep(root: &Path, flavour: &Flavour, temp: f64, folder: &Path, provenanc
             let _ = std::fs::remove_file(entry.path());
         }
     }
-    Ok(Swept { table, seconds, folder: folder.to_path_buf() })
+    Ok(Swept { table, seconds })
 }
 
 fn assemble(flavour: &Flavour, temp: f64, folder: &Path, provenance: &str) -> Result<Table> {
@@ -219,8 +179,8 @@ fn assemble(flavour: &Flavour, temp: f64, folder: &Path, provenance: &str) -> Re
     // overlap and junction charge
     let gate = Raw::load(&folder.join("gate.raw"))?;
     let gate_volts = gate.column("v(g)")?;
-    let drain_overlap = Integral::new(&gate_volts, &gate.column(&format!("{device}[cgdo]"))?, "cgdo")?;
-    let source_overlap = Integral::new(&gate_volts, &gate.column(&format!("{device}[cgso]"))?, "cgso")?;
+    let gate_drain = Curve::integrate(&gate_volts, &gate.column(&format!("{device}[cgdo]"))?, "cgdo")?;
+    let gate_source = Curve::integrate(&gate_volts, &gate.column(&format!("{device}[cgso]"))?, "cgso")?;
     let body_overlap = gate.column(&format!("{device}[cgbo]"))?;
     let cgbo = body_overlap[0];
     if body_overlap.iter().any(|value| (value - cgbo).abs() > 1e-6 * cgbo.abs().max(1e-21)) {
@@ -228,58 +188,61 @@ fn assemble(flavour: &Flavour, temp: f64, folder: &Path, provenance: &str) -> Re
     }
     let junction = Raw::load(&folder.join("junction.raw"))?;
     let body_volts = junction.column("v(b)")?;
-    let drain_junction = Integral::new(&body_volts, &junction.column(&format!("{device}[capbd]"))?, "capbd")?;
-    let source_junction = Integral::new(&body_volts, &junction.column(&format!("{device}[capbs]"))?, "capbs")?;
+    let body_drain = Curve::integrate(&body_volts, &junction.column(&format!("{device}[capbd]"))?, "capbd")?;
+    let body_source = Curve::integrate(&body_volts, &junction.column(&format!("{device}[capbs]"))?, "capbs")?;
+
+    // a reversed device is read with drain and source exchanged, which holds for a symmetric one only
+    for (drain, source, name) in [(&gate_drain, &gate_source, "overlap"), (&body_drain, &body_source, "junction")] {
+        let largest = drain.capacitance.iter().fold(0.0_f64, |held, value| held.max(value.abs()));
+        if drain.capacitance.iter().zip(&source.capacitance).any(|(one, other)| (one - other).abs() > 1e-6 * largest) {
+            fail!("the drain and source {name} capacitances differ, so the device is not symmetric and drain and source may not be exchanged");
+        }
+    }
+    let parts = Parts { gate_drain, gate_source, cgbo, body_drain, body_source };
 
     let points = vgs.len() * vds.len() * vbs.len() * dvt.len();
     let library = spice::model_library()?;
     let files = loaded_files(&library, "tt")?;
     let models = format!("{} section tt, {} files", library.display(), files.len());
-    let mut table = Table { flavour: *flavour, temp, models, models_sha256: models_digest(&files)?, provenance: provenance.to_string(), axes: axes.clone(), values: vec![0.0; points * Quantity::ALL.len()] };
-    for (shift_index, shift) in dvt.iter().enumerate() {
-        for (body_index, body) in vbs.iter().enumerate() {
-            let name = format!("grid_{shift_index}_{body_index}.raw");
-            let raw = Raw::load(&folder.join(&name))?;
-            if raw.points != vgs.len() * vds.len() {
-                fail!("{name} holds {} points where the grid has {}", raw.points, vgs.len() * vds.len());
-            }
-            let gates = raw.column("v(g)")?;
-            let drains = raw.column("v(d)")?;
-            let current = raw.column("i(vd)")?;
-            let intrinsic: Vec<Vec<f64>> = ["qg", "qd", "qs", "qb"].iter().map(|charge| raw.column(&format!("{device}[{charge}]"))).collect::<Result<_>>()?;
-            for drain_index in 0..vds.len() {
-                for gate_index in 0..vgs.len() {
-                    let point = drain_index * vgs.len() + gate_index;
-                    let (vg, vd) = (vgs[gate_index], vds[drain_index]);
-                    if (gates[point] - vg).abs() > 1e-9 || (drains[point] - vd).abs() > 1e-9 {
-                        fail!("{name} point {point} is at vg {} V and vd {} V, where the grid has {vg} and {vd}", gates[point], drains[point]);
+    let mut table = Table { flavour: *flavour, temp, models, models_sha256: models_digest(&files)?, provenance: provenance.to_string(), axes: axes.clone(), values: vec![0.0; points * Quantity::ALL.len()], parts };
+    let mut filled = vec![false; points];
+    for shift_index in 0..dvt.len() {
+        for body_index in 0..vbs.len() {
+            for name in [format!("grid_{shift_index}_{body_index}.raw"), format!("fine_{shift_index}_{body_index}.raw")] {
+                let raw = Raw::load(&folder.join(&name))?;
+                if raw.points % vgs.len() != 0 {
+                    fail!("{name} holds {} points, not a whole number of vgs sweeps of {}", raw.points, vgs.len());
+                }
+                let gates = raw.column("v(g)")?;
+                let drains = raw.column("v(d)")?;
+                let current = raw.column("i(vd)")?;
+                let intrinsic: Vec<Vec<f64>> = ["qg", "qd", "qs", "qb"].iter().map(|charge| raw.column(&format!("{device}[{charge}]"))).collect::<Result<_>>()?;
+                for point in 0..raw.points {
+                    let gate_index = point % vgs.len();
+                    let (vg, vd) = (gates[point], drains[point]);
+                    let Some(drain_index) = vds.iter().position(|node| (node - vd).abs() < 1e-9) else {
+                        fail!("{name} point {point} is at vd {vd} V, which is not a node of the vds axis");
+                    };
+                    if (vg - vgs[gate_index]).abs() > 1e-9 {
+                        fail!("{name} point {point} is at vg {vg} V, where the grid has {}", vgs[gate_index]);
                     }
 
-                    // the gate inside the wrapper sits dvt below the driven gate of an nfet, above a pfet's
-                    let inner_gate = vg - sign * shift;
-                    let gate_drain = drain_overlap.at(inner_gate - vd, "the drain overlap charge")?;
-                    let gate_source = source_overlap.at(inner_gate, "the source overlap charge")?;
-                    let gate_body = cgbo * (inner_gate - body);
-                    let body_drain = drain_junction.at(body - vd, "the drain junction charge")?;
-                    let body_source = source_junction.at(*body, "the source junction charge")?;
                     // BSIM4 gives a pfet's intrinsic charges in the nfet's sense
-                    let terminal = [
-                        -current[point],
-                        sign * intrinsic[0][point] + gate_drain + gate_source + gate_body,
-                        sign * intrinsic[1][point] - gate_drain - body_drain,
-                        sign * intrinsic[2][point] - gate_source - body_source,
-                        sign * intrinsic[3][point] - gate_body + body_drain + body_source,
-                    ];
-                    for (quantity, value) in Quantity::ALL.iter().zip(terminal) {
+                    let grid = [-current[point], sign * intrinsic[0][point], sign * intrinsic[1][point], sign * intrinsic[2][point], sign * intrinsic[3][point]];
+                    for (quantity, value) in Quantity::ALL.iter().zip(grid) {
                         if !value.is_finite() {
                             fail!("{name}: {} is {value} at vgs {vg}, vds {vd}", quantity.name());
                         }
                         let index = table.index(*quantity, [gate_index, drain_index, body_index, shift_index]);
                         table.values[index] = value;
                     }
+                    filled[table.index(Quantity::Id, [gate_index, drain_index, body_index, shift_index])] = true;
                 }
             }
         }
+    }
+    if let Some(missing) = filled.iter().position(|done| !done) {
+        fail!("grid point {missing} of {points} was not swept");
     }
     Ok(table)
 }
@@ -322,4 +285,33 @@ pub fn build(root: &Path, flavours: &[Flavour], provenance: &str, workers: usize
         fail!("{} of {} sweeps failed:\n{}", problems.len(), jobs.len(), problems.join("\n"));
     }
     Ok(built)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_curve_integrates_from_zero_and_reads_its_capacitance_as_the_slope() {
+        // C = 1 fF + 0.5 fF/V * v from -0.003 V to 0.004 V: Q(v) = 1e-15 v + 0.25e-15 v^2
+        let volts: Vec<f64> = (-3..=4).map(|step| step as f64 * FINE_STEP).collect();
+        let capacitance: Vec<f64> = volts.iter().map(|volt| 1e-15 + 0.5e-15 * volt).collect();
+        let curve = Curve::integrate(&volts, &capacitance, "test").unwrap();
+        assert_eq!(curve.at(0.0).unwrap(), (0.0, 1e-15));
+        for volt in [-0.003, 0.0015, 0.004] {
+            let (charge, slope) = curve.at(volt).unwrap();
+            assert!((charge - (1e-15 * volt + 0.25e-15 * volt * volt)).abs() < 1e-24, "{volt}");
+            assert!((slope - (1e-15 + 0.5e-15 * volt)).abs() < 1e-24, "{volt}");
+        }
+        assert!(curve.at(0.0041).is_none());
+        assert!(curve.at(-0.0031).is_none());
+        assert_eq!(Curve::zero().at(7.0), Some((0.0, 0.0)));
+    }
+
+    #[test]
+    fn a_fine_sweep_off_its_step_or_without_zero_is_refused() {
+        assert!(Curve::integrate(&[0.0, 0.001, 0.0025], &[1.0, 1.0, 1.0], "gate").unwrap_err().0.contains("point 2"));
+        assert!(Curve::integrate(&[0.001, 0.002], &[1.0, 1.0], "body").unwrap_err().0.contains("does not pass 0 V"));
+        assert!(Curve::integrate(&[0.0, 0.001], &[1.0], "body").is_err());
+    }
 }

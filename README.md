@@ -43,7 +43,7 @@ release is cut while it holds a row.
 | domain | each cell declares `max_transition`, `min_capacitance` and `max_capacitance` per mode, chosen from the measured grid so that every fresh delay stays clear of zero and every output transition at `max_capacitance` stays on the slew axis |
 | characterisation | one ngspice process per cell and mode in pipe mode, entering corners and points with `alter`; a step rule that the time-step probe holds to 0.1 ps |
 | checks | the characteriser's grid-centre check with axis refinement; signoff's checks on every library that has a netlist (`signoff/ci.toml`); at fixed unseen points inside the domain of each mode (`tests/cases/unseen/`), the `shift_unseen` row on each aged library and the `static_unseen` row on the slowest-of and fastest-of libraries (`signoff/ci_static.toml`); the `golden` row, which holds the engine, the gate-source wrapper and the characterisation testbench to reference decks of kit devices with literal gate sources (`tests/cases/golden/`, `doc/golden.md`) |
-| device tables | Id, Qg, Qd, Qs and Qb of all five flavours over Vgs, Vds, Vbs and the shift, swept in batch ngspice through the gate-source wrapper, with monotone cubic lookup and its gradient (`doc/tables.md`); the `table_charge` row holds their charge derivatives to the instance's own charges, and the `table_playback` and `table_lookup` rows hold an XSPICE `table3D` source built from them, and our own lookup, to the transistor at 200 fixed points per mode |
+| device tables | Id, Qg, Qd, Qs and Qb of all five flavours over Vgs, Vds, Vbs and the shift, swept in batch ngspice through the gate-source wrapper, with monotone cubic lookup and its gradient (`doc/tables.md`); the `table_charge` row holds the tables' charge derivatives to the instance's own charges, and the `table_playback`, `table_lookup` and `table_lookup_relative` rows hold an XSPICE `table3D` source built from them, and our own lookup, to the transistor at 200 fixed points per mode; their distance from ngspice's small-signal capacitances stands in `signoff/pending` |
 | planted faults | `sign_flipped`, `recovery_dropped`, `duty_swapped`, `ea_mev`, `held_rule_swapped`, `held_all_aged`, `history_dropped` and `end_of_mission`, each a patch in `tests/faults/` that the `golden` row must catch on a delay, and `clock_restarted`, which the `golden_dvt` row catches on a shift |
 
 A static mode holds each input at one level, so it is characterised once per held input state. The
