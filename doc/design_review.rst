@@ -768,9 +768,11 @@ to TB7 were partly reasoned out. The fixes below were then measured again in the
        table, 7.3% of Cdd, and 10.4% of Cdd on pfet_01v8_hvt. Reference (b) inherits the table's
        value, and BSIM4's reported cdg matches neither.
      - The charge check also compares the tables with the small-signal matrix from an AC run with each
-       terminal driven in turn. The tables still follow the reported charges, because the cause inside
-       the model is not found; the figure stands in ``signoff/pending``, and ``table_charge`` holds
-       the construction only.
+       terminal driven in turn. The cause was then found: about 125 ohms of diffusion resistance at
+       each end sits on internal nodes, and the displacement current through it moves the channel
+       current by gm R times itself, which no quasi-static table at the terminals can carry. The
+       figure stands in ``signoff/pending``, ``table_charge`` holds the construction only, and the
+       solver weighs tables of the device inside its resistances.
      - the tables bench (``small_signal_pct``); ``kdd:part:charge_small_signal``
      - open
    * - TB3

@@ -125,13 +125,20 @@ term near zero is judged on the scale of the node it loads. Two references are m
 The two references disagree in the drain and source rows. On nfet_01v8 at Vgs = Vds = 1.8 V and
 Vbs = -0.3 V, the small-signal Cdg is -0.3587 fF, the difference of BSIM4's reported drain charge
 less the overlap gives -0.3289 fF, and BSIM4's reported `cdg` less the overlap gives -0.3359 fF. The
-gate row agrees to five digits. One clue was measured: in a transient that ramps the gate through
-1.8 V at 2e8 V/s, the instance's own drain current `id` read at 1.8 V differs between the rising and
-the falling ramp by 6.2 nA, so part of the drain's small-signal capacitance sits in the current that
-the instance reports and not in its charge. We have not found the term in the model, so the tables
-stand 7% to 10% of Cdd from the small-signal matrix in strong inversion, and `signoff/pending`
-carries that figure. The solver's stage check against ngspice will show what it does to a delay, and
-a table of the small-signal matrix itself is the fix to weigh there.
+gate row agrees to five digits. The cause is the series resistance of the kit's devices. Each carries
+the sheet resistance of its diffusion (`rsh` = 89.1 nf / w + 443.5, 580 ohms a square at 0.65 um)
+times `nrs` and `nrd` (0.215 squares) on internal nodes, about 125 ohms at each end. At that bias
+the instance's own vgs is 1.7674 V, so the source node inside sits 32.6 mV above the terminal at
+260 uA, which is 125 ohms. In a transient the gate's displacement current passes through that
+resistance, moves the inner source and so moves the channel current by gm R (0.037 here) times
+itself. The AC run and a slow ramp both carry that term, which is why the instance's channel current
+read at 1.8 V differed by 6.2 nA between a rising and a falling gate ramp at 2e8 V/s, scaling with
+the rate. Worked out with the source resistance alone, (gm + gmbs + gds) Rs Csg gives 0.018 fF of the
+0.030 fF difference in Cdg, and the rest is not yet accounted for. A table of charges at the
+terminals is quasi-static and cannot carry such a term, so the tables stand 7% to 15% of Cdd from the
+small-signal matrix in strong inversion, and `signoff/pending` holds that figure. In a switching stage the term is gm R times a displacement current, small beside the
+channel current. The solver's stage check against ngspice will measure it, and tables of the device
+inside its resistances, with the resistances as nodes of the solver's own, are the fix to weigh there.
 
 The playback builds an XSPICE `table3D` source from the 0 mV and 60 mV slices of each table (x vgs,
 y vds, z vbs) and drives it, the transistor at both shifts and a third transistor at 45 mV with one

@@ -61,6 +61,9 @@ capacitances are listed beside them and stand in `signoff/pending`.
 | pfet_01v8_lvt | 0.85% (Cgb) | 15.33% (Cdg) |
 
 The largest small-signal distances all sit at the strong-inversion point (gate 1.79 V, drain 1.61 V).
+They come from the diffusion resistance of each device, about 125 ohms at each end on internal nodes,
+whose gm R term the small-signal matrix carries and a quasi-static table cannot (the tables' design
+note gives the measurement).
 The points and tables do not depend on the supply, so both modes give the same figures.
 
 ## CI
