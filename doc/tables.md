@@ -25,7 +25,7 @@ Each table holds Id, Qg, Qd, Qs and Qb over four axes, at one temperature.
 | vbs | -2.4, -2.0, -1.8, -1.5, -1.3, -1.0, -0.6, -0.3, -0.15, 0, 0.15, 0.3 V | the same, negated |
 | dvt | 0, 30, 60, 100, 150 mV | the same |
 
-The plan asked for 2.0 V and no forward body bias. The fresh review of the tables measured a 20 ps
+The design first stopped at 2.0 V with no forward body bias. The fresh review of the tables measured a 20 ps
 edge into inv_1 driving its output to -0.154 V and 1.999 V, so an exchanged nfet saw vbs up to
 +0.18 V and the lookup would have refused an ordinary inverter edge. The axes therefore reach 2.4 V
 and 0.3 V of forward body bias, and the body axis has nodes at both supply rails (1.8 V and 1.3 V),
@@ -35,7 +35,8 @@ BSIM4 turns its frame round at vds = 0, and the intrinsic drain charge bends sha
 With 25 mV nodes the charge check stood at 2.9% of Cdd on pfet_01v8_lvt near zero bias, and with
 nodes continued below zero it stood at 5.9%, because the cubic then spanned the turn. The vds axis
 therefore stops at zero and has nodes at 6.25, 12.5 and 18.75 mV, swept by a second `dc` of the
-drain, and the check stands at 0.85% there.
+drain, and the worst entry of pfet_01v8_lvt is now its Cgb, 0.85% of Cgg, at the off transmission-gate
+point.
 
 Biases are physical, so the solver reads a pfet at its own voltages. Id is the current into the drain
 terminal, read from the drain source, so it carries the junction leakage that a node sees. A table is
@@ -83,8 +84,8 @@ doubles, quantity by quantity with vgs running fastest, and then each curve's ch
 capacitances. The header gives the flavour, geometry, temperature, the model library and section,
 one SHA-256 over every model file that the section loads (followed through each `.include` and
 nested `.lib`), the BTI parameter provenance, each axis, each curve's first voltage, step and count,
-`cgbo`, the grid's value count and the data's SHA-256. A file whose data do not match the count or the digest fails to
-load with its name.
+`cgbo`, the grid's value count and the data's SHA-256. A file whose data do not match the count or
+the digest fails to load with its name.
 
 ## Lookup
 
@@ -97,8 +98,8 @@ derivative of the interpolant itself and not a difference of two lookups.
 Two limits of the method are known. A node slope is a harmonic mean of two secants and drops to zero
 where they change sign, so the derivative along an earlier axis can kink where a later axis's
 secants change sign (on the first tables the review counted about 5,000 such stencils of Qs along vds
-in 445,000, worth at most 0.3% of Css). Id at vds = 0 also steps by the junction leakage of both ends, at picoampere
-level, between the forward and the exchanged reading.
+in 445,000, worth at most 0.3% of Css). Id at vds = 0 also steps by the junction leakage of both
+ends, at picoampere level, between the forward and the exchanged reading.
 
 A bias outside any axis is an error naming the device, the bias, the axis and how far past it the
 value lies. Nothing is clamped or extrapolated. A drain below the source of an nfet (above it for a
@@ -124,8 +125,9 @@ term near zero is judged on the scale of the node it loads. Two references are m
 
 The two references disagree in the drain and source rows. On nfet_01v8 at Vgs = Vds = 1.8 V and
 Vbs = -0.3 V, the small-signal Cdg is -0.3587 fF, the difference of BSIM4's reported drain charge
-less the overlap gives -0.3289 fF, and BSIM4's reported `cdg` less the overlap gives -0.3359 fF. The
-gate row agrees to five digits. The cause is the series resistance of the kit's devices. Each carries
+less the overlap gives -0.3289 fF, and BSIM4's reported `cdg` less the overlap gives -0.3359 fF. In
+the review's measurement the gate row agreed to five digits. Most of the gap comes from the series
+resistance of the kit's devices. Each carries
 the sheet resistance of its diffusion (`rsh` = 89.1 nf / w + 443.5, 580 ohms a square at 0.65 um)
 times `nrs` and `nrd` (0.215 squares) on internal nodes, about 125 ohms at each end. At that bias
 the instance's own vgs is 1.7674 V, so the source node inside sits 32.6 mV above the terminal at
@@ -136,8 +138,8 @@ read at 1.8 V differed by 6.2 nA between a rising and a falling gate ramp at 2e8
 the rate. Worked out with the source resistance alone, (gm + gmbs + gds) Rs Csg gives 0.018 fF of the
 0.030 fF difference in Cdg, and the rest is not yet accounted for. A table of charges at the
 terminals is quasi-static and cannot carry such a term, so the tables stand 7% to 15% of Cdd from the
-small-signal matrix in strong inversion, and `signoff/pending` holds that figure. In a switching stage the term is gm R times a displacement current, small beside the
-channel current. The solver's stage check against ngspice will measure it, and tables of the device
+small-signal matrix in strong inversion, and `signoff/pending` holds that figure. In a switching
+stage the term is gm R times a displacement current, small beside the channel current. The solver's stage check against ngspice will measure it, and tables of the device
 inside its resistances, with the resistances as nodes of the solver's own, are the fix to weigh there.
 
 The playback builds an XSPICE `table3D` source from the 0 mV and 60 mV slices of each table (x vgs,
