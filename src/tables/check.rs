@@ -199,7 +199,7 @@ pub fn differenced(charges: &[[[f64; 4]; 2]; 3], step: f64) -> [f64; 13] {
             values[charge * 3 + terminal] = slope(charge, terminal);
         }
     }
-    // css: a source's move is minus the sum of the others' (charge conservation in each column)
+    // css: moving every terminal together moves no charge, so the source's column is minus the sum of the others
     values[12] = -(values[6] + values[7] + values[8]);
     values
 }
@@ -236,10 +236,15 @@ pub fn compare(table: &Table, points: &[Bias], references: &[([f64; 12], [f64; 4
     }
     let mut compared = Vec::new();
     for (bias, (entries, own)) in points.iter().zip(references) {
+        let charges = [Quantity::Qg, Quantity::Qd, Quantity::Qs, Quantity::Qb];
+        let samples = charges.map(|charge| table.lookup(charge, bias));
         for (index, entry) in ENTRIES.iter().enumerate() {
-            let sample = table.lookup(entry.0, bias)?;
+            // ENTRIES runs charge by charge, three terminals each
+            let charge = index / 3;
+            debug_assert_eq!(entry.0, charges[charge]);
+            let sample = samples[charge].clone()?;
             let mine = derivative(sample.gradient, entry.1);
-            let row = own[Quantity::ALL.iter().position(|quantity| *quantity == entry.0).unwrap() - 1];
+            let row = own[charge];
             if !(row > 0.0) {
                 fail!("{}: the own capacitance of {} is {row:e} at {bias}", table.describe(), entry.0.name());
             }

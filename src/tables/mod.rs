@@ -54,9 +54,6 @@ pub const FLAVOURS: [Flavour; 5] = [
     Flavour { name: "pfet_01v8_lvt", pfet: true, w: 1.00, l: 0.35, ad: 0.29, r#as: 0.29, pd: 2.58, ps: 2.58 },
 ];
 
-/// The flavours that the CI sample's family uses.
-pub const CI_PAIR: [&str; 2] = ["nfet_01v8", "pfet_01v8_hvt"];
-
 pub fn flavour(name: &str) -> Result<Flavour> {
     match FLAVOURS.iter().find(|flavour| flavour.name == name) {
         Some(flavour) => Ok(*flavour),
@@ -361,31 +358,31 @@ impl Table {
         Ok(Sample { value: result.value, gradient: result.slope })
     }
 
-    /// Current and charges at any bias whose exchanged form lies in the table: a drain below the
-    /// source of an nfet (above it for a pfet) is read with drain and source exchanged.
-    pub fn terminals(&self, bias: &Bias) -> Result<Terminals> {
-        let reversed = self.flavour.sign() * bias.vds < 0.0;
-        if !reversed {
-            let read = |quantity| self.lookup(quantity, bias);
-            return Ok(Terminals { id: read(Quantity::Id)?, qg: read(Quantity::Qg)?, qd: read(Quantity::Qd)?, qs: read(Quantity::Qs)?, qb: read(Quantity::Qb)?, exchanged: false });
+    /// One quantity at any bias whose exchanged form lies in the table, and whether it was
+    /// exchanged: a drain below the source of an nfet (above it for a pfet) is read with drain and
+    /// source exchanged, Id negated and Qd and Qs swapped.
+    pub fn read(&self, quantity: Quantity, bias: &Bias) -> Result<(Sample, bool)> {
+        if self.flavour.sign() * bias.vds >= 0.0 {
+            return Ok((self.lookup(quantity, bias)?, false));
         }
         let swapped = Bias { vgs: bias.vgs - bias.vds, vds: -bias.vds, vbs: bias.vbs - bias.vds, dvt: bias.dvt };
-        let read = |quantity| -> Result<Sample> {
-            self.lookup(quantity, &swapped).map_err(|problem| crate::error(format!("{problem} (drain and source exchanged from {bias})")))
+        let (looked_up, sign) = match quantity {
+            Quantity::Id => (Quantity::Id, -1.0),
+            Quantity::Qd => (Quantity::Qs, 1.0),
+            Quantity::Qs => (Quantity::Qd, 1.0),
+            other => (other, 1.0),
         };
+        let sample = self.lookup(looked_up, &swapped).map_err(|problem| crate::error(format!("{problem} (drain and source exchanged from {bias})")))?;
+
         // d(swapped)/d(original): vgs' = vgs - vds, vds' = -vds, vbs' = vbs - vds
-        let back = |sample: Sample, sign: f64| -> Sample {
-            let [g, d, b, t] = sample.gradient;
-            Sample { value: sign * sample.value, gradient: [sign * g, sign * (-g - d - b), sign * b, sign * t] }
-        };
-        Ok(Terminals {
-            id: back(read(Quantity::Id)?, -1.0),
-            qg: back(read(Quantity::Qg)?, 1.0),
-            qd: back(read(Quantity::Qs)?, 1.0),
-            qs: back(read(Quantity::Qd)?, 1.0),
-            qb: back(read(Quantity::Qb)?, 1.0),
-            exchanged: true,
-        })
+        let [g, d, b, t] = sample.gradient;
+        Ok((Sample { value: sign * sample.value, gradient: [sign * g, sign * (-g - d - b), sign * b, sign * t] }, true))
+    }
+
+    /// Current and charges at any bias whose exchanged form lies in the table.
+    pub fn terminals(&self, bias: &Bias) -> Result<Terminals> {
+        let read = |quantity| self.read(quantity, bias).map(|(sample, _)| sample);
+        Ok(Terminals { id: read(Quantity::Id)?, qg: read(Quantity::Qg)?, qd: read(Quantity::Qd)?, qs: read(Quantity::Qs)?, qb: read(Quantity::Qb)?, exchanged: self.flavour.sign() * bias.vds < 0.0 })
     }
 
     // FILE

@@ -7,7 +7,6 @@ use crate::{fail, spice, write_text, Result};
 
 pub const POINT_COUNT: usize = 200;
 pub const SEED: u64 = 20261220;
-pub const LIMIT_PCT: f64 = 1.0;
 
 /// The shifts whose slices ngspice plays back as table3D sources, and the shift off the axis at
 /// which our own lookup is compared as well.
@@ -146,9 +145,6 @@ pub fn deck(root: &Path, flavour: &Flavour, header: &str, vdd: f64, slice_files:
 pub struct Miss {
     pub label: String,
     pub bias: Bias,
-    pub source: &'static str,
-    pub device: f64,
-    pub model: f64,
     pub percent: f64,
 }
 
@@ -165,7 +161,6 @@ pub struct Playback {
 /// Sub-threshold currents are judged on their own size down to this share of the on-current, so
 /// that a lookup 1% of on-current out near threshold is seen.
 pub const RELATIVE_FLOOR: f64 = 1e-3;
-pub const RELATIVE_LIMIT_PCT: f64 = 2.0;
 
 fn worse(current: &mut Option<Miss>, candidate: Miss) {
     if current.as_ref().is_none_or(|held| candidate.percent > held.percent) {
@@ -219,23 +214,23 @@ pub fn run(root: &Path, table: &Table, header: &str, vdd: f64, points: &[(String
             // the same bias read forward and with drain and source named the other way round
             let reversed = Bias { vgs: bias.vgs - bias.vds, vds: -bias.vds, vbs: bias.vbs - bias.vds, dvt: bias.dvt };
             for (exchanged, at, expected) in [(false, bias, device), (true, reversed, -device)] {
-                let read = table.terminals(&at)?;
-                if read.exchanged != (exchanged && bias.vds != 0.0) {
-                    fail!("{}: the bias {at} was read {} exchange", table.describe(), if read.exchanged { "with an" } else { "without an" });
+                let (read, was_exchanged) = table.read(Quantity::Id, &at)?;
+                if was_exchanged != (exchanged && bias.vds != 0.0) {
+                    fail!("{}: the bias {at} was read {} exchange", table.describe(), if was_exchanged { "with an" } else { "without an" });
                 }
-                let lookup = read.id.value;
+                let lookup = read.value;
                 let percent = 100.0 * (lookup - expected).abs() / on_currents[index];
                 let tag = if exchanged { format!("{label} reversed") } else { label.clone() };
-                worse(&mut worst_lookup, Miss { label: tag.clone(), bias: at, source: "lookup", device: expected, model: lookup, percent });
+                worse(&mut worst_lookup, Miss { label: tag.clone(), bias: at, percent });
                 if expected.abs() > RELATIVE_FLOOR * on_currents[index] {
                     let relative = 100.0 * (lookup - expected).abs() / expected.abs();
-                    worse(&mut worst_relative, Miss { label: tag, bias: at, source: "lookup", device: expected, model: lookup, percent: relative });
+                    worse(&mut worst_relative, Miss { label: tag, bias: at, percent: relative });
                 }
                 let mut played_text = ",".to_string();
                 if index < SLICES_MV.len() && !exchanged {
                     let played = played[index][number];
                     let played_pct = 100.0 * (played - device).abs() / on_currents[index];
-                    worse(&mut worst_table3d, Miss { label: label.clone(), bias, source: "table3D", device, model: played, percent: played_pct });
+                    worse(&mut worst_table3d, Miss { label: label.clone(), bias, percent: played_pct });
                     played_text = format!("{played:.6e},{played_pct:.4}");
                 }
                 let (played_current, played_pct) = played_text.split_once(',').unwrap();
@@ -254,7 +249,7 @@ mod tests {
     use super::*;
 
     fn miss(label: &str, percent: f64) -> Miss {
-        Miss { label: label.into(), bias: Bias { vgs: 0.0, vds: 0.0, vbs: 0.0, dvt: 0.0 }, source: "lookup", device: 0.0, model: 0.0, percent }
+        Miss { label: label.into(), bias: Bias { vgs: 0.0, vds: 0.0, vbs: 0.0, dvt: 0.0 }, percent }
     }
 
     #[test]
