@@ -818,3 +818,144 @@ to TB7 were partly reasoned out. The fixes below were then measured again in the
      - Body nodes at both supply rails (1.8 V and 1.3 V).
      - ``table_charge``
      - yes
+
+Review of the command line and input limits
+-------------------------------------------
+
+A tour of about 150 bad inputs against the built binary at 44f484c, tried as a new user would, found
+five kinds wrong and eight weak among 65 kinds. The cases stay with that review, and the classes are
+kept here with the test that now covers each. CL13 to CL16 were found while the fixes were built,
+by reading the flags, by probing the engine at the new limits and by the tests themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 16 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - CL1
+     - serious
+     - ``bti cycles --years inf`` (also ``--clock-hz inf`` and ``--years 1e300``) printed
+       ``m = inf cycles`` and exited 0.
+     - Each flag is held to the mission loader's rule for its key, finite and inside its range.
+     - ``infinity_and_overflow_name_the_flag_and_value`` (``tests/cli.rs``)
+     - yes
+   * - CL2
+     - serious
+     - ``bti trace FILE --times 1e12`` aborted on a 16 TB allocation.
+     - ``--times`` takes a whole number from 2 to 10,000.
+     - ``times_have_an_upper_limit``
+     - yes
+   * - CL3
+     - serious
+     - ``bti cycles --duty 0.3`` and ``bti trace FILE --activity 0.9`` printed the default result,
+       and a flag given twice took its last value.
+     - Arguments are parsed with clap, each subcommand with its own flags, and a repeated flag is an
+       error.
+     - ``flag_of_another_subcommand_or_given_twice_is_named``
+     - yes
+   * - CL4
+     - serious
+     - A mission or trace with ``total_seconds``, a step or a row of 1e300 s, or a clock of 1e300 Hz,
+       hung the engine.
+     - The loader refuses a clock past 10 GHz, a duration past 8e15 s, more than 1.6e16 cycles over
+       the mission at any scheduled AC mode's rate and more than 8e15 repetitions, naming the limit.
+     - ``absurd_mission_durations_and_clocks_are_refused_by_the_loader``,
+       ``counts_at_their_limits_load_and_just_past_fail`` (``tests/mission.rs``),
+       ``trace_counts_at_their_limits_load_and_just_past_fail`` (``tests/engine.rs``)
+     - yes
+   * - CL5
+     - serious
+     - ``bti missions --family nosuch`` ignored the flag, while ``bti shifts --family nosuch``
+       refused it.
+     - ``bti missions`` takes no ``--family``, so the flag is an error that names it.
+     - ``flag_of_another_subcommand_or_given_twice_is_named``
+     - yes
+   * - CL6
+     - minor
+     - ``bti cycle`` and ``-years 5`` printed the usage without the word that was not understood.
+     - clap names an unknown subcommand or flag and suggests the nearest. A word of one dash and
+       several letters is refused before clap reads it as short flags, naming the word.
+     - ``unknown_words_are_named``
+     - yes
+   * - CL7
+     - minor
+     - ``bti cycles`` gave one message for any bad flag, and refused ``--activity 0`` with "within 0
+       to 1, above zero".
+     - Each flag has its own message with its value. A stopped clock and zero activity each have a
+       message of their own.
+     - ``each_flag_of_the_cycle_count_has_its_own_message``
+     - yes
+   * - CL8
+     - minor
+     - A parameter file with ``ea = 0`` failed at the 350 mV limit naming only the mission.
+     - The error names the parameter file, the mechanism's table and each parameter with its factor
+       of K, so ``ea = 0`` shows a factor of 1.
+     - ``parameter_that_drives_a_shift_past_the_limit_is_named`` (``tests/mission.rs``)
+     - yes
+   * - CL9
+     - minor
+     - A clock of 50e12 Hz ended in an internal NaN error.
+     - A clock past 10 GHz is a range error on ``clock_hz`` in a mission, a trace and a flag.
+     - ``unit_slip_in_the_clock_is_a_range_error``, ``value_just_past_each_limit_fails_with_file_line_and_value``
+       (missions and traces)
+     - yes
+   * - CL10
+     - minor
+     - A CSV saved with a byte-order mark failed with ``unknown column 'duration_s'``, and quoted
+       fields were refused.
+     - The trace reader strips a leading byte-order mark and reads each line with the csv crate, which
+       takes quoted fields and CRLF.
+     - ``spreadsheet_csv_reads_as_the_plain_trace`` on ``tests/cases/traces/spreadsheet.csv``,
+       ``spreadsheet_csv_still_refuses_bad_columns_and_rows_by_line``
+     - yes
+   * - CL11
+     - minor
+     - A file with a byte that is not UTF-8 (the pending list, a trace) failed without the line.
+     - Every text file is read through one reader that names the file, line, column and byte.
+     - ``non_utf8_trace_names_its_line``, ``non_utf8_pending_list_names_its_line``,
+       ``non_utf8_byte_names_the_file_and_line`` (parameters), ``non_utf8_names_the_file_and_line``
+       (a mission, through the command line)
+     - yes
+   * - CL12
+     - minor
+     - Every subcommand lacked ``--help``.
+     - clap gives each subcommand its help.
+     - ``every_subcommand_has_help``
+     - yes
+   * - CL13
+     - minor
+     - Found by reading the flags: ``--count`` of ``unseen`` and ``verify unseen`` took any whole
+       number, though each point costs two transients per arc and corner.
+     - ``--count`` takes a whole number from 1 to 1,000.
+     - ``flag_of_another_subcommand_or_given_twice_is_named``
+     - yes
+   * - CL14
+     - serious
+     - Found by probe: a pattern of two 0.1 s steps over 5 years took 5 s, and one of 1e-5 s steps over
+       100 years had not ended after 60 s, because the sum over older repetitions still stepped over
+       every summed repetition to skip it.
+     - Only the first repetition and those after the summed ones are visited. The shifts of the
+       patterns that the old code could finish came out equal to the byte.
+     - ``counts_at_their_limits_load_and_just_past_fail`` (8e15 repetitions within 10 s)
+     - yes
+   * - CL15
+     - serious
+     - Found by probe: one AC step of 1.28e17 cycles stopped in the splitter (a part of
+       8.000000000000003e15 cycles), and one of 3.15e18 gave a NaN, because the parts' ends round by
+       more than a cycle past about 2^54 cycles.
+     - The loader refuses a mission of more than 1.6e16 cycles at any scheduled AC mode's rate, two
+       pieces, where the sum still equals the closed form.
+     - ``the_missions_largest_cycle_count_sums_to_the_closed_form`` (``tests/engine_phase.rs``)
+     - yes
+   * - CL16
+     - minor
+     - Found by a test: the csv crate's record positions put the second record of a CRLF file on line
+       1 and a header after a comment on line 1, so errors would have named the wrong line.
+     - Lines are split first and each is read as one record, so the line is counted by the reader.
+     - ``spreadsheet_csv_reads_as_the_plain_trace`` (lines 2, 3 and 4)
+     - yes

@@ -55,8 +55,19 @@ pub fn least(values: impl IntoIterator<Item = f64>) -> Result<Option<f64>> {
     Ok(greatest(values.into_iter().map(|value| -value))?.map(|value| -value))
 }
 
+/// A file's text, where a byte that is not UTF-8 is an error naming its line and column.
 pub fn read_text(path: &std::path::Path) -> Result<String> {
-    std::fs::read_to_string(path).map_err(|problem| Error(format!("{}: {}", path.display(), problem)))
+    let bytes = std::fs::read(path).map_err(|problem| Error(format!("{}: {}", path.display(), problem)))?;
+    utf8_text(path, bytes)
+}
+
+pub fn utf8_text(path: &std::path::Path, bytes: Vec<u8>) -> Result<String> {
+    String::from_utf8(bytes).map_err(|problem| {
+        let good = problem.utf8_error().valid_up_to();
+        let before = String::from_utf8_lossy(&problem.as_bytes()[..good]);
+        let (line, column) = line_and_column(&before, good);
+        Error(format!("{}:{line}:{column}: byte 0x{:02x} is not UTF-8 text", path.display(), problem.as_bytes()[good]))
+    })
 }
 
 pub fn write_text(path: &std::path::Path, text: &str) -> Result<()> {

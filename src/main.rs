@@ -1,117 +1,255 @@
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
+
+use clap::{ArgAction, Args, Parser, Subcommand, ValueEnum};
 
 use kilodaydrift::bti;
 use kilodaydrift::corners;
 use kilodaydrift::characterise;
 use kilodaydrift::flow::{self, Context};
-use kilodaydrift::{fail, jobs, verify, write_text, Result};
+use kilodaydrift::{fail, jobs, mission, verify, write_text, Result};
 
-const USAGE: &str = "usage:
-  kilodaydrift run                                   netlists and libraries of every built corner, with reports
-  kilodaydrift characterise [--family F] [--corners A,B] [--config NAME] [--keep]
-                                                     NAME keys the pending rows of cells left out (default: the family)
-  kilodaydrift bti shifts [--family F]               each device's shift at every built aged corner
-  kilodaydrift bti cycles [--years Y] [--clock-hz F] [--activity A]
-                                                     the cycle count, by default of the paper's case
-  kilodaydrift bti trace FILE [--duty D] [--held relaxed] [--times N] [--out PREFIX]
-                                                     NBTI and PBTI shifts over a CSV trace or a mission,
-                                                     as CSV on standard output and in PREFIX.csv, and
-                                                     as a plot in PREFIX.svg
-  kilodaydrift bti missions                          the shipped missions' shifts beside DC stress
-  kilodaydrift bti bench                             timings of the sums on one core
-  kilodaydrift unseen [--family F] --mode M [--seed N] [--count K]
-                                                     draws the unseen points inside the built domain of mode M
-  kilodaydrift verify unseen [--family F] [--corner C] [--seed N --count K]
-                                                     an aged corner's library against ngspice at the unseen
-                                                     points, in shift and, for a bound, in delay; with
-                                                     --seed, at a fresh draw, as a score
-  kilodaydrift verify golden                         the tool's aged delays and shifts on the golden cases
-                                                     against their reference decks
-  kilodaydrift netlists [--family F] --corners A,B   writes the cell netlists of those corners alone
-  kilodaydrift golden write                          writes the golden reference decks with the
-                                                     pulse-by-pulse routine
-  kilodaydrift tables [--flavours A,B]               device tables of those flavours (default: every one)
-                                                     at each mode temperature, under build/tables
-  kilodaydrift tables points                         writes the fixed playback points of both modes
-  kilodaydrift verify tables [--flavours A,B] [--corner C]
-                                                     the tables against ngspice at a fresh corner: shift
-                                                     identity, charge check, table3D and lookup playback
-  kilodaydrift pending check                         the classes of signoff/pending's keys
-Workers default to the number of cores; KILODAYDRIFT_JOBS sets them.";
+// COMMAND LINE
 
-const DEFAULT_SEED: u64 = 20261219;
+#[derive(Parser)]
+#[command(name = "kilodaydrift", version, about = "BTI ageing of timed paths over a two-mode mission, with fresh and aged NLDM Liberty proved against ngspice", after_help = "Workers default to the number of cores; KILODAYDRIFT_JOBS sets them.")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
 
-struct Options {
-    words: Vec<String>,
+#[derive(Subcommand)]
+enum Command {
+    /// Netlists and libraries of every built corner, with reports
+    Run {
+        #[command(flatten)]
+        family: FamilyArg,
+        /// Keep the run folders of passing jobs
+        #[arg(long)]
+        keep: bool,
+    },
+    /// Netlists and libraries of chosen corners, with reports
+    Characterise {
+        #[command(flatten)]
+        family: FamilyArg,
+        /// Corners to build, comma-separated (default: every built corner)
+        #[arg(long, value_delimiter = ',', action = ArgAction::Set)]
+        corners: Option<Vec<String>>,
+        /// Configuration that keys the pending rows of cells left out (default: the family)
+        #[arg(long)]
+        config: Option<String>,
+        /// Keep the run folders of passing jobs
+        #[arg(long)]
+        keep: bool,
+    },
+    /// The BTI engine on its own
+    Bti {
+        #[command(subcommand)]
+        command: Bti,
+    },
+    /// Draws the unseen points inside the built domain of a mode
+    Unseen {
+        #[command(flatten)]
+        family: FamilyArg,
+        /// Supply mode whose domain is drawn in (nominal or safe)
+        #[arg(long)]
+        mode: String,
+        /// Seed of the draw
+        #[arg(long, default_value_t = DEFAULT_SEED)]
+        seed: u64,
+        /// Number of points
+        #[arg(long, default_value_t = 16, allow_hyphen_values = true, value_parser = point_count)]
+        count: usize,
+    },
+    /// One gate's figure against ngspice, as the signoff benches call it
+    Verify {
+        #[command(subcommand)]
+        command: Verify,
+    },
+    /// Writes the cell netlists of chosen corners alone
+    Netlists {
+        #[command(flatten)]
+        family: FamilyArg,
+        /// Corners, comma-separated
+        #[arg(long, required = true, value_delimiter = ',', action = ArgAction::Set)]
+        corners: Vec<String>,
+    },
+    /// The golden reference decks
+    Golden {
+        #[command(subcommand)]
+        command: Golden,
+    },
+    /// Device tables of chosen flavours at each mode temperature, under build/tables
+    #[command(args_conflicts_with_subcommands = true)]
+    Tables {
+        #[command(subcommand)]
+        command: Option<Tables>,
+        #[command(flatten)]
+        flavours: FlavoursArg,
+    },
+    /// The pending list
+    Pending {
+        #[command(subcommand)]
+        command: Pending,
+    },
+}
+
+#[derive(Subcommand)]
+enum Bti {
+    /// Each device's shift at every built aged corner
+    Shifts {
+        #[command(flatten)]
+        family: FamilyArg,
+    },
+    /// The cycle count, by default of the paper's case
+    Cycles {
+        /// Mission length in years of 365 days
+        #[arg(long, default_value_t = bti::report::PAPER_YEARS, allow_hyphen_values = true, value_parser = limited("years"))]
+        years: f64,
+        /// Clock frequency
+        #[arg(long, default_value_t = bti::report::PAPER_CLOCK_HZ, allow_hyphen_values = true, value_parser = limited("clock_hz"))]
+        clock_hz: f64,
+        /// Fraction of clock cycles in which a net toggles
+        #[arg(long, default_value_t = bti::report::PAPER_ACTIVITY, allow_hyphen_values = true, value_parser = limited("activity"))]
+        activity: f64,
+    },
+    /// NBTI and PBTI shifts over a CSV trace or a mission, as CSV on standard output and in
+    /// PREFIX.csv, and as a plot in PREFIX.svg
+    Trace {
+        /// A CSV supply trace or a mission profile (.toml)
+        file: PathBuf,
+        /// Duty of every device in AC rows
+        #[arg(long, default_value_t = 0.5, allow_hyphen_values = true, value_parser = limited("duty"))]
+        duty: f64,
+        /// The device's state in clock-gated rows
+        #[arg(long, value_enum, default_value_t = Held::Stressed)]
+        held: Held,
+        /// Evaluation times, each spread log and evenly over the schedule
+        #[arg(long, default_value_t = 400, allow_hyphen_values = true, value_parser = times)]
+        times: usize,
+        /// Prefix of the CSV and SVG files (default: build/reports/bti_trace_STEM)
+        #[arg(long)]
+        out: Option<String>,
+    },
+    /// The shipped missions' shifts beside DC stress
+    Missions,
+    /// Timings of the sums on one core
+    Bench,
+}
+
+#[derive(Subcommand)]
+enum Verify {
+    /// An aged corner's library against ngspice at the unseen points, in shift and, for a bound,
+    /// in delay; with --seed, at a fresh draw, as a score
+    Unseen {
+        #[command(flatten)]
+        family: FamilyArg,
+        /// Corner (default: signoff's SIGNOFF_CORNER)
+        #[arg(long)]
+        corner: Option<String>,
+        /// Seed of a fresh draw in place of the committed points
+        #[arg(long, requires = "count")]
+        seed: Option<u64>,
+        /// Number of points of the fresh draw
+        #[arg(long, requires = "seed", allow_hyphen_values = true, value_parser = point_count)]
+        count: Option<usize>,
+    },
+    /// The tool's aged delays and shifts on the golden cases against their reference decks
+    Golden {
+        #[command(flatten)]
+        family: FamilyArg,
+    },
+    /// The tables against ngspice at a fresh corner: shift identity, charge check, table3D and
+    /// lookup playback
+    Tables {
+        #[command(flatten)]
+        flavours: FlavoursArg,
+        /// Corner (default: signoff's SIGNOFF_CORNER)
+        #[arg(long)]
+        corner: Option<String>,
+    },
+}
+
+#[derive(Subcommand)]
+enum Golden {
+    /// Writes the golden reference decks with the pulse-by-pulse routine
+    Write,
+}
+
+#[derive(Subcommand)]
+enum Tables {
+    /// Writes the fixed playback points of both modes
+    Points,
+}
+
+#[derive(Subcommand)]
+enum Pending {
+    /// The classes of signoff/pending's keys
+    Check,
+}
+
+#[derive(Args)]
+struct FamilyArg {
+    /// Cell family
+    #[arg(long, default_value = "kdd_hvt")]
     family: String,
-    corners: Option<Vec<String>>,
-    corner: Option<String>,
-    mode: Option<String>,
-    config: Option<String>,
-    seed: u64,
-    seed_given: bool,
-    count: usize,
-    keep: bool,
-    numbers: std::collections::BTreeMap<String, f64>,
-    held: bool,
-    out: Option<String>,
+}
+
+#[derive(Args)]
+struct FlavoursArg {
+    /// Device flavours, comma-separated (default: every one)
+    #[arg(long, value_delimiter = ',', action = ArgAction::Set)]
     flavours: Option<Vec<String>>,
 }
 
-fn options(arguments: &[String]) -> Result<Options> {
-    let mut found = Options { words: Vec::new(), family: "kdd_hvt".into(), corners: None, corner: None, mode: None, config: None, seed: DEFAULT_SEED, seed_given: false, count: 16, keep: false, numbers: Default::default(), held: true, out: None, flavours: None };
-    let mut index = 0;
-    while index < arguments.len() {
-        let word = &arguments[index];
-        let mut value = || -> Result<String> {
-            index += 1;
-            match arguments.get(index) {
-                Some(value) => Ok(value.clone()),
-                None => fail!("{word} needs a value"),
-            }
-        };
-        match word.as_str() {
-            "--family" => found.family = value()?,
-            "--corners" => found.corners = Some(value()?.split(',').map(str::to_string).collect()),
-            "--corner" => found.corner = Some(value()?),
-            "--mode" => found.mode = Some(value()?),
-            "--config" => found.config = Some(value()?),
-            "--seed" => {
-                found.seed = value()?.parse().map_err(|_| kilodaydrift::error("--seed takes a whole number"))?;
-                found.seed_given = true;
-            }
-            "--count" => found.count = value()?.parse().map_err(|_| kilodaydrift::error("--count takes a whole number"))?,
-            "--keep" => found.keep = true,
-            "--duty" | "--years" | "--clock-hz" | "--activity" | "--times" => {
-                let text = value()?;
-                let Ok(number) = text.parse::<f64>() else {
-                    fail!("{word} takes a number, and '{text}' is not one");
-                };
-                found.numbers.insert(word.trim_start_matches('-').to_string(), number);
-            }
-            "--held" => {
-                found.held = match value()?.as_str() {
-                    "stressed" => true,
-                    "relaxed" => false,
-                    other => fail!("--held takes stressed or relaxed, and '{other}' is neither"),
-                }
-            }
-            "--out" => found.out = Some(value()?),
-            "--flavours" => found.flavours = Some(value()?.split(',').map(str::to_string).collect()),
-            other if other.starts_with("--") => fail!("unknown option {other}\n{USAGE}"),
-            other => found.words.push(other.to_string()),
-        }
-        index += 1;
-    }
-    Ok(found)
+#[derive(Clone, Copy, ValueEnum)]
+enum Held {
+    Stressed,
+    Relaxed,
 }
 
-fn characterise(root: &Path, options: &Options) -> Result<()> {
-    let context = Context::load(root, &options.family)?;
-    let names = options.corners.clone().unwrap_or_else(|| corners::BUILT.iter().map(|name| name.to_string()).collect());
+const DEFAULT_SEED: u64 = 20261219;
+
+/// A number from a flag, held to the mission loader's rule for `key`.
+fn limited(key: &'static str) -> impl Fn(&str) -> std::result::Result<f64, String> + Clone + Send + Sync + 'static {
+    move |text: &str| match text.trim().parse::<f64>() {
+        Ok(value) => mission::check(key, value),
+        Err(_) => Err("not a number".into()),
+    }
+}
+
+fn whole(text: &str, low: usize, high: usize, what: &str) -> std::result::Result<usize, String> {
+    match text.trim().parse::<usize>() {
+        Ok(count) if (low..=high).contains(&count) => Ok(count),
+        _ => Err(format!("{what} takes a whole number from {low} to {high}")),
+    }
+}
+
+fn times(text: &str) -> std::result::Result<usize, String> {
+    whole(text, 2, mission::MOST_TIMES, "a trace printout")
+}
+
+fn point_count(text: &str) -> std::result::Result<usize, String> {
+    whole(text, 1, verify::MOST_POINTS, "a draw of unseen points")
+}
+
+/// A word with one dash and several letters (-years) is a long flag missing a dash, which clap
+/// would read as a run of short flags and name by its first letter alone.
+fn single_dash(arguments: &[String]) -> Result<()> {
+    for word in arguments.iter().take_while(|word| *word != "--") {
+        let letters = word.strip_prefix('-').unwrap_or_default();
+        if !word.starts_with("--") && letters.len() > 1 && letters.starts_with(|first: char| first.is_ascii_alphabetic()) && word.parse::<f64>().is_err() {
+            fail!("'{word}' is not understood: flags take two dashes, as in -{word}");
+        }
+    }
+    Ok(())
+}
+
+fn characterise(root: &Path, family: &str, chosen: Option<Vec<String>>, config: Option<&str>, keep: bool) -> Result<()> {
+    let context = Context::load(root, family)?;
+    let names = chosen.unwrap_or_else(|| corners::BUILT.iter().map(|name| name.to_string()).collect());
     let started = std::time::Instant::now();
-    let run = flow::Run::new(jobs::workers(), options.keep, options.config.as_deref().unwrap_or(&options.family));
+    let run = flow::Run::new(jobs::workers(), keep, config.unwrap_or(family));
     let done = flow::characterise(&context, &names, &run)?;
     let seconds = started.elapsed().as_secs_f64();
 
@@ -231,8 +369,8 @@ fn characterise(root: &Path, options: &Options) -> Result<()> {
     Ok(())
 }
 
-fn shifts(root: &Path, options: &Options) -> Result<()> {
-    let context = Context::load(root, &options.family)?;
+fn shifts(root: &Path, family: &str) -> Result<()> {
+    let context = Context::load(root, family)?;
     println!("# {}", context.params.provenance());
     println!("corner,cell,device,kind,shift_mv,at_s,ramp_segments");
     let mut aged = Vec::new();
@@ -269,10 +407,10 @@ const CAPACITANCE_KEY: &str = "kdd:part:charge_small_signal";
 
 /// The device tables of the chosen flavours against ngspice at one corner: the shift identity, the
 /// charge check and the playback at the corner's mode points.
-fn verify_tables(root: &Path, options: &Options) -> Result<()> {
+fn verify_tables(root: &Path, chosen: &Option<Vec<String>>, corner: Option<&str>) -> Result<()> {
     use kilodaydrift::tables::{check, playback, Table};
-    let bench = verify::Bench::from_environment(root, options.corner.as_deref())?;
-    let flavours = chosen_flavours(options)?;
+    let bench = verify::Bench::from_environment(root, corner)?;
+    let flavours = chosen_flavours(chosen)?;
     let points = playback::load_points(&playback::points_path(root, &bench.corner.mode))?;
     let mut table3d_pct: f64 = 0.0;
     let mut lookup_pct: f64 = 0.0;
@@ -350,63 +488,55 @@ fn verify_tables(root: &Path, options: &Options) -> Result<()> {
     Ok(())
 }
 
-fn chosen_flavours(options: &Options) -> Result<Vec<kilodaydrift::tables::Flavour>> {
-    match &options.flavours {
+fn chosen_flavours(chosen: &Option<Vec<String>>) -> Result<Vec<kilodaydrift::tables::Flavour>> {
+    match chosen {
         None => Ok(kilodaydrift::tables::FLAVOURS.to_vec()),
         Some(names) => names.iter().map(|name| kilodaydrift::tables::flavour(name)).collect(),
     }
 }
 
-fn main_inner(arguments: &[String]) -> Result<()> {
+fn main_inner(command: Command) -> Result<()> {
     let root = std::env::current_dir().map_err(|problem| kilodaydrift::error(problem.to_string()))?;
-    let options = options(arguments)?;
-    let words: Vec<&str> = options.words.iter().map(String::as_str).collect();
-    match words.as_slice() {
-        ["run"] | ["characterise"] => characterise(&root, &options),
-        ["bti", "shifts"] => shifts(&root, &options),
-        ["bti", "cycles"] => {
-            let number = |name: &str, default: f64| options.numbers.get(name).copied().unwrap_or(default);
-            print!("{}", bti::report::cycles_text(number("years", bti::report::PAPER_YEARS), number("clock-hz", bti::report::PAPER_CLOCK_HZ), number("activity", bti::report::PAPER_ACTIVITY))?);
+    match command {
+        Command::Run { family, keep } => characterise(&root, &family.family, None, None, keep),
+        Command::Characterise { family, corners, config, keep } => characterise(&root, &family.family, corners, config.as_deref(), keep),
+        Command::Bti { command: Bti::Shifts { family } } => shifts(&root, &family.family),
+        Command::Bti { command: Bti::Cycles { years, clock_hz, activity } } => {
+            print!("{}", bti::report::cycles_text(years, clock_hz, activity)?);
             Ok(())
         }
-        ["bti", "trace", file] => {
+        Command::Bti { command: Bti::Trace { file, duty, held, times, out } } => {
             let params = bti::Params::load(&root.join(flow::PARAMS))?;
-            let duty = options.numbers.get("duty").copied().unwrap_or(0.5);
-            let times = options.numbers.get("times").copied().unwrap_or(400.0);
-            if times.fract() != 0.0 || times < 2.0 {
-                fail!("--times takes a whole number of 2 or more");
-            }
-            let run = bti::report::trace(&params, Path::new(file), duty, options.held, times as usize)?;
-            let stem = Path::new(file).file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
-            let prefix = options.out.clone().unwrap_or_else(|| format!("build/reports/bti_trace_{stem}"));
+            let run = bti::report::trace(&params, &file, duty, matches!(held, Held::Stressed), times)?;
+            let stem = file.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
+            let prefix = out.unwrap_or_else(|| format!("build/reports/bti_trace_{stem}"));
             write_text(Path::new(&format!("{prefix}.csv")), &run.csv)?;
             write_text(Path::new(&format!("{prefix}.svg")), &run.svg)?;
             print!("{}", run.csv);
             eprintln!("wrote {prefix}.csv and {prefix}.svg");
             Ok(())
         }
-        ["bti", "missions"] => {
+        Command::Bti { command: Bti::Missions } => {
             let params = bti::Params::load(&root.join(flow::PARAMS))?;
             print!("{}", bti::report::missions(&root, &params)?);
             Ok(())
         }
-        ["bti", "bench"] => {
+        Command::Bti { command: Bti::Bench } => {
             let params = bti::Params::load(&root.join(flow::PARAMS))?;
             print!("{}", bti::report::bench(&root, &params)?);
             Ok(())
         }
-        ["unseen"] => {
-            let Some(mode) = options.mode.as_deref() else {
-                fail!("unseen needs --mode nominal or --mode safe");
-            };
-            let region = mode_region(&Context::load(&root, &options.family)?, mode)?;
-            let points = verify::draw_points(options.seed, options.count, &region)?;
-            let path = verify::points_path(&root, &options.family, mode);
-            write_text(&path, &verify::points_text(options.seed, mode, &points))?;
+        Command::Unseen { family, mode, seed, count } => {
+            let family = &family.family;
+            let mode = mode.as_str();
+            let region = mode_region(&Context::load(&root, family)?, mode)?;
+            let points = verify::draw_points(seed, count, &region)?;
+            let path = verify::points_path(&root, family, mode);
+            write_text(&path, &verify::points_text(seed, mode, &points))?;
             println!(
                 "wrote {} points from seed {} to {}, inside max_transition {:.1} ps and {:.2} to {:.2} fF per unit of drive",
                 points.len(),
-                options.seed,
+                seed,
                 path.display(),
                 region.max_transition * 1e12,
                 region.min_capacitance * 1e15,
@@ -414,15 +544,15 @@ fn main_inner(arguments: &[String]) -> Result<()> {
             );
             Ok(())
         }
-        ["verify", "unseen"] => {
-            let context = Context::load(&root, &options.family)?;
-            let bench = verify::Bench::from_environment(&root, options.corner.as_deref())?;
+        Command::Verify { command: Verify::Unseen { family, corner, seed, count } } => {
+            let context = Context::load(&root, &family.family)?;
+            let bench = verify::Bench::from_environment(&root, corner.as_deref())?;
             let listed = verify::listed_left_out(&root.join("signoff/pending"))?;
-            let drawn = match options.seed_given {
-                false => None,
-                true => {
-                    println!("* a score on {} points drawn with seed {}, not the committed points; it gates nothing", options.count, options.seed);
-                    Some(verify::draw_points(options.seed, options.count, &mode_region(&context, &bench.corner.mode)?)?)
+            let drawn = match seed.zip(count) {
+                None => None,
+                Some((seed, count)) => {
+                    println!("* a score on {count} points drawn with seed {seed}, not the committed points; it gates nothing");
+                    Some(verify::draw_points(seed, count, &mode_region(&context, &bench.corner.mode)?)?)
                 }
             };
             let outcome = verify::unseen(&context, &bench, &listed, drawn)?;
@@ -441,8 +571,8 @@ fn main_inner(arguments: &[String]) -> Result<()> {
             }
             Ok(())
         }
-        ["verify", "golden"] => {
-            let context = Context::load(&root, &options.family)?;
+        Command::Verify { command: Verify::Golden { family } } => {
+            let context = Context::load(&root, &family.family)?;
             let header = match std::env::var("SIGNOFF_HEADER") {
                 Ok(path) => kilodaydrift::spice::header_from_file(Path::new(&path))?,
                 Err(_) => kilodaydrift::spice::header("tt", 1.8, 27.0)?,
@@ -471,27 +601,24 @@ fn main_inner(arguments: &[String]) -> Result<()> {
             println!("dvt_error_uv = {:.4}", outcome.dvt_error_uv);
             Ok(())
         }
-        ["netlists"] => {
-            let context = Context::load(&root, &options.family)?;
-            let Some(names) = &options.corners else {
-                fail!("netlists needs --corners");
-            };
-            for name in names {
+        Command::Netlists { family, corners: names } => {
+            let context = Context::load(&root, &family.family)?;
+            for name in &names {
                 let corner = corners::corner(&root, name)?;
-                context.write_netlists(&corner, &format!("kilodaydrift netlists --family {} --corners {}", options.family, names.join(",")))?;
+                context.write_netlists(&corner, &format!("kilodaydrift netlists --family {} --corners {}", family.family, names.join(",")))?;
                 println!("wrote the netlists of {name}");
             }
             Ok(())
         }
-        ["golden", "write"] => {
+        Command::Golden { command: Golden::Write } => {
             for path in verify::golden::write_decks(&root, &root.join(flow::PARAMS))? {
                 println!("wrote {}", path.display());
             }
             Ok(())
         }
-        ["tables"] => {
+        Command::Tables { command: None, flavours } => {
             let params = bti::Params::load(&root.join(flow::PARAMS))?;
-            let flavours = chosen_flavours(&options)?;
+            let flavours = chosen_flavours(&flavours.flavours)?;
             let started = std::time::Instant::now();
             let built = kilodaydrift::tables::sweep::build(&root, &flavours, &params.provenance(), jobs::workers())?;
             println!("| flavour | temperature | sweep seconds on one core | table size in memory | file |\n|---|---|---|---|---|");
@@ -501,7 +628,7 @@ fn main_inner(arguments: &[String]) -> Result<()> {
             println!("{} tables on {} workers in {:.0} s", built.len(), jobs::workers(), started.elapsed().as_secs_f64());
             Ok(())
         }
-        ["tables", "points"] => {
+        Command::Tables { command: Some(Tables::Points), .. } => {
             for mode in ["nominal", "safe"] {
                 let corner = corners::corner(&root, &format!("fresh_{mode}"))?;
                 let points = kilodaydrift::tables::playback::draw_points(corner.vdd, kilodaydrift::tables::playback::SEED)?;
@@ -511,19 +638,23 @@ fn main_inner(arguments: &[String]) -> Result<()> {
             }
             Ok(())
         }
-        ["verify", "tables"] => verify_tables(&root, &options),
-        ["pending", "check"] => {
+        Command::Verify { command: Verify::Tables { flavours, corner } } => verify_tables(&root, &flavours.flavours, corner.as_deref()),
+        Command::Pending { command: Pending::Check } => {
             let keys = kilodaydrift::pending::check(&root)?;
             println!("signoff/pending: {} rows, each of a class that may stand there", keys.len());
             Ok(())
         }
-        _ => fail!("{USAGE}"),
     }
 }
 
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
-    match main_inner(&arguments) {
+    if let Err(problem) = single_dash(&arguments) {
+        eprintln!("kilodaydrift: {problem}");
+        return ExitCode::from(2);
+    }
+    let cli = Cli::parse();
+    match main_inner(cli.command) {
         Ok(()) => ExitCode::SUCCESS,
         Err(problem) => {
             eprintln!("kilodaydrift: {problem}");

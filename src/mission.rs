@@ -4,8 +4,9 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 use toml::Spanned;
 
+use crate::bti::schedule::MOST_CYCLES;
 use crate::bti::trace::Trace;
-use crate::bti::{TEMP_MAX_C, TEMP_MIN_C};
+use crate::bti::{SECONDS_PER_YEAR, TEMP_MAX_C, TEMP_MIN_C};
 use crate::{fail, read_text, Result};
 
 #[derive(Clone, Debug, PartialEq)]
@@ -79,16 +80,54 @@ struct StepFile {
     seconds: Spanned<f64>,
 }
 
-/// The rule of a mode or step value, shared by mission files and trace rows.
-pub fn limit(key: &str) -> (fn(f64) -> bool, &'static str) {
-    match key {
-        "vdd" => (|value| value > 0.0, "a supply must be positive"),
-        "temp" => (|value| (TEMP_MIN_C..=TEMP_MAX_C).contains(&value), "the temperature must lie within -40 to 125 C"),
-        "clock_hz" => (|value| value >= 0.0, "a clock can't be negative"),
-        "activity" => (|value| (0.0..=1.0).contains(&value), "activity must lie within 0 to 1"),
-        "signal_probability" => (|value| (0.0..=1.0).contains(&value), "a signal probability must lie within 0 to 1"),
-        _ => (|value| value > 0.0, "a duration must be above zero"),
+// LIMITS
+
+/// The fastest clock a mode, a trace row or the cycle count may name. Faster ones are taken for a
+/// unit slip (50e12 Hz written for 50 MHz), which would otherwise end deep in the sums.
+pub const MOST_CLOCK_HZ: f64 = 10e9;
+
+/// The highest supply, the reach of the device tables' gate and drain axes.
+pub const MOST_VDD: f64 = 2.4;
+
+/// The longest duration, in seconds, that the engine's times resolve to the second: below 2^53,
+/// as for its cycle counts.
+pub const MOST_SECONDS: f64 = MOST_CYCLES;
+
+/// The most cycles a mission may count at the clock and activity of any of its AC modes, over its
+/// whole length: two of the engine's pieces. Past about 2^54 cycles the split pieces' ends round
+/// by more than a cycle, and the engine stops with an error or a NaN.
+pub const MOST_MISSION_CYCLES: f64 = 2.0 * MOST_CYCLES;
+
+/// Evaluation times of a trace printout; each is a sum over the whole schedule.
+pub const MOST_TIMES: usize = 10_000;
+
+/// The rule of a value from a mission, a trace row or a flag, by its key. The rule is the text
+/// of the error, and an unknown key has no rule, so it fails.
+pub fn check(key: &str, value: f64) -> std::result::Result<f64, String> {
+    let (ok, rule): (bool, &str) = match key {
+        "vdd" => (value > 0.0 && value <= MOST_VDD, "a supply must lie above 0 and at most 2.4 V"),
+        "temp" => ((TEMP_MIN_C..=TEMP_MAX_C).contains(&value), "the temperature must lie within -40 to 125 C"),
+        "clock_hz" => ((0.0..=MOST_CLOCK_HZ).contains(&value), "a clock must lie within 0 to 10 GHz (1e10 Hz)"),
+        "activity" => ((0.0..=1.0).contains(&value), "activity must lie within 0 to 1"),
+        "signal_probability" => ((0.0..=1.0).contains(&value), "a signal probability must lie within 0 to 1"),
+        "duty" => ((0.0..=1.0).contains(&value), "a duty must lie within 0 to 1"),
+        "seconds" | "total_seconds" | "duration_s" => (value > 0.0 && value <= MOST_SECONDS, "a duration must lie above 0 and at most 8e15 s"),
+        "years" => (value > 0.0 && value <= MOST_SECONDS / SECONDS_PER_YEAR, "a mission must last above 0 and at most 8e15 s (2.5e8 years)"),
+        _ => return Err(format!("no limit is set for '{key}'")),
+    };
+    if !value.is_finite() || !ok {
+        return Err(rule.to_string());
     }
+    Ok(value)
+}
+
+/// The cycle count of `seconds` at a clock and activity, refused past the engine's count.
+pub fn check_cycles(seconds: f64, clock_hz: f64, activity: f64) -> std::result::Result<f64, String> {
+    let cycles = seconds * clock_hz * activity;
+    if !(cycles <= MOST_MISSION_CYCLES) {
+        return Err(format!("{cycles:e} cycles are more than the {MOST_MISSION_CYCLES:e} that the engine counts in one mission"));
+    }
+    Ok(cycles)
 }
 
 fn line_of(text: &str, offset: usize) -> usize {
@@ -106,20 +145,17 @@ impl Mission {
                 fail!("{file}:{line}:{column}: not a readable mission profile: {}", problem.message());
             }
         };
-        let check = |value: &Spanned<f64>, key: &str, ok: bool, rule: &str| -> Result<f64> {
-            let number = *value.get_ref();
-            if !ok || !number.is_finite() {
-                fail!("{file}:{}: {key} = {number}: {rule}", line_of(&text, value.span().start));
+        let at = |value: &Spanned<f64>| format!("{file}:{}", line_of(&text, value.span().start));
+        let written = |value: &Spanned<f64>| text.get(value.span()).unwrap_or_default().to_string();
+        let limited = |value: &Spanned<f64>, key: &str| -> Result<f64> {
+            match check(key, *value.get_ref()) {
+                Ok(number) => Ok(number),
+                Err(rule) => fail!("{}: {key} = {}: {rule}", at(value), written(value)),
             }
-            Ok(number)
         };
 
         let mut modes = Vec::new();
         for (name, mode) in &parsed.modes {
-            let limited = |value: &Spanned<f64>, key: &str| {
-                let (ok, rule) = limit(key);
-                check(value, key, ok(*value.get_ref()), rule)
-            };
             let vdd = limited(&mode.vdd, "vdd")?;
             let temp = limited(&mode.temp, "temp")?;
             let clock_hz = limited(&mode.clock_hz, "clock_hz")?;
@@ -162,8 +198,7 @@ impl Mission {
             let Some(mode) = modes.iter().position(|mode| mode.name == *step.mode.get_ref()) else {
                 fail!("{file}:{}: mode = \"{}\" is not a mode of this mission", line_of(&text, step.mode.span().start), step.mode.get_ref());
             };
-            let (ok, rule) = limit("seconds");
-            let seconds = check(&step.seconds, "seconds", ok(*step.seconds.get_ref()), rule)?;
+            let seconds = limited(&step.seconds, "seconds")?;
             pattern.push(Step { mode, seconds });
         }
         if pattern.is_empty() {
@@ -172,10 +207,28 @@ impl Mission {
         let (Some(ramp), Some(total)) = (&schedule.ramp_seconds, &schedule.total_seconds) else {
             fail!("{file}: a schedule of steps needs total_seconds and ramp_seconds");
         };
-        let ramp_seconds = check(ramp, "ramp_seconds", *ramp.get_ref() >= 0.0, "a ramp can't be negative")?;
+        let ramp_seconds = *ramp.get_ref();
+        if !(ramp_seconds >= 0.0) {
+            fail!("{}: ramp_seconds = {}: a ramp can't be negative", at(ramp), written(ramp));
+        }
         let shortest = pattern.iter().map(|step| step.seconds).fold(f64::INFINITY, f64::min);
-        check(ramp, "ramp_seconds", ramp_seconds < shortest, &format!("a ramp must end inside the shortest step, of {shortest} s"))?;
-        let total_seconds = check(total, "total_seconds", *total.get_ref() > 0.0, "a duration must be above zero")?;
+        if !(ramp_seconds < shortest) {
+            fail!("{}: ramp_seconds = {}: a ramp must end inside the shortest step, of {shortest} s", at(ramp), written(ramp));
+        }
+        let total_seconds = limited(total, "total_seconds")?;
+
+        // counts the engine works in: cycles from the start of the mission, and repetitions
+        let scheduled = |index: usize| pattern.iter().any(|step| step.mode == index);
+        for mode in modes.iter().enumerate().filter(|(index, mode)| scheduled(*index) && !mode.is_static()).map(|(_, mode)| mode) {
+            if let Err(rule) = check_cycles(total_seconds, mode.clock_hz, mode.activity) {
+                fail!("{}: total_seconds = {} at the clock and activity of mode {} ({:e} Hz, {}): {rule}", at(total), written(total), mode.name, mode.clock_hz, mode.activity);
+            }
+        }
+        let period: f64 = pattern.iter().map(|step| step.seconds).sum();
+        let repetitions = total_seconds / period;
+        if repetitions > MOST_CYCLES {
+            fail!("{}: total_seconds = {} repeats the pattern of {period:e} s {repetitions:e} times, more than the {MOST_CYCLES:e} that the engine counts", at(total), written(total));
+        }
         Ok(Mission { name: parsed.name, path: path.to_path_buf(), modes, pattern, ramp_seconds, total_seconds, trace: None })
     }
 

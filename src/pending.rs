@@ -286,4 +286,15 @@ mod tests {
         std::fs::remove_dir_all(&root).ok();
         assert!(result.unwrap_err().0.contains("ci.toml"));
     }
+
+    #[test]
+    fn non_utf8_pending_list_names_its_line() {
+        let root = folder("not_utf8");
+        std::fs::write(root.join("signoff/ci.toml"), GOOD_CONFIG).unwrap();
+        std::fs::write(root.join("signoff/pending"), b"# open items\nkdd:part:solver    not built \xe9t\n").unwrap();
+        let result = check(&root);
+        std::fs::remove_dir_all(&root).ok();
+        let problem = result.unwrap_err().0;
+        assert!(problem.contains("pending:2:30: byte 0xe9 is not UTF-8 text"), "{problem}");
+    }
 }

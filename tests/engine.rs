@@ -134,17 +134,21 @@ fn trace_text() -> String {
 fn trace_value_just_past_each_limit_fails_with_file_line_and_value() {
     let cases = [
         ("10,1.80,85,1,1,0.5", "0,1.80,85,1,1,0.5", "duration_s = 0"),
-        ("10,1.80,85,1,1,0.5", "-1e-9,1.80,85,1,1,0.5", "duration_s = -0.000000001"),
+        ("10,1.80,85,1,1,0.5", "-1e-9,1.80,85,1,1,0.5", "duration_s = -1e-9"),
         ("10,1.80,85,1,1,0.5", "10,0,85,1,1,0.5", "vdd = 0"),
         ("10,1.80,85,1,1,0.5", "10,1.80,125.001,1,1,0.5", "temp = 125.001"),
         ("10,1.80,85,1,1,0.5", "10,1.80,-40.001,1,1,0.5", "temp = -40.001"),
-        ("10,1.80,85,1,1,0.5", "10,1.80,85,-1e-9,1,0.5", "clock_hz = -0.000000001"),
+        ("10,1.80,85,1,1,0.5", "10,1.80,85,-1e-9,1,0.5", "clock_hz = -1e-9"),
         ("10,1.80,85,1,1,0.5", "10,1.80,85,1,1.000001,0.5", "activity = 1.000001"),
         ("10,1.80,85,1,1,0.5", "10,1.80,85,1,-0.000001,0.5", "activity = -0.000001"),
         ("10,1.80,85,1,1,0.5", "10,1.80,85,1,1,1.000001", "signal_probability = 1.000001"),
         ("10,1.80,85,1,1,0.5", "10,1.80,85,1,1,-0.000001", "signal_probability = -0.000001"),
         ("10,1.80,85,1,1,0.5", "10,1.80,85,1,1,0.5x", "signal_probability = '0.5x'"),
         ("10,1.80,85,1,1,0.5,false", "10,1.80,85,1,1,0.5,no", "static = 'no'"),
+        ("10,1.80,85,1,1,0.5", "10,2.4000001,85,1,1,0.5", "vdd = 2.4000001"),
+        ("10,1.80,85,1,1,0.5", "10,1.80,85,1.0000001e10,1,0.5", "clock_hz = 1.0000001e10"),
+        ("10,1.80,85,1,1,0.5", "8.000001e15,1.80,85,0,1,0.5", "duration_s = 8.000001e15"),
+        ("10,1.80,85,1,1,0.5", "inf,1.80,85,1,1,0.5", "duration_s = inf"),
     ];
     for (index, (from, to, named)) in cases.iter().enumerate() {
         let text = trace_text().replacen(from, to, 1);
@@ -154,10 +158,69 @@ fn trace_value_just_past_each_limit_fails_with_file_line_and_value() {
         assert!(problem.contains(&format!("{}:3:", path.display())), "case {index}: {problem}");
         assert!(problem.contains(named), "case {index}: {problem}");
     }
-    let edges = trace_text().replacen("10,1.80,85,1,1,0.5", "10,1.80,125,0,0,1", 1).replacen("5,1.30,85,0.2,1,0.5", "5,1.30,-40,0.2,1,0", 1);
+    let edges = trace_text().replacen("10,1.80,85,1,1,0.5", "10,1.80,125,0,0,1", 1).replacen("5,1.30,85,0.2,1,0.5", "5,1.30,-40,0.2,1,0", 1).replacen("4,1.80,85,0,1", "4,2.4,85,1e10,1", 1);
     let trace = Trace::load(&written("trace_edges.csv", &edges)).unwrap();
     assert!(trace.rows[0].mode.is_static(), "a stopped clock follows the static rule");
     assert_eq!((trace.rows[2].mode.temp, trace.rows[2].mode.signal_probability), (-40.0, 0.0));
+    assert_eq!((trace.rows[1].mode.vdd, trace.rows[1].mode.clock_hz), (2.4, 1e10));
+}
+
+#[test]
+fn trace_counts_at_their_limits_load_and_just_past_fail() {
+    let header = "duration_s,vdd,temp,clock_hz,activity\n";
+    let longest = Trace::load(&written("trace_longest.csv", &format!("{header}4e15,1.80,85,0,1\n4e15,1.30,85,0,1\n"))).unwrap();
+    assert_eq!(longest.total_seconds(), 8e15);
+    let problem = Trace::load(&written("trace_longest_past.csv", &format!("{header}4e15,1.80,85,0,1\n4.000001e15,1.30,85,0,1\n"))).unwrap_err().0;
+    assert!(problem.contains("trace_longest_past.csv:3:") && problem.contains("add up to 8.000001e15 s"), "{problem}");
+
+    // 4e15 s at 4 toggles a second is 1.6e16 cycles exactly
+    let counted = Trace::load(&written("trace_cycles.csv", &format!("{header}4e15,1.80,85,4,1\n"))).unwrap();
+    assert_eq!(counted.rows.len(), 1);
+    let problem = Trace::load(&written("trace_cycles_past.csv", &format!("{header}1,1.80,85,0,1\n4e15,1.80,85,4,1\n"))).unwrap_err().0;
+    assert!(problem.contains("trace_cycles_past.csv:3:") && problem.contains("1.6e16"), "{problem}");
+}
+
+fn spreadsheet() -> Vec<u8> {
+    std::fs::read(root().join("tests/cases/traces/spreadsheet.csv")).unwrap()
+}
+
+fn edited(bytes: &[u8], from: &str, to: &str) -> Vec<u8> {
+    String::from_utf8(bytes.to_vec()).unwrap().replacen(from, to, 1).into_bytes()
+}
+
+#[test]
+fn spreadsheet_csv_reads_as_the_plain_trace() {
+    assert!(spreadsheet().starts_with(b"\xef\xbb\xbf\"duration_s\"") && spreadsheet().windows(2).any(|pair| pair == b"\r\n"), "the case lost its byte-order mark or its CRLF");
+    let plain = Trace::load(&root().join("tests/cases/traces/dvfs.csv")).unwrap();
+    let saved = Trace::load(&root().join("tests/cases/traces/spreadsheet.csv")).unwrap();
+    let fields = |trace: &Trace| trace.rows.iter().map(|row| (row.seconds, row.mode.clone())).collect::<Vec<_>>();
+    assert_eq!(fields(&plain), fields(&saved));
+    assert_eq!(saved.rows.iter().map(|row| row.line).collect::<Vec<_>>(), [2, 3, 4]);
+
+    let comma = written("comma.csv", &String::from_utf8(edited(&spreadsheet(), ",nominal", ",\"nominal, full clock\"")).unwrap());
+    assert_eq!(Trace::load(&comma).unwrap().rows[0].mode.name, "nominal, full clock");
+}
+
+#[test]
+fn spreadsheet_csv_still_refuses_bad_columns_and_rows_by_line() {
+    let cases = [
+        (edited(&spreadsheet(), "\"clock_hz\"", "\"clock\""), ":1: unknown column 'clock'"),
+        (edited(&spreadsheet(), "\"mode\"", "\"vdd\""), ":1: column 'vdd' is named twice"),
+        (edited(&spreadsheet(), ",\"false\",nominal", ",nominal"), ":2: 7 fields where the header names 8 columns"),
+        (edited(&spreadsheet(), "\"4\",1.80", "\"4\",\"1.80 V\""), ":3: vdd = '1.80 V' is not a number"),
+        (edited(&spreadsheet(), ",parked", ",\"parked"), ":3: a quoted field runs past the end of the line"),
+    ];
+    for (index, (bytes, named)) in cases.iter().enumerate() {
+        let path = written(&format!("spreadsheet_{index}.csv"), &String::from_utf8(bytes.clone()).unwrap());
+        let problem = Trace::load(&path).expect_err(&format!("case {index} was accepted")).0;
+        assert!(problem.contains(named), "case {index}: {problem}");
+    }
+}
+
+#[test]
+fn non_utf8_trace_names_its_line() {
+    let problem = Trace::load(&root().join("tests/cases/traces/not_utf8.csv")).unwrap_err().0;
+    assert!(problem.contains("not_utf8.csv:4:30: byte 0xff is not UTF-8 text"), "{problem}");
 }
 
 #[test]

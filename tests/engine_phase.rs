@@ -814,16 +814,32 @@ fn piece_past_two_to_the_53_cycles_is_refused() {
     assert!(problem.contains("8e15"), "{problem}");
 }
 
-#[test]
-fn five_years_at_one_gigahertz_and_ten_percent() {
-    let text = std::fs::read_to_string(root().join("missions/hold.toml")).unwrap().replacen("clock_hz = 50e6\nactivity = 0.1\nstatic = true", "clock_hz = 1e9\nactivity = 0.1", 1);
-    let mission = Mission::load(&written("gigahertz_hold.toml", &text)).unwrap();
+/// The hold mission's nominal step at 1e9 Hz and activity 0.1 for `nominal` seconds, then its 10 s
+/// of safe mode; the pfet's nominal shift against the closed form of its cycles.
+fn gigahertz_hold_against_the_closed_form(name: &str, nominal: &str, total: &str, cycles: f64) {
+    let text = std::fs::read_to_string(root().join("missions/hold.toml"))
+        .unwrap()
+        .replacen("clock_hz = 50e6\nactivity = 0.1\nstatic = true", "clock_hz = 1e9\nactivity = 0.1", 1)
+        .replacen("seconds = 157680000.0", &format!("seconds = {nominal}"), 1)
+        .replacen("total_seconds = 157680010.0", &format!("total_seconds = {total}"), 1);
+    let mission = Mission::load(&written(name, &text)).unwrap();
     let params = params();
     let found = mode_shift(&mission, &params, Kind::Pfet, "nominal", &engine_stress(true)).unwrap();
     let mechanism = &params.nbti;
     let k = mechanism.a * (mechanism.gamma * 1.8 - mechanism.ea / (BOLTZMANN_EV_PER_K * 358.15)).exp();
-    let expected = k * duty_stress(mechanism.n, 0.5, 1e-8, 1.5768e16);
+    let expected = k * duty_stress(mechanism.n, 0.5, 1e-8, cycles);
     assert!(relative(found.volts, expected) < 1e-6, "{found:?} against {expected}");
+}
+
+#[test]
+fn five_years_at_one_gigahertz_and_ten_percent() {
+    gigahertz_hold_against_the_closed_form("gigahertz_hold.toml", "157680000.0", "157680010.0", 1.5768e16);
+}
+
+#[test]
+fn the_missions_largest_cycle_count_sums_to_the_closed_form() {
+    // 1.6e8 s at 1e8 toggles a second is the loader's 1.6e16 cycles exactly, two engine pieces
+    gigahertz_hold_against_the_closed_form("largest_count.toml", "159999990.0", "160000000.0", 1.5999999e16);
 }
 
 /// A train of `count` whole cycles from time 0, seen `gap` seconds after its end, in units of K:

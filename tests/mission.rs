@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use kilodaydrift::bti::schedule::Stress;
 use kilodaydrift::bti::stress::{mode_shift, stress_in};
 use kilodaydrift::bti::{Kind, Params};
-use kilodaydrift::mission::{Mission, Mode};
+use kilodaydrift::mission::{check, check_cycles, Mission, Mode};
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -38,13 +38,18 @@ fn value_just_past_each_limit_fails_with_file_line_and_value() {
         ("vdd = 1.30", "vdd = 0.0", "vdd = 0"),
         ("temp = 85.0\nclock_hz = 10e6", "temp = 125.001\nclock_hz = 10e6", "temp = 125.001"),
         ("temp = 85.0\nclock_hz = 10e6", "temp = -40.001\nclock_hz = 10e6", "temp = -40.001"),
-        ("clock_hz = 10e6", "clock_hz = -1e-9", "clock_hz = -0.000000001"),
+        ("clock_hz = 10e6", "clock_hz = -1e-9", "clock_hz = -1e-9"),
         ("activity = 0.02", "activity = 1.000001", "activity = 1.000001"),
         ("activity = 0.02", "activity = -0.000001", "activity = -0.000001"),
         ("activity = 0.02", "activity = 0.02\nsignal_probability = 1.000001", "signal_probability = 1.000001"),
         ("seconds = 10.0", "seconds = 0.0", "seconds = 0"),
-        ("ramp_seconds = 100e-6", "ramp_seconds = -1e-12", "ramp_seconds = -0.000000000001"),
+        ("ramp_seconds = 100e-6", "ramp_seconds = -1e-12", "ramp_seconds = -1e-12"),
         ("ramp_seconds = 100e-6", "ramp_seconds = 10.0", "ramp_seconds = 10"),
+        ("vdd = 1.30", "vdd = 2.4000001", "vdd = 2.4000001"),
+        ("clock_hz = 10e6", "clock_hz = 1.0000001e10", "clock_hz = 1.0000001e10"),
+        ("clock_hz = 10e6", "clock_hz = inf", "clock_hz = inf"),
+        ("total_seconds = 157680010.0   # 5 years of 365 days, then 10 s of safe mode", "total_seconds = 8.000001e15", "total_seconds = 8.000001e15"),
+        ("seconds = 10.0", "seconds = 8.000001e15", "seconds = 8.000001e15"),
     ];
     for (index, (from, to, named)) in cases.iter().enumerate() {
         let text = shipped("hold.toml").replacen(from, to, 1);
@@ -68,6 +73,54 @@ fn limits_themselves_load() {
     let idle = shipped("orbit.toml").replacen("activity = 0.02", "activity = 0.0", 1);
     let orbit = Mission::load(&written("idle.toml", &idle)).unwrap();
     assert!(orbit.modes[orbit.mode("safe").unwrap()].is_static(), "zero activity follows the static rule");
+}
+
+/// The hold mission with its safe mode at `clock` and `activity`, each step and the total as given.
+fn counted(clock: &str, activity: &str, nominal: &str, safe: &str, total: &str) -> String {
+    shipped("hold.toml")
+        .replacen("clock_hz = 10e6\nactivity = 0.02", &format!("clock_hz = {clock}\nactivity = {activity}"), 1)
+        .replacen("seconds = 157680000.0", &format!("seconds = {nominal}"), 1)
+        .replacen("seconds = 10.0", &format!("seconds = {safe}"), 1)
+        .replacen("total_seconds = 157680010.0", &format!("total_seconds = {total}"), 1)
+}
+
+#[test]
+fn counts_at_their_limits_load_and_just_past_fail() {
+    // cycles over the whole mission at the safe mode's 1e10 toggles a second: 1.6e16 exactly
+    let cycles = Mission::load(&written("cycles.toml", &counted("1e10", "1.0", "1.5e6", "1e5", "1.6e6").replacen("vdd = 1.30", "vdd = 2.4", 1))).unwrap();
+    assert_eq!(cycles.modes[cycles.mode("safe").unwrap()].vdd, 2.4);
+    let past = written("cycles_past.toml", &counted("1e10", "1.0", "1.5e6", "1e5", "1.6000001e6"));
+    let problem = Mission::load(&past).unwrap_err().0;
+    assert!(problem.contains("cycles_past.toml:19:") && problem.contains("total_seconds = 1.6000001e6") && problem.contains("1.6e16"), "{problem}");
+
+    // repetitions of a 0.5 s pattern: 8e15 exactly
+    let repeated = Mission::load(&written("repeated.toml", &counted("1.0", "1.0", "0.25", "0.25", "4e15"))).unwrap();
+    assert_eq!(repeated.repetitions().0 as f64, 8e15);
+    let params = Params::load(&root().join("params/bti_assumed.toml")).unwrap();
+    let started = std::time::Instant::now();
+    let shift = mode_shift(&repeated, &params, Kind::Pfet, "safe", &held(false)).unwrap();
+    assert!(shift.volts > 0.0 && shift.volts < 0.35 && started.elapsed().as_secs() < 10, "{shift:?} in {:?}", started.elapsed());
+    let past = written("repeated_past.toml", &counted("1.0", "1.0", "0.25", "0.25", "4.0000001e15"));
+    let problem = Mission::load(&past).unwrap_err().0;
+    assert!(problem.contains("repeated_past.toml:19:") && problem.contains("8e15") && problem.contains("repeats"), "{problem}");
+
+    // the longest duration
+    let longest = Mission::load(&written("longest.toml", &counted("1.0", "1.0", "4e15", "4e15", "8e15"))).unwrap();
+    assert_eq!(longest.total_seconds, 8e15);
+    let past = written("longest_past.toml", &counted("1.0", "1.0", "4e15", "4e15", "8.000001e15"));
+    assert!(Mission::load(&past).unwrap_err().0.contains("total_seconds = 8.000001e15: a duration must lie above 0 and at most 8e15 s"));
+}
+
+#[test]
+fn every_key_has_a_rule_and_an_unknown_key_fails() {
+    for (key, inside, outside) in [("vdd", 2.4, 0.0), ("temp", -40.0, 125.5), ("clock_hz", 1e10, -1.0), ("activity", 1.0, 1.5), ("signal_probability", 0.0, -0.5), ("duty", 0.5, 1.01), ("seconds", 8e15, 0.0), ("years", 1.0, f64::INFINITY)] {
+        assert_eq!(check(key, inside), Ok(inside), "{key}");
+        assert!(check(key, outside).is_err(), "{key} = {outside}");
+        assert!(check(key, f64::NAN).is_err(), "{key} = NaN");
+    }
+    assert!(check("voltage", 1.8).unwrap_err().contains("'voltage'"));
+    assert_eq!(check_cycles(1.6e6, 1e10, 1.0), Ok(1.6e16));
+    assert!(check_cycles(1.6e6, 1e10, 1.0000001).is_err());
 }
 
 #[test]
@@ -116,4 +169,19 @@ fn shift_past_the_switching_limit_is_an_error() {
     let hold = Mission::load(&root().join("missions/hold.toml")).unwrap();
     let problem = mode_shift(&hold, &params, Kind::Pfet, "nominal", &held(true)).unwrap_err().0;
     assert!(problem.contains("599.2 mV") && problem.contains("350 mV"), "{problem}");
+}
+
+#[test]
+fn parameter_that_drives_a_shift_past_the_limit_is_named() {
+    let text = std::fs::read_to_string(root().join("params/bti_assumed.toml")).unwrap().replacen("ea = 0.10 ", "ea = 0.0 ", 1);
+    let path = written("no_activation.toml", &text);
+    let params = Params::load(&path).unwrap();
+    let hold = Mission::load(&root().join("missions/hold.toml")).unwrap();
+    let problem = mode_shift(&hold, &params, Kind::Pfet, "nominal", &held(true)).unwrap_err().0;
+    // 59.93 mV over exp(-0.1 eV / kT) at 358.15 K, 0.039148, is 1530.8 mV
+    for named in ["hold.toml", "1530.", "350 mV", &format!("{} [nbti]", path.display()), "ea = 0 ", "x 1 at 1.8 V"] {
+        assert!(problem.contains(named), "'{named}' is not in: {problem}");
+    }
+    let nfet = mode_shift(&hold, &Params::load(&written("strong_pbti.toml", &text.replacen("a = 2.87e-5", "a = 5.74e-4", 1))).unwrap(), Kind::Nfet, "nominal", &held(true)).unwrap_err().0;
+    assert!(nfet.contains("[pbti]") && nfet.contains("a = 5.74e-4"), "{nfet}");
 }

@@ -94,3 +94,15 @@ fn garbled_and_missing_files_fail() {
     let without_key = shipped().replace("ea = 0.08\n", "");
     assert!(Params::load(&written("no_ea.toml", &without_key)).unwrap_err().0.contains("pbti.ea"));
 }
+
+#[test]
+fn non_utf8_byte_names_the_file_and_line() {
+    let mut bytes = shipped().into_bytes();
+    let at = bytes.windows(5).position(|window| window == b"gamma").unwrap();
+    bytes[at] = 0xc3;
+    let line = bytes[..at].iter().filter(|byte| **byte == b'\n').count() + 1;
+    let path = written("not_utf8.toml", "");
+    std::fs::write(&path, &bytes).unwrap();
+    let problem = Params::load(&path).unwrap_err().0;
+    assert!(problem.contains(&format!("not_utf8.toml:{line}:1: byte 0xc3 is not UTF-8 text")), "{problem}");
+}

@@ -29,10 +29,7 @@ impl Params {
             Err(problem) => fail!("{}: can't read the BTI parameter file: {}", path.display(), problem),
         };
         let sha256 = Sha256::digest(&bytes).iter().map(|byte| format!("{byte:02x}")).collect::<String>();
-        let text = match String::from_utf8(bytes) {
-            Ok(text) => text,
-            Err(_) => fail!("{}: the file is not UTF-8 text", path.display()),
-        };
+        let text = crate::utf8_text(path, bytes)?;
         let table: toml::Table = match text.parse() {
             Ok(table) => table,
             Err(problem) => {

@@ -7,7 +7,7 @@ use crate::bti::stress::{mode_shift, schedule, stress_in, trace_schedule, MOST_R
 use crate::bti::sums::{self, cycles, duty_stress, power_difference, train_sum, Compensated};
 use crate::bti::trace::Trace;
 use crate::bti::{Kind, Mechanism, Params, SECONDS_PER_YEAR};
-use crate::mission::{Mission, Mode};
+use crate::mission::{check, check_cycles, Mission, Mode, MOST_TIMES};
 use crate::report::plot::{self, Series};
 use crate::{fail, Result};
 
@@ -16,9 +16,22 @@ pub const PAPER_YEARS: f64 = 5.0;
 pub const PAPER_CLOCK_HZ: f64 = 1e9;
 pub const PAPER_ACTIVITY: f64 = 0.05;
 
+/// The cycle count of `bti cycles`, with each flag held to the mission loader's limits and a
+/// running clock and toggling nets besides, since a count of zero cycles says nothing.
 pub fn cycles_text(years: f64, clock_hz: f64, activity: f64) -> Result<String> {
-    if !(years > 0.0) || !(clock_hz > 0.0) || !(0.0..=1.0).contains(&activity) || activity == 0.0 {
-        fail!("the cycle count needs years and a clock above zero and an activity within 0 to 1, above zero");
+    for (flag, key, value) in [("--years", "years", years), ("--clock-hz", "clock_hz", clock_hz), ("--activity", "activity", activity)] {
+        if let Err(rule) = check(key, value) {
+            fail!("{flag} {value}: {rule}");
+        }
+    }
+    if clock_hz == 0.0 {
+        fail!("--clock-hz 0: a cycle count needs a running clock");
+    }
+    if activity == 0.0 {
+        fail!("--activity 0: a cycle count needs nets that toggle, at an activity above 0");
+    }
+    if let Err(rule) = check_cycles(years * SECONDS_PER_YEAR, clock_hz, activity) {
+        fail!("--years {years}, --clock-hz {clock_hz:e} and --activity {activity}: {rule}");
     }
     let m = cycles(years * SECONDS_PER_YEAR, clock_hz, activity);
     Ok(format!("{years} years of 365 days at {clock_hz:e} Hz and activity {activity}: m = {m:e} cycles ({m:.0}) of period {:e} s\n", 1.0 / (clock_hz * activity)))
@@ -53,11 +66,14 @@ pub struct TraceRun {
 }
 
 /// NBTI and PBTI shifts at `count` times log-spaced over nine decades up to the end of the
-/// schedule and `count` times spaced evenly, each put on a cycle bottom. Ramps are cut into more segments until no printed shift
-/// moves by more than the engine's tolerance.
+/// schedule and `count` times spaced evenly, each put on a cycle bottom. Ramps are cut into more
+/// segments until no printed shift moves by more than the engine's tolerance.
 pub fn trace(params: &Params, path: &Path, duty: f64, held: bool, count: usize) -> Result<TraceRun> {
-    if count < 2 {
-        fail!("a trace printout needs two or more times");
+    if !(2..=MOST_TIMES).contains(&count) {
+        fail!("--times {count}: a trace printout takes 2 to {MOST_TIMES} times");
+    }
+    if let Err(rule) = check("duty", duty) {
+        fail!("--duty {duty}: {rule}");
     }
     let stress = |mode: &Mode| stress_in(mode, Some(held), duty);
     let source = Source::load(path)?;

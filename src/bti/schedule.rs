@@ -363,10 +363,9 @@ impl Schedule {
         }
 
         let summed = if periodic && repetition > DIRECT_REPETITIONS + SHORTEST_SUM { Some(repetition - DIRECT_REPETITIONS - 1) } else { None };
-        for older in 0..repetition {
-            if summed.is_some_and(|last| (1..=last).contains(&older)) {
-                continue;
-            }
+        // the first repetition and those after the summed ones, without walking the summed ones
+        let direct = (0..repetition.min(1)).chain(summed.map_or(1, |last| last + 1)..repetition);
+        for older in direct {
             for piece in self.pieces(older) {
                 let back = (repetition - older) as f64 * self.period;
                 let value = piece.after(n, back + ((here.start - piece.start) + offset), back + ((here.start - piece.end) + offset), 0)?;

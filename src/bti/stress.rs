@@ -141,6 +141,37 @@ pub fn trace_schedule(trace: &Trace, mechanism: &Mechanism, stress: &dyn Fn(&Mod
     Ok(Schedule { first: finished(pieces), pattern: Vec::new(), period: start, repetitions: 1, tail: Vec::new() })
 }
 
+/// The parameters behind a shift, each with its factor of K at the mode's supply and temperature,
+/// so that the one that drives a shift too far can be read off (ea = 0 gives a factor of 1).
+fn parameter_words(params: &Params, kind: Kind, mode: &Mode) -> String {
+    let mechanism = kind.mechanism(params);
+    let table = match kind {
+        Kind::Nfet => "pbti",
+        Kind::Pfet => "nbti",
+    };
+    let kelvin = mode.temp + 273.15;
+    format!(
+        "{} [{table}] sets a = {:e}, gamma = {}, ea = {} and n = {}, so K = a x exp(gamma V) x exp(-ea/kT) = {:e} x {} x {} at {} V and {} C",
+        params.path.display(),
+        mechanism.a,
+        mechanism.gamma,
+        mechanism.ea,
+        mechanism.n,
+        mechanism.a,
+        significant((mechanism.gamma * mode.vdd).exp()),
+        significant((-mechanism.ea / (crate::bti::BOLTZMANN_EV_PER_K * kelvin)).exp()),
+        mode.vdd,
+        mode.temp
+    )
+}
+
+/// Five significant figures without trailing zeros, so that a factor of exactly 1 reads as 1.
+fn significant(value: f64) -> String {
+    let text = format!("{:.4e}", value);
+    let parsed: f64 = text.parse().unwrap_or(value);
+    format!("{parsed}")
+}
+
 /// The largest shift of one device while the chip is in `mode` within the last pattern of the
 /// mission (the last pattern length before its end, or the whole of a trace). Within an AC piece
 /// only cycle bottoms count, as in the paper, because a device has just relaxed when it switches.
@@ -176,11 +207,12 @@ pub fn mode_shift(mission: &Mission, params: &Params, kind: Kind, mode: &str, st
     };
     if found.volts > SHIFT_MAX_V {
         fail!(
-            "{}: the {} shift in mode '{mode}' is {:.1} mV, above the {:.0} mV that every cell can still switch with",
+            "{}: the {} shift in mode '{mode}' is {:.1} mV, above the {:.0} mV that every cell can still switch with; {}",
             mission.path.display(),
             kind.mechanism_name(),
             found.volts * 1e3,
-            SHIFT_MAX_V * 1e3
+            SHIFT_MAX_V * 1e3,
+            parameter_words(params, kind, &mission.modes[target])
         );
     }
     Ok(ModeShift { ramp_segments: if ramped { segments } else { 0 }, ..found })

@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use crate::mission::{limit, Mode};
+use crate::mission::{check, check_cycles, Mode};
 use crate::{fail, read_text, Result};
 
 /// Rows of a measured trace are summed one by one, so their number is limited.
@@ -25,16 +25,37 @@ pub struct Trace {
 }
 
 impl Trace {
-    /// Reads a CSV supply trace whose first line that is neither blank nor a comment names the
-    /// columns, in any order.
+    /// Reads a CSV supply trace whose first record that is neither blank nor a comment names the
+    /// columns, in any order. Quoted fields, CRLF line ends and a leading byte-order mark are
+    /// taken as spreadsheets write them.
     pub fn load(path: &Path) -> Result<Trace> {
         let text = read_text(path)?;
         let file = path.display();
-        let mut lines = text.lines().enumerate().map(|(index, line)| (index + 1, line.trim())).filter(|(_, line)| !line.is_empty() && !line.starts_with('#'));
-        let Some((header_line, header)) = lines.next() else {
+        let body = text.strip_prefix('\u{feff}').unwrap_or(&text);
+
+        // one record a line, so that every error names its line
+        let mut records = Vec::new();
+        for (index, raw) in body.lines().enumerate() {
+            let line = index + 1;
+            let trimmed = raw.trim();
+            if trimmed.is_empty() || trimmed.starts_with('#') {
+                continue;
+            }
+            if raw.matches('"').count() % 2 == 1 {
+                fail!("{file}:{line}: a quoted field runs past the end of the line");
+            }
+            let mut reader = csv::ReaderBuilder::new().has_headers(false).trim(csv::Trim::All).from_reader(raw.as_bytes());
+            match reader.records().next() {
+                Some(Ok(record)) => records.push((line, record)),
+                Some(Err(problem)) => fail!("{file}:{line}: not a readable CSV record: {problem}"),
+                None => fail!("{file}:{line}: not a readable CSV record"),
+            }
+        }
+        let mut records = records.into_iter();
+        let Some((header_line, header)) = records.next() else {
             fail!("{file}: the trace has no header line");
         };
-        let columns: Vec<&str> = header.split(',').map(str::trim).collect();
+        let columns: Vec<&str> = header.iter().collect();
         for column in &columns {
             if !REQUIRED.contains(column) && !OPTIONAL.contains(column) {
                 fail!("{file}:{header_line}: unknown column '{column}'");
@@ -50,20 +71,18 @@ impl Trace {
         }
 
         let mut rows = Vec::new();
-        for (line, record) in lines {
-            let fields: Vec<&str> = record.split(',').map(str::trim).collect();
+        for (line, fields) in records {
             if fields.len() != columns.len() {
                 fail!("{file}:{line}: {} fields where the header names {} columns", fields.len(), columns.len());
             }
-            let field = |name: &str| columns.iter().position(|column| *column == name).map(|index| fields[index]);
+            let field = |name: &str| columns.iter().position(|column| *column == name).map(|index| &fields[index]);
             let number = |name: &str| -> Result<f64> {
                 let text = field(name).unwrap_or_default();
                 let Ok(value) = text.parse::<f64>() else {
                     fail!("{file}:{line}: {name} = '{text}' is not a number");
                 };
-                let (ok, rule) = limit(if name == "duration_s" { "seconds" } else { name });
-                if !value.is_finite() || !ok(value) {
-                    fail!("{file}:{line}: {name} = {value}: {rule}");
+                if let Err(rule) = check(name, value) {
+                    fail!("{file}:{line}: {name} = {text}: {rule}");
                 }
                 Ok(value)
             };
@@ -87,8 +106,19 @@ impl Trace {
                 fail!("{file}:{line}: a trace holds at most {MOST_ROWS} rows, because each is summed on its own");
             }
         }
-        if rows.is_empty() {
+        let Some(last) = rows.last() else {
             fail!("{file}: the trace has no row");
+        };
+
+        // counts the engine works in, over the whole trace
+        let total: f64 = rows.iter().map(|row| row.seconds).sum();
+        if let Err(rule) = check("seconds", total) {
+            fail!("{file}:{}: the rows add up to {total:e} s: {rule}", last.line);
+        }
+        for row in rows.iter().filter(|row| !row.mode.is_static()) {
+            if let Err(rule) = check_cycles(total, row.mode.clock_hz, row.mode.activity) {
+                fail!("{file}:{}: the trace's {total:e} s at this row's clock and activity ({:e} Hz, {}): {rule}", row.line, row.mode.clock_hz, row.mode.activity);
+            }
         }
         Ok(Trace { path: path.to_path_buf(), rows })
     }

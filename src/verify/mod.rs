@@ -101,6 +101,9 @@ impl Region {
     }
 }
 
+/// The most unseen points of one draw; each costs two transients per arc and corner.
+pub const MOST_POINTS: usize = 1000;
+
 /// Draws `count` points log-uniform over the domain: two in the last slew interval of the base grid
 /// that the domain keeps, two in its last load interval, one in both, two in its first load interval,
 /// one in that and the last slew interval (where the fresh fall nears zero), the rest anywhere

@@ -22,6 +22,26 @@ The signoff benches run `build/bin/kilodaydrift`, which `make build` copies from
 folder. Each planted fault's copy of the project builds its own binary with `make fault-build`,
 because a build into a shared target folder replaces the binary of every tree that uses it.
 
+The program's own commands follow `kilodaydrift --help`, and `kilodaydrift COMMAND --help` lists the
+flags of each. A flag belongs to its subcommand alone, and an unknown, misplaced or repeated flag is
+an error that names it. Every number from a flag or a file must lie inside the ranges in the "Limits"
+section of the BTI engine note.
+
+| command | does |
+|---|---|
+| `kilodaydrift run [--family F] [--keep]` | netlists and libraries of every built corner, with reports |
+| `kilodaydrift characterise [--family F] [--corners A,B] [--config NAME] [--keep]` | netlists and libraries of chosen corners; NAME keys the pending rows of cells left out (default: the family) |
+| `kilodaydrift bti shifts`, `bti cycles`, `bti trace FILE`, `bti missions`, `bti bench` | the BTI engine on its own, described in the BTI engine note |
+| `kilodaydrift unseen --mode M [--family F] [--seed N] [--count K]` | draws the unseen points inside the built domain of a mode |
+| `kilodaydrift verify unseen [--family F] [--corner C] [--seed N --count K]` | an aged corner's library against ngspice at the unseen points; with `--seed`, at a fresh draw, as a score |
+| `kilodaydrift verify golden`, `verify tables [--flavours A,B] [--corner C]` | the golden cases and the device tables against ngspice, as the signoff benches call them |
+| `kilodaydrift netlists --corners A,B [--family F]` | writes the cell netlists of those corners alone |
+| `kilodaydrift golden write` | writes the golden reference decks |
+| `kilodaydrift tables [--flavours A,B]`, `tables points` | device tables, and the fixed playback points of both modes |
+| `kilodaydrift pending check` | the classes of the keys of `signoff/pending` |
+
+Workers default to the number of cores, and `KILODAYDRIFT_JOBS` sets them.
+
 `.ci/run` installs what the project uses, calls `make test`, and runs `kilodaydrift pending check`,
 which fails on a pending row of a class that may not stand there. It needs Rust, ngspice on `PATH`,
 the sky130A kit under `$PDK_ROOT`, and `signoff`.

@@ -100,33 +100,72 @@ names the mode, and a case at n = 0.05 that stops there stands in `signoff/pendi
 
 ## Traces
 
-A trace is a CSV file with a header line naming its columns in any order. Lines that are blank or
-start with `#` are skipped.
+A trace is a CSV file with a header line naming its columns in any order. Fields may be quoted, lines
+may end in CRLF and the file may start with a byte-order mark, as spreadsheets save it. Each record
+must sit on one line, so a quoted field that runs past the end of its line is an error. Lines that
+are blank or start with `#` are skipped.
 
 | column | meaning | required |
 |---|---|---|
-| `duration_s` | how long the row holds, above zero | yes |
-| `vdd` | supply in volts, above zero | yes |
-| `temp` | temperature in C, within -40 to 125 | yes |
-| `clock_hz` | clock, zero or more | yes |
-| `activity` | toggle fraction, within 0 to 1 | yes |
-| `signal_probability` | fraction of time an input is high, within 0 to 1 (0.5 if absent) | no |
+| `duration_s` | how long the row holds | yes |
+| `vdd` | supply in volts | yes |
+| `temp` | temperature in C | yes |
+| `clock_hz` | clock | yes |
+| `activity` | toggle fraction | yes |
+| `signal_probability` | fraction of time an input is high (0.5 if absent) | no |
 | `static` | `true` where the clock is gated (`false` if absent) | no |
 | `mode` | the mission mode the row belongs to | in a mission |
 
 A mission names its trace with `trace = "FILE"` in `[schedule]`, relative to the mission file, in
 place of steps. Each row must name a mode of the mission and follow the same static rule as that
-mode. A trace holds at most 10,000 rows, each summed on its own, and the evaluation times are spread
-over the cores. Every loader error names the file, the line and the value.
+mode. The evaluation times are spread over the cores.
+
+## Limits
+
+Every number from a mission, a trace or a flag must be finite and lie inside its range below. The
+ranges are written once, in the mission loader, and each error names the flag, or the file, the line
+and the value as written. Where the engine's cost or precision grows with a value, the limit is a
+count.
+
+| value | range | reason |
+|---|---|---|
+| `vdd` | above 0, at most 2.4 V | the reach of the device tables |
+| `temp` | -40 to 125 C | the specification's range |
+| `clock_hz` | 0 to 10 GHz | a faster clock is a unit slip (50e12 for 50 MHz) |
+| `activity`, `signal_probability`, `--duty` | 0 to 1 | fractions |
+| a step, `total_seconds`, a trace row, a trace's rows together, `--years` | above 0, at most 8e15 s | a time and the second after it stay apart in a double |
+| cycles of the whole mission at the clock and activity of each scheduled AC mode (a trace: of each AC row) | at most 1.6e16 | two engine pieces of 8e15 cycles |
+| repetitions of a pattern | at most 8e15 | a count and the one below it stay apart |
+| rows of a trace | at most 10,000 | each row is summed on its own |
+| `--times` of `bti trace` | 2 to 10,000 | each time is a sum over the whole schedule |
+| `--count` of `unseen` and `verify unseen` | 1 to 1,000 | each point is two transients per arc and corner |
+
+The cycle limit holds 5 years at 1 GHz and 10% activity (1.5768e16), which `tests/engine_phase.rs`
+checks against the closed form, and the limit itself (1.6e16) is checked the same way. Past it the
+split pieces of a step meet at times that round by more than a cycle. A probe at 1.28e17 cycles
+stopped in the splitter and one at 3.15e18 gave a NaN, so the loader refuses such a mission before
+the sums start. The older repetitions are summed over the repetition index without visiting each
+one, so a pattern repeated 8e15 times costs what the orbit's 27,663 repetitions cost. A loop that
+still stepped over every repetition took 5 s at 7.9e8 repetitions and had not ended after 60 s at
+1.6e14, and is
+gone.
+
+The parameter file keeps its own rules (0 < n < 1, a > 0, ea >= 0, gamma >= 0). A shift past the
+350 mV that every cell can still switch with is an error that names the mission, the mode and the
+parameter file, with each parameter and its factor of K at the mode's supply and temperature, so
+`ea = 0` reads as a factor of 1.
 
 ## Commands
 
 | command | prints |
 |---|---|
-| `kilodaydrift bti cycles` | the cycle count m, by default of the paper's case (7.884e15) |
-| `kilodaydrift bti trace FILE` | NBTI and PBTI shifts over a trace or a mission at `--duty` (0.5), with clock-gated rows `--held stressed` or `relaxed`, as CSV and an SVG plot that both say the parameters are assumed |
+| `kilodaydrift bti cycles [--years Y] [--clock-hz F] [--activity A]` | the cycle count m, by default of the paper's case (7.884e15) |
+| `kilodaydrift bti trace FILE [--duty D] [--held stressed\|relaxed] [--times N] [--out PREFIX]` | NBTI and PBTI shifts over a trace or a mission at `--duty` (0.5), with clock-gated rows held `stressed` (the default) or `relaxed`, at `--times` (400) times, as CSV and an SVG plot that both say the parameters are assumed |
 | `kilodaydrift bti missions` | the shipped missions' shifts beside DC stress, and the AC to DC ratio at 200 MHz |
 | `kilodaydrift bti bench` | timings of the sums on one core |
-| `kilodaydrift bti shifts` | each device's shift at every built aged corner, when it is reached, and the ramp count |
+| `kilodaydrift bti shifts [--family F]` | each device's shift at every built aged corner, when it is reached, and the ramp count |
+
+Each subcommand takes only its own flags, and `--help` lists them. An unknown flag, a flag of
+another subcommand and a flag given twice are errors that name the flag.
 
 The measured cost and the mission figures are in `runs/bti-engine/summary.md`.
