@@ -825,7 +825,9 @@ Review of the command line and input limits
 A tour of about 150 bad inputs against the built binary at 44f484c, tried as a new user would, found
 five kinds wrong and eight weak among 65 kinds. The cases stay with that review, and the classes are
 kept here with the test that now covers each. CL13 to CL16 were found while the fixes were built,
-by reading the flags, by probing the engine at the new limits and by the tests themselves.
+by reading the flags, by probing the engine at the new limits and by the tests themselves. CL17 to
+CL25 come from a second tour of 320 inputs against the fixed binary, run by a helper that saw the
+stated limits and the input formats but not the code's tests.
 
 .. list-table::
    :header-rows: 1
@@ -958,4 +960,71 @@ by reading the flags, by probing the engine at the new limits and by the tests t
        1 and a header after a comment on line 1, so errors would have named the wrong line.
      - Lines are split first and each is read as one record, so the line is counted by the reader.
      - ``spreadsheet_csv_reads_as_the_plain_trace`` (lines 2, 3 and 4)
+     - yes
+   * - CL17
+     - serious
+     - A mission shorter than 1e-9 of its pattern (``total_seconds = 5.6e-6`` on the orbit pattern)
+       panicked with an index out of bounds in ``bti trace``.
+     - The sliver rule rounds away only what follows whole repetitions, so such a mission is one cut
+       repetition; an instant in an empty repetition is an error, not a panic.
+     - ``mission_shorter_than_a_billionth_of_its_pattern_keeps_its_time`` (``tests/mission.rs``)
+     - yes
+   * - CL18
+     - serious
+     - A carriage return inside a CSV line cut the record there, so the rest of the line was lost
+       with exit 0, and a file of old Mac line ends had "no row".
+     - A carriage return inside a line is an error naming the line.
+     - ``lone_carriage_returns_and_utf16_are_refused_by_line`` (``tests/engine.rs``)
+     - yes
+   * - CL19
+     - serious
+     - A pattern of 50,000 steps had no limit and ran past 30 s.
+     - A pattern holds at most 10,000 steps, as a trace holds 10,000 rows.
+     - ``pattern_steps_stop_at_their_count``
+     - yes
+   * - CL20
+     - serious
+     - ``bti cycles --activity 1e-320`` printed a period of inf s.
+     - An AC mode, row or cycle count must give a finite period 1/(clock_hz x activity).
+     - ``each_flag_of_the_cycle_count_has_its_own_message``, ``spreadsheet_truth_values_and_tiny_toggle_rates``,
+       ``value_just_past_each_limit_fails_with_file_line_and_value``
+     - yes
+   * - CL21
+     - minor
+     - ``bti trace`` printed shifts of 2,083 mV and 914 mV with exit 0, where every other path refuses
+       a shift past 350 mV.
+     - The printout refuses a shift past 350 mV, naming the time and the parameters.
+     - ``trace_printout_past_the_switching_limit_names_the_parameters``
+     - yes
+   * - CL22
+     - minor
+     - ``--out ""`` or a prefix ending in ``/`` wrote hidden ``.csv`` and ``.svg`` files.
+     - A prefix that is empty, ends in a separator or names a folder is an error.
+     - ``output_prefix_needs_a_file_name``
+     - yes
+   * - CL23
+     - minor
+     - Misleading messages: a stray quote read as a quoted field running past the line,
+       ``ramp_seconds = nan`` as negative, ``HOLD.TOML`` read as a CSV trace, and UTF-16 without its
+       byte-order mark echoed NUL bytes.
+     - Each message says what it found. The extension is compared without case, and a NUL byte is an
+       error naming its line.
+     - ``spreadsheet_csv_still_refuses_bad_columns_and_rows_by_line``, ``mission_named_in_capitals_is_still_a_mission``,
+       ``lone_carriage_returns_and_utf16_are_refused_by_line``, the ``ramp_seconds = nan`` case of
+       ``value_just_past_each_limit_fails_with_file_line_and_value``
+     - yes
+   * - CL24
+     - minor
+     - Parameter-file errors named the file, key and value but not the line.
+     - Each key's line is read from the file's spans.
+     - ``value_just_past_each_limit_fails_and_is_named`` (``tests/params.rs``)
+     - yes
+   * - CL25
+     - minor
+     - ``--duty -0.0`` was printed as "Duty -0", ``static = TRUE`` was refused, and ``--years 5e-300``
+       was echoed with 300 digits.
+     - -0 reads as 0, ``static`` takes any case, and ``bti cycles`` prints small and large numbers in
+       exponent form.
+     - ``every_key_has_a_rule_and_an_unknown_key_fails``, ``spreadsheet_truth_values_and_tiny_toggle_rates``,
+       ``each_flag_of_the_cycle_count_has_its_own_message``
      - yes

@@ -61,13 +61,20 @@ pub fn read_text(path: &std::path::Path) -> Result<String> {
     utf8_text(path, bytes)
 }
 
+/// Bytes as text. A byte that is not UTF-8, or a NUL (as UTF-16 without its byte-order mark gives),
+/// is an error naming its line and column.
 pub fn utf8_text(path: &std::path::Path, bytes: Vec<u8>) -> Result<String> {
-    String::from_utf8(bytes).map_err(|problem| {
+    let text = String::from_utf8(bytes).map_err(|problem| {
         let good = problem.utf8_error().valid_up_to();
         let before = String::from_utf8_lossy(&problem.as_bytes()[..good]);
         let (line, column) = line_and_column(&before, good);
         Error(format!("{}:{line}:{column}: byte 0x{:02x} is not UTF-8 text", path.display(), problem.as_bytes()[good]))
-    })
+    })?;
+    if let Some(at) = text.find('\0') {
+        let (line, column) = line_and_column(&text, at);
+        fail!("{}:{line}:{column}: byte 0x00 is not text (a UTF-16 file?)", path.display());
+    }
+    Ok(text)
 }
 
 pub fn write_text(path: &std::path::Path, text: &str) -> Result<()> {

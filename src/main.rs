@@ -506,10 +506,13 @@ fn main_inner(command: Command) -> Result<()> {
             Ok(())
         }
         Command::Bti { command: Bti::Trace { file, duty, held, times, out } } => {
-            let params = bti::Params::load(&root.join(flow::PARAMS))?;
-            let run = bti::report::trace(&params, &file, duty, matches!(held, Held::Stressed), times)?;
             let stem = file.file_stem().map(|stem| stem.to_string_lossy().into_owned()).unwrap_or_default();
             let prefix = out.unwrap_or_else(|| format!("build/reports/bti_trace_{stem}"));
+            if prefix.is_empty() || prefix.ends_with(std::path::MAIN_SEPARATOR) || Path::new(&prefix).is_dir() {
+                fail!("--out '{prefix}': the prefix needs a file name, to which .csv and .svg are added");
+            }
+            let params = bti::Params::load(&root.join(flow::PARAMS))?;
+            let run = bti::report::trace(&params, &file, duty, matches!(held, Held::Stressed), times)?;
             write_text(Path::new(&format!("{prefix}.csv")), &run.csv)?;
             write_text(Path::new(&format!("{prefix}.svg")), &run.svg)?;
             print!("{}", run.csv);

@@ -98,6 +98,9 @@ pub const MOST_SECONDS: f64 = MOST_CYCLES;
 /// by more than a cycle, and the engine stops with an error or a NaN.
 pub const MOST_MISSION_CYCLES: f64 = 2.0 * MOST_CYCLES;
 
+/// Steps of a pattern or rows of a trace; each is summed on its own.
+pub const MOST_STEPS: usize = 10_000;
+
 /// Evaluation times of a trace printout; each is a sum over the whole schedule.
 pub const MOST_TIMES: usize = 10_000;
 
@@ -118,7 +121,17 @@ pub fn check(key: &str, value: f64) -> std::result::Result<f64, String> {
     if !value.is_finite() || !ok {
         return Err(rule.to_string());
     }
-    Ok(value)
+    Ok(value + 0.0) // -0 reads as 0
+}
+
+/// A mode's toggle rate, clock_hz x activity, which is zero for a static mode and must otherwise
+/// give a finite AC period.
+pub fn check_rate(clock_hz: f64, activity: f64) -> std::result::Result<f64, String> {
+    let rate = clock_hz * activity;
+    if rate > 0.0 && !(1.0 / rate).is_finite() {
+        return Err(format!("clock_hz x activity = {rate:e} toggles a second gives no finite AC period"));
+    }
+    Ok(rate)
 }
 
 /// The cycle count of `seconds` at a clock and activity, refused past the engine's count.
@@ -160,6 +173,9 @@ impl Mission {
             let temp = limited(&mode.temp, "temp")?;
             let clock_hz = limited(&mode.clock_hz, "clock_hz")?;
             let activity = limited(&mode.activity, "activity")?;
+            if let Err(rule) = check_rate(clock_hz, activity) {
+                fail!("{}: activity = {}: {rule}", at(&mode.activity), written(&mode.activity));
+            }
             let signal_probability = match &mode.signal_probability {
                 Some(value) => limited(value, "signal_probability")?,
                 None => 0.5,
@@ -200,6 +216,9 @@ impl Mission {
             };
             let seconds = limited(&step.seconds, "seconds")?;
             pattern.push(Step { mode, seconds });
+            if pattern.len() > MOST_STEPS {
+                fail!("{}: a pattern holds at most {MOST_STEPS} steps, because each is summed on its own", at(&step.seconds));
+            }
         }
         if pattern.is_empty() {
             fail!("{file}: the schedule has neither a step nor a trace");
@@ -208,8 +227,8 @@ impl Mission {
             fail!("{file}: a schedule of steps needs total_seconds and ramp_seconds");
         };
         let ramp_seconds = *ramp.get_ref();
-        if !(ramp_seconds >= 0.0) {
-            fail!("{}: ramp_seconds = {}: a ramp can't be negative", at(ramp), written(ramp));
+        if !(ramp_seconds >= 0.0) || !ramp_seconds.is_finite() {
+            fail!("{}: ramp_seconds = {}: a ramp must be a finite time of 0 or more", at(ramp), written(ramp));
         }
         let shortest = pattern.iter().map(|step| step.seconds).fold(f64::INFINITY, f64::min);
         if !(ramp_seconds < shortest) {
@@ -248,7 +267,8 @@ impl Mission {
         let period = self.pattern_seconds();
         let whole = (self.total_seconds / period).floor();
         let rest = self.total_seconds - whole * period;
-        (whole as usize, if rest < 1e-9 * period { 0.0 } else { rest })
+        // a sliver after whole repetitions rounds away, but a mission shorter than its pattern is all sliver
+        (whole as usize, if whole > 0.0 && rest < 1e-9 * period { 0.0 } else { rest })
     }
 }
 

@@ -58,6 +58,9 @@ fn each_flag_of_the_cycle_count_has_its_own_message() {
     refused(&["bti", "cycles", "--clock-hz", "0"], &["--clock-hz 0", "running clock"]);
     refused(&["bti", "cycles", "--activity", "1.000001"], &["--activity", "'1.000001'", "within 0 to 1"]);
     refused(&["bti", "cycles", "--years", "0"], &["--years", "'0'"]);
+    refused(&["bti", "cycles", "--activity", "1e-320"], &["--activity 1e-320", "no finite AC period"]);
+    let tiny = accepted(&["bti", "cycles", "--years", "5e-300", "--clock-hz", "1e9"]);
+    assert!(tiny.starts_with("5e-300 years"), "{tiny}");
 }
 
 #[test]
@@ -87,6 +90,24 @@ fn times_have_an_upper_limit() {
     refused(&["bti", "trace", &trace(), "--times", "1"], &["--times", "'1'"]);
     let out = written("times.csv", b"").with_extension("");
     let printed = accepted(&["bti", "trace", &trace(), "--times", "10000", "--out", &out.display().to_string()]);
+    assert!(printed.contains("time_s,nbti_mv,pbti_mv"), "{printed}");
+}
+
+#[test]
+fn output_prefix_needs_a_file_name() {
+    refused(&["bti", "trace", &trace(), "--out", ""], &["--out ''", "file name"]);
+    let folder = written("prefix.csv", b"").with_file_name("prefix_folder");
+    std::fs::create_dir_all(&folder).unwrap();
+    let folder = folder.display().to_string();
+    refused(&["bti", "trace", &trace(), "--out", &format!("{folder}/")], &["--out", "file name"]);
+    refused(&["bti", "trace", &trace(), "--out", &folder], &["--out", "file name"]);
+}
+
+#[test]
+fn mission_named_in_capitals_is_still_a_mission() {
+    let path = written("HOLD.TOML", &std::fs::read(root().join("missions/hold.toml")).unwrap());
+    let out = path.with_extension("out").display().to_string();
+    let printed = accepted(&["bti", "trace", &path.display().to_string(), "--times", "3", "--out", &out]);
     assert!(printed.contains("time_s,nbti_mv,pbti_mv"), "{printed}");
 }
 

@@ -208,13 +208,45 @@ fn spreadsheet_csv_still_refuses_bad_columns_and_rows_by_line() {
         (edited(&spreadsheet(), "\"mode\"", "\"vdd\""), ":1: column 'vdd' is named twice"),
         (edited(&spreadsheet(), ",\"false\",nominal", ",nominal"), ":2: 7 fields where the header names 8 columns"),
         (edited(&spreadsheet(), "\"4\",1.80", "\"4\",\"1.80 V\""), ":3: vdd = '1.80 V' is not a number"),
-        (edited(&spreadsheet(), ",parked", ",\"parked"), ":3: a quoted field runs past the end of the line"),
+        (edited(&spreadsheet(), ",parked", ",\"parked"), ":3: the line holds an odd number of quote marks"),
     ];
     for (index, (bytes, named)) in cases.iter().enumerate() {
         let path = written(&format!("spreadsheet_{index}.csv"), &String::from_utf8(bytes.clone()).unwrap());
         let problem = Trace::load(&path).expect_err(&format!("case {index} was accepted")).0;
         assert!(problem.contains(named), "case {index}: {problem}");
     }
+}
+
+#[test]
+fn lone_carriage_returns_and_utf16_are_refused_by_line() {
+    let old_mac = written("old_mac.csv", &trace_text().replace('\n', "\r"));
+    assert!(Trace::load(&old_mac).unwrap_err().0.contains("old_mac.csv:1: a carriage return"));
+    let inside = written("inside.csv", &trace_text().replacen("4,1.80,85,0,1,0.5,true,parked", "4,1.80,85,0,1,0.5,true,parked\r5,1.30,85,0.2,1,0.5,false,safe", 1));
+    assert!(Trace::load(&inside).unwrap_err().0.contains("inside.csv:4: a carriage return"));
+    let utf16: Vec<u8> = "duration_s,vdd,temp,clock_hz,activity\n".encode_utf16().flat_map(|unit| unit.to_le_bytes()).collect();
+    let path = written("utf16.csv", "");
+    std::fs::write(&path, utf16).unwrap();
+    assert!(Trace::load(&path).unwrap_err().0.contains("utf16.csv:1:2: byte 0x00 is not text"));
+}
+
+#[test]
+fn spreadsheet_truth_values_and_tiny_toggle_rates() {
+    let upper = Trace::load(&written("upper.csv", &trace_text().replacen("true,parked", "TRUE,parked", 1).replacen("false,nominal", "False,nominal", 1))).unwrap();
+    assert!(upper.rows[1].mode.clock_gated && !upper.rows[0].mode.clock_gated);
+    let tiny = written("tiny_rate.csv", &trace_text().replacen("10,1.80,85,1,1,0.5", "10,1.80,85,1e-10,1e-300,0.5", 1));
+    assert!(Trace::load(&tiny).unwrap_err().0.contains("tiny_rate.csv:3: activity = 1e-300: clock_hz x activity"));
+}
+
+#[test]
+fn trace_printout_past_the_switching_limit_names_the_parameters() {
+    let path = written("hot.csv", "duration_s,vdd,temp,clock_hz,activity,static\n1e12,2.4,125,0,1,true\n");
+    let Err(problem) = kilodaydrift::bti::report::trace(&params(), &path, 0.5, true, 10) else {
+        panic!("a shift past 350 mV was printed");
+    };
+    let problem = problem.0;
+    assert!(problem.contains("hot.csv: the NBTI shift reaches") && problem.contains("[nbti] sets a = 2.62e-5"), "{problem}");
+    let relaxed = kilodaydrift::bti::report::trace(&params(), &path, 0.5, false, 10).unwrap();
+    assert!(relaxed.csv.contains("time_s,nbti_mv,pbti_mv"));
 }
 
 #[test]

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use kilodaydrift::bti::schedule::Stress;
 use kilodaydrift::bti::stress::{mode_shift, stress_in};
 use kilodaydrift::bti::{Kind, Params};
-use kilodaydrift::mission::{check, check_cycles, Mission, Mode};
+use kilodaydrift::mission::{check, check_cycles, check_rate, Mission, Mode};
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -50,6 +50,8 @@ fn value_just_past_each_limit_fails_with_file_line_and_value() {
         ("clock_hz = 10e6", "clock_hz = inf", "clock_hz = inf"),
         ("total_seconds = 157680010.0   # 5 years of 365 days, then 10 s of safe mode", "total_seconds = 8.000001e15", "total_seconds = 8.000001e15"),
         ("seconds = 10.0", "seconds = 8.000001e15", "seconds = 8.000001e15"),
+        ("ramp_seconds = 100e-6", "ramp_seconds = nan", "ramp_seconds = nan: a ramp must be a finite time"),
+        ("activity = 0.02", "activity = 1e-320", "activity = 1e-320: clock_hz x activity"),
     ];
     for (index, (from, to, named)) in cases.iter().enumerate() {
         let text = shipped("hold.toml").replacen(from, to, 1);
@@ -112,6 +114,32 @@ fn counts_at_their_limits_load_and_just_past_fail() {
 }
 
 #[test]
+fn pattern_steps_stop_at_their_count() {
+    let steps = |count: usize| {
+        let mut text = shipped("orbit.toml").replacen("total_seconds = 157680000.0", "total_seconds = 1e9", 1).replacen("ramp_seconds = 100e-6", "ramp_seconds = 0.0", 1);
+        let cut = text.find("[[schedule.step]]").unwrap();
+        text.truncate(cut);
+        for index in 0..count {
+            text += &format!("[[schedule.step]]\nmode = \"{}\"\nseconds = 1.0\n", if index % 2 == 0 { "nominal" } else { "safe" });
+        }
+        text
+    };
+    assert_eq!(Mission::load(&written("most_steps.toml", &steps(10_000))).unwrap().pattern.len(), 10_000);
+    let problem = Mission::load(&written("too_many_steps.toml", &steps(10_001))).unwrap_err().0;
+    assert!(problem.contains("too_many_steps.toml:") && problem.contains("at most 10000 steps"), "{problem}");
+}
+
+#[test]
+fn mission_shorter_than_a_billionth_of_its_pattern_keeps_its_time() {
+    let text = shipped("orbit.toml").replacen("total_seconds = 157680000.0", "total_seconds = 5.6e-6", 1).replacen("ramp_seconds = 100e-6", "ramp_seconds = 0.0", 1);
+    let mission = Mission::load(&written("short.toml", &text)).unwrap();
+    assert_eq!(mission.repetitions(), (0, 5.6e-6));
+    let params = Params::load(&root().join("params/bti_assumed.toml")).unwrap();
+    let shift = mode_shift(&mission, &params, Kind::Pfet, "nominal", &held(true)).unwrap();
+    assert!(shift.volts > 0.0 && shift.seconds <= 5.6e-6, "{shift:?}");
+}
+
+#[test]
 fn every_key_has_a_rule_and_an_unknown_key_fails() {
     for (key, inside, outside) in [("vdd", 2.4, 0.0), ("temp", -40.0, 125.5), ("clock_hz", 1e10, -1.0), ("activity", 1.0, 1.5), ("signal_probability", 0.0, -0.5), ("duty", 0.5, 1.01), ("seconds", 8e15, 0.0), ("years", 1.0, f64::INFINITY)] {
         assert_eq!(check(key, inside), Ok(inside), "{key}");
@@ -119,6 +147,10 @@ fn every_key_has_a_rule_and_an_unknown_key_fails() {
         assert!(check(key, f64::NAN).is_err(), "{key} = NaN");
     }
     assert!(check("voltage", 1.8).unwrap_err().contains("'voltage'"));
+    assert!(check("duty", -0.0).unwrap().is_sign_positive(), "-0 reads as 0");
+    assert_eq!(check_rate(1e9, 0.05), Ok(5e7));
+    assert_eq!(check_rate(0.0, 0.05), Ok(0.0));
+    assert!(check_rate(1e-10, 1e-300).unwrap_err().contains("no finite AC period"));
     assert_eq!(check_cycles(1.6e6, 1e10, 1.0), Ok(1.6e16));
     assert!(check_cycles(1.6e6, 1e10, 1.0000001).is_err());
 }

@@ -59,7 +59,8 @@ fn value_just_past_each_limit_fails_and_is_named() {
         let path = written(&format!("past_{index}.toml"), &with_value(table, key, value));
         let problem = Params::load(&path).expect_err(&format!("{table}.{key} = {value} was accepted")).0;
         assert!(problem.contains(&format!("{table}.{key}")), "{problem}");
-        assert!(problem.contains(&path.display().to_string()), "{problem}");
+        let line = with_value(table, key, value).lines().position(|line| line == format!("{key} = {value}")).unwrap() + 1;
+        assert!(problem.contains(&format!("{}:{line}:", path.display())), "{problem}");
     }
 }
 

@@ -1,6 +1,9 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+use serde::Deserialize;
 use sha2::{Digest, Sha256};
+use toml::Spanned;
 
 use crate::{fail, Result};
 
@@ -52,8 +55,9 @@ impl Params {
         if basis.trim().is_empty() {
             fail!("{file}: key 'basis' is empty");
         }
-        let nbti = mechanism(&table, "nbti", &file.to_string())?;
-        let pbti = mechanism(&table, "pbti", &file.to_string())?;
+        let places: Places = toml::from_str(&text).unwrap_or_default();
+        let nbti = mechanism(&table, "nbti", &places.at(&text, &file.to_string(), &places.nbti))?;
+        let pbti = mechanism(&table, "pbti", &places.at(&text, &file.to_string(), &places.pbti))?;
         Ok(Params { path: path.to_path_buf(), status, basis, sha256, nbti, pbti })
     }
 
@@ -72,7 +76,28 @@ fn string(table: &toml::Table, key: &str, file: &str) -> Result<String> {
     }
 }
 
-fn mechanism(table: &toml::Table, name: &str, file: &str) -> Result<Mechanism> {
+/// Where each key of the two mechanism tables stands, for the errors. It is empty where the file
+/// is not two tables of keys, and that error then names the key alone.
+#[derive(Deserialize, Default)]
+struct Places {
+    #[serde(default)]
+    nbti: BTreeMap<String, Spanned<toml::Value>>,
+    #[serde(default)]
+    pbti: BTreeMap<String, Spanned<toml::Value>>,
+}
+
+impl Places {
+    /// The file and, where the key stands in it, its line.
+    fn at<'a>(&self, text: &'a str, file: &'a str, keys: &'a BTreeMap<String, Spanned<toml::Value>>) -> impl Fn(&str) -> String + 'a {
+        move |key: &str| match keys.get(key) {
+            Some(value) => format!("{file}:{}", crate::line_and_column(text, value.span().start).0),
+            None => file.to_string(),
+        }
+    }
+}
+
+fn mechanism(table: &toml::Table, name: &str, at: &dyn Fn(&str) -> String) -> Result<Mechanism> {
+    let file = at("");
     let section = match table.get(name) {
         Some(toml::Value::Table(section)) => section,
         Some(other) => fail!("{file}: key '{name}' has value {other}, which is not a table"),
@@ -80,33 +105,33 @@ fn mechanism(table: &toml::Table, name: &str, file: &str) -> Result<Mechanism> {
     };
     for key in section.keys() {
         if !["a", "gamma", "ea", "n"].contains(&key.as_str()) {
-            fail!("{file}: unknown key '{name}.{key}'");
+            fail!("{}: unknown key '{name}.{key}'", at(key));
         }
     }
     let number = |key: &str| -> Result<f64> {
         let value = match section.get(key) {
             Some(toml::Value::Float(value)) => *value,
             Some(toml::Value::Integer(value)) => *value as f64,
-            Some(other) => fail!("{file}: key '{name}.{key}' has value {other}, which is not a number"),
+            Some(other) => fail!("{}: key '{name}.{key}' has value {other}, which is not a number", at(key)),
             None => fail!("{file}: key '{name}.{key}' is missing"),
         };
         if !value.is_finite() {
-            fail!("{file}: key '{name}.{key}' has value {value}, which is not finite");
+            fail!("{}: key '{name}.{key}' has value {value}, which is not finite", at(key));
         }
         Ok(value)
     };
     let found = Mechanism { a: number("a")?, gamma: number("gamma")?, ea: number("ea")?, n: number("n")? };
     if !(found.n > 0.0 && found.n < 1.0) {
-        fail!("{file}: key '{name}.n' has value {}, outside 0 < n < 1", found.n);
+        fail!("{}: key '{name}.n' has value {}, outside 0 < n < 1", at("n"), found.n);
     }
     if !(found.a > 0.0) {
-        fail!("{file}: key '{name}.a' has value {}, and it must be above 0", found.a);
+        fail!("{}: key '{name}.a' has value {}, and it must be above 0", at("a"), found.a);
     }
     if !(found.ea >= 0.0) {
-        fail!("{file}: key '{name}.ea' has value {}, and it must be 0 or more", found.ea);
+        fail!("{}: key '{name}.ea' has value {}, and it must be 0 or more", at("ea"), found.ea);
     }
     if !(found.gamma >= 0.0) {
-        fail!("{file}: key '{name}.gamma' has value {}, and it must be 0 or more", found.gamma);
+        fail!("{}: key '{name}.gamma' has value {}, and it must be 0 or more", at("gamma"), found.gamma);
     }
     Ok(found)
 }

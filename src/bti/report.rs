@@ -3,11 +3,11 @@ use std::path::Path;
 use std::time::Instant as Clock;
 
 use crate::bti::schedule::{Instant, Schedule, Stress};
-use crate::bti::stress::{mode_shift, schedule, stress_in, trace_schedule, MOST_RAMP_SEGMENTS, RAMP_TOLERANCE};
+use crate::bti::stress::{mode_shift, parameter_words, schedule, stress_in, trace_schedule, MOST_RAMP_SEGMENTS, RAMP_TOLERANCE};
 use crate::bti::sums::{self, cycles, duty_stress, power_difference, train_sum, Compensated};
 use crate::bti::trace::Trace;
-use crate::bti::{Kind, Mechanism, Params, SECONDS_PER_YEAR};
-use crate::mission::{check, check_cycles, Mission, Mode, MOST_TIMES};
+use crate::bti::{Kind, Mechanism, Params, SECONDS_PER_YEAR, SHIFT_MAX_V};
+use crate::mission::{check, check_cycles, check_rate, Mission, Mode, MOST_TIMES};
 use crate::report::plot::{self, Series};
 use crate::{fail, Result};
 
@@ -21,7 +21,7 @@ pub const PAPER_ACTIVITY: f64 = 0.05;
 pub fn cycles_text(years: f64, clock_hz: f64, activity: f64) -> Result<String> {
     for (flag, key, value) in [("--years", "years", years), ("--clock-hz", "clock_hz", clock_hz), ("--activity", "activity", activity)] {
         if let Err(rule) = check(key, value) {
-            fail!("{flag} {value}: {rule}");
+            fail!("{flag} {}: {rule}", short(value));
         }
     }
     if clock_hz == 0.0 {
@@ -31,10 +31,22 @@ pub fn cycles_text(years: f64, clock_hz: f64, activity: f64) -> Result<String> {
         fail!("--activity 0: a cycle count needs nets that toggle, at an activity above 0");
     }
     if let Err(rule) = check_cycles(years * SECONDS_PER_YEAR, clock_hz, activity) {
-        fail!("--years {years}, --clock-hz {clock_hz:e} and --activity {activity}: {rule}");
+        fail!("--years {}, --clock-hz {clock_hz:e} and --activity {}: {rule}", short(years), short(activity));
+    }
+    if let Err(rule) = check_rate(clock_hz, activity) {
+        fail!("--clock-hz {clock_hz:e} and --activity {}: {rule}", short(activity));
     }
     let m = cycles(years * SECONDS_PER_YEAR, clock_hz, activity);
-    Ok(format!("{years} years of 365 days at {clock_hz:e} Hz and activity {activity}: m = {m:e} cycles ({m:.0}) of period {:e} s\n", 1.0 / (clock_hz * activity)))
+    Ok(format!("{} years of 365 days at {clock_hz:e} Hz and activity {}: m = {m:e} cycles ({m:.0}) of period {:e} s\n", short(years), short(activity), 1.0 / (clock_hz * activity)))
+}
+
+/// A number as written for a reader, in exponent form outside 1e-4 to 1e7.
+fn short(value: f64) -> String {
+    if value == 0.0 || (1e-4..1e7).contains(&value.abs()) {
+        format!("{value}")
+    } else {
+        format!("{value:e}")
+    }
 }
 
 /// A mission profile (.toml) or a CSV trace.
@@ -45,7 +57,7 @@ enum Source {
 
 impl Source {
     fn load(path: &Path) -> Result<Source> {
-        if path.extension().is_some_and(|extension| extension == "toml") {
+        if path.extension().is_some_and(|extension| extension.eq_ignore_ascii_case("toml")) {
             Ok(Source::Mission(Mission::load(path)?))
         } else {
             Ok(Source::Trace(Trace::load(path)?))
@@ -108,11 +120,26 @@ pub fn trace(params: &Params, path: &Path, duty: f64, held: bool, count: usize) 
             break rows;
         }
         if segments >= MOST_RAMP_SEGMENTS {
-            fail!("{}: the shifts still move with the ramps cut into {segments} segments", path.display());
+            fail!("{}: the printed shifts still move by more than {RAMP_TOLERANCE:e} of themselves with the ramps cut into {segments} segments", path.display());
         }
         previous = Some(rows);
         segments *= 2;
     };
+
+    for (time, nbti, pbti) in &rows {
+        for (kind, volts) in [(Kind::Pfet, nbti), (Kind::Nfet, pbti)] {
+            if *volts > SHIFT_MAX_V {
+                fail!(
+                    "{}: the {} shift reaches {:.1} mV at {time:.4e} s, above the {:.0} mV that every cell can still switch with; {}",
+                    path.display(),
+                    kind.mechanism_name(),
+                    volts * 1e3,
+                    SHIFT_MAX_V * 1e3,
+                    parameter_words(params, kind, None)
+                );
+            }
+        }
+    }
 
     let name = path.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default();
     let held_words = if held { "stressed" } else { "relaxed" };

@@ -431,7 +431,9 @@ impl Schedule {
         let offset = seconds - repetition as f64 * self.period;
         let pieces = self.pieces(repetition);
         let index = pieces.iter().rposition(|piece| piece.start <= offset).unwrap_or(0);
-        let piece = &pieces[index];
+        let Some(piece) = pieces.get(index) else {
+            fail!("repetition {repetition} of the schedule holds no piece at {seconds} s");
+        };
         let into = (offset - piece.start).max(0.0);
         let at = match piece.stress {
             Stress::Ac { period, .. } => {

@@ -141,28 +141,28 @@ pub fn trace_schedule(trace: &Trace, mechanism: &Mechanism, stress: &dyn Fn(&Mod
     Ok(Schedule { first: finished(pieces), pattern: Vec::new(), period: start, repetitions: 1, tail: Vec::new() })
 }
 
-/// The parameters behind a shift, each with its factor of K at the mode's supply and temperature,
-/// so that the one that drives a shift too far can be read off (ea = 0 gives a factor of 1).
-fn parameter_words(params: &Params, kind: Kind, mode: &Mode) -> String {
+/// The parameters behind a shift, each with its factor of K at a mode's supply and temperature
+/// where one is given, so that the one that drives a shift too far can be read off (ea = 0 gives a
+/// factor of 1).
+pub fn parameter_words(params: &Params, kind: Kind, mode: Option<&Mode>) -> String {
     let mechanism = kind.mechanism(params);
     let table = match kind {
         Kind::Nfet => "pbti",
         Kind::Pfet => "nbti",
     };
-    let kelvin = mode.temp + 273.15;
-    format!(
-        "{} [{table}] sets a = {:e}, gamma = {}, ea = {} and n = {}, so K = a x exp(gamma V) x exp(-ea/kT) = {:e} x {} x {} at {} V and {} C",
-        params.path.display(),
-        mechanism.a,
-        mechanism.gamma,
-        mechanism.ea,
-        mechanism.n,
-        mechanism.a,
-        significant((mechanism.gamma * mode.vdd).exp()),
-        significant((-mechanism.ea / (crate::bti::BOLTZMANN_EV_PER_K * kelvin)).exp()),
-        mode.vdd,
-        mode.temp
-    )
+    let mut text = format!("{} [{table}] sets a = {:e}, gamma = {}, ea = {} and n = {}", params.path.display(), mechanism.a, mechanism.gamma, mechanism.ea, mechanism.n);
+    if let Some(mode) = mode {
+        let kelvin = mode.temp + 273.15;
+        text += &format!(
+            ", so K = a x exp(gamma V) x exp(-ea/kT) = {:e} x {} x {} at {} V and {} C",
+            mechanism.a,
+            significant((mechanism.gamma * mode.vdd).exp()),
+            significant((-mechanism.ea / (crate::bti::BOLTZMANN_EV_PER_K * kelvin)).exp()),
+            mode.vdd,
+            mode.temp
+        );
+    }
+    text
 }
 
 /// Five significant figures without trailing zeros, so that a factor of exactly 1 reads as 1.
@@ -212,7 +212,7 @@ pub fn mode_shift(mission: &Mission, params: &Params, kind: Kind, mode: &str, st
             kind.mechanism_name(),
             found.volts * 1e3,
             SHIFT_MAX_V * 1e3,
-            parameter_words(params, kind, &mission.modes[target])
+            parameter_words(params, kind, Some(&mission.modes[target]))
         );
     }
     Ok(ModeShift { ramp_segments: if ramped { segments } else { 0 }, ..found })

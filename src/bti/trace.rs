@@ -1,10 +1,7 @@
 use std::path::{Path, PathBuf};
 
-use crate::mission::{check, check_cycles, Mode};
+use crate::mission::{check, check_cycles, check_rate, Mode, MOST_STEPS};
 use crate::{fail, read_text, Result};
-
-/// Rows of a measured trace are summed one by one, so their number is limited.
-pub const MOST_ROWS: usize = 10_000;
 
 const REQUIRED: [&str; 5] = ["duration_s", "vdd", "temp", "clock_hz", "activity"];
 const OPTIONAL: [&str; 3] = ["signal_probability", "static", "mode"];
@@ -37,12 +34,15 @@ impl Trace {
         let mut records = Vec::new();
         for (index, raw) in body.lines().enumerate() {
             let line = index + 1;
+            if raw.contains('\r') {
+                fail!("{file}:{line}: a carriage return stands inside the line, so its line ends are neither LF nor CRLF");
+            }
             let trimmed = raw.trim();
             if trimmed.is_empty() || trimmed.starts_with('#') {
                 continue;
             }
             if raw.matches('"').count() % 2 == 1 {
-                fail!("{file}:{line}: a quoted field runs past the end of the line");
+                fail!("{file}:{line}: the line holds an odd number of quote marks, so a quoted field runs past its end or a quote stands inside an unquoted field");
             }
             let mut reader = csv::ReaderBuilder::new().has_headers(false).trim(csv::Trim::All).from_reader(raw.as_bytes());
             match reader.records().next() {
@@ -91,19 +91,22 @@ impl Trace {
             let temp = number("temp")?;
             let clock_hz = number("clock_hz")?;
             let activity = number("activity")?;
+            if let Err(rule) = check_rate(clock_hz, activity) {
+                fail!("{file}:{line}: activity = {}: {rule}", field("activity").unwrap_or_default());
+            }
             let signal_probability = match field("signal_probability") {
                 Some(_) => number("signal_probability")?,
                 None => 0.5,
             };
-            let clock_gated = match field("static") {
+            let clock_gated = match field("static").map(str::to_ascii_lowercase).as_deref() {
                 None | Some("false") => false,
                 Some("true") => true,
-                Some(other) => fail!("{file}:{line}: static = '{other}' is neither true nor false"),
+                Some(_) => fail!("{file}:{line}: static = '{}' is neither true nor false", field("static").unwrap_or_default()),
             };
             let name = field("mode").unwrap_or_default().to_string();
             rows.push(Row { line, seconds, mode: Mode { name, vdd, temp, clock_hz, activity, signal_probability, clock_gated } });
-            if rows.len() > MOST_ROWS {
-                fail!("{file}:{line}: a trace holds at most {MOST_ROWS} rows, because each is summed on its own");
+            if rows.len() > MOST_STEPS {
+                fail!("{file}:{line}: a trace holds at most {MOST_STEPS} rows, because each is summed on its own");
             }
         }
         let Some(last) = rows.last() else {

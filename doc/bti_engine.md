@@ -102,8 +102,9 @@ names the mode, and a case at n = 0.05 that stops there stands in `signoff/pendi
 
 A trace is a CSV file with a header line naming its columns in any order. Fields may be quoted, lines
 may end in CRLF and the file may start with a byte-order mark, as spreadsheets save it. Each record
-must sit on one line, so a quoted field that runs past the end of its line is an error. Lines that
-are blank or start with `#` are skipped.
+must sit on one line, so a quoted field that runs past the end of its line is an error, and so is a
+carriage return inside a line (old Mac line ends), which would otherwise end a record early. Lines
+that are blank or start with `#` are skipped, and `static` takes `true` or `false` in any case.
 
 | column | meaning | required |
 |---|---|---|
@@ -133,10 +134,12 @@ count.
 | `temp` | -40 to 125 C | the specification's range |
 | `clock_hz` | 0 to 10 GHz | a faster clock is a unit slip (50e12 for 50 MHz) |
 | `activity`, `signal_probability`, `--duty` | 0 to 1 | fractions |
+| `clock_hz` x `activity` of an AC mode or row | a finite period, 1/(clock_hz x activity) | the period of the AC stress |
+| `ramp_seconds` | 0 or more, and shorter than the shortest step | a ramp ends inside its step |
 | a step, `total_seconds`, a trace row, a trace's rows together, `--years` | above 0, at most 8e15 s | a time and the second after it stay apart in a double |
 | cycles of the whole mission at the clock and activity of each scheduled AC mode (a trace: of each AC row) | at most 1.6e16 | two engine pieces of 8e15 cycles |
 | repetitions of a pattern | at most 8e15 | a count and the one below it stay apart |
-| rows of a trace | at most 10,000 | each row is summed on its own |
+| steps of a pattern, rows of a trace | at most 10,000 | each is summed on its own |
 | `--times` of `bti trace` | 2 to 10,000 | each time is a sum over the whole schedule |
 | `--count` of `unseen` and `verify unseen` | 1 to 1,000 | each point is two transients per arc and corner |
 
@@ -150,10 +153,17 @@ still stepped over every repetition took 5 s at 7.9e8 repetitions and had not en
 1.6e14, and is
 gone.
 
-The parameter file keeps its own rules (0 < n < 1, a > 0, ea >= 0, gamma >= 0). A shift past the
-350 mV that every cell can still switch with is an error that names the mission, the mode and the
-parameter file, with each parameter and its factor of K at the mode's supply and temperature, so
-`ea = 0` reads as a factor of 1.
+At the count limits a printout still ends in about half a minute: in a probe on 8 cores, 10,000
+steps with a ramp took 28 s, and 10,000 trace rows at `--times 10000` took 26 s.
+
+A mission shorter than its pattern is one cut repetition. Only a sliver after whole repetitions, below
+1e-9 of the pattern, rounds away.
+
+The parameter file keeps its own rules (0 < n < 1, a > 0, ea >= 0, gamma >= 0), and each error names
+the file, the key's line and its value. A shift past the 350 mV that every cell can still switch with
+is an error that names the mission, the mode and the parameter file, with each parameter and its
+factor of K at the mode's supply and temperature, so `ea = 0` reads as a factor of 1. `bti trace`
+refuses a printed shift past 350 mV in the same way, naming the time.
 
 ## Commands
 
