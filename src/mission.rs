@@ -243,12 +243,13 @@ impl Mission {
                 fail!("{}: total_seconds = {} at the clock and activity of mode {} ({:e} Hz, {}): {rule}", at(total), written(total), mode.name, mode.clock_hz, mode.activity);
             }
         }
-        let period: f64 = pattern.iter().map(|step| step.seconds).sum();
+        let mission = Mission { name: parsed.name, path: path.to_path_buf(), modes, pattern, ramp_seconds, total_seconds, trace: None };
+        let period = mission.pattern_seconds();
         let repetitions = total_seconds / period;
         if repetitions > MOST_CYCLES {
             fail!("{}: total_seconds = {} repeats the pattern of {period:e} s {repetitions:e} times, more than the {MOST_CYCLES:e} that the engine counts", at(total), written(total));
         }
-        Ok(Mission { name: parsed.name, path: path.to_path_buf(), modes, pattern, ramp_seconds, total_seconds, trace: None })
+        Ok(mission)
     }
 
     pub fn mode(&self, name: &str) -> Result<usize> {

@@ -109,21 +109,22 @@ impl Trace {
                 fail!("{file}:{line}: a trace holds at most {MOST_STEPS} rows, because each is summed on its own");
             }
         }
-        let Some(last) = rows.last() else {
+        let Some(last) = rows.last().map(|row| row.line) else {
             fail!("{file}: the trace has no row");
         };
 
         // counts the engine works in, over the whole trace
-        let total: f64 = rows.iter().map(|row| row.seconds).sum();
+        let trace = Trace { path: path.to_path_buf(), rows };
+        let total = trace.total_seconds();
         if let Err(rule) = check("seconds", total) {
-            fail!("{file}:{}: the rows add up to {total:e} s: {rule}", last.line);
+            fail!("{file}:{last}: the rows add up to {total:e} s: {rule}");
         }
-        for row in rows.iter().filter(|row| !row.mode.is_static()) {
+        for row in trace.rows.iter().filter(|row| !row.mode.is_static()) {
             if let Err(rule) = check_cycles(total, row.mode.clock_hz, row.mode.activity) {
                 fail!("{file}:{}: the trace's {total:e} s at this row's clock and activity ({:e} Hz, {}): {rule}", row.line, row.mode.clock_hz, row.mode.activity);
             }
         }
-        Ok(Trace { path: path.to_path_buf(), rows })
+        Ok(trace)
     }
 
     pub fn total_seconds(&self) -> f64 {
