@@ -40,12 +40,14 @@ tables: build
 # the family's libraries from make run, each against its family configurations
 signoff:
 	signoff run signoff/kdd_hvt.toml
+	signoff run signoff/kdd_hvt_held.toml
 	signoff run signoff/kdd_hvt_static_nominal.toml
 	signoff run signoff/kdd_hvt_static_safe.toml
 
 test: build
 	$(CARGO) test --release --locked
-	$(KILODAYDRIFT) characterise --family kdd_hvt --corners fresh_nominal,fresh_safe,aged_orbit_nominal,aged_orbit_safe,aged_hold_nominal,aged_hold_nominal_min --config ci
+	$(KILODAYDRIFT) characterise --family kdd_hvt --corners fresh_nominal,fresh_safe,aged_orbit_nominal,aged_orbit_safe,aged_hold_nominal_held,aged_hold_nominal,aged_hold_nominal_min --sample ci
 	$(KILODAYDRIFT) tables --flavours nfet_01v8,pfet_01v8_hvt
 	signoff run signoff/ci.toml
+	signoff run signoff/ci_held.toml
 	signoff run signoff/ci_static.toml

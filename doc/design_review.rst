@@ -1028,3 +1028,84 @@ stated limits and the input formats but not the code's tests.
      - ``every_key_has_a_rule_and_an_unknown_key_fails``, ``spreadsheet_truth_values_and_tiny_toggle_rates``,
        ``each_flag_of_the_cycle_count_has_its_own_message``
      - yes
+
+Review of the held library
+--------------------------
+
+These findings come from the "Design review of the architecture" (cases CR2, CR3 and HV1 to HV3),
+which moved the held states from one library per state into one held library per static mode. The
+repair that builds it kept the characterisation per held vector as it was, and the held library's
+tables came out equal, value for value, to the per-state libraries that it replaced
+(``runs/held-library/summary.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 16 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - CR2
+     - serious
+     - This Yosys's ``abc -liberty`` refuses a library of one or two function classes, and its
+       default ABC flow failed on the kit's own cells with three and five classes, so libraries split
+       by held state, or holding only inverters, cannot map a design.
+     - Every held variant of every cell of a family goes into one held library per static mode, which
+       holds every cell kind of the family. Mapping uses an explicit classic ABC script, and the CI
+       sample adds nor2_1 so that each library of ``ci.toml`` holds three classes.
+     - ``the_held_library_holds_every_variant_of_every_cell_once`` (``src/flow.rs``); the Yosys row
+       in CI and the mapping with every library in the release run come with the stacked cells
+     - in part: the held library exists, Yosys mapping and nor2_1 stand in ``signoff/pending``
+   * - CR3
+     - serious
+     - A bit-order fault that reverses the one shared definition of held-state numbers leaves every
+       netlist unchanged when the golden case names its state by number: state (1,0) is numbered 1
+       instead of 2 and decoded back to (1,0), so no delay moves and the fault survives.
+     - A held variant is named by its levels in the cell's input order, and no number is decoded.
+       A golden case names its variant as its cell, and the reference routine reads the levels from
+       that name by its own rule. The fault that applies the levels in reversed order needs a cell of
+       two inputs, so it comes with nand2_1.
+     - ``variant_names_and_levels_round_trip`` and ``variant_digits_that_do_not_fit_the_inputs_fail_naming_both``
+       (``src/cells/mod.rs``), ``garbled_and_missing_inputs_fail`` and
+       ``limits_of_the_routine_fail_just_past_them`` (``tests/golden.rs``); the reversed-order fault
+       on the nand2 variant case stands in ``signoff/pending`` (``kdd:fault:held_levels_reversed``)
+     - in part
+   * - HV1
+     - serious
+     - signoff judges every cell of a configuration at every corner of it. A ``ci.toml`` with cells
+       built at some of its corners only fails ``CELL/CORNER/present``, and the held variants belong
+       to no fresh or orbit library, so no CI configuration would judge the held library.
+     - The CI sample is a set of rectangles, one configuration each: ``ci.toml`` (the inverters at
+       the four fresh and orbit corners), ``ci_held.toml`` (every held variant of inv_1 and inv_4 at
+       ``aged_hold_nominal_held``) and ``ci_static.toml`` (their bounds). The family has
+       ``kdd_hvt.toml``, ``kdd_hvt_held.toml`` and one static configuration per mode.
+     - the CI run (``runs/held-library/summary.md``)
+     - yes
+   * - HV2
+     - serious
+     - A left-out row was keyed by the name of the characterisation run, so a variant that missed at
+       the held corner would be listed as ``ci:liberty:kdd_hvt__inv_4__held1/aged_hold_nominal_held/present``,
+       which covers nothing in ``ci_held.toml``, while the pending check accepted it.
+     - Each row is keyed by the configuration that judges its corner, from one table of corners and
+       configurations (``corners::judged_by``), and the pending check requires that configuration to
+       hold the row's corner and cell.
+     - ``each_corner_is_keyed_by_the_configuration_that_judges_it`` (``src/corners.rs``),
+       ``missed_cells_are_left_out_with_their_worst_error`` and
+       ``a_corner_outside_the_ci_sample_has_no_ci_key`` (``src/flow.rs``),
+       ``cell_without_a_domain_is_left_out_and_verify_judges_the_rest`` (``tests/characterise.rs``),
+       ``held_variant_row_passes_under_its_own_config`` and ``row_of_a_cell_the_config_lacks_fails``
+       (``src/pending.rs``)
+     - yes
+   * - HV3
+     - serious
+     - An expected corner miss listed as ``NAME:liberty:CORNER/present`` was refused by the pending
+       check, and a corner removed from its configuration leaves no failing item for the row to cover.
+     - A corner that misses stays in its configuration without a ``lib``, which is signoff's route.
+       The pending check admits ``NAME:liberty:CORNER/present`` only for such a corner, and fails a
+       configuration that has nothing left to judge.
+     - ``left_out_corner_row_needs_the_corner_without_a_lib``, ``config_without_a_lib_corner_fails``
+       and ``config_with_every_cell_left_out_fails`` (``src/pending.rs``)
+     - yes

@@ -35,9 +35,10 @@ enum Command {
         /// Corners to build, comma-separated (default: every built corner)
         #[arg(long, value_delimiter = ',', action = ArgAction::Set)]
         corners: Option<Vec<String>>,
-        /// Configuration that keys the pending rows of cells left out (default: the family)
-        #[arg(long)]
-        config: Option<String>,
+        /// Sample whose signoff configurations key the pending rows of cells left out: release (the
+        /// family's configurations) or ci (ci, ci_held and ci_static)
+        #[arg(long, value_enum, default_value_t = SampleArg::Release)]
+        sample: SampleArg,
         /// Keep the run folders of passing jobs
         #[arg(long)]
         keep: bool,
@@ -203,6 +204,12 @@ struct FlavoursArg {
 }
 
 #[derive(Clone, Copy, ValueEnum)]
+enum SampleArg {
+    Release,
+    Ci,
+}
+
+#[derive(Clone, Copy, ValueEnum)]
 enum Held {
     Stressed,
     Relaxed,
@@ -245,11 +252,15 @@ fn single_dash(arguments: &[String]) -> Result<()> {
     Ok(())
 }
 
-fn characterise(root: &Path, family: &str, chosen: Option<Vec<String>>, config: Option<&str>, keep: bool) -> Result<()> {
+fn characterise(root: &Path, family: &str, chosen: Option<Vec<String>>, sample: SampleArg, keep: bool) -> Result<()> {
     let context = Context::load(root, family)?;
     let names = chosen.unwrap_or_else(|| corners::BUILT.iter().map(|name| name.to_string()).collect());
     let started = std::time::Instant::now();
-    let run = flow::Run::new(jobs::workers(), keep, config.unwrap_or(family));
+    let sample = match sample {
+        SampleArg::Release => corners::Sample::Release,
+        SampleArg::Ci => corners::Sample::Ci,
+    };
+    let run = flow::Run::new(jobs::workers(), keep, sample);
     let done = flow::characterise(&context, &names, &run)?;
     let seconds = started.elapsed().as_secs_f64();
 
@@ -262,7 +273,7 @@ fn characterise(root: &Path, family: &str, chosen: Option<Vec<String>>, config: 
             let points: usize = mode.round_points.iter().filter(|((name, _), _)| *name == cell.name).map(|(_, count)| count).sum();
             let rounds = mode.rounds.get(&cell.name).copied().unwrap_or(0);
             report += &format!("| {} | {} | {rounds} | {points} | | |\n", group[0].mode, cell.name);
-            group_corners += cell.arcs().len() * group.iter().filter(|corner| !corner.is_bound()).count();
+            group_corners += cell.arcs().len() * characterise::sites(group, cell)?.iter().filter(|site| !site.corner.is_bound()).count();
         }
         report += &format!("| {} | every cell | | {} | {:.0} | {:.0} |\n", group[0].mode, mode.simulated_points, mode.process_seconds, mode.load_seconds);
         process_seconds += mode.process_seconds;
@@ -283,9 +294,10 @@ fn characterise(root: &Path, family: &str, chosen: Option<Vec<String>>, config: 
     report += "\n| aged corner | cell | least rise shift on the grid | least fall shift on the grid |\n|---|---|---|---|\n";
     for (mode, group) in done.modes.iter().zip(done.corners.chunk_by(|a, b| a.mode == b.mode)) {
         for corner in group.iter().filter(|corner| corner.is_aged()) {
-            for cell in context.cells.iter().filter(|cell| !mode.no_domain.contains_key(&cell.name)) {
+            for cell in context.lib_cells(corner)?.iter().filter(|cell| !mode.no_domain.contains_key(&cell.base)) {
                 let aged = characterise::lib_cell(cell, corner, mode)?;
-                let fresh = characterise::lib_cell(cell, &group[0], mode)?;
+                let Some(base) = context.cells.iter().find(|base| base.name == cell.base) else { fail!("{} has no family cell", cell.name) };
+                let fresh = characterise::lib_cell(base, &group[0], mode)?;
                 let least = |pick: &dyn Fn(&kilodaydrift::liberty::TimingArc) -> &kilodaydrift::liberty::Table| -> Result<f64> {
                     let shifts = aged.arcs.iter().zip(&fresh.arcs).flat_map(|(aged_arc, fresh_arc)| {
                         pick(aged_arc).values.iter().flatten().zip(pick(fresh_arc).values.iter().flatten()).map(|(a, f)| 100.0 * (a - f) / f.abs()).collect::<Vec<_>>()
@@ -351,7 +363,7 @@ fn characterise(root: &Path, family: &str, chosen: Option<Vec<String>>, config: 
     let bounds: Vec<&str> = done.corners.iter().filter(|corner| corner.is_bound()).map(|corner| corner.name.as_str()).collect();
     if !bounds.is_empty() {
         report += &format!(
-            "\n{} take each table entry from the held states (the fastest-of also from fresh) and bound a cell whose held state is unknown. Timed paths never read them, because a path held in one input vector gives each instance the cell of its own held state.\n",
+            "\n{} take each table entry from the held variants (the fastest-of also from fresh) and bound a cell whose held vector is unknown. Timed paths never read them, because a path held in one input vector gives each instance the variant of its own held vector, by name from the held library.\n",
             bounds.join(" and ")
         );
     }
@@ -376,15 +388,13 @@ fn shifts(root: &Path, family: &str) -> Result<()> {
     let mut aged = Vec::new();
     for name in corners::BUILT {
         let corner = corners::corner(root, name)?;
-        if corner.bound == Some(corners::Bound::Slowest) {
-            aged.extend(context.held_corners(&corner)?);
-        } else if corner.is_aged() && !corner.is_bound() {
+        if corner.is_aged() && !corner.is_bound() {
             aged.push(corner);
         }
     }
     for corner in &aged {
         let name = &corner.name;
-        for cell in &context.cells {
+        for cell in &context.lib_cells(corner)? {
             let values = context.mode_shifts(cell, corner)?;
             for device in &cell.devices {
                 let shift = &values[&device.instance];
@@ -498,8 +508,8 @@ fn chosen_flavours(chosen: &Option<Vec<String>>) -> Result<Vec<kilodaydrift::tab
 fn main_inner(command: Command) -> Result<()> {
     let root = std::env::current_dir().map_err(|problem| kilodaydrift::error(problem.to_string()))?;
     match command {
-        Command::Run { family, keep } => characterise(&root, &family.family, None, None, keep),
-        Command::Characterise { family, corners, config, keep } => characterise(&root, &family.family, corners, config.as_deref(), keep),
+        Command::Run { family, keep } => characterise(&root, &family.family, None, SampleArg::Release, keep),
+        Command::Characterise { family, corners, sample, keep } => characterise(&root, &family.family, corners, sample, keep),
         Command::Bti { command: Bti::Shifts { family } } => shifts(&root, &family.family),
         Command::Bti { command: Bti::Cycles { years, clock_hz, activity } } => {
             print!("{}", bti::report::cycles_text(years, clock_hz, activity)?);

@@ -1,4 +1,4 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 use crate::{fail, line_and_column, read_text, Result};
@@ -11,13 +11,21 @@ const FIXED_GATES: [&str; 2] = ["arcs", "reference"];
 pub struct Config {
     pub name: String,
     pub specs: Vec<String>,
+    pub corners: Vec<Corner>,
+    pub cells: Vec<String>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub lib: bool, // false once the corner is left out of its configuration
 }
 
 // CONFIGURATIONS
 
 pub fn read_config(path: &Path) -> Result<Config> {
     let text = read_text(path)?;
-    let file = path.display();
+    let file = path.display().to_string();
     let table = match text.parse::<toml::Table>() {
         Ok(table) => table,
         Err(problem) => match problem.span() {
@@ -38,24 +46,54 @@ pub fn read_config(path: &Path) -> Result<Config> {
         },
     };
 
-    let mut specs = Vec::new();
-    let rows = match table.get("spec") {
+    let specs = named_entries(&file, &table, "spec")?.into_iter().map(|(spec, _)| spec).collect();
+    let corners = named_entries(&file, &table, "corner")?
+        .into_iter()
+        .map(|(corner, row)| Corner { name: corner, lib: row.contains_key("lib") })
+        .collect();
+
+    let mut cells = Vec::new();
+    let library = match table.get("library") {
+        Some(toml::Value::Table(library)) => Some(library),
+        Some(other) => fail!("{file}: key 'library' has value {other}, which is not a [library] table"),
+        None => None,
+    };
+    match library.and_then(|library| library.get("cells")) {
+        Some(toml::Value::Array(names)) => {
+            for (index, cell) in names.iter().enumerate() {
+                match cell {
+                    toml::Value::String(cell) if !cell.trim().is_empty() => cells.push(cell.clone()),
+                    other => fail!("{file}: [library] cells entry {} is {other}, which is not a non-empty string", index + 1),
+                }
+            }
+        }
+        Some(other) => fail!("{file}: [library] cells has value {other}, which is not an array of cell names"),
+        None => {}
+    }
+
+    Ok(Config { name, specs, corners, cells })
+}
+
+/// The name of every [[KEY]] table of a configuration, with the table.
+fn named_entries<'a>(file: &str, table: &'a toml::Table, key: &str) -> Result<Vec<(String, &'a toml::Table)>> {
+    let rows = match table.get(key) {
         Some(toml::Value::Array(rows)) => rows.as_slice(),
-        Some(other) => fail!("{file}: key 'spec' has value {other}, which is not an array of [[spec]] tables"),
+        Some(other) => fail!("{file}: key '{key}' has value {other}, which is not an array of [[{key}]] tables"),
         None => &[],
     };
+    let mut entries = Vec::new();
     for (index, row) in rows.iter().enumerate() {
         let number = index + 1;
         let toml::Value::Table(row) = row else {
-            fail!("{file}: [[spec]] entry {number} is not a table");
+            fail!("{file}: [[{key}]] entry {number} is not a table");
         };
         match row.get("name") {
-            Some(toml::Value::String(spec)) if !spec.trim().is_empty() => specs.push(spec.clone()),
-            Some(other) => fail!("{file}: [[spec]] entry {number} has name {other}, which is not a non-empty string"),
-            None => fail!("{file}: [[spec]] entry {number} has no name"),
+            Some(toml::Value::String(name)) if !name.trim().is_empty() => entries.push((name.clone(), row)),
+            Some(other) => fail!("{file}: [[{key}]] entry {number} has name {other}, which is not a non-empty string"),
+            None => fail!("{file}: [[{key}]] entry {number} has no name"),
         }
     }
-    Ok(Config { name, specs })
+    Ok(entries)
 }
 
 // PENDING LIST
@@ -93,11 +131,18 @@ pub fn check_text(pending: &str, configs: &[Config]) -> Result<Vec<String>> {
     judge("signoff/pending", pending, configs)
 }
 
+enum Row<'a> {
+    Kdd,
+    LeftOutCell { config: &'a str, cell: &'a str, corner: &'a str },
+    LeftOutCorner { config: &'a str, corner: &'a str },
+}
+
 fn judge(file: &str, pending: &str, configs: &[Config]) -> Result<Vec<String>> {
     let mut gates: Vec<&str> = FIXED_GATES.to_vec();
     gates.extend(configs.iter().flat_map(|config| config.specs.iter().map(String::as_str)));
 
     let mut seen: BTreeMap<String, usize> = BTreeMap::new();
+    let mut left_out: BTreeSet<(&str, &str, &str)> = BTreeSet::new();
     let mut keys = Vec::new();
     for (index, line) in pending.lines().enumerate() {
         let number = index + 1;
@@ -119,28 +164,77 @@ fn judge(file: &str, pending: &str, configs: &[Config]) -> Result<Vec<String>> {
         if let Some(gate) = key.split([':', '/']).find(|part| gates.contains(part)) {
             fail!("{file}:{number}: key '{key}' names the accuracy gate '{gate}', and an accuracy gate can never stand on the pending list");
         }
-        if !allowed(key, configs) {
-            fail!("{file}:{number}: key '{key}' is of no allowed class (kdd:{{{}}}:ITEM or CONFIG:liberty:CELL/CORNER/present)", KDD_CLASSES.join(","));
-        }
+        let Some(class) = classify(key) else {
+            fail!(
+                "{file}:{number}: key '{key}' is of no allowed class (kdd:{{{}}}:ITEM, CONFIG:liberty:CELL/CORNER/present or CONFIG:liberty:CORNER/present)",
+                KDD_CLASSES.join(",")
+            );
+        };
         if key.starts_with("kdd:tool:") && !reason.starts_with("tool:") {
             fail!("{file}:{number}: row '{key}' is a fault of the sign-off tool, and its reason must begin with 'tool:'");
         }
+
+        // LIBERTY ROWS
+        match class {
+            Row::Kdd => {}
+            Row::LeftOutCell { config, cell, corner } => {
+                let Some(found) = configs.iter().find(|candidate| candidate.name == config) else {
+                    fail!("{file}:{number}: key '{key}' names configuration {config}, and no signoff configuration has that name");
+                };
+                if !found.corners.iter().any(|candidate| candidate.name == corner) {
+                    fail!("{file}:{number}: key '{key}' leaves out a cell at corner {corner}, but configuration {config} has no corner {corner}");
+                }
+                if !found.cells.iter().any(|candidate| candidate == cell) {
+                    fail!("{file}:{number}: key '{key}' leaves out cell {cell}, but configuration {config} has no cell {cell} in [library] cells");
+                }
+                left_out.insert((config, cell, corner));
+            }
+            Row::LeftOutCorner { config, corner } => {
+                let Some(found) = configs.iter().find(|candidate| candidate.name == config) else {
+                    fail!("{file}:{number}: key '{key}' names configuration {config}, and no signoff configuration has that name");
+                };
+                match found.corners.iter().find(|candidate| candidate.name == corner) {
+                    None => fail!("{file}:{number}: key '{key}' leaves out corner {corner}, but configuration {config} has no corner {corner}"),
+                    Some(kept) if kept.lib => fail!(
+                        "{file}:{number}: key '{key}' leaves out corner {corner}, but configuration {config} still gives it a lib, and a corner left out must have none"
+                    ),
+                    Some(_) => {}
+                }
+            }
+        }
+
         if let Some(first) = seen.insert(key.to_string(), number) {
             fail!("{file}:{number}: key '{key}' is given twice, first on line {first}");
         }
         keys.push(key.to_string());
     }
+
+    // NOTHING LEFT TO JUDGE
+    for config in configs {
+        let judged: Vec<&str> = config.corners.iter().filter(|corner| corner.lib).map(|corner| corner.name.as_str()).collect();
+        let why = if judged.is_empty() {
+            "none of its corners has a lib"
+        } else if config.cells.is_empty() {
+            "it lists no cells in [library] cells"
+        } else if config.cells.iter().all(|cell| judged.iter().all(|corner| left_out.contains(&(config.name.as_str(), cell.as_str(), *corner)))) {
+            "every cell at every corner with a lib is listed as left out"
+        } else {
+            continue;
+        };
+        fail!("{file}: configuration {} has nothing left to judge, because {why}, and a configuration with nothing left to judge is no pass", config.name);
+    }
     Ok(keys)
 }
 
-fn allowed(key: &str, configs: &[Config]) -> bool {
+fn classify(key: &str) -> Option<Row<'_>> {
     match key.split(':').collect::<Vec<_>>().as_slice() {
-        ["kdd", class, item] => KDD_CLASSES.contains(class) && is_item(item),
-        [name, "liberty", path] => {
-            configs.iter().any(|config| config.name == *name)
-                && matches!(path.split('/').collect::<Vec<_>>().as_slice(), [cell, corner, "present"] if is_item(cell) && is_item(corner))
-        }
-        _ => false,
+        ["kdd", class, item] => (KDD_CLASSES.contains(class) && is_item(item)).then_some(Row::Kdd),
+        [config, "liberty", path] => match path.split('/').collect::<Vec<_>>().as_slice() {
+            [cell, corner, "present"] if is_item(cell) && is_item(corner) => Some(Row::LeftOutCell { config, cell, corner }),
+            [corner, "present"] if is_item(corner) => Some(Row::LeftOutCorner { config, corner }),
+            _ => None,
+        },
+        _ => None,
     }
 }
 
@@ -152,8 +246,18 @@ fn is_item(text: &str) -> bool {
 mod tests {
     use super::*;
 
+    fn config(name: &str, corners: &[(&str, bool)], cells: &[&str]) -> Config {
+        Config {
+            name: name.to_string(),
+            specs: Vec::new(),
+            corners: corners.iter().map(|(corner, lib)| Corner { name: corner.to_string(), lib: *lib }).collect(),
+            cells: cells.iter().map(|cell| cell.to_string()).collect(),
+        }
+    }
+
     fn configs() -> Vec<Config> {
-        vec![Config { name: "ci".to_string(), specs: vec!["static_unseen".to_string(), "shift_unseen".to_string()] }]
+        let specs = vec!["static_unseen".to_string(), "shift_unseen".to_string()];
+        vec![Config { specs, ..config("ci", &[("fresh_nominal", true), ("fresh_safe", true)], &["kdd_hvt__inv_1", "kdd_hvt__inv_4"]) }]
     }
 
     fn error(text: &str) -> String {
@@ -167,7 +271,32 @@ mod tests {
         root
     }
 
-    const GOOD_CONFIG: &str = "name = \"ci\"\n\n[[spec]]\nname = \"shift_unseen\"\nmax = 0.5\n";
+    fn read_written(label: &str, text: &str) -> Result<Config> {
+        let root = folder(label);
+        let path = root.join("signoff/ci.toml");
+        std::fs::write(&path, text).unwrap();
+        let config = read_config(&path);
+        std::fs::remove_dir_all(&root).ok();
+        config
+    }
+
+    const GOOD_CONFIG: &str = "name = \"ci\"
+
+[[corner]]
+name = \"fresh_nominal\"
+lib = [\"build/liberty/kdd_hvt__fresh_nominal.lib\"]
+
+[[corner]]
+name = \"fresh_safe\"
+lib = [\"build/liberty/kdd_hvt__fresh_safe.lib\"]
+
+[library]
+cells = [\"kdd_hvt__inv_1\", \"kdd_hvt__inv_4\"]
+
+[[spec]]
+name = \"shift_unseen\"
+max = 0.5
+";
 
     #[test]
     fn every_kdd_class_passes() {
@@ -274,7 +403,7 @@ mod tests {
         std::fs::write(&path, "[[spec]]\nname = \"static_unseen\"\n").unwrap();
         let config = read_config(&path);
         std::fs::remove_dir_all(&root).ok();
-        assert_eq!(config.unwrap(), Config { name: "kdd_hvt".to_string(), specs: vec!["static_unseen".to_string()] });
+        assert_eq!(config.unwrap(), Config { name: "kdd_hvt".to_string(), specs: vec!["static_unseen".to_string()], corners: Vec::new(), cells: Vec::new() });
     }
 
     #[test]
@@ -296,5 +425,91 @@ mod tests {
         std::fs::remove_dir_all(&root).ok();
         let problem = result.unwrap_err().0;
         assert!(problem.contains("pending:2:30: byte 0xe9 is not UTF-8 text"), "{problem}");
+    }
+
+    #[test]
+    fn held_variant_row_passes_under_its_own_config() {
+        let held = config("ci_held", &[("aged_hold_nominal_held", true)], &["kdd_hvt__inv_1__held0", "kdd_hvt__inv_1__held1"]);
+        let configs = [configs(), vec![held]].concat();
+        let row = "kdd_hvt__inv_1__held0/aged_hold_nominal_held/present  missed after 12 rounds\n";
+        let keys = check_text(&format!("ci_held:liberty:{row}"), &configs).unwrap();
+        assert_eq!(keys, ["ci_held:liberty:kdd_hvt__inv_1__held0/aged_hold_nominal_held/present"]);
+
+        let problem = check_text(&format!("ci:liberty:{row}"), &configs).unwrap_err().0;
+        assert!(problem.contains("signoff/pending:1: key 'ci:liberty:"), "{problem}");
+        assert!(problem.contains("configuration ci has no corner aged_hold_nominal_held"), "{problem}");
+    }
+
+    #[test]
+    fn row_of_a_cell_the_config_lacks_fails() {
+        let problem = error("ci:liberty:kdd_hvt__nand2_1/fresh_nominal/present  missed\n");
+        assert!(problem.contains("configuration ci has no cell kdd_hvt__nand2_1"), "{problem}");
+    }
+
+    #[test]
+    fn left_out_corner_row_needs_the_corner_without_a_lib() {
+        let configs = [config("ci", &[("fresh_nominal", true), ("aged_hold_nominal", false)], &["kdd_hvt__inv_1"])];
+        let row = |corner: &str| check_text(&format!("ci:liberty:{corner}/present  missed at 3 of 40 points\n"), &configs);
+        assert_eq!(row("aged_hold_nominal").unwrap(), ["ci:liberty:aged_hold_nominal/present"]);
+
+        let problem = row("fresh_nominal").unwrap_err().0;
+        assert!(problem.contains("configuration ci still gives it a lib"), "{problem}");
+        let problem = row("aged_orbit_safe").unwrap_err().0;
+        assert!(problem.contains("configuration ci has no corner aged_orbit_safe"), "{problem}");
+    }
+
+    #[test]
+    fn config_without_a_lib_corner_fails() {
+        let bare = config("ci", &[("fresh_nominal", false), ("fresh_safe", false)], &["kdd_hvt__inv_1"]);
+        let problem = check_text("", &[bare]).unwrap_err().0;
+        assert!(problem.contains("configuration ci has nothing left to judge") && problem.contains("is no pass"), "{problem}");
+        assert!(check_text("", &[config("ci", &[], &["kdd_hvt__inv_1"])]).is_err());
+
+        let kept = config("ci", &[("fresh_nominal", false), ("fresh_safe", true)], &["kdd_hvt__inv_1"]);
+        assert!(check_text("", &[kept]).unwrap().is_empty());
+    }
+
+    #[test]
+    fn config_with_every_cell_left_out_fails() {
+        let configs = [config("ci", &[("fresh_nominal", true), ("aged_hold_nominal", false)], &["kdd_hvt__inv_1", "kdd_hvt__inv_4"])];
+        let first = "ci:liberty:kdd_hvt__inv_1/fresh_nominal/present  missed\n";
+        let second = "ci:liberty:kdd_hvt__inv_4/fresh_nominal/present  missed\n";
+        for text in [format!("{first}{second}"), format!("{second}{first}")] {
+            let problem = check_text(&text, &configs).unwrap_err().0;
+            assert!(problem.contains("configuration ci has nothing left to judge") && problem.contains("is no pass"), "{problem}");
+        }
+        assert_eq!(check_text(first, &configs).unwrap().len(), 1);
+        assert_eq!(check_text(second, &configs).unwrap().len(), 1);
+    }
+
+    #[test]
+    fn read_config_returns_corners_and_cells() {
+        let text = "name = \"ci\"
+
+[[corner]]
+name = \"fresh_nominal\"
+lib = [\"build/liberty/kdd_hvt__fresh_nominal.lib\"]
+
+[[corner]]
+name = \"aged_hold_nominal\"
+vdd = 1.8
+
+[library]
+cells = [\"kdd_hvt__inv_1\", \"kdd_hvt__inv_4\"]
+";
+        let expected = config("ci", &[("fresh_nominal", true), ("aged_hold_nominal", false)], &["kdd_hvt__inv_1", "kdd_hvt__inv_4"]);
+        assert_eq!(read_written("corners", text).unwrap(), expected);
+    }
+
+    #[test]
+    fn garbled_cells_fail() {
+        let problem = read_written("cells", "name = \"ci\"\n[library]\ncells = \"kdd_hvt__inv_1\"\n").unwrap_err().0;
+        assert!(problem.contains("ci.toml") && problem.contains("[library] cells"), "{problem}");
+    }
+
+    #[test]
+    fn corner_without_name_fails() {
+        let problem = read_written("corner", "name = \"ci\"\n[[corner]]\nvdd = 1.8\n").unwrap_err().0;
+        assert!(problem.contains("ci.toml") && problem.contains("[[corner]] entry 1 has no name"), "{problem}");
     }
 }

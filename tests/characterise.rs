@@ -2,7 +2,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use kilodaydrift::cells::Cell;
-use kilodaydrift::corners;
+use kilodaydrift::corners::{self, Sample};
 use kilodaydrift::flow::{self, Context, Run};
 use kilodaydrift::characterise::simulate::Simulator;
 use kilodaydrift::characterise::{log_axis, Axes, Point, LOAD_MAX_F, LOAD_MIN_F, SLEW_MAX_S, SLEW_MIN_S};
@@ -76,12 +76,12 @@ fn aged_delay_matches_a_literal_deck_and_the_aged_netlist() {
     // and against the aged netlist that signoff simulates, loaded as it stands.
     let context = Context::load(root(), "kdd_hvt").unwrap();
     let cell = context.cells.iter().find(|cell| cell.name == "kdd_hvt__inv_1").unwrap();
-    let corner = corners::corner(root(), "aged_hold_nominal_held0").unwrap();
+    let corner = corners::corner(root(), "aged_hold_nominal_held").unwrap();
     let kit = KitHeader::nearest("tt", corner.vdd, corner.temp).unwrap();
     let folder = scratch("second");
     let fresh = fresh_netlist(&context, cell, &folder.join("fresh"));
     let aged = folder.join("aged.sp");
-    let shifts = context.shifts(cell, &corner).unwrap();
+    let shifts = context.shifts(&cell.variant(&[false]).unwrap(), &corner).unwrap();
     std::fs::write(&aged, cell.netlist(&context.wrappers, &shifts, "aged").unwrap()).unwrap();
     let header = spice::header("tt", corner.vdd, corner.temp).unwrap();
     let point = Point { arc: 0, slew: 86_603, load: 8_660 };
@@ -115,29 +115,34 @@ fn cell_without_a_domain_is_left_out_and_verify_judges_the_rest() {
     let axes = |table: &kilodaydrift::liberty::Table| Axes { slews: table.index_1.iter().map(|slew| (slew * 1e15).round() as i64).collect(), loads: table.index_2.iter().map(|load| (load * 1e18).round() as i64).collect() };
     let coarse = Axes { slews: log_axis(SLEW_MIN_S, SLEW_MAX_S, 3, 1e-15), loads: log_axis(LOAD_MIN_F * 4.0, LOAD_MAX_F * 4.0, 3, 1e-18) };
     let start: BTreeMap<String, Axes> = [("kdd_hvt__inv_1".to_string(), axes(&inv_1.arcs[0].cell_rise)), ("kdd_hvt__inv_4".to_string(), coarse.clone())].into();
-    let mut run = Run::new(kilodaydrift::jobs::workers(), false, "ci");
+    let mut run = Run::new(kilodaydrift::jobs::workers(), false, Sample::Ci);
     run.rounds = 1;
     run.start = Some(start);
-    let done = flow::characterise(&context, &["aged_hold_nominal_held0".to_string()], &run).unwrap();
+    let done = flow::characterise(&context, &["aged_hold_nominal_held".to_string()], &run).unwrap();
 
-    // on 2, 34.6 and 600 fF no load of inv_4 is both clear of zero and within the slew axis
-    assert_eq!(done.left_out.len(), 2, "{:?}", done.left_out);
+    // on 2, 34.6 and 600 fF no load of inv_4 is both clear of zero and within the slew axis, so the
+    // fresh cell and both held variants are left out, each keyed by the configuration that judges it
+    assert_eq!(done.left_out.len(), 3, "{:?}", done.left_out);
     assert!(done.left_out[0].starts_with("ci:liberty:kdd_hvt__inv_4/fresh_nominal/present "), "{}", done.left_out[0]);
-    assert!(done.left_out[1].starts_with("ci:liberty:kdd_hvt__inv_4/aged_hold_nominal_held0/present "), "{}", done.left_out[1]);
+    assert!(done.left_out[1].starts_with("ci_held:liberty:kdd_hvt__inv_4__held0/aged_hold_nominal_held/present "), "{}", done.left_out[1]);
+    assert!(done.left_out[2].starts_with("ci_held:liberty:kdd_hvt__inv_4__held1/aged_hold_nominal_held/present "), "{}", done.left_out[2]);
     assert!(done.left_out[0].contains("domain in mode nominal is empty after 1 rounds"), "{}", done.left_out[0]);
-    let written = reader::read(&context.library_path("aged_hold_nominal_held0")).unwrap();
-    assert_eq!(written.cells.iter().map(|cell| cell.name.as_str()).collect::<Vec<_>>(), ["kdd_hvt__inv_1"]);
+    let written = reader::read(&context.library_path("aged_hold_nominal_held")).unwrap();
+    assert_eq!(written.cells.iter().map(|cell| cell.name.as_str()).collect::<Vec<_>>(), ["kdd_hvt__inv_1__held0", "kdd_hvt__inv_1__held1"]);
     assert_eq!(done.modes[0].axes["kdd_hvt__inv_4"], coarse, "no axis point is added without a round to simulate it");
+    let text = std::fs::read_to_string(context.library_path("aged_hold_nominal_held")).unwrap();
+    assert!(text.contains("/* kdd_hvt__inv_1 held at A = 0 in the static modes of mission hold */\n    cell (\"kdd_hvt__inv_1__held0\")"), "the variant's comment gives its held levels");
 
-    // the bench judges inv_1 and names inv_4 as absent; unlisted, the absence is an error
-    let corner = corners::corner(root(), "aged_hold_nominal_held0").unwrap();
+    // the bench judges inv_1's variants and names inv_4's as absent; unlisted, the absence is an error
+    let corner = corners::corner(root(), "aged_hold_nominal_held").unwrap();
     let bench = Bench { header: spice::header("tt", corner.vdd, corner.temp).unwrap(), corner, folder: scratch.join("verify"), netlist: None };
-    let listed: BTreeSet<(String, String)> = ["fresh_nominal", "aged_hold_nominal_held0"].iter().map(|corner| ("kdd_hvt__inv_4".to_string(), corner.to_string())).collect();
+    let listed: BTreeSet<(String, String)> = [("kdd_hvt__inv_4", "fresh_nominal"), ("kdd_hvt__inv_4__held0", "aged_hold_nominal_held"), ("kdd_hvt__inv_4__held1", "aged_hold_nominal_held")].iter().map(|(cell, corner)| (cell.to_string(), corner.to_string())).collect();
     let outcome = verify::unseen(&context, &bench, &listed, None).unwrap();
     assert!(outcome.bound_ratio.is_none(), "a corner with a netlist is judged in shift only");
     assert!(outcome.shift_points.unwrap() <= 0.5, "{:?}", outcome.shift_points);
-    assert!(outcome.notes.iter().any(|note| note.contains("kdd_hvt__inv_4")), "{:?}", outcome.notes);
-    assert!(outcome.rows.iter().any(|row| row.contains("kdd_hvt__inv_1")) && !outcome.rows.iter().any(|row| row.contains("kdd_hvt__inv_4")));
+    assert!(outcome.notes.iter().any(|note| note.contains("kdd_hvt__inv_4__held1")), "{:?}", outcome.notes);
+    assert!(outcome.rows.iter().any(|row| row.contains("kdd_hvt__inv_1__held0")) && outcome.rows.iter().any(|row| row.contains("kdd_hvt__inv_1__held1")));
+    assert!(!outcome.rows.iter().any(|row| row.contains("kdd_hvt__inv_4")));
     assert!(verify::unseen(&context, &bench, &BTreeSet::new(), None).unwrap_err().0.contains("kdd_hvt__inv_4"));
     std::fs::remove_dir_all(&scratch).ok();
 }

@@ -204,3 +204,12 @@ fn non_utf8_names_the_file_and_line() {
     let path = written("not_utf8.toml", &bytes);
     refused(&["bti", "trace", &path.display().to_string()], &[&format!("not_utf8.toml:{line}:"), "0xfe"]);
 }
+
+#[test]
+fn an_old_held_state_corner_names_the_held_library() {
+    refused(&["netlists", "--corners", "aged_hold_nominal_held1"], &["corner 'aged_hold_nominal_held1' is gone", "corner aged_hold_nominal_held,", "kdd_hvt__inv_1__held1"]);
+    refused(&["verify", "unseen", "--corner", "aged_hold_safe_held0"], &["corner aged_hold_safe_held,"]);
+    refused(&["characterise", "--corners", "fresh_nominal,aged_hold_nominal_held0", "--sample", "ci"], &["corner aged_hold_nominal_held,"]);
+    refused(&["characterise", "--sample", "kdd_hvt"], &["--sample", "'kdd_hvt'"]);
+    refused(&["characterise", "--config", "ci"], &["--config"]);
+}

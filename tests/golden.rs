@@ -70,9 +70,9 @@ fn reference_shifts_match_a_hand_calculation() {
 fn engine_matches_the_pulse_by_pulse_routine_on_every_case() {
     let context = Context::load(root(), "kdd_hvt").unwrap();
     for case in cases() {
-        let cell = context.cells.iter().find(|cell| cell.name == case.cell).unwrap();
+        let (cell, held) = kilodaydrift::verify::golden::case_cell(&context, &case).unwrap();
         let mission = Mission::load(&case.mission).unwrap();
-        let engine = context.device_shifts(cell, &mission, &case.mode, case.held, "test").unwrap();
+        let engine = context.device_shifts(cell, &mission, &case.mode, held.as_deref(), "test").unwrap();
         for shift in reference::reference_shifts(root(), &case, &params_path()).unwrap() {
             let found = &engine[&shift.device.instance];
             if shift.volts == 0.0 {
@@ -151,7 +151,7 @@ fn pulses_follow_the_clock_rule() {
     let modes = vec![mode("slow", 1.8, 0.25, 0.25, false), mode("fast", 1.6, 1.0, 0.25, false), mode("held", 1.8, 1.0, 0.5, true)];
     let mission = mission_of(modes, &[(0, 6.0), (1, 2.5), (2, 1.0), (1, 1.5)], 22.0);
     let unit = Constants { a: 1.0, gamma: 0.0, ea: 0.0, n: 0.5 };
-    let (listed, steps) = pulses(&mission, &unit, &|mode: &Mode| held_rule(false, mode, Some(1)), false).unwrap();
+    let (listed, steps) = pulses(&mission, &unit, &|mode: &Mode| held_rule(false, mode, Some(true)), false).unwrap();
     let spans: Vec<(f64, f64)> = listed.iter().map(|pulse| (pulse.start, pulse.end)).collect();
     // repetition one (11 s): slow cycles at 0 and 4 (the second cut at 6, half a cycle in), so the
     // fast step starts at phase 0.5 of its own cycle and its pulses begin at 6.5, 7.5 and 8.5; the held
@@ -167,7 +167,7 @@ fn pulses_follow_the_clock_rule() {
     let bottoms: Vec<Option<Vec<f64>>> = steps.iter().take(4).map(|step| step.bottoms.clone()).collect();
     assert_eq!(bottoms, [Some(vec![0.0, 4.0]), Some(vec![6.5, 7.5, 8.5]), None, Some(vec![9.5, 10.5])]);
     // restarting the clock at every step moves the first fast step's pulses half a cycle
-    let (restarted, _) = pulses(&mission, &unit, &|mode: &Mode| held_rule(false, mode, Some(1)), true).unwrap();
+    let (restarted, _) = pulses(&mission, &unit, &|mode: &Mode| held_rule(false, mode, Some(true)), true).unwrap();
     assert!(restarted.iter().any(|pulse| (pulse.start, pulse.end) == (6.0, 6.25)));
     // the value of one pulse at a later time is K ((t - a)^n - (t - b)^n)
     let one = [Pulse { start: 1.0, end: 2.0, k: 3.0 }];
@@ -183,11 +183,11 @@ fn the_largest_shift_is_picked_in_either_order() {
     // a relaxed step after a stressed one: the largest is where the mode is entered, its first instant
     let modes = vec![mode("on", 1.8, 1.0, 0.5, true), mode("off", 1.8, 1.0, 0.5, true)];
     let falling = mission_of(modes.clone(), &[(0, 4.0), (1, 4.0)], 8.0);
-    let (listed, steps) = pulses(&falling, &unit, &|mode: &Mode| held_rule(false, mode, Some(if mode.name == "on" { 1 } else { 0 })), false).unwrap();
+    let (listed, steps) = pulses(&falling, &unit, &|mode: &Mode| held_rule(false, mode, Some(mode.name == "on")), false).unwrap();
     assert_eq!(largest_in(&falling, &listed, &steps, 0.5, "off").unwrap(), (2.0, 4.0));
     // a stressed step after a relaxed one: the largest is at its end, its last instant
     let rising = mission_of(modes, &[(1, 4.0), (0, 4.0)], 8.0);
-    let (listed, steps) = pulses(&rising, &unit, &|mode: &Mode| held_rule(false, mode, Some(if mode.name == "on" { 1 } else { 0 })), false).unwrap();
+    let (listed, steps) = pulses(&rising, &unit, &|mode: &Mode| held_rule(false, mode, Some(mode.name == "on")), false).unwrap();
     assert_eq!(largest_in(&rising, &listed, &steps, 0.5, "on").unwrap(), (2.0, 8.0));
     assert!(largest_in(&rising, &listed, &steps, 0.5, "nokit").is_err());
     // an AC step that ends halfway through its stress pulse is read at its bottoms, not at its end:
@@ -222,8 +222,11 @@ fn limits_of_the_routine_fail_just_past_them() {
     wide.pfet_mv = (1.0, 400.0);
     assert!(reference::reference_shifts(root(), &wide, &reach(0.3501)).unwrap_err().0.contains("reaches 350.1 mV as written"));
     assert!(reference::reference_shifts(root(), &wide, &reach(0.3499)).is_ok());
-    // a held state that an inverter does not have, and a static mode without one
-    assert!(held_rule(true, &mode("held", 1.8, 1.0, 0.5, true), Some(2)).is_err());
+    // a held variant that an inverter does not have, and a static mode without one
+    assert!(reference::case_cell("kdd_hvt__inv_1__held2").is_err());
+    assert!(reference::case_cell("kdd_hvt__inv_1__held10").is_err());
+    assert_eq!(reference::case_cell("kdd_hvt__inv_1__held1").unwrap(), ("kdd_hvt__inv_1".to_string(), Some(true)));
+    assert_eq!(reference::case_cell("kdd_hvt__inv_1").unwrap(), ("kdd_hvt__inv_1".to_string(), None));
     assert!(held_rule(true, &mode("held", 1.8, 1.0, 0.5, true), None).is_err());
 }
 
@@ -237,6 +240,23 @@ fn garbled_and_missing_inputs_fail() {
     assert!(load_cases(&written("twice.toml", &format!("{}{}", one.replace("LOAD", "6.0"), one.replace("LOAD", "6.0")))).unwrap_err().0.contains("twice"));
     assert!(load_cases(&written("empty.toml", "case = []\n")).unwrap_err().0.contains("no case"));
     assert!(load_cases(&written("band.toml", &one.replace("LOAD", "6.0").replace("[1.0, 2.0]", "[2.0, 2.0]"))).unwrap_err().0.contains("pfet_mv"));
+    // the old held-state number names the variant that replaces it
+    let old = load_cases(&written("held_state.toml", &one.replace("LOAD", "6.0").replace("mode = \"nominal\"\n", "mode = \"nominal\"\nheld_state = 1\n"))).unwrap_err().0;
+    assert!(old.contains("held_state = 1 is gone") && old.contains("cell = \"kdd_hvt__inv_1__held1\""), "{old}");
+    // a variant whose digits do not fit the cell fails on both sides, naming the variant
+    let context = Context::load(root(), "kdd_hvt").unwrap();
+    let mut wide = case("sign");
+    wide.cell = "kdd_hvt__inv_1__held10".into();
+    let problem = golden::case_cell(&context, &wide).unwrap_err().0;
+    assert!(problem.contains("kdd_hvt__inv_1__held10") && problem.contains("kdd_hvt__inv_1 needs one digit"), "{problem}");
+    assert!(reference::reference_shifts(root(), &wide, &params_path()).unwrap_err().0.contains("kdd_hvt__inv_1__held10"));
+    // a static-mode case that names the family cell and no variant fails on both sides
+    let mut bare = case("sign");
+    bare.cell = "kdd_hvt__inv_1".into();
+    let mission = Mission::load(&bare.mission).unwrap();
+    let (cell, held) = golden::case_cell(&context, &bare).unwrap();
+    assert!(held.is_none() && context.device_shifts(cell, &mission, &bare.mode, None, "test").is_err());
+    assert!(reference::reference_shifts(root(), &bare, &params_path()).unwrap_err().0.contains("no held variant"));
     assert!(constants(&written("no_table.toml", "status = \"assumed\"\n"), "nbti").is_err());
     assert!(constants(&written("text_a.toml", "[nbti]\na = \"big\"\ngamma = 4.0\nea = 0.1\nn = 0.2\n"), "nbti").unwrap_err().0.contains("nbti.a"));
     // literal gate sources of a deck

@@ -24,6 +24,7 @@ fn library() -> Library {
     };
     let cell = LibCell {
         name: "kdd_hvt__inv_1".into(),
+        note: None,
         area: 3.7536,
         leakage: vec![("!A".into(), 5.7e-12), ("A".into(), 3.8e-12)],
         inputs: vec![InputPin { name: "A".into(), rise_capacitance: 1.9432e-15, fall_capacitance: 1.9409e-15 }],

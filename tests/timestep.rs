@@ -19,7 +19,7 @@ fn root() -> &'static Path {
 #[test]
 fn halving_the_step_moves_no_delay_or_transition_past_the_resolution() {
     let context = Context::load(root(), "kdd_hvt").unwrap();
-    let modes: [&[&str]; 2] = [&["fresh_nominal", "aged_hold_nominal_held0", "aged_hold_nominal_held1"], &["fresh_safe"]];
+    let modes: [&[&str]; 2] = [&["fresh_nominal", "aged_hold_nominal_held"], &["fresh_safe"]];
     let scratch: PathBuf = std::env::temp_dir().join(format!("kilodaydrift-timestep-{}", std::process::id()));
     let mut work = Vec::new();
     for names in modes {
@@ -43,15 +43,16 @@ fn halving_the_step_moves_no_delay_or_transition_past_the_resolution() {
                     let header = spice::header("tt", fresh.vdd, fresh.temp).unwrap();
                     let mut simulator = Simulator::start(&cell.name, &folder.join("run"), cell, &kit, fresh.vdd, &header, &netlist).unwrap();
                     let mut rows = Vec::new();
-                    for corner in &corners {
-                        simulator.enter(&corner.name, Some(&context.shifts(cell, corner).unwrap())).unwrap();
+                    for site in kilodaydrift::characterise::sites(&corners, cell).unwrap() {
+                        let corner = &site.corner;
+                        simulator.enter(&site.label(), Some(&context.shifts(&site.cell, corner).unwrap())).unwrap();
                         for (slew, load) in [SLEW_MIN_S, SLEW_MAX_S].into_iter().flat_map(|slew| [(slew, LOAD_MAX_F), (slew, LOAD_MIN_F)]) {
                             let load = (load * cell.drive * 1e18).round() as i64;
                             let point = Point { arc: 0, slew: (slew * 1e15).round() as i64, load };
                             let coarse = simulator.measure(&point, 1.0).unwrap();
                             let fine = simulator.measure(&point, 2.0).unwrap();
                             for figure in Figure::ALL {
-                                let what = format!("{} {} at {} ps, {} {}", cell.name, corner.name, slew * 1e12, load as f64 * 1e-3, figure.name());
+                                let what = format!("{} {} at {} ps, {} {}", site.cell.name, corner.name, slew * 1e12, load as f64 * 1e-3, figure.name());
                                 rows.push((what, figure.of(&coarse), figure.of(&fine) - figure.of(&coarse)));
                             }
                         }

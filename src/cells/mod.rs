@@ -17,6 +17,8 @@ pub struct Device {
 #[derive(Clone, Debug)]
 pub struct Cell {
     pub name: String,
+    pub base: String,              // the family cell's name, which a held variant shares its axes and domain with
+    pub held: Option<Vec<bool>>,   // a held variant's input levels, in the order of `inputs`
     pub inputs: Vec<String>,
     pub output: String,
     pub function: String,
@@ -48,6 +50,14 @@ struct CellKind {
 // Placement columns on the 0.46 um site of a 2.72 um row; no layout exists yet, so area is this estimate.
 const SITE_UM: f64 = 0.46;
 const ROW_UM: f64 = 2.72;
+
+/// What joins a cell's name and its held levels in a variant's name.
+pub const HELD_MARK: &str = "__held";
+
+/// A variant name's family cell and held digits, or None for a name without the mark.
+pub fn split_variant(name: &str) -> Option<(&str, &str)> {
+    name.rsplit_once(HELD_MARK).filter(|(base, _)| !base.is_empty())
+}
 
 const KINDS: &[CellKind] = &[
     CellKind { base: "inv_1", inputs: &["A"], output: "Y", function: "!A", drive: 1.0, columns: 3.0, logic: |v| !v[0] },
@@ -106,6 +116,8 @@ impl Cell {
             fail!("{file}: no device");
         }
         Ok(Cell {
+            base: name.clone(),
+            held: None,
             name,
             inputs: kind.inputs.iter().map(|pin| pin.to_string()).collect(),
             output: kind.output.to_string(),
@@ -116,6 +128,46 @@ impl Cell {
             template,
             devices,
         })
+    }
+
+    /// The variant of this cell held at `levels` in a static mode: a cell of the held library named by
+    /// its levels in input order (kdd_hvt__nand2_1__held10 holds A = 1 and B = 0).
+    pub fn variant(&self, levels: &[bool]) -> Result<Cell> {
+        if self.held.is_some() {
+            fail!("{} is already a held variant", self.name);
+        }
+        if levels.len() != self.inputs.len() {
+            fail!("{} has {} inputs, and a variant holding {} levels was asked for", self.name, self.inputs.len(), levels.len());
+        }
+        let digits: String = levels.iter().map(|high| if *high { '1' } else { '0' }).collect();
+        let mut variant = self.clone();
+        variant.name = format!("{}{HELD_MARK}{digits}", self.name);
+        variant.held = Some(levels.to_vec());
+        Ok(variant)
+    }
+
+    /// Every held variant, one per input state.
+    pub fn variants(&self) -> Result<Vec<Cell>> {
+        self.states().iter().map(|levels| self.variant(levels)).collect()
+    }
+
+    /// The held levels that a variant's name gives, which must be one digit for each input.
+    pub fn held_levels(&self, name: &str) -> Result<Vec<bool>> {
+        let Some((base, digits)) = split_variant(name) else {
+            fail!("'{name}' is not a held variant name ({}{HELD_MARK} and one digit per input)", self.name);
+        };
+        if base != self.name {
+            fail!("variant '{name}' is not a variant of {}", self.name);
+        }
+        if digits.len() != self.inputs.len() || !digits.chars().all(|digit| digit == '0' || digit == '1') {
+            fail!("variant '{name}' holds '{digits}', and {} needs one digit, 0 or 1, for each of its inputs {}", self.name, self.inputs.join(", "));
+        }
+        Ok(digits.chars().map(|digit| digit == '1').collect())
+    }
+
+    /// The held levels in words, as the variant's comment gives them (A = 1, B = 0).
+    pub fn held_words(&self) -> Option<String> {
+        self.held.as_ref().map(|levels| self.inputs.iter().zip(levels).map(|(pin, high)| format!("{pin} = {}", u8::from(*high))).collect::<Vec<_>>().join(", "))
     }
 
     pub fn ports(&self) -> Vec<String> {
@@ -175,6 +227,33 @@ impl Cell {
         })
     }
 
+    /// The Verilog view: the cell's function on its output, with the supply and body pins as inputs
+    /// in the netlist's port order, so every view gives the same pins, and a specify delay in ns for
+    /// each input as (pin, rise, fall) in seconds.
+    pub fn verilog(&self, note: &str, delays: &[(String, f64, f64)]) -> String {
+        let mut text = String::new();
+        for line in note.lines() {
+            text += &format!("// {line}\n");
+        }
+        text += "`timescale 1ns / 1ps\n";
+        let ports = self.ports();
+        text += &format!("module {} ({});\n", self.name, ports.join(", "));
+        for pin in ports.iter().filter(|pin| **pin != self.output) {
+            text += &format!("    input {pin};\n");
+        }
+        text += &format!("    output {};\n", self.output);
+        text += &format!("    assign {} = {};\n", self.output, self.function.replace('!', "~"));
+        if !delays.is_empty() {
+            text += "    specify\n";
+            for (pin, rise, fall) in delays {
+                text += &format!("        ({pin} => {}) = ({:.4}, {:.4});\n", self.output, rise * 1e9, fall * 1e9);
+            }
+            text += "    endspecify\n";
+        }
+        text += "endmodule\n";
+        text
+    }
+
     /// The cell netlist with each device's shift written in; the wrappers come first so the file stands alone.
     pub fn netlist(&self, wrappers: &str, shifts: &BTreeMap<String, f64>, note: &str) -> Result<String> {
         let mut text = String::new();
@@ -185,7 +264,10 @@ impl Cell {
         text += "\n";
         for line in self.template.lines() {
             let instance = line.split_whitespace().next().unwrap_or("");
-            if let Some(device) = self.devices.iter().find(|device| device.instance == instance) {
+            if instance.eq_ignore_ascii_case(".subckt") && self.name != self.base {
+                let ports: Vec<&str> = line.split_whitespace().skip(2).collect();
+                text += &format!(".subckt {} {}", self.name, ports.join(" "));
+            } else if let Some(device) = self.devices.iter().find(|device| device.instance == instance) {
                 let Some(shift) = shifts.get(&device.instance) else {
                     fail!("{}: no shift given for device {}", self.name, device.instance);
                 };
@@ -249,6 +331,74 @@ mod tests {
         assert!(cell.netlist("", &negative, "").is_err());
         let above: BTreeMap<String, f64> = [("xmn0".to_string(), 0.0), ("xmp0".to_string(), 0.350001)].into();
         assert!(cell.netlist("", &above, "").unwrap_err().0.contains("kdd_hvt__inv_1 device xmp0 has shift 350.0 mV, above"));
+    }
+
+    /// A family cell of `inputs` pins, for names and levels only.
+    fn shaped(base: &str, inputs: &[&str]) -> Cell {
+        let mut cell = Cell::load(root(), "kdd_hvt", "inv_1").unwrap();
+        cell.name = format!("kdd_hvt__{base}");
+        cell.base = cell.name.clone();
+        cell.inputs = inputs.iter().map(|pin| pin.to_string()).collect();
+        cell
+    }
+
+    #[test]
+    fn variant_names_and_levels_round_trip() {
+        let inverter = Cell::load(root(), "kdd_hvt", "inv_1").unwrap();
+        let nand = shaped("nand2_1", &["A", "B"]);
+        let aoi = shaped("aoi21_1", &["A1", "A2", "B1"]);
+        let names: Vec<String> = inverter.variants().unwrap().iter().map(|variant| variant.name.clone()).collect();
+        assert_eq!(names, ["kdd_hvt__inv_1__held0", "kdd_hvt__inv_1__held1"]);
+        let nand_names: Vec<String> = nand.variants().unwrap().iter().map(|variant| variant.name.clone()).collect();
+        assert_eq!(nand_names, ["kdd_hvt__nand2_1__held00", "kdd_hvt__nand2_1__held10", "kdd_hvt__nand2_1__held01", "kdd_hvt__nand2_1__held11"]);
+        for cell in [&inverter, &nand, &aoi] {
+            let variants = cell.variants().unwrap();
+            assert_eq!(variants.len(), 1 << cell.inputs.len());
+            for variant in variants {
+                assert_eq!(cell.held_levels(&variant.name).unwrap(), variant.held.clone().unwrap());
+                assert_eq!(variant.base, cell.name);
+            }
+        }
+        let held = nand.variant(&[true, false]).unwrap();
+        assert_eq!((held.name.as_str(), held.held_words().unwrap().as_str()), ("kdd_hvt__nand2_1__held10", "A = 1, B = 0"));
+        assert_eq!(aoi.held_levels("kdd_hvt__aoi21_1__held010").unwrap(), [false, true, false]);
+        assert!(held.variant(&[true, false]).is_err());
+        assert!(nand.variant(&[true]).unwrap_err().0.contains("2 inputs"));
+    }
+
+    #[test]
+    fn variant_digits_that_do_not_fit_the_inputs_fail_naming_both() {
+        let inverter = Cell::load(root(), "kdd_hvt", "inv_1").unwrap();
+        let nand = shaped("nand2_1", &["A", "B"]);
+        let problem = nand.held_levels("kdd_hvt__nand2_1__held1").unwrap_err().0;
+        assert!(problem.contains("kdd_hvt__nand2_1__held1") && problem.contains("A, B"), "{problem}");
+        let problem = inverter.held_levels("kdd_hvt__inv_1__held10").unwrap_err().0;
+        assert!(problem.contains("kdd_hvt__inv_1__held10") && problem.contains("kdd_hvt__inv_1 needs one digit"), "{problem}");
+        assert!(inverter.held_levels("kdd_hvt__inv_1__held2").is_err());
+        assert!(inverter.held_levels("kdd_hvt__inv_1__held").is_err());
+        assert!(inverter.held_levels("kdd_hvt__inv_4__held0").unwrap_err().0.contains("not a variant of kdd_hvt__inv_1"));
+        assert!(inverter.held_levels("kdd_hvt__inv_1").is_err());
+    }
+
+    #[test]
+    fn variant_netlist_names_its_subcircuit() {
+        let cell = Cell::load(root(), "kdd_hvt", "inv_1").unwrap();
+        let shifts: BTreeMap<String, f64> = [("xmn0".to_string(), 0.0), ("xmp0".to_string(), 0.06)].into();
+        let fresh = cell.netlist("", &shifts, "").unwrap();
+        assert!(fresh.lines().any(|line| line.starts_with(".subckt kdd_hvt__inv_1 A VGND VNB VPB VPWR Y")), "{fresh}");
+        let held = cell.variant(&[false]).unwrap().netlist("", &shifts, "").unwrap();
+        assert!(held.lines().any(|line| line == ".subckt kdd_hvt__inv_1__held0 A VGND VNB VPB VPWR Y"), "{held}");
+        assert_eq!(held.matches(".subckt").count(), 1);
+    }
+
+    #[test]
+    fn verilog_view_gives_the_function_and_every_port() {
+        let cell = Cell::load(root(), "kdd_hvt", "inv_1").unwrap();
+        let text = cell.variant(&[true]).unwrap().verilog("note", &[("A".to_string(), 52.34e-12, -3.0e-12)]);
+        assert!(text.starts_with("// note\n`timescale 1ns / 1ps\nmodule kdd_hvt__inv_1__held1 (A, VGND, VNB, VPB, VPWR, Y);\n"), "{text}");
+        assert!(text.contains("    input VPWR;\n") && text.contains("    output Y;\n    assign Y = ~A;\n"), "{text}");
+        assert!(text.contains("    specify\n        (A => Y) = (0.0523, -0.0030);\n    endspecify\nendmodule\n"), "{text}");
+        assert!(!text.contains("input Y"));
     }
 
     #[test]

@@ -14,13 +14,16 @@ fn median(mut values: Vec<f64>) -> Result<f64> {
     Ok(if values.len() % 2 == 1 { values[middle] } else { (values[middle - 1] + values[middle]) / 2.0 })
 }
 
-/// The Liberty view of one cell at one corner, from the grid points of its shared axes.
+/// The Liberty view of one cell or held variant at one corner, from the grid points of its family
+/// cell's shared axes.
 pub fn lib_cell(cell: &Cell, corner: &Corner, mode: &ModeResult) -> Result<LibCell> {
     let key = (corner.name.clone(), cell.name.clone());
     let Some(points) = mode.measured.get(&key) else {
         fail!("{} was not characterised at {}", cell.name, corner.name);
     };
-    let axes = &mode.axes[&cell.name];
+    let Some(axes) = mode.axes.get(&cell.base) else {
+        fail!("{} has no axes in mode {}", cell.base, corner.mode);
+    };
     let arcs = cell.arcs();
     let energy = |arc: usize, rising: bool| -> Result<Table> {
         let mut table = table_of(axes, arc, if rising { Figure::CellRise } else { Figure::CellFall }, points)?;
@@ -61,11 +64,12 @@ pub fn lib_cell(cell: &Cell, corner: &Corner, mode: &ModeResult) -> Result<LibCe
         .zip(cell.states())
         .map(|(watts, state)| (cell.when(&state.iter().cloned().enumerate().collect::<Vec<_>>()), *watts))
         .collect();
-    let Some(domain) = mode.domains.get(&cell.name) else {
-        fail!("{} has no declared domain in mode {}", cell.name, corner.mode);
+    let Some(domain) = mode.domains.get(&cell.base) else {
+        fail!("{} has no declared domain in mode {}", cell.base, corner.mode);
     };
     Ok(LibCell {
         name: cell.name.clone(),
+        note: cell.held_words().map(|levels| format!("{} held at {levels} in the static modes of mission {}", cell.base, corner.mission.as_deref().unwrap_or_default())),
         area: cell.area,
         leakage,
         inputs,

@@ -155,6 +155,38 @@ pub fn table_of(axes: &Axes, arc: usize, figure: Figure, measured: &BTreeMap<Poi
     Ok(Table { index_1: axes.slew_seconds(), index_2: axes.load_farads(), values })
 }
 
+/// One library cell at one corner of a mode: a family cell, or at a held corner one of its held
+/// variants, which the family cell's process enters by the variant's shifts.
+#[derive(Clone, Debug)]
+pub struct Site {
+    pub corner: Corner,
+    pub cell: Cell,
+}
+
+impl Site {
+    pub fn key(&self) -> (String, String) {
+        (self.corner.name.clone(), self.cell.name.clone())
+    }
+
+    /// The name under which the cell's process enters the site, unique among its sites.
+    pub fn label(&self) -> String {
+        match self.cell.held {
+            Some(_) => format!("{} {}", self.corner.name, self.cell.name),
+            None => self.corner.name.clone(),
+        }
+    }
+}
+
+/// A family cell's sites at the corners of a mode, in corner order, each held corner once per variant.
+pub fn sites(corners: &[Corner], cell: &Cell) -> Result<Vec<Site>> {
+    let mut sites = Vec::new();
+    for corner in corners {
+        let cells = if corner.held { cell.variants()? } else { vec![cell.clone()] };
+        sites.extend(cells.into_iter().map(|cell| Site { corner: corner.clone(), cell }));
+    }
+    Ok(sites)
+}
+
 /// One mode's characterisation: its cells, its corners (the fresh corner first, then the aged ones,
 /// each bound after the held states it is taken from), and how each cell's netlist is found.
 pub struct ModeSetup<'a> {
@@ -163,7 +195,7 @@ pub struct ModeSetup<'a> {
     pub kit: &'a KitHeader,
     pub header: String,                                                               // models, temperature and supply of the mode
     pub netlist: &'a (dyn Fn(&Corner, &Cell) -> std::path::PathBuf + Sync),           // each cell's netlist at a corner; its process loads the fresh one
-    pub shifts: &'a (dyn Fn(&Corner, &Cell) -> Result<BTreeMap<String, f64>> + Sync), // each device's shift at a simulated corner
+    pub shifts: &'a (dyn Fn(&Corner, &Cell) -> Result<BTreeMap<String, f64>> + Sync), // each device's shift at a simulated site
     pub runs: &'a Path,
     pub keep: bool,
     pub rounds: usize,                             // MAX_ROUNDS outside tests
@@ -189,11 +221,11 @@ impl ModeSetup<'_> {
 pub struct ModeResult {
     pub axes: BTreeMap<String, Axes>,
     pub domains: BTreeMap<String, Domain>,
-    pub no_domain: BTreeMap<String, String>, // cells whose measured domain is empty, with the reason
-    pub measured: BTreeMap<(String, String), BTreeMap<Point, Measured>>, // (corner, cell)
+    pub no_domain: BTreeMap<String, String>, // family cells whose measured domain is empty, with the reason
+    pub measured: BTreeMap<(String, String), BTreeMap<Point, Measured>>, // (corner, library cell)
     pub leakage: BTreeMap<(String, String), Vec<f64>>,
     pub misses: Vec<Miss>,
-    pub rounds: BTreeMap<String, usize>, // by cell
+    pub rounds: BTreeMap<String, usize>, // by family cell
     pub simulated_points: usize,
     pub processes: usize,
     pub process_seconds: f64, // wall time of every ngspice process, summed
@@ -206,15 +238,9 @@ pub struct ModeResult {
 impl ModeResult {
     fn take(&mut self, done: CellResult) {
         let cell = done.cell.clone();
-        for (corner, points) in done.measured {
-            self.measured.insert((corner, cell.clone()), points);
-        }
-        for (corner, values) in done.leakage {
-            self.leakage.insert((corner, cell.clone()), values);
-        }
-        for (corner, worst) in done.worst_centre {
-            self.worst_centre.insert((corner, cell.clone()), worst);
-        }
+        self.measured.extend(done.measured);
+        self.leakage.extend(done.leakage);
+        self.worst_centre.extend(done.worst_centre);
         match done.domain {
             Ok(domain) => {
                 self.domains.insert(cell.clone(), domain);

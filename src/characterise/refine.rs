@@ -7,7 +7,7 @@ use crate::{fail, greatest, Result};
 use super::bounds::{bound_of_points, extreme};
 use super::domain::{clear_load, transition_load, Domain, Limit};
 use super::simulate::Simulator;
-use super::{delay_ratio, shift_error_at, table_of, Axes, Figure, Measured, Miss, ModeSetup, Point, DELAY_MARGIN, MAX_ADDED_PER_AXIS, SHIFT_MARGIN_PT};
+use super::{delay_ratio, shift_error_at, sites, table_of, Axes, Figure, Measured, Miss, ModeSetup, Point, Site, DELAY_MARGIN, MAX_ADDED_PER_AXIS, SHIFT_MARGIN_PT};
 
 /// An axis point that refinement added, with the check that asked for it.
 #[derive(Clone, Debug)]
@@ -24,12 +24,12 @@ pub struct CellResult {
     pub cell: String,
     pub axes: Axes,
     pub domain: std::result::Result<Domain, String>, // the reason where the measured domain is empty
-    pub measured: BTreeMap<String, BTreeMap<Point, Measured>>, // by corner
-    pub leakage: BTreeMap<String, Vec<f64>>,
+    pub measured: BTreeMap<(String, String), BTreeMap<Point, Measured>>, // by site: corner and library cell
+    pub leakage: BTreeMap<(String, String), Vec<f64>>,
     pub misses: Vec<Miss>,
     pub rounds: usize,
     pub round_points: Vec<usize>, // points simulated, by round
-    pub worst_centre: BTreeMap<String, (f64, f64)>,
+    pub worst_centre: BTreeMap<(String, String), (f64, f64)>,
     pub added: Vec<Added>,
     pub load_seconds: f64,
     pub process_seconds: f64,
@@ -45,6 +45,7 @@ pub fn characterise_cell(setup: &ModeSetup, cell: &Cell) -> Result<CellResult> {
     let name = format!("{} in mode {}", cell.name, fresh.mode);
     let mut simulator = Simulator::start(&name, &folder, cell, setup.kit, fresh.vdd, &setup.header, &(setup.netlist)(fresh, cell))?;
     let axes = setup.start.and_then(|start| start.get(&cell.name).cloned()).unwrap_or_else(|| Axes::base(cell.drive));
+    let sites = sites(setup.corners, cell)?;
     let mut result = CellResult {
         cell: cell.name.clone(),
         axes,
@@ -65,10 +66,10 @@ pub fn characterise_cell(setup: &ModeSetup, cell: &Cell) -> Result<CellResult> {
     for round in 0..setup.rounds {
         result.rounds = round + 1;
         let last_round = round + 1 == setup.rounds;
-        simulate_missing(setup, cell, &mut simulator, &mut result)?;
-        take_bounds(setup, &mut result)?;
-        result.domain = declare_domain(setup, cell, &result, &floor, last_round)?;
-        centre_check(setup, cell, &mut result)?;
+        simulate_missing(setup, cell, &sites, &mut simulator, &mut result)?;
+        take_bounds(&sites, &mut result)?;
+        result.domain = declare_domain(setup, cell, &sites, &result, &floor, last_round)?;
+        centre_check(setup, cell, &sites, &mut result)?;
         let Ok(domain) = result.domain.clone() else { break };
         let edges_on_axis = result.axes.loads.contains(&domain.min_capacitance.value) && result.axes.loads.contains(&domain.max_capacitance.value);
         if (result.misses.is_empty() && edges_on_axis) || last_round {
@@ -105,54 +106,56 @@ fn wanted(cell: &Cell, axes: &Axes) -> BTreeSet<Point> {
     wanted
 }
 
-fn simulate_missing(setup: &ModeSetup, cell: &Cell, simulator: &mut Simulator, result: &mut CellResult) -> Result<()> {
+fn simulate_missing(setup: &ModeSetup, cell: &Cell, sites: &[Site], simulator: &mut Simulator, result: &mut CellResult) -> Result<()> {
     let wanted = wanted(cell, &result.axes);
     let before = simulator.simulated;
-    for corner in setup.corners.iter().filter(|corner| !corner.is_bound()) {
-        let known = result.measured.entry(corner.name.clone()).or_default();
+    for site in sites.iter().filter(|site| !site.corner.is_bound()) {
+        let known = result.measured.entry(site.key()).or_default();
         let points: Vec<Point> = wanted.iter().filter(|point| !known.contains_key(point)).copied().collect();
         if points.is_empty() {
             continue;
         }
-        let shifts = (setup.shifts)(corner, cell)?;
-        let (found, leakage) = simulator.run(&corner.name, Some(&shifts), &points)?;
+        let shifts = (setup.shifts)(&site.corner, &site.cell)?;
+        let (found, leakage) = simulator.run(&site.label(), Some(&shifts), &points)?;
         known.extend(found);
-        result.leakage.insert(corner.name.clone(), leakage);
+        result.leakage.insert(site.key(), leakage);
     }
     result.round_points.push(simulator.simulated - before);
     Ok(())
 }
 
-fn take_bounds(setup: &ModeSetup, result: &mut CellResult) -> Result<()> {
-    for bound in setup.corners.iter().filter(|corner| corner.is_bound()) {
-        let parts: Vec<_> = setup.corners.iter().filter(|corner| corner.enters(bound)).collect();
-        if !parts.iter().any(|part| part.held.is_some()) {
-            fail!("corner {} has no held-state corner to be taken from", bound.name);
+fn take_bounds(sites: &[Site], result: &mut CellResult) -> Result<()> {
+    for bound in sites.iter().filter(|site| site.corner.is_bound()) {
+        let parts: Vec<&Site> = sites.iter().filter(|site| site.corner.enters(&bound.corner)).collect();
+        if !parts.iter().any(|part| part.corner.held) {
+            fail!("corner {} has no held variant to be taken from", bound.corner.name);
         }
-        let kind = bound.bound.unwrap();
-        let maps: Vec<&BTreeMap<Point, Measured>> = parts.iter().map(|part| &result.measured[&part.name]).collect();
-        let taken = bound_of_points(&maps, kind).map_err(|problem| crate::error(format!("{} at {}: {}", result.cell, bound.name, problem.0)))?;
-        let leakages: Vec<&Vec<f64>> = parts.iter().map(|part| &result.leakage[&part.name]).collect();
+        let kind = bound.corner.bound.unwrap();
+        let maps: Vec<&BTreeMap<Point, Measured>> = parts.iter().map(|part| &result.measured[&part.key()]).collect();
+        let taken = bound_of_points(&maps, kind).map_err(|problem| crate::error(format!("{} at {}: {}", result.cell, bound.corner.name, problem.0)))?;
+        let leakages: Vec<&Vec<f64>> = parts.iter().map(|part| &result.leakage[&part.key()]).collect();
         let leakage = (0..leakages[0].len()).map(|state| extreme(leakages.iter().map(|values| values[state]), kind)).collect::<Result<Vec<f64>>>()?;
-        result.measured.insert(bound.name.clone(), taken);
-        result.leakage.insert(bound.name.clone(), leakage);
+        result.measured.insert(bound.key(), taken);
+        result.leakage.insert(bound.key(), leakage);
     }
     Ok(())
 }
 
 /// The domain shared by every corner of the mode, or the reason that it is empty, in which case
 /// the cell is left out of the mode and the other cells go on.
-fn declare_domain(setup: &ModeSetup, cell: &Cell, result: &CellResult, floor: &(i64, String), last_round: bool) -> Result<std::result::Result<Domain, String>> {
+fn declare_domain(setup: &ModeSetup, cell: &Cell, sites: &[Site], result: &CellResult, floor: &(i64, String), last_round: bool) -> Result<std::result::Result<Domain, String>> {
     let fresh = setup.fresh()?;
+    let fresh_key = (fresh.name.clone(), cell.name.clone());
     let axes = &result.axes;
     let arcs = cell.arcs().len();
     let max_slew = *axes.slews.last().unwrap();
     let max_transition = Limit { value: max_slew, reason: "the last slew index; no input slew past it was simulated".into() };
-    let corners: Vec<(&str, &BTreeMap<Point, Measured>)> = setup.corners.iter().map(|corner| (corner.name.as_str(), &result.measured[&corner.name])).collect();
+    let labels: Vec<String> = sites.iter().map(Site::label).collect();
+    let corners: Vec<(&str, &BTreeMap<Point, Measured>)> = sites.iter().zip(&labels).map(|(site, label)| (label.as_str(), &result.measured[&site.key()])).collect();
     let named = |problem: crate::Error| crate::error(format!("{} in mode {}: {}", cell.name, fresh.mode, problem.0));
     let max_capacitance = transition_load(axes, arcs, &corners, max_slew, last_round).map_err(named)?;
     let aged: Vec<(&str, &BTreeMap<Point, Measured>)> = corners.iter().filter(|(name, _)| *name != fresh.name).copied().collect();
-    let mut min_capacitance = clear_load(axes, arcs, &result.measured[&fresh.name], &aged, max_slew, floor.0, last_round).map_err(named)?;
+    let mut min_capacitance = clear_load(axes, arcs, &result.measured[&fresh_key], &aged, max_slew, floor.0, last_round).map_err(named)?;
     if min_capacitance.reason.is_empty() {
         min_capacitance.reason = floor.1.clone();
     }
@@ -171,14 +174,15 @@ fn declare_domain(setup: &ModeSetup, cell: &Cell, result: &CellResult, floor: &(
 /// Bilinear reading of every table at every grid-cell centre against ngspice there: each delay and
 /// transition within DELAY_MARGIN of its allowance at every corner, and each aged shift within
 /// SHIFT_MARGIN_PT inside the domain.
-fn centre_check(setup: &ModeSetup, cell: &Cell, result: &mut CellResult) -> Result<()> {
+fn centre_check(setup: &ModeSetup, cell: &Cell, sites: &[Site], result: &mut CellResult) -> Result<()> {
     result.misses.clear();
     let Ok(domain) = &result.domain else { return Ok(()) };
     let fresh = setup.fresh()?;
     let axes = &result.axes;
-    let fresh_points = &result.measured[&fresh.name];
-    for corner in setup.corners {
-        let points = &result.measured[&corner.name];
+    let fresh_points = &result.measured[&(fresh.name.clone(), cell.name.clone())];
+    for site in sites {
+        let (corner, name) = (&site.corner, &site.cell.name);
+        let points = &result.measured[&site.key()];
         let (mut ratios, mut shifts) = (Vec::new(), Vec::new());
         for arc in 0..cell.arcs().len() {
             for figure in Figure::ALL {
@@ -191,12 +195,12 @@ fn centre_check(setup: &ModeSetup, cell: &Cell, result: &mut CellResult) -> Resu
                     let reference = figure.of(&points[&at]);
                     let ratio = delay_ratio(model, reference);
                     ratios.push(ratio);
-                    let miss = |error: f64, shift: bool| Miss { cell: cell.name.clone(), corner: corner.name.clone(), arc, figure, shift, slew_interval: i, load_interval: j, slew, load, error };
+                    let miss = |error: f64, shift: bool| Miss { cell: name.clone(), corner: corner.name.clone(), arc, figure, shift, slew_interval: i, load_interval: j, slew, load, error };
                     if !(ratio <= DELAY_MARGIN) {
                         result.misses.push(miss(ratio, false));
                     }
                     if corner.is_aged() && figure.is_delay() && domain.holds_cell(axes, i, j) {
-                        let what = format!("{} at {}", cell.name, corner.name);
+                        let what = format!("{name} at {}", corner.name);
                         let points_off = shift_error_at(&what, arc, figure, x, y, (fresh_table.at(x, y)?, model), (figure.of(&fresh_points[&at]), reference))?;
                         shifts.push(points_off);
                         if !(points_off <= SHIFT_MARGIN_PT) {
@@ -206,7 +210,7 @@ fn centre_check(setup: &ModeSetup, cell: &Cell, result: &mut CellResult) -> Resu
                 }
             }
         }
-        result.worst_centre.insert(corner.name.clone(), (greatest(ratios)?.unwrap_or(0.0), greatest(shifts)?.unwrap_or(0.0)));
+        result.worst_centre.insert(site.key(), (greatest(ratios)?.unwrap_or(0.0), greatest(shifts)?.unwrap_or(0.0)));
     }
     Ok(())
 }
@@ -243,9 +247,9 @@ fn split(setup: &ModeSetup, result: &mut CellResult, added: &mut [usize; 2], rou
     let fresh = setup.fresh()?;
     let mut intervals: [BTreeMap<usize, Vec<Miss>>; 2] = Default::default();
     for miss in &result.misses {
-        let mut table = table_of(&result.axes, miss.arc, miss.figure, &result.measured[&miss.corner])?;
+        let mut table = table_of(&result.axes, miss.arc, miss.figure, &result.measured[&(miss.corner.clone(), miss.cell.clone())])?;
         if miss.shift {
-            let fresh_table = table_of(&result.axes, miss.arc, miss.figure, &result.measured[&fresh.name])?;
+            let fresh_table = table_of(&result.axes, miss.arc, miss.figure, &result.measured[&(fresh.name.clone(), result.cell.clone())])?;
             for (row, fresh_row) in table.values.iter_mut().zip(&fresh_table.values) {
                 for (value, fresh_value) in row.iter_mut().zip(fresh_row) {
                     *value -= fresh_value;

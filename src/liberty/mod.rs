@@ -60,6 +60,7 @@ pub struct InputPin {
 #[derive(Clone, Debug)]
 pub struct LibCell {
     pub name: String,
+    pub note: Option<String>, // a comment written before the cell group, such as a held variant's levels
     pub area: f64,
     pub leakage: Vec<(String, f64)>, // when, watts
     pub inputs: Vec<InputPin>,
@@ -189,6 +190,7 @@ mod tests {
         };
         LibCell {
             name: "kdd_hvt__inv_1".into(),
+            note: None,
             area: 3.7536,
             leakage: vec![],
             inputs: vec![],

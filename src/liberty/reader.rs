@@ -345,7 +345,7 @@ pub fn read(path: &Path) -> Result<Library> {
             let (Some(max_transition), Some((min_capacitance, max_capacitance))) = (max_transition, capacitance_limits) else {
                 fail!("cell {name} declares no domain");
             };
-            cells.push(LibCell { area: cell.number("area")?, name, leakage: leakages, inputs, output, function, arcs, max_transition, min_capacitance, max_capacitance });
+            cells.push(LibCell { area: cell.number("area")?, name, note: None, leakage: leakages, inputs, output, function, arcs, max_transition, min_capacitance, max_capacitance });
         }
         Ok(Library {
             name: library.args.first().cloned().unwrap_or_default(),

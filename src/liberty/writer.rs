@@ -84,6 +84,9 @@ pub fn write(library: &Library, kit: &KitHeader, generated_by: &str) -> Result<S
 
     for cell in &library.cells {
         let template = format!("{}_table", cell.name);
+        if let Some(note) = &cell.note {
+            out += &format!("    /* {} */\n", note.replace("*/", "* /"));
+        }
         out += &format!("    cell (\"{}\") {{\n", cell.name);
         out += &format!("        area : {:.4};\n", cell.area);
         let mean = cell.leakage.iter().map(|(_, watts)| watts).sum::<f64>() / cell.leakage.len() as f64;

@@ -113,18 +113,28 @@ pub fn template_devices(path: &Path) -> Result<Vec<TemplateDevice>> {
     Ok(devices)
 }
 
+/// The template that a case's cell comes from and the level its input is held at, read from the
+/// name by this routine's own rule, apart from the tool's: an inverter's held variant is its name
+/// followed by "__held" and one digit, 1 with the input high.
+pub fn case_cell(name: &str) -> Result<(String, Option<bool>)> {
+    let Some((template, digits)) = name.split_once("__held") else {
+        return Ok((name.to_string(), None));
+    };
+    match digits {
+        "0" => Ok((template.to_string(), Some(false))),
+        "1" => Ok((template.to_string(), Some(true))),
+        _ => fail!("cell {name}: an inverter's held variant ends in __held0 or __held1, and this one holds '{digits}'"),
+    }
+}
+
 /// The stress of a device whose gate is the cell's only input: an nfet while its gate is high, a
-/// pfet while it is low. A static mode holds the input at the level of input state `held` (state 0
-/// is the input low); an AC mode gives the gate condition the probability that the input is high.
-pub fn held_rule(pfet: bool, mode: &Mode, held: Option<usize>) -> Result<Held> {
+/// pfet while it is low. A static mode holds the input at the level `high`; an AC mode gives the
+/// gate condition the probability that the input is high.
+pub fn held_rule(pfet: bool, mode: &Mode, high: Option<bool>) -> Result<Held> {
     if mode.is_static() {
-        let Some(state) = held else {
-            fail!("mode '{}' is static and the case names no held input state", mode.name);
+        let Some(high) = high else {
+            fail!("mode '{}' is static and the case names no held variant", mode.name);
         };
-        if state > 1 {
-            fail!("an inverter has input states 0 and 1, and the case holds state {state}");
-        }
-        let high = state == 1;
         return Ok(if high != pfet { Held::Stressed } else { Held::Relaxed });
     }
     let duty = if pfet { 1.0 - mode.signal_probability } else { mode.signal_probability };
@@ -306,8 +316,9 @@ pub fn variant_shift(mission: &Mission, device: &TemplateDevice, constants: &Con
         Variant::EaInMev => Constants { ea: constants.ea * 1e-3, ..*constants },
         _ => *constants,
     };
+    let (_, high) = case_cell(&case.cell)?;
     let held = |mode: &Mode| -> Result<Held> {
-        let rule = held_rule(device.pfet, mode, case.held)?;
+        let rule = held_rule(device.pfet, mode, high)?;
         let held = mode.is_static();
         Ok(match (variant, rule) {
             (Variant::DutySwapped, Held::Duty(duty)) => Held::Duty(1.0 - duty),
@@ -342,7 +353,8 @@ pub fn reference_shifts(root: &Path, case: &Case, params: &Path) -> Result<Vec<D
     let mission = Mission::load(&case.mission)?;
     mission.mode(&case.mode)?;
     let mut found = Vec::new();
-    for device in template_devices(&root.join("cells").join(format!("{}.sp", case.cell)))? {
+    let (template, _) = case_cell(&case.cell)?;
+    for device in template_devices(&root.join("cells").join(format!("{template}.sp")))? {
         let (table, mechanism) = if device.pfet { ("nbti", "NBTI") } else { ("pbti", "PBTI") };
         let constants = constants(params, table)?;
         let mut good = None;

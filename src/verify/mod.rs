@@ -256,7 +256,7 @@ pub fn included_files(path: &Path) -> Result<Vec<(usize, PathBuf)>> {
 }
 
 /// The corner whose netlists signoff's cells file includes: every line is a comment or an
-/// .include of build/netlists/CORNER/CELL.sp for one corner and each cell of the family.
+/// .include of build/netlists/CORNER/CELL.sp for one corner and each cell of that corner's library.
 pub fn netlist_corner(context: &Context, path: &Path) -> Result<String> {
     let mut found: BTreeMap<String, BTreeSet<String>> = BTreeMap::new();
     for (number, included) in included_files(path)? {
@@ -269,19 +269,23 @@ pub fn netlist_corner(context: &Context, path: &Path) -> Result<String> {
             _ => fail!("{}:{number}: {} is not a netlist that kilodaydrift characterise wrote", path.display(), included.display()),
         }
     }
-    let family: BTreeSet<String> = context.cells.iter().map(|cell| cell.name.clone()).collect();
     match found.into_iter().collect::<Vec<_>>().as_slice() {
-        [(corner, cells)] if *cells == family => Ok(corner.clone()),
-        [(corner, cells)] => fail!("{}: it includes the netlists of {} at {corner}, not of every cell of the family", path.display(), cells.iter().cloned().collect::<Vec<_>>().join(", ")),
+        [(corner, cells)] => {
+            let library: BTreeSet<String> = context.lib_cells(&corners::corner(&context.root, corner)?)?.into_iter().map(|cell| cell.name).collect();
+            if *cells != library {
+                fail!("{}: it includes the netlists of {} at {corner}, not of every cell of that corner's library", path.display(), cells.iter().cloned().collect::<Vec<_>>().join(", "));
+            }
+            Ok(corner.clone())
+        }
         [] => fail!("{}: it includes no netlist", path.display()),
         _ => fail!("{}: it includes netlists of more than one corner", path.display()),
     }
 }
 
-/// ngspice at the unseen points for every cell at each simulated corner, one process per cell and
-/// corner. The corner of signoff's netlist file includes that file, and no other corner may. That
-/// file brings every cell of the corner, and ngspice keeps the first of the identical device
-/// wrappers that each netlist carries and ignores the others with a warning.
+/// ngspice at the unseen points for every library cell at each simulated corner, one process per
+/// cell and corner. The corner of signoff's netlist file includes that file, and no other corner
+/// may. That file brings every cell of the corner, and ngspice keeps the first of the identical
+/// device wrappers that each netlist carries and ignores the others with a warning.
 fn simulate(context: &Context, bench: &Bench, kit: &KitHeader, corners: &[Corner], points: &[Unseen]) -> Result<BTreeMap<(String, String), BTreeMap<Point, Measured>>> {
     let given = match &bench.netlist {
         Some(path) => Some((netlist_corner(context, path)?, path.clone())),
@@ -294,7 +298,7 @@ fn simulate(context: &Context, bench: &Bench, kit: &KitHeader, corners: &[Corner
     }
     let mut work = Vec::new();
     for corner in corners {
-        for cell in &context.cells {
+        for cell in context.lib_cells(corner)? {
             let netlist = match &given {
                 Some((name, path)) if *name == corner.name => path.clone(),
                 _ => context.netlist_path(&corner.name, &cell.name),
@@ -364,13 +368,13 @@ fn check_inside(cell: &LibCell, slew: f64, load: f64, what: &str) -> Result<()> 
     Ok(())
 }
 
-/// The corners to simulate for a judged corner: a bound is the corners it is taken from, and
+/// The corners to simulate for a judged corner: a bound is the held library it is taken from, and
 /// fresh is simulated once for the shift.
 pub fn simulated_corners(context: &Context, judged: &Corner) -> Result<Vec<Corner>> {
     let fresh = corners::corner(&context.root, &format!("fresh_{}", judged.mode))?;
     let mut simulated = vec![fresh];
     if judged.is_bound() {
-        simulated.extend(context.held_corners(judged)?);
+        simulated.push(context.held_corner(judged)?);
     } else if judged.is_aged() {
         simulated.push(judged.clone());
     }
@@ -455,21 +459,27 @@ pub fn unseen(context: &Context, bench: &Bench, listed: &BTreeSet<(String, Strin
     let fresh_path = context.library_path(&fresh.name);
     let fresh_library = reader::read(&fresh_path)?;
     let path = context.library_path(&corner.name);
-    let library = if path.is_file() || !context.cells.iter().all(|cell| listed.contains(&(cell.name.clone(), corner.name.clone()))) { Some(reader::read(&path)?) } else { None };
-    for cell in &context.cells {
+    let judged = context.lib_cells(corner)?;
+    let library = if path.is_file() || !judged.iter().all(|cell| listed.contains(&(cell.name.clone(), corner.name.clone()))) { Some(reader::read(&path)?) } else { None };
+    for cell in &judged {
         let Some(lib) = library.as_ref().map(|library| lib_cell(library, &cell.name, &corner.name, &path, listed)).transpose()?.flatten() else {
             notes.push(format!("{} is left out of {} and listed in signoff/pending, so it is not judged there", cell.name, corner.name));
             continue;
         };
-        let fresh_lib = lib_cell(&fresh_library, &cell.name, &fresh.name, &fresh_path, listed)?;
+        let fresh_lib = lib_cell(&fresh_library, &cell.base, &fresh.name, &fresh_path, listed)?;
         if fresh_lib.is_none() {
-            notes.push(format!("{} is left out of {}, so its shift at {} is not judged", cell.name, fresh.name, corner.name));
+            notes.push(format!("{} is left out of {}, so the shift of {} at {} is not judged", cell.base, fresh.name, cell.name, corner.name));
         }
-        let fresh_measured = &runs[&(fresh.name.clone(), cell.name.clone())];
+        let fresh_measured = &runs[&(fresh.name.clone(), cell.base.clone())];
         let measured = match corner.bound {
             None => runs[&(corner.name.clone(), cell.name.clone())].clone(),
             Some(kind) => {
-                let parts: Vec<&BTreeMap<Point, Measured>> = simulated.iter().filter(|part| part.enters(corner)).map(|part| &runs[&(part.name.clone(), cell.name.clone())]).collect();
+                let mut parts: Vec<&BTreeMap<Point, Measured>> = Vec::new();
+                for part in simulated.iter().filter(|part| part.enters(corner)) {
+                    for one in context.lib_cells(part)?.into_iter().filter(|one| one.base == cell.name) {
+                        parts.push(&runs[&(part.name.clone(), one.name)]);
+                    }
+                }
                 bound_of_points(&parts, kind)?
             }
         };
@@ -583,9 +593,10 @@ mod tests {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let context = Context::load(root, "kdd_hvt").unwrap();
         let names = |judged: &str| -> Vec<String> { simulated_corners(&context, &corners::corner(root, judged).unwrap()).unwrap().into_iter().map(|corner| corner.name).collect() };
-        assert_eq!(names("aged_hold_nominal_held1"), ["fresh_nominal", "aged_hold_nominal_held1"]);
-        assert_eq!(names("aged_hold_nominal"), ["fresh_nominal", "aged_hold_nominal_held0", "aged_hold_nominal_held1"]);
-        assert_eq!(names("aged_hold_nominal_min"), ["fresh_nominal", "aged_hold_nominal_held0", "aged_hold_nominal_held1"]);
+        assert_eq!(names("aged_hold_nominal_held"), ["fresh_nominal", "aged_hold_nominal_held"]);
+        assert_eq!(names("aged_hold_nominal"), ["fresh_nominal", "aged_hold_nominal_held"]);
+        assert_eq!(names("aged_hold_nominal_min"), ["fresh_nominal", "aged_hold_nominal_held"]);
+        assert_eq!(names("aged_hold_safe"), ["fresh_safe", "aged_hold_safe_held"]);
         assert_eq!(names("fresh_safe"), ["fresh_safe"]);
     }
 
@@ -610,6 +621,7 @@ mod tests {
         };
         LibCell {
             name: "kdd_hvt__inv_1".into(),
+            note: None,
             area: 3.7536,
             leakage: vec![("!A".into(), 5.7e-12), ("A".into(), 3.8e-12)],
             inputs: vec![crate::liberty::InputPin { name: "A".into(), rise_capacitance: 1.9e-15, fall_capacitance: 1.9e-15 }],
@@ -657,26 +669,34 @@ mod tests {
         let mut context = Context::load(root, "kdd_hvt").unwrap();
         let folder = std::env::temp_dir().join(format!("kilodaydrift-netlists-{}", std::process::id()));
         context.build = folder.join("build");
-        for corner in ["aged_hold_nominal_held0", "aged_hold_nominal_held1"] {
-            for cell in ["kdd_hvt__inv_1", "kdd_hvt__inv_4"] {
-                write_text(&context.netlist_path(corner, cell), "* netlist\n").unwrap();
-            }
+        let held = ["kdd_hvt__inv_1__held0", "kdd_hvt__inv_1__held1", "kdd_hvt__inv_4__held0", "kdd_hvt__inv_4__held1"];
+        for cell in held {
+            write_text(&context.netlist_path("aged_hold_nominal_held", cell), "* netlist\n").unwrap();
+        }
+        for cell in ["kdd_hvt__inv_1", "kdd_hvt__inv_4"] {
+            write_text(&context.netlist_path("fresh_nominal", cell), "* netlist\n").unwrap();
+            write_text(&context.netlist_path("aged_hold_nominal_held", cell), "* a family cell has no netlist at a held corner\n").unwrap();
         }
         let include = |corner: &str, cell: &str| format!(".include \"{}\"\n", context.netlist_path(corner, cell).display());
+        let every_variant: String = held.iter().map(|cell| include("aged_hold_nominal_held", cell)).collect();
         let cases = [
-            ("good", format!("* The cells of bench static\n{}{}", include("aged_hold_nominal_held0", "kdd_hvt__inv_1"), include("aged_hold_nominal_held0", "kdd_hvt__inv_4")), None),
-            ("one_cell", include("aged_hold_nominal_held0", "kdd_hvt__inv_1"), Some("not of every cell")),
-            ("two_corners", format!("{}{}", include("aged_hold_nominal_held0", "kdd_hvt__inv_1"), include("aged_hold_nominal_held1", "kdd_hvt__inv_4")), Some("more than one corner")),
-            ("garbled", format!("{}R1 a b 1k\n", include("aged_hold_nominal_held0", "kdd_hvt__inv_1")), Some(":2:")),
+            ("good", format!("* The cells of bench unseen\n{every_variant}"), Some("aged_hold_nominal_held")),
+            ("fresh", format!("{}{}", include("fresh_nominal", "kdd_hvt__inv_1"), include("fresh_nominal", "kdd_hvt__inv_4")), Some("fresh_nominal")),
+            ("one_variant_short", held[..3].iter().map(|cell| include("aged_hold_nominal_held", cell)).collect(), None),
+            ("family_cells_at_the_held_corner", format!("{}{}", include("aged_hold_nominal_held", "kdd_hvt__inv_1"), include("aged_hold_nominal_held", "kdd_hvt__inv_4")), None),
+            ("one_cell", include("fresh_nominal", "kdd_hvt__inv_1"), None),
+            ("two_corners", format!("{}{}", include("fresh_nominal", "kdd_hvt__inv_1"), every_variant), Some("more than one corner")),
+            ("garbled", format!("{}R1 a b 1k\n", include("fresh_nominal", "kdd_hvt__inv_1")), Some(":2:")),
             ("foreign", ".include \"/tmp/nokit/inv_1.sp\"\n".to_string(), Some("not a netlist")),
             ("empty", "* nothing\n".to_string(), Some("no netlist")),
         ];
         for (name, text, problem) in cases {
             let path = folder.join(format!("{name}.spice"));
             write_text(&path, &text).unwrap();
-            match problem {
-                None => assert_eq!(netlist_corner(&context, &path).unwrap(), "aged_hold_nominal_held0"),
-                Some(words) => assert!(netlist_corner(&context, &path).unwrap_err().0.contains(words), "{name}"),
+            match (name, problem) {
+                ("good" | "fresh", Some(corner)) => assert_eq!(netlist_corner(&context, &path).unwrap(), corner, "{name}"),
+                (_, None) => assert!(netlist_corner(&context, &path).unwrap_err().0.contains("not of every cell of that corner's library"), "{name}"),
+                (_, Some(words)) => assert!(netlist_corner(&context, &path).unwrap_err().0.contains(words), "{name}"),
             }
         }
         assert!(netlist_corner(&context, &folder.join("absent.spice")).is_err());

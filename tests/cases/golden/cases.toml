@@ -1,6 +1,7 @@
 # The golden aged-delay cases. Each runs a short mission profile of this folder on kdd_hvt inv_1,
 # and `kilodaydrift verify golden` compares the tool's own path on it with the case's reference deck
-# (NAME.sp), which `kilodaydrift golden write` generates with the pulse-by-pulse routine.
+# (NAME.sp), which `kilodaydrift golden write` generates with the pulse-by-pulse routine. A case whose
+# mission has a static mode names the held variant as its cell (kdd_hvt__inv_1__held0 holds A low).
 #
 # Each case holds its pfet shift inside pfet_mv, and no planted fault may take any device past the
 # 0.35 V that every cell still switches with, which the routine checks before it writes a deck. With
@@ -10,10 +11,9 @@
 [[case]]
 name = "sign"
 about = "DC stress with the input held low for 42,000 s at 1.80 V and 125 C; only the pfet is stressed, by about 16 mV"
-cell = "kdd_hvt__inv_1"
+cell = "kdd_hvt__inv_1__held0"
 mission = "sign.toml"
 mode = "nominal"
-held_state = 0
 pfet_mv = [15.0, 20.0]
 slew_ps = 40.0
 load_ff = 6.0
@@ -41,10 +41,9 @@ load_ff = 8.0
 [[case]]
 name = "ea"
 about = "DC stress with the input held low for 170 s at 1.80 V and 25 C; the pfet shifts by about 2 mV"
-cell = "kdd_hvt__inv_1"
+cell = "kdd_hvt__inv_1__held0"
 mission = "ea.toml"
 mode = "nominal"
-held_state = 0
 pfet_mv = [1.5, 2.5]
 slew_ps = 60.0
 load_ff = 4.0
@@ -52,10 +51,9 @@ load_ff = 4.0
 [[case]]
 name = "schedule"
 about = "two repetitions of 1.5 AC cycles at 1.60 V, 1.5 AC cycles at 1.30 V and a step held high at 1.80 V, all at 125 C, read in the 1.30 V mode, whose steps start halfway through a cycle"
-cell = "kdd_hvt__inv_1"
+cell = "kdd_hvt__inv_1__held1"
 mission = "schedule.toml"
 mode = "safe"
-held_state = 1
 pfet_mv = [8.0, 15.0]
 slew_ps = 120.0
 load_ff = 10.0
@@ -63,10 +61,9 @@ load_ff = 10.0
 [[case]]
 name = "hold_then_safe"
 about = "the input held low for 20,000 s at 1.80 V and 125 C, then two AC cycles at 1.30 V, read in the 1.30 V mode, which starts from the held state's shifts"
-cell = "kdd_hvt__inv_1"
+cell = "kdd_hvt__inv_1__held0"
 mission = "hold_then_safe.toml"
 mode = "safe"
-held_state = 0
 pfet_mv = [10.0, 20.0]
 slew_ps = 80.0
 load_ff = 5.0

@@ -51,7 +51,7 @@ than tau / 60. The error of a crossing time grows as h^2 / tau, so a step that g
 root of tau holds every delay to the same absolute resolution. Every deck runs with `reltol=1e-5`,
 and the signoff configurations give signoff's runs the same option. The time-step probe
 (`tests/timestep.rs`) simulates the heaviest load (150 fF per unit of drive) and the lightest, each
-with the fastest input and the slowest that the domain keeps, at both modes and every held state of
+with the fastest input and the slowest that the domain keeps, at both modes and every held variant of
 the nominal mode, with the step and with half of it. Halving the step moves no delay or transition
 by more than 0.048 ps there (0.026 ps at the heavy load), against the 0.1 ps that the declared
 domain assumes. The earlier rule, a step of tau / 60 with the default reltol of 1e-3, moved a
@@ -86,8 +86,23 @@ of 5 and 3858, because the refinement asked for points next to the dropped ones.
 
 A cell that still misses after the last round is left out of the library of that corner, and the
 rest of the library is written. The characterisation report gives its pending row under signoff's
-key for the configuration (`ci:liberty:CELL/CORNER/present` with `--config ci`) with the worst
-error, and the row goes into `signoff/pending` by hand. A cell whose measured domain is empty (no
+key (`NAME:liberty:CELL/CORNER/present`) with the worst error, and the row goes into
+`signoff/pending` by hand. NAME is the configuration that judges the corner, from one table in
+`src/corners.rs`, and never the name of the run:
+
+| corner | CI sample (`--sample ci`) | release run |
+|---|---|---|
+| `fresh_*`, `aged_orbit_*` | `ci` | `kdd_hvt` |
+| `aged_hold_nominal_held` | `ci_held` | `kdd_hvt_held` |
+| `aged_hold_nominal`, `aged_hold_nominal_min` | `ci_static` | `kdd_hvt_static_nominal` |
+| `aged_hold_safe_held` | not in the sample | `kdd_hvt_held` |
+| `aged_hold_safe`, `aged_hold_safe_min` | not in the sample | `kdd_hvt_static_safe` |
+
+`kilodaydrift pending check` requires that configuration to hold the row's corner and cell. A corner
+that misses as a whole stays in its configuration without a `lib`, which is signoff's route, under
+`NAME:liberty:CORNER/present`, and the check admits that key only for such a corner. A configuration
+with nothing left to judge (no corner with a `lib`, or every cell listed at every such corner) fails
+the check, because a check with nothing to judge is no pass. A cell whose measured domain is empty (no
 load is both clear of zero and within the slew axis) is left out of every corner of the mode in the
 same way. A slowest-of or fastest-of library leaves out every cell that a corner it is taken from
 left out. The unseen-point bench treats a cell that `signoff/pending` lists as left out as absent,
@@ -136,40 +151,63 @@ unit of drive (`kilodaydrift unseen --mode nominal`), with points in the first a
 intervals and the last slew interval that the domain keeps. They are redrawn whenever a domain
 moves, and the bench fails on a point outside any judged library's domain.
 
-## Static modes and held states
+## Static modes and held variants
 
 In a static mode each input holds one level, and only the devices whose gate condition holds are
 stressed. An inverter held low for five years has its pfet at 59.9 mV and its nfet fresh, and the
-fresh nfet opposes the rising output more than an aged one would. We therefore simulate one corner
-per held input state (`aged_hold_nominal_held0` and `_held1`), and signoff judges each of those
-libraries against its own netlist. Ageing every device at once is not a bound: in the probe
-recorded in `runs/first-cells/summary.md`, at 1.5 ns and 0.5 fF it gives a rise 8.5% faster than the
-input-low state.
+fresh nfet opposes the rising output more than an aged one would. We therefore characterise each
+cell once per held input vector, and write every vector as a cell of its own into one held library
+per static mode (`kdd_hvt__aged_hold_nominal_held.lib`). A variant is named by its held levels in
+the cell's input order (`kdd_hvt__inv_1__held0` holds A = 0, and a nand2 held at A = 1 and B = 0
+would be `kdd_hvt__nand2_1__held10`), so no state number has to be decoded by an agreed bit order.
+The Liberty file carries a comment with the levels before each variant, and each variant has its own
+netlist (`build/netlists/aged_hold_nominal_held/kdd_hvt__inv_1__held0.sp`, whose subcircuit bears
+the variant's name) and Verilog view. signoff judges every variant against its own netlist in
+`signoff/ci_held.toml` and `signoff/kdd_hvt_held.toml`. A name whose digits do not fit the cell's
+inputs is an error that names the cell and its inputs. Ageing every device at once is not a bound:
+in the probe recorded in `runs/first-cells/summary.md`, at 1.5 ns and 0.5 fF it gives a rise 8.5%
+faster than the input-low state.
 
-The hold mission's safe mode is not static, but it starts from the shifts that the nominal held state
-left, so it is split in the same way (`aged_hold_safe_held0` and `_held1`). With the input held low
-the pfet enters safe mode at 59.9 mV and the nfet at 0.15 mV, and with it held high the nfet at 35.0
-mV and the pfet at 0.14 mV.
+The variants are simulated inside the family cell's own ngspice process, which enters each of them
+by its shifts like any other corner, so a variant shares the family cell's axes and declared domain.
+The held library came out equal, table value for table value, to the separate per-state libraries
+that it replaced (`runs/held-library/summary.md`).
 
-Two more libraries bound a cell whose held state is unknown. Each takes every figure of every table
+The hold mission's safe mode is not static, but it starts from the shifts that the nominal mode left,
+so its held library (`aged_hold_safe_held`) has the same variant names, each starting from the
+shifts of the nominal variant of that name. With the input held low the pfet enters safe mode at
+59.9 mV and the nfet at 0.15 mV, and with it held high the nfet at 35.0 mV and the pfet at 0.14 mV.
+
+Two more libraries bound a cell whose held vector is unknown. Each takes every figure of every table
 entry on its own (delay, transition, pin charge, energy and leakage), so a library may mix states.
 
 | corner | each entry | for |
 |---|---|---|
-| `aged_hold_nominal`, `aged_hold_safe` | the slowest of the held states | setup checks |
-| `aged_hold_nominal_min`, `aged_hold_safe_min` | the fastest of the held states and fresh | hold checks, because ageing speeds some arcs (held low, inv_1 falls 21.7 ps sooner than fresh at 1.5 ns and 0.5 fF) |
+| `aged_hold_nominal`, `aged_hold_safe` | the slowest of the cell's held variants | setup checks |
+| `aged_hold_nominal_min`, `aged_hold_safe_min` | the fastest of the cell's held variants and fresh | hold checks, because ageing speeds some arcs (held low, inv_1 falls 21.7 ps sooner than fresh at 1.5 ns and 0.5 fF) |
 
 Timed paths never read either bound. A path held in one input vector has stages in alternating
 states (an inverter chain held low ages the pfets of odd stages and the nfets of even stages), and
 the slowest-of library would time such a chain at least 15.9% slow. The path step therefore gives
-each instance the cell of its own held state.
+each instance the variant of its own held vector, by name from the held library.
 
 No bound has a netlist, so signoff can't simulate it. They stand in `signoff/ci_static.toml` (the
-CI sample) and `signoff/kdd_hvt_static_nominal.toml` and `kdd_hvt_static_safe.toml` (the family, one per mode because the bench reads the held-state netlist of its own mode),
+CI sample) and `signoff/kdd_hvt_static_nominal.toml` and `kdd_hvt_static_safe.toml` (the family, one
+per mode because the bench reads the netlists of its own mode),
 whose cells take signoff's bench route: signoff still reads every library with OpenSTA and Yosys
 and checks their pins and senses, while our `static_unseen` row stands in for the logic and arcs
-checks. The row simulates the held states, and fresh for the fastest-of library, at the unseen
+checks. The row simulates the held variants, and fresh for the fastest-of library, at the unseen
 points of the mode and takes the same bound of the ngspice results, which each library must match
-within 5% or 2 ps in delay and transition. Held state 0 comes from the netlist file that signoff
-hands the bench, so the bench reads the netlist that signoff names. A `shift_unseen` row in the same
+within 5% or 2 ps in delay and transition. The fresh netlists come from the file that signoff hands
+the bench, so the bench reads the netlists that signoff names.
+
+## Verilog views
+
+Every library cell, held variants included, has a Verilog view in `build/verilog/CELL.v`. It gives
+the cell's function on its output and the supply and body pins as inputs in the netlist's port order.
+signoff requires each `specify` delay to come from the Liberty tables, so each input's delay is the
+cell_rise and cell_fall entry of its first timing group at the middle slew and load index of the
+first library in the run that holds the cell (fresh_nominal for a family cell, the nominal held
+library for a variant). The view names that entry. It gives a simulation without SDF a delay of the
+cell's size, and timing itself always comes from the Liberty tables or SDF. A `shift_unseen` row in the same
 configuration holds each bound's relative shift against fresh to 0.5 point.

@@ -48,7 +48,10 @@ give 15 to 25 mV only when K T^n is about 130 mV. With Ea read in meV a shift gr
 would reach 640 mV, so every case but `ea` runs at 125 C, and the sign case holds 16 mV, which
 leaves 16% headroom (294 mV) with Ea in meV. The `schedule` case enters its 1.30 V mode half way
 through a cycle, so the clock rule shows in its shifts. `hold_then_safe` reads a mode that starts
-from the shifts of a held state, as the `aged_hold_safe_held0` corner does.
+from the shifts of a held variant, as the variants of the `aged_hold_safe_held` library do. A case
+whose mission has a static mode names the held variant as its cell (`kdd_hvt__inv_1__held0`), and
+the reference routine reads the held level from that name by its own rule, apart from the tool's
+code. The old `held_state` key is an error that says so.
 
 ## Bench
 
