@@ -349,11 +349,12 @@ pub fn characterise(context: &Context, names: &[String], run: &Run) -> Result<Ch
     for ((group, kit), mode) in groups.into_iter().zip(&kits).zip(modes) {
         let rows = left_out(context, run.sample, &group, &mode)?;
         for corner in &group {
+            let members = context.lib_cells(corner)?;
             let mut cells = Vec::new();
-            for cell in context.lib_cells(corner)? {
+            for cell in &members {
                 match rows.get(&(corner.name.clone(), cell.name.clone())) {
                     Some(row) => done.left_out.push(row.clone()),
-                    None => cells.push(characterise::lib_cell(&cell, corner, &mode)?),
+                    None => cells.push(characterise::lib_cell(cell, corner, &mode)?),
                 }
             }
             let path = context.library_path(&corner.name);
@@ -374,10 +375,10 @@ pub fn characterise(context: &Context, names: &[String], run: &Run) -> Result<Ch
             done.libraries.push(path);
             for lib in &library.cells {
                 if viewed.insert(lib.name.clone()) {
-                    let Some(cell) = context.lib_cells(corner)?.into_iter().find(|cell| cell.name == lib.name) else {
+                    let Some(cell) = members.iter().find(|cell| cell.name == lib.name) else {
                         fail!("{} holds {}, which is no cell of its corner", library.name, lib.name);
                     };
-                    context.write_verilog(&cell, lib, corner, &command(&context.family, names))?;
+                    context.write_verilog(cell, lib, corner, &command(&context.family, names))?;
                 }
             }
         }
