@@ -6,8 +6,8 @@ use crate::{fail, Result};
 /// A library taken per table entry from other corners' measurements, with no netlist of its own.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Bound {
-    Slowest, // the slowest of the held states
-    Fastest, // the fastest of the held states and fresh, for hold checks
+    Slowest, // the slowest of the held variants
+    Fastest, // the fastest of the held variants and fresh, for hold checks
 }
 
 /// One library corner: a state (fresh, or aged by a mission) at one mode's supply and temperature.
@@ -198,7 +198,7 @@ mod tests {
         assert_eq!((fastest.bound, fastest.held, fastest.static_name()), (Some(Bound::Fastest), false, "aged_hold_nominal"));
         let orbit = corner(root(), "aged_orbit_nominal").unwrap();
         assert!(!orbit.static_mode && !orbit.split && orbit.bound.is_none());
-        // the hold mission's safe mode is AC, and its shifts follow the nominal mode's held state
+        // the hold mission's safe mode is AC, and its shifts follow the nominal mode's held variants
         let safe = corner(root(), "aged_hold_safe").unwrap();
         assert!(!safe.static_mode && safe.split && safe.bound == Some(Bound::Slowest));
         let safe_held = corner(root(), "aged_hold_safe_held").unwrap();
@@ -212,7 +212,7 @@ mod tests {
     }
 
     #[test]
-    fn bounds_take_their_held_states_and_the_fastest_takes_fresh() {
+    fn bounds_take_their_held_variants_and_the_fastest_takes_fresh() {
         let [fresh, safe, held, slowest, fastest] = ["fresh_nominal", "fresh_safe", "aged_hold_nominal_held", "aged_hold_nominal", "aged_hold_nominal_min"].map(|name| corner(root(), name).unwrap());
         assert!(held.enters(&slowest) && held.enters(&fastest));
         assert!(!fresh.enters(&slowest) && fresh.enters(&fastest));

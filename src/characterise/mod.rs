@@ -188,7 +188,7 @@ pub fn sites(corners: &[Corner], cell: &Cell) -> Result<Vec<Site>> {
 }
 
 /// One mode's characterisation: its cells, its corners (the fresh corner first, then the aged ones,
-/// each bound after the held states it is taken from), and how each cell's netlist is found.
+/// each bound after the held library it is taken from), and how each cell's netlist is found.
 pub struct ModeSetup<'a> {
     pub cells: &'a [Cell],
     pub corners: &'a [Corner],
@@ -335,7 +335,7 @@ mod tests {
 
     #[test]
     fn fresh_delay_at_or_below_zero_names_the_arc_and_the_point() {
-        let problem = shift_error_at("kdd_hvt__inv_1 at aged_hold_nominal_held1", 0, Figure::CellFall, 1073.8e-12, 0.61e-15, (4.2e-12, 30e-12), (-0.5e-12, 29e-12)).unwrap_err().0;
+        let problem = shift_error_at("kdd_hvt__inv_1__held1 at aged_hold_nominal_held", 0, Figure::CellFall, 1073.8e-12, 0.61e-15, (4.2e-12, 30e-12), (-0.5e-12, 29e-12)).unwrap_err().0;
         assert!(problem.contains("arc 0 cell_fall at 1073.8 ps and 0.61 fF") && problem.contains("-0.500 ps"), "{problem}");
         assert!(shift_error_at("x", 0, Figure::CellRise, 1e-10, 1e-15, (50e-12, 55e-12), (50e-12, 55e-12)).is_ok());
     }

@@ -651,7 +651,7 @@ mod tests {
         // 0.1 x 0.991 x 122.0 ps off at a 125.2 ps fall is 12.09 ps against a 6.26 ps allowance
         assert!(worst > 1.0 && (worst - 1.931).abs() < 0.002, "{worst}");
         assert_eq!(judged.rows.iter().filter(|row| row.contains("cell_fall")).count(), 1);
-        let without = judge_cell("aged_hold_nominal_held0", &fast, None, &measured, &BTreeMap::new(), false).unwrap();
+        let without = judge_cell("aged_hold_nominal_held", &fast, None, &measured, &BTreeMap::new(), false).unwrap();
         assert!(without.ratios.is_empty());
     }
 

@@ -71,8 +71,8 @@ A pfet is stressed while its gate is low and an nfet while its gate is high. In 
 gate condition alone, which bounds the stress from above. In an AC mode the duty of a device is
 the probability of its gate condition at the mode's signal probability. A mode whose clock is gated
 or stopped, or whose activity is zero, is static: each device is then stressed for the whole mode or
-relaxed, as the held input state of the corner says. A static mode without a held state is an
-error.
+relaxed, as the levels of the held variant say (`kdd_hvt__inv_1__held0` holds A low). A static mode
+without held levels is an error.
 
 The aged shift of a device for a mode is its largest value while the chip is in that mode during
 the last pattern, which is the last pattern length before the end of the mission (the whole of a
