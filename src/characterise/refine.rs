@@ -35,6 +35,25 @@ pub struct CellResult {
     pub process_seconds: f64,
 }
 
+impl CellResult {
+    fn start(cell: &str, axes: Axes) -> CellResult {
+        CellResult {
+            cell: cell.to_string(),
+            axes,
+            domain: Err("no round was run".into()),
+            measured: BTreeMap::new(),
+            leakage: BTreeMap::new(),
+            misses: Vec::new(),
+            rounds: 0,
+            round_points: Vec::new(),
+            worst_centre: BTreeMap::new(),
+            added: Vec::new(),
+            load_seconds: 0.0,
+            process_seconds: 0.0,
+        }
+    }
+}
+
 /// Characterises one cell at every corner of a mode in one ngspice process. Each round simulates
 /// the grid and grid-cell centres not yet simulated, takes the bounds, declares the domain and
 /// checks every centre, and where a delay, transition or shift misses, the axis gains a point for
@@ -46,20 +65,7 @@ pub fn characterise_cell(setup: &ModeSetup, cell: &Cell) -> Result<CellResult> {
     let mut simulator = Simulator::start(&name, &folder, cell, setup.kit, fresh.vdd, &setup.header, &(setup.netlist)(fresh, cell))?;
     let axes = setup.start.and_then(|start| start.get(&cell.name).cloned()).unwrap_or_else(|| Axes::base(cell.drive));
     let sites = sites(setup.corners, cell)?;
-    let mut result = CellResult {
-        cell: cell.name.clone(),
-        axes,
-        domain: Err("no round was run".into()),
-        measured: BTreeMap::new(),
-        leakage: BTreeMap::new(),
-        misses: Vec::new(),
-        rounds: 0,
-        round_points: Vec::new(),
-        worst_centre: BTreeMap::new(),
-        added: Vec::new(),
-        load_seconds: 0.0,
-        process_seconds: 0.0,
-    };
+    let mut result = CellResult::start(&cell.name, axes);
     let mut added = [0usize; 2]; // slew, load
     let mut floor: (i64, String) = (0, String::new());
 
@@ -369,5 +375,53 @@ mod tests {
         assert!(split_slew(&curved, 1, 0));
         let other = Table { index_1: index_1.clone(), index_2: index_2.clone(), values: index_1.iter().map(|x| index_2.iter().map(|y| x + y * y).collect()).collect() };
         assert!(!split_slew(&other, 1, 0));
+    }
+
+    #[test]
+    fn bounds_are_taken_over_a_cells_variants_in_either_order() {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cell = Cell::load(root, "kdd_hvt", "inv_1").unwrap();
+        let corners: Vec<crate::corners::Corner> = ["fresh_nominal", "aged_hold_nominal_held", "aged_hold_nominal", "aged_hold_nominal_min"].iter().map(|name| crate::corners::corner(root, name).unwrap()).collect();
+        let point = Point { arc: 0, slew: 5_000, load: 500 };
+        let at = |rise: f64, fall: f64| {
+            let mut measured = Measured::default();
+            measured.rise.delay = rise;
+            measured.fall.delay = fall;
+            BTreeMap::from([(point, measured)])
+        };
+        // held low rises slowest (259.5 ps) and falls fastest; held high the other way; fresh between
+        let sites = super::sites(&corners, &cell).unwrap();
+        let names: Vec<String> = sites.iter().map(Site::label).collect();
+        assert_eq!(names, ["fresh_nominal", "aged_hold_nominal_held kdd_hvt__inv_1__held0", "aged_hold_nominal_held kdd_hvt__inv_1__held1", "aged_hold_nominal", "aged_hold_nominal_min"]);
+        for reversed in [false, true] {
+            let mut order = sites.clone();
+            if reversed {
+                order.swap(1, 2);
+            }
+            let mut result = CellResult::start(&cell.name, Axes::base(1.0));
+            for site in order.iter().filter(|site| !site.corner.is_bound()) {
+                let (rise, fall, leakage) = match site.cell.held.as_deref() {
+                    Some([false]) => (259.5e-12, -21.7e-12, 9.0),
+                    Some(_) => (239.2e-12, 30e-12, 7.0),
+                    None => (250e-12, 20e-12, 5.0),
+                };
+                result.measured.insert(site.key(), at(rise, fall));
+                result.leakage.insert(site.key(), vec![leakage, leakage]);
+            }
+            take_bounds(&order, &mut result).unwrap();
+            let slowest = &result.measured[&("aged_hold_nominal".to_string(), cell.name.clone())][&point];
+            let fastest = &result.measured[&("aged_hold_nominal_min".to_string(), cell.name.clone())][&point];
+            assert_eq!((slowest.rise.delay, slowest.fall.delay), (259.5e-12, 30e-12), "reversed {reversed}");
+            assert_eq!((fastest.rise.delay, fastest.fall.delay), (239.2e-12, -21.7e-12), "reversed {reversed}");
+            // fresh enters the fastest-of bound and not the slowest-of
+            assert_eq!(result.leakage[&("aged_hold_nominal".to_string(), cell.name.clone())], [9.0, 9.0]);
+            assert_eq!(result.leakage[&("aged_hold_nominal_min".to_string(), cell.name.clone())], [5.0, 5.0]);
+        }
+        // a bound with no variant to take from fails
+        let lone: Vec<Site> = sites.iter().filter(|site| !site.corner.held).cloned().collect();
+        let mut result = CellResult::start(&cell.name, Axes::base(1.0));
+        result.measured.insert(lone[0].key(), at(1.0, 1.0));
+        result.leakage.insert(lone[0].key(), vec![1.0]);
+        assert!(take_bounds(&lone, &mut result).unwrap_err().0.contains("no held variant"));
     }
 }
