@@ -53,10 +53,7 @@ impl Context {
 
     /// The cells of a corner's library: the family's cells, or at a held corner every held variant of each.
     pub fn lib_cells(&self, corner: &Corner) -> Result<Vec<Cell>> {
-        match corner.held {
-            true => Ok(self.cells.iter().map(Cell::variants).collect::<Result<Vec<_>>>()?.into_iter().flatten().collect()),
-            false => Ok(self.cells.clone()),
-        }
+        Ok(self.cells.iter().map(|cell| characterise::cells_at(corner, cell)).collect::<Result<Vec<_>>>()?.into_iter().flatten().collect())
     }
 
     /// Each device's shift at a corner in volts.
@@ -290,8 +287,11 @@ pub fn left_out(context: &Context, sample: Sample, corners: &[Corner], mode: &Mo
         }
     }
     for (base, reason) in &mode.no_domain {
+        let Some(family_cell) = context.cells.iter().find(|cell| cell.name == *base) else {
+            fail!("{base} has no measured domain, and it is no cell of family {}", context.family);
+        };
         for corner in corners {
-            for cell in context.lib_cells(corner)?.into_iter().filter(|cell| cell.base == *base) {
+            for cell in characterise::cells_at(corner, family_cell)? {
                 rows.insert((corner.name.clone(), cell.name.clone()), format!("{}  its measured domain in mode {} is empty after {} rounds: {reason}", key(corner, &cell.name)?, corner.mode, rounds(base)));
             }
         }
@@ -300,7 +300,7 @@ pub fn left_out(context: &Context, sample: Sample, corners: &[Corner], mode: &Mo
         for cell in &context.cells {
             let mut parts = Vec::new();
             for part in corners.iter().filter(|part| part.enters(bound)) {
-                let missed: Vec<String> = context.lib_cells(part)?.into_iter().filter(|one| one.base == cell.name && rows.contains_key(&(part.name.clone(), one.name.clone()))).map(|one| one.name).collect();
+                let missed: Vec<String> = characterise::cells_at(part, cell)?.into_iter().filter(|one| rows.contains_key(&(part.name.clone(), one.name.clone()))).map(|one| one.name).collect();
                 if !missed.is_empty() {
                     parts.push(format!("{} at {}", missed.join(" and "), part.name));
                 }

@@ -177,12 +177,20 @@ impl Site {
     }
 }
 
+/// A family cell as a corner's library holds it: the cell itself, or at a held corner each of its
+/// held variants.
+pub fn cells_at(corner: &Corner, cell: &Cell) -> Result<Vec<Cell>> {
+    match corner.held {
+        true => cell.variants(),
+        false => Ok(vec![cell.clone()]),
+    }
+}
+
 /// A family cell's sites at the corners of a mode, in corner order, each held corner once per variant.
 pub fn sites(corners: &[Corner], cell: &Cell) -> Result<Vec<Site>> {
     let mut sites = Vec::new();
     for corner in corners {
-        let cells = if corner.held { cell.variants()? } else { vec![cell.clone()] };
-        sites.extend(cells.into_iter().map(|cell| Site { corner: corner.clone(), cell }));
+        sites.extend(cells_at(corner, cell)?.into_iter().map(|cell| Site { corner: corner.clone(), cell }));
     }
     Ok(sites)
 }

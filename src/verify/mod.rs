@@ -476,7 +476,7 @@ pub fn unseen(context: &Context, bench: &Bench, listed: &BTreeSet<(String, Strin
             Some(kind) => {
                 let mut parts: Vec<&BTreeMap<Point, Measured>> = Vec::new();
                 for part in simulated.iter().filter(|part| part.enters(corner)) {
-                    for one in context.lib_cells(part)?.into_iter().filter(|one| one.base == cell.name) {
+                    for one in crate::characterise::cells_at(part, cell)? {
                         parts.push(&runs[&(part.name.clone(), one.name)]);
                     }
                 }
