@@ -8,6 +8,7 @@ pub mod liberty;
 pub mod mission;
 pub mod pending;
 pub mod report;
+pub mod solver;
 pub mod spice;
 pub mod tables;
 pub mod verify;

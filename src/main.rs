@@ -7,7 +7,7 @@ use kilodaydrift::bti;
 use kilodaydrift::corners;
 use kilodaydrift::characterise;
 use kilodaydrift::flow::{self, Context};
-use kilodaydrift::{fail, jobs, mission, verify, write_text, Result};
+use kilodaydrift::{fail, jobs, mission, solver, verify, write_text, Result};
 
 // COMMAND LINE
 
@@ -88,6 +88,22 @@ enum Command {
         #[command(flatten)]
         flavours: FlavoursArg,
     },
+    /// Times a path file with the transient solver: each stage's delay and slew, and the path delay
+    Solve {
+        /// Path file (tests/cases/paths holds the committed chains)
+        path: PathBuf,
+        /// Also writes the ngspice netlist of the same path to this file
+        #[arg(long)]
+        deck: Option<PathBuf>,
+        /// Leaves the transient out of that netlist, so that ngspice only loads the models
+        #[arg(long, requires = "deck")]
+        model_load_only: bool,
+    },
+    /// The committed solver paths
+    Paths {
+        #[command(subcommand)]
+        command: Paths,
+    },
     /// The pending list
     Pending {
         #[command(subcommand)]
@@ -160,6 +176,15 @@ enum Verify {
         #[command(flatten)]
         family: FamilyArg,
     },
+    /// The solver's stage delays against ngspice on the committed chains of the corner's supply
+    Solver {
+        /// Families, comma-separated
+        #[arg(long = "family", value_delimiter = ',', action = ArgAction::Set, default_value = "kdd_hvt")]
+        families: Vec<String>,
+        /// Corner (default: signoff's SIGNOFF_CORNER)
+        #[arg(long)]
+        corner: Option<String>,
+    },
     /// The tables against ngspice at a fresh corner: shift identity, charge check, table3D and
     /// lookup playback
     Tables {
@@ -169,6 +194,12 @@ enum Verify {
         #[arg(long)]
         corner: Option<String>,
     },
+}
+
+#[derive(Subcommand)]
+enum Paths {
+    /// Writes the inverter chains of every family under tests/cases/paths
+    Write,
 }
 
 #[derive(Subcommand)]
@@ -498,6 +529,101 @@ fn verify_tables(root: &Path, chosen: &Option<Vec<String>>, corner: Option<&str>
     Ok(())
 }
 
+fn solve(root: &Path, path: &Path, deck: Option<&Path>, model_load_only: bool) -> Result<()> {
+    use kilodaydrift::liberty::kit::KitHeader;
+    let chain = solver::Chain::load(root, path)?;
+    let kit = KitHeader::nearest("tt", chain.supply, chain.temp)?;
+    if let Some(deck) = deck {
+        let header = kilodaydrift::spice::header("tt", chain.supply, chain.temp)?;
+        let wrappers = kilodaydrift::read_text(&root.join("templates/devices.sp"))?;
+        write_text(deck, &solver::deck::netlist(&chain, &header, &wrappers, &kit, !model_load_only)?)?;
+    }
+    let started = std::time::Instant::now();
+    let tables = solver::Tables::load(&root.join(kilodaydrift::tables::sweep::FOLDER), &chain.flavours()?, chain.temp)?;
+    let loaded = started.elapsed().as_secs_f64();
+    let run = solver::solve(&chain, &tables, &kit, &solver::stage::LIMITS)?;
+    let edges = solver::timing(&chain, &run.waves, &kit)?;
+    let solved = started.elapsed().as_secs_f64() - loaded;
+    println!("* {} ({}), {:.2} V, {} C, input slew {:.1} ps, final load {:.2} fF, thresholds of {}", chain.name, chain.label, chain.supply, chain.temp, chain.input_slew * 1e12, chain.final_load * 1e15, kit.source.display());
+    println!("* {} steps, {} rejected, at most {} Newton iterations in a step; tables loaded in {loaded:.3} s, path solved in {solved:.3} s", run.steps, run.rejected, run.most_newton);
+    println!("input_edge,stage,cell,fanout,output_edge,delay_ps,slew_ps");
+    let edge = |rising: bool| if rising { "rise" } else { "fall" };
+    for timing in &edges {
+        for (index, stage) in timing.stages.iter().enumerate() {
+            let given = &chain.stages[index];
+            println!("{},{},{},{},{},{:.3},{:.3}", edge(timing.input_rising), index + 1, given.cell.name, given.fanout, edge(stage.output_rising), stage.delay * 1e12, stage.slew * 1e12);
+        }
+        println!("{},path,,,{},{:.3},", edge(timing.input_rising), edge(timing.stages.last().map_or(false, |stage| stage.output_rising)), timing.path_delay * 1e12);
+    }
+    Ok(())
+}
+
+fn verify_solver(root: &Path, families: &[String], corner: Option<&str>) -> Result<()> {
+    use kilodaydrift::liberty::kit::KitHeader;
+    use solver::check;
+    let bench = verify::Bench::from_environment(root, corner)?;
+    let wrappers = kilodaydrift::read_text(&root.join("templates/devices.sp"))?;
+    let mut chains = Vec::new();
+    for path in solver::path_files(&root.join(solver::PATHS))? {
+        let chain = solver::Chain::load(root, &path)?;
+        if !families.contains(&chain.family) || (chain.supply - bench.corner.vdd).abs() > 1e-9 {
+            continue;
+        }
+        if (chain.temp - bench.corner.temp).abs() > 1e-9 {
+            fail!("{}: the path is at {} C, and corner {} at {} C", path.display(), chain.temp, bench.corner.name, bench.corner.temp);
+        }
+        chains.push(chain);
+    }
+    for family in families {
+        if !chains.iter().any(|chain| chain.family == *family) {
+            fail!("{}: no path of family {family} at {} V", root.join(solver::PATHS).display(), bench.corner.vdd);
+        }
+    }
+    let mut flavours = Vec::new();
+    for chain in &chains {
+        for flavour in chain.flavours()? {
+            if !flavours.contains(&flavour) {
+                flavours.push(flavour);
+            }
+        }
+    }
+    let tables = solver::Tables::load(&root.join(kilodaydrift::tables::sweep::FOLDER), &flavours, bench.corner.temp)?;
+    let kit = KitHeader::nearest(&bench.corner.process, bench.corner.vdd, bench.corner.temp)?;
+    println!("* corner {} ({} V, {} C), {} paths of {}, thresholds of {}", bench.corner.name, bench.corner.vdd, bench.corner.temp, chains.len(), families.join(", "), kit.source.display());
+    let outcomes = jobs::run_all("solver paths", &chains, jobs::workers(), |chain| {
+        check::run(chain, &tables, &kit, &bench.header, &wrappers, &solver::stage::LIMITS, &bench.folder.join("paths").join(&chain.name))
+    });
+    let mut rows = Vec::new();
+    let (mut solver_s, mut spice_s) = (0.0, 0.0);
+    for (chain, outcome) in chains.iter().zip(outcomes) {
+        let outcome = outcome.map_err(|problem| kilodaydrift::error(format!("{}: {problem}", chain.name)))?;
+        let worst = check::worst(&outcome.rows)?.map_or(0.0, |row| row.ratio);
+        println!("* {}: worst stage {worst:.3}, solver {:.3} s in {} steps, ngspice {:.3} s", chain.name, outcome.solver_s, outcome.steps, outcome.spice_s);
+        solver_s += outcome.solver_s;
+        spice_s += outcome.spice_s;
+        rows.extend(outcome.rows);
+    }
+    let Some(worst) = check::worst(&rows)? else {
+        fail!("no stage was compared");
+    };
+    let worst = worst.clone();
+    for row in rows.iter().filter(|row| row.ratio > check::STAGE_LIMIT) {
+        println!("* miss: {} at {:.3} of its allowance, solver {:.3} ps, ngspice {:.3} ps", row.name(), row.ratio, row.solver_delay * 1e12, row.spice_delay * 1e12);
+    }
+    let counts = check::bands(&rows);
+    let mut edges = vec!["0".to_string()];
+    edges.extend(check::BANDS.iter().map(|edge| format!("{edge}")));
+    let labels: Vec<String> = (0..counts.len()).map(|band| if band < check::BANDS.len() { format!("{}-{}", edges[band], edges[band + 1]) } else { format!("over {}", check::BANDS[check::BANDS.len() - 1]) }).collect();
+    println!("* stages per error band: {}", labels.iter().zip(&counts).map(|(label, count)| format!("{label}: {count}")).collect::<Vec<_>>().join(", "));
+    println!("* worst: {}, solver {:.3} ps, ngspice {:.3} ps", worst.name(), worst.solver_delay * 1e12, worst.spice_delay * 1e12);
+    println!("* solver {solver_s:.2} s and ngspice {spice_s:.2} s in all, models loaded each run; the speed ratio is measured apart, as whole processes");
+    let path = verify::write_rows(&bench, "solver.csv", &std::iter::once(check::Compared::HEADER.to_string()).chain(rows.iter().map(check::Compared::row)).collect::<Vec<_>>())?;
+    println!("* every stage is in {}", path.display());
+    println!("stage_error_ratio = {:.4}", worst.ratio);
+    println!("stages = {}", rows.len());
+    Ok(())
+}
+
 fn chosen_flavours(chosen: &Option<Vec<String>>) -> Result<Vec<kilodaydrift::tables::Flavour>> {
     match chosen {
         None => Ok(kilodaydrift::tables::FLAVOURS.to_vec()),
@@ -652,6 +778,16 @@ fn main_inner(command: Command) -> Result<()> {
             Ok(())
         }
         Command::Verify { command: Verify::Tables { flavours, corner } } => verify_tables(&root, &flavours.flavours, corner.as_deref()),
+        Command::Solve { path, deck, model_load_only } => solve(&root, &path, deck.as_deref(), model_load_only),
+        Command::Paths { command: Paths::Write } => {
+            let folder = root.join(solver::PATHS);
+            for (name, text) in solver::chain_files(&root)? {
+                write_text(&folder.join(&name), &text)?;
+            }
+            println!("wrote the chains under {}", folder.display());
+            Ok(())
+        }
+        Command::Verify { command: Verify::Solver { families, corner } } => verify_solver(&root, &families, corner.as_deref()),
         Command::Pending { command: Pending::Check } => {
             let keys = kilodaydrift::pending::check(&root)?;
             println!("signoff/pending: {} rows, each of a class that may stand there", keys.len());

@@ -11,7 +11,12 @@ pub struct Device {
     pub instance: String,
     pub kind: Kind,
     pub wrapper: String,
+    pub drain: String,
     pub gate: String,
+    pub source: String,
+    pub body: String,
+    pub w: f64, // um, as the device line gives it
+    pub l: f64,
 }
 
 #[derive(Clone, Debug)]
@@ -100,7 +105,24 @@ impl Cell {
                     if words.iter().filter(|word| **word == "dvt=0").count() != 1 {
                         fail!("{file}:{}: a device line carries exactly one 'dvt=0' for the shift to replace", number + 1);
                     }
-                    devices.push(Device { instance: words[0].to_string(), kind, wrapper, gate: words[2].to_string() });
+                    let size = |key: &str| -> Result<f64> {
+                        let found = words.iter().find_map(|word| word.strip_prefix(key).and_then(|rest| rest.strip_prefix('=')));
+                        match found.map(str::parse::<f64>) {
+                            Some(Ok(value)) if value > 0.0 => Ok(value),
+                            _ => fail!("{file}:{}: the device line gives no positive {key}=", number + 1),
+                        }
+                    };
+                    devices.push(Device {
+                        instance: words[0].to_string(),
+                        kind,
+                        wrapper,
+                        drain: words[1].to_string(),
+                        gate: words[2].to_string(),
+                        source: words[3].to_string(),
+                        body: words[4].to_string(),
+                        w: size("w")?,
+                        l: size("l")?,
+                    });
                 }
                 _ => {}
             }
@@ -262,11 +284,18 @@ impl Cell {
         }
         text += wrappers;
         text += "\n";
+        text += &self.subckt(&self.name, shifts)?;
+        Ok(text)
+    }
+
+    /// The template as a subcircuit named `name`, with each device's shift written in.
+    pub fn subckt(&self, name: &str, shifts: &BTreeMap<String, f64>) -> Result<String> {
+        let mut text = String::new();
         for line in self.template.lines() {
             let instance = line.split_whitespace().next().unwrap_or("");
-            if instance.eq_ignore_ascii_case(".subckt") && self.name != self.base {
+            if instance.eq_ignore_ascii_case(".subckt") && name != self.base {
                 let ports: Vec<&str> = line.split_whitespace().skip(2).collect();
-                text += &format!(".subckt {} {}", self.name, ports.join(" "));
+                text += &format!(".subckt {name} {}", ports.join(" "));
             } else if let Some(device) = self.devices.iter().find(|device| device.instance == instance) {
                 let Some(shift) = shifts.get(&device.instance) else {
                     fail!("{}: no shift given for device {}", self.name, device.instance);

@@ -109,7 +109,7 @@ fn end_slope(h0: f64, h1: f64, d0: Dual, d1: Dual) -> Dual {
 }
 
 /// Node slopes at both ends of interval `index` from the values at `nodes` (the stencil's).
-fn slopes(axis: &[f64], nodes: std::ops::Range<usize>, values: &[Dual], index: usize) -> (Dual, Dual) {
+pub fn slopes(axis: &[f64], nodes: std::ops::Range<usize>, values: &[Dual], index: usize) -> (Dual, Dual) {
     let count = axis.len();
     let at = |node: usize| values[node - nodes.start];
     let secant = |node: usize| (at(node + 1) - at(node)) * (1.0 / (axis[node + 1] - axis[node]));

@@ -278,10 +278,22 @@ impl Table {
     /// naming the device, the bias and the axis.
     pub fn lookup(&self, quantity: Quantity, bias: &Bias) -> Result<Sample> {
         let grid = self.grid(quantity, bias)?;
+        self.with_parts(quantity, bias, grid)
+    }
+
+    /// A grid sample with the overlap and junction parts of its terminal added; Id has none.
+    pub fn with_parts(&self, quantity: Quantity, bias: &Bias, grid: Sample) -> Result<Sample> {
         if quantity == Quantity::Id {
             return Ok(grid);
         }
+        let parts = self.parts_at(bias)?;
+        let (value, gradient) = parts[quantity as usize - 1];
+        Ok(Sample { value: grid.value + value, gradient: std::array::from_fn(|axis| grid.gradient[axis] + gradient[axis]) })
+    }
 
+    /// The overlap and junction parts of Qg, Qd, Qs and Qb at a bias, each with its gradient along
+    /// vgs, vds, vbs and dvt.
+    pub fn parts_at(&self, bias: &Bias) -> Result<[(f64, [f64; 4]); 4]> {
         // each part at its own voltage, the gate taken inside the wrapper's shift source
         let sign = self.flavour.sign();
         let inner_gate = bias.vgs - sign * bias.dvt;
@@ -300,15 +312,14 @@ impl Table {
         let of_gate_body = [self.parts.cgbo, 0.0, -self.parts.cgbo, -sign * self.parts.cgbo];
         let of_body_drain = [0.0, -c_body_drain, c_body_drain, 0.0];
         let of_body_source = [0.0, 0.0, c_body_source, 0.0];
-        let (value, weights): (f64, [f64; 5]) = match quantity {
-            Quantity::Qg => (gate_drain + gate_source + gate_body, [1.0, 1.0, 1.0, 0.0, 0.0]),
-            Quantity::Qd => (-gate_drain - body_drain, [-1.0, 0.0, 0.0, -1.0, 0.0]),
-            Quantity::Qs => (-gate_source - body_source, [0.0, -1.0, 0.0, 0.0, -1.0]),
-            _ => (-gate_body + body_drain + body_source, [0.0, 0.0, -1.0, 1.0, 1.0]),
-        };
         let parts = [of_gate_drain, of_gate_source, of_gate_body, of_body_drain, of_body_source];
-        let gradient = std::array::from_fn(|axis| grid.gradient[axis] + (0..5).map(|part| weights[part] * parts[part][axis]).sum::<f64>());
-        Ok(Sample { value: grid.value + value, gradient })
+        let charge = |value: f64, weights: [f64; 5]| (value, std::array::from_fn(|axis| (0..5).map(|part| weights[part] * parts[part][axis]).sum::<f64>()));
+        Ok([
+            charge(gate_drain + gate_source + gate_body, [1.0, 1.0, 1.0, 0.0, 0.0]),
+            charge(-gate_drain - body_drain, [-1.0, 0.0, 0.0, -1.0, 0.0]),
+            charge(-gate_source - body_source, [0.0, -1.0, 0.0, 0.0, -1.0]),
+            charge(-gate_body + body_drain + body_source, [0.0, 0.0, -1.0, 1.0, 1.0]),
+        ])
     }
 
     /// A quantity of the grid alone: Id, or BSIM4's intrinsic charge.

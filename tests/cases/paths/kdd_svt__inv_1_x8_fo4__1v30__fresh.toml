@@ -1,0 +1,47 @@
+# Written by kilodaydrift paths write. 8 kdd_svt inv_1 at fanout 4, 1.30 V, fresh.
+family = "kdd_svt"
+label = "fresh"
+supply = 1.30
+temp = 85
+input_slew_ps = 50
+final_load_ff = 8.0
+
+[[stage]]
+cell = "inv_1"
+fanout = 4
+dvt_mv = { xmn0 = 0, xmp0 = 0 }
+
+[[stage]]
+cell = "inv_1"
+fanout = 4
+dvt_mv = { xmn0 = 0, xmp0 = 0 }
+
+[[stage]]
+cell = "inv_1"
+fanout = 4
+dvt_mv = { xmn0 = 0, xmp0 = 0 }
+
+[[stage]]
+cell = "inv_1"
+fanout = 4
+dvt_mv = { xmn0 = 0, xmp0 = 0 }
+
+[[stage]]
+cell = "inv_1"
+fanout = 4
+dvt_mv = { xmn0 = 0, xmp0 = 0 }
+
+[[stage]]
+cell = "inv_1"
+fanout = 4
+dvt_mv = { xmn0 = 0, xmp0 = 0 }
+
+[[stage]]
+cell = "inv_1"
+fanout = 4
+dvt_mv = { xmn0 = 0, xmp0 = 0 }
+
+[[stage]]
+cell = "inv_1"
+fanout = 0
+dvt_mv = { xmn0 = 0, xmp0 = 0 }
