@@ -184,6 +184,9 @@ enum Verify {
         /// Corner (default: signoff's SIGNOFF_CORNER)
         #[arg(long)]
         corner: Option<String>,
+        /// Folder of path files in place of the committed chains, as a score
+        #[arg(long)]
+        paths: Option<PathBuf>,
     },
     /// The tables against ngspice at a fresh corner: shift identity, charge check, table3D and
     /// lookup playback
@@ -558,13 +561,14 @@ fn solve(root: &Path, path: &Path, deck: Option<&Path>, model_load_only: bool) -
     Ok(())
 }
 
-fn verify_solver(root: &Path, families: &[String], corner: Option<&str>) -> Result<()> {
+fn verify_solver(root: &Path, families: &[String], corner: Option<&str>, paths: Option<&Path>) -> Result<()> {
     use kilodaydrift::liberty::kit::KitHeader;
     use solver::check;
     let bench = verify::Bench::from_environment(root, corner)?;
     let wrappers = kilodaydrift::read_text(&root.join("templates/devices.sp"))?;
     let mut chains = Vec::new();
-    for path in solver::path_files(&root.join(solver::PATHS))? {
+    let folder = paths.map_or_else(|| root.join(solver::PATHS), Path::to_path_buf);
+    for path in solver::path_files(&folder)? {
         let chain = solver::Chain::load(root, &path)?;
         if !families.contains(&chain.family) || (chain.supply - bench.corner.vdd).abs() > 1e-9 {
             continue;
@@ -576,7 +580,7 @@ fn verify_solver(root: &Path, families: &[String], corner: Option<&str>) -> Resu
     }
     for family in families {
         if !chains.iter().any(|chain| chain.family == *family) {
-            fail!("{}: no path of family {family} at {} V", root.join(solver::PATHS).display(), bench.corner.vdd);
+            fail!("{}: no path of family {family} at {} V", folder.display(), bench.corner.vdd);
         }
     }
     let mut flavours = Vec::new();
@@ -610,11 +614,10 @@ fn verify_solver(root: &Path, families: &[String], corner: Option<&str>) -> Resu
     for row in rows.iter().filter(|row| row.ratio > check::STAGE_LIMIT) {
         println!("* miss: {} at {:.3} of its allowance, solver {:.3} ps, ngspice {:.3} ps", row.name(), row.ratio, row.solver_delay * 1e12, row.spice_delay * 1e12);
     }
-    let counts = check::bands(&rows);
-    let mut edges = vec!["0".to_string()];
-    edges.extend(check::BANDS.iter().map(|edge| format!("{edge}")));
-    let labels: Vec<String> = (0..counts.len()).map(|band| if band < check::BANDS.len() { format!("{}-{}", edges[band], edges[band + 1]) } else { format!("over {}", check::BANDS[check::BANDS.len() - 1]) }).collect();
-    println!("* stages per error band: {}", labels.iter().zip(&counts).map(|(label, count)| format!("{label}: {count}")).collect::<Vec<_>>().join(", "));
+    println!("* stages per band of error over allowance:");
+    for line in check::band_rows(&rows)? {
+        println!("*   {line}");
+    }
     println!("* worst: {}, solver {:.3} ps, ngspice {:.3} ps", worst.name(), worst.solver_delay * 1e12, worst.spice_delay * 1e12);
     println!("* solver {solver_s:.2} s and ngspice {spice_s:.2} s in all, models loaded each run; the speed ratio is measured apart, as whole processes");
     let path = verify::write_rows(&bench, "solver.csv", &std::iter::once(check::Compared::HEADER.to_string()).chain(rows.iter().map(check::Compared::row)).collect::<Vec<_>>())?;
@@ -787,7 +790,7 @@ fn main_inner(command: Command) -> Result<()> {
             println!("wrote the chains under {}", folder.display());
             Ok(())
         }
-        Command::Verify { command: Verify::Solver { families, corner } } => verify_solver(&root, &families, corner.as_deref()),
+        Command::Verify { command: Verify::Solver { families, corner, paths } } => verify_solver(&root, &families, corner.as_deref(), paths.as_deref()),
         Command::Pending { command: Pending::Check } => {
             let keys = kilodaydrift::pending::check(&root)?;
             println!("signoff/pending: {} rows, each of a class that may stand there", keys.len());

@@ -16,6 +16,7 @@ pub struct Compared {
     pub chain: String,
     pub family: String,
     pub label: String,
+    pub aged: bool, // any device of the path shifted
     pub supply: f64,
     pub input_rising: bool,
     pub stage: usize, // from 1
@@ -71,6 +72,7 @@ pub fn compare(chain: &Chain, ours: &[EdgeTiming], theirs: &[EdgeTiming]) -> Res
                 chain: chain.name.clone(),
                 family: chain.family.clone(),
                 label: chain.label.clone(),
+                aged: chain.stages.iter().any(|stage| stage.shifts.values().any(|shift| *shift > 0.0)),
                 supply: chain.supply,
                 input_rising: solver.input_rising,
                 stage: index + 1,
@@ -111,6 +113,36 @@ pub fn bands(rows: &[Compared]) -> Vec<usize> {
     counts
 }
 
+/// The band names, from 0 to the first edge and on to "over" the last.
+pub fn band_names() -> Vec<String> {
+    let mut names = Vec::new();
+    let mut lower = 0.0;
+    for edge in BANDS {
+        names.push(format!("{lower}-{edge}"));
+        lower = edge;
+    }
+    names.push(format!("over {lower}"));
+    names
+}
+
+/// The band counts and the worst ratio of each family, fresh and aged apart, as CSV lines.
+pub fn band_rows(rows: &[Compared]) -> Result<Vec<String>> {
+    let mut lines = vec![format!("family,state,stages,{},worst", band_names().join(","))];
+    let mut families: Vec<&str> = rows.iter().map(|row| row.family.as_str()).collect();
+    families.dedup();
+    families.sort();
+    families.dedup();
+    for family in families {
+        for (aged, state) in [(false, "fresh"), (true, "aged")] {
+            let group: Vec<Compared> = rows.iter().filter(|row| row.family == family && row.aged == aged).cloned().collect();
+            let Some(worst) = worst(&group)? else { continue };
+            let counts: Vec<String> = bands(&group).iter().map(usize::to_string).collect();
+            lines.push(format!("{family},{state},{},{},{:.3}", group.len(), counts.join(","), worst.ratio));
+        }
+    }
+    Ok(lines)
+}
+
 /// One path's comparison, with the time each side took.
 pub struct Outcome {
     pub rows: Vec<Compared>,
@@ -136,7 +168,7 @@ mod tests {
     use super::*;
 
     fn row(stage: usize, ratio: f64) -> Compared {
-        Compared { chain: "chain".to_string(), family: "kdd_hvt".to_string(), label: String::new(), supply: 1.8, input_rising: true, stage, output_rising: false, solver_delay: 0.0, spice_delay: 0.0, solver_slew: 0.0, spice_slew: 0.0, ratio }
+        Compared { chain: "chain".to_string(), family: "kdd_hvt".to_string(), label: String::new(), aged: false, supply: 1.8, input_rising: true, stage, output_rising: false, solver_delay: 0.0, spice_delay: 0.0, solver_slew: 0.0, spice_slew: 0.0, ratio }
     }
 
     #[test]
@@ -147,6 +179,15 @@ mod tests {
         assert_eq!(worst(&rows).unwrap().unwrap().stage, 2);
         assert!(worst(&[row(1, 0.3), row(2, f64::NAN)]).is_err());
         assert!(worst(&[]).unwrap().is_none());
+    }
+
+    #[test]
+    fn band_rows_keep_fresh_and_aged_apart() {
+        let mut aged = row(3, 0.45);
+        aged.aged = true;
+        let lines = band_rows(&[row(1, 0.05), aged, row(2, 1.2)]).unwrap();
+        assert_eq!(lines[0], "family,state,stages,0-0.1,0.1-0.2,0.2-0.4,0.4-0.6,0.6-0.8,0.8-1,over 1,worst");
+        assert_eq!(lines[1..], ["kdd_hvt,fresh,2,1,0,0,0,0,0,1,1.200", "kdd_hvt,aged,1,0,0,0,1,0,0,0,0.450"]);
     }
 
     #[test]

@@ -75,5 +75,8 @@ pub fn simulate(chain: &Chain, header: &str, wrappers: &str, kit: &KitHeader, fo
         }
         waves.push(Wave { times: times.clone(), volts, breakpoints: Vec::new() });
     }
+
+    // the waveforms are read; deck and log stay
+    std::fs::remove_file(folder.join("path.raw")).map_err(|problem| crate::error(format!("{}: {problem}", folder.join("path.raw").display())))?;
     Ok(waves)
 }

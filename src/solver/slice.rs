@@ -65,14 +65,23 @@ impl<'a> Slice<'a> {
             fail!("{}: {bias} lies outside the table", self.table.describe());
         };
         let (body_stencil, shift_stencil) = (hermite::stencil(bodies.len(), body_interval), hermite::stencil(shifts.len(), shift_interval));
+        let body_node = bodies.iter().position(|node| *node == body); // where the cubic along vbs is the node value itself
         let mut read = [0.0; QUANTITIES];
         for (slot, quantity) in read.iter_mut().zip(Quantity::ALL) {
-            let mut along_shift = Vec::with_capacity(4);
-            for shift in shift_stencil.clone() {
-                let along_body: Vec<Dual> = body_stencil.clone().map(|node| Dual::constant(self.table.at(quantity, [vgs, vds, node, shift]))).collect();
-                along_shift.push(hermite::cubic(bodies, body_stencil.clone(), &along_body, body_interval, Dual::constant(body)));
+            let mut along_shift = [Dual::constant(0.0); 4];
+            for (position, shift) in shift_stencil.clone().enumerate() {
+                along_shift[position] = match body_node {
+                    Some(node) => Dual::constant(self.table.at(quantity, [vgs, vds, node, shift])),
+                    None => {
+                        let mut along_body = [Dual::constant(0.0); 4];
+                        for (at, node) in body_stencil.clone().enumerate() {
+                            along_body[at] = Dual::constant(self.table.at(quantity, [vgs, vds, node, shift]));
+                        }
+                        hermite::cubic(bodies, body_stencil.clone(), &along_body[..body_stencil.len()], body_interval, Dual::constant(body))
+                    }
+                };
             }
-            *slot = hermite::cubic(shifts, shift_stencil.clone(), &along_shift, shift_interval, Dual::constant(self.dvt)).value;
+            *slot = hermite::cubic(shifts, shift_stencil.clone(), &along_shift[..shift_stencil.len()], shift_interval, Dual::constant(self.dvt)).value;
         }
         sheet.borrow_mut().values[offset..offset + QUANTITIES].copy_from_slice(&read);
         Ok(read)
@@ -84,12 +93,13 @@ impl<'a> Slice<'a> {
         let node = if axis == 0 { vgs } else { vds };
         let index = node.min(nodes.len() - 2);
         let stencil = hermite::stencil(nodes.len(), index);
-        let mut values = Vec::with_capacity(4);
-        for other in stencil.clone() {
+        let mut values = [Dual::constant(0.0); 4];
+        for (position, other) in stencil.clone().enumerate() {
             let (at_vgs, at_vds) = if axis == 0 { (other, vds) } else { (vgs, other) };
-            values.push(Dual::constant(self.values(sheet, at_vgs, at_vds)?[quantity]));
+            values[position] = Dual::constant(self.values(sheet, at_vgs, at_vds)?[quantity]);
         }
-        let (first, second) = hermite::slopes(nodes, stencil, &values, index);
+        let count = stencil.len();
+        let (first, second) = hermite::slopes(nodes, stencil, &values[..count], index);
         Ok(if node == index { first.value } else { second.value })
     }
 

@@ -38,6 +38,9 @@ section of the BTI engine note.
 | `kilodaydrift netlists --corners A,B [--family F]` | writes the cell netlists of those corners alone |
 | `kilodaydrift golden write` | writes the golden reference decks |
 | `kilodaydrift tables [--flavours A,B]`, `tables points` | device tables, and the fixed playback points of both modes |
+| `kilodaydrift solve PATH [--deck FILE [--model-load-only]]` | the transient solver on one path file: every stage's delay and slew and the path delay; `--deck` also writes the ngspice netlist of the same path |
+| `kilodaydrift verify solver [--family F,G] [--corner C] [--paths DIR]` | the solver's stage delays against ngspice on the committed chains at the corner's supply, as the signoff bench calls it; with `--paths`, on other path files, as a score |
+| `kilodaydrift paths write` | writes the committed inverter chains under `tests/cases/paths/` |
 | `kilodaydrift pending check` | the keys of `signoff/pending`: each of a class that may stand there, and each left-out row naming a configuration that holds its corner and cell |
 
 Workers default to the number of cores, and `KILODAYDRIFT_JOBS` sets them.
@@ -58,12 +61,13 @@ release is cut while it holds a row.
 | part | state |
 |---|---|
 | BTI engine | the paper's superposition model over stepped missions with ramps and over CSV supply traces, with DC, AC and arbitrary-duty stress; each device's duty from its gate condition, and the held state in a clock-gated mode; `kilodaydrift bti cycles`, `bti trace`, `bti missions` and `bti bench` |
-| cells | kdd_hvt inv_1 and inv_4 |
+| cells | kdd_hvt inv_1 and inv_4; kdd_svt and kdd_lvt inv_1 as templates for the solver's chains, with no libraries yet |
 | corners | every corner of the corner table below; CI characterises all but the hold mission's safe mode |
 | domain | each cell declares `max_transition`, `min_capacitance` and `max_capacitance` per mode, chosen from the measured grid so that every fresh delay stays clear of zero and every output transition at `max_capacitance` stays on the slew axis |
 | characterisation | one ngspice process per cell and mode in pipe mode, entering corners and points with `alter`; a step rule that the time-step probe holds to 0.1 ps |
 | checks | the characteriser's grid-centre check with axis refinement; signoff's checks on every library that has a netlist (`signoff/ci.toml`, and `signoff/ci_held.toml` for the held variants); at fixed unseen points inside the domain of each mode (`tests/cases/unseen/`), the `shift_unseen` row on each aged library and the `static_unseen` row on the slowest-of and fastest-of libraries (`signoff/ci_static.toml`); the `golden` row, which holds the engine, the gate-source wrapper and the characterisation testbench to reference decks of kit devices with literal gate sources (`tests/cases/golden/`, `doc/golden.md`) |
 | device tables | Id, Qg, Qd, Qs and Qb of all five flavours over Vgs, Vds, Vbs and the shift, swept in batch ngspice through the gate-source wrapper, with monotone cubic lookup and its gradient (`doc/tables.md`); the `table_charge` row holds the tables' charge derivatives to the instance's own charges, and the `table_playback`, `table_lookup` and `table_lookup_relative` rows hold an XSPICE `table3D` source built from them, and our own lookup, to the transistor at 200 fixed points per mode; their distance from ngspice's small-signal capacitances stands in `signoff/pending` |
+| transient solver | inverter chains stepped stage by stage on the device tables, each stage in a window with the next stage as load, trapezoidal on the node charges with Newton on a dense LU (`doc/solver.md`); the `solver_stage` row holds every stage delay to ngspice on the same path netlist, for the kdd_hvt chains in `signoff/ci.toml` and all three families in `signoff/kdd_hvt.toml` |
 | planted faults | `sign_flipped`, `recovery_dropped`, `duty_swapped`, `ea_mev`, `held_rule_swapped`, `held_all_aged`, `history_dropped` and `end_of_mission`, each a patch in `tests/faults/` that the `golden` row must catch on a delay, and `clock_restarted`, which the `golden_dvt` row catches on a shift |
 
 | corner | state | mode | library |
@@ -86,5 +90,5 @@ own netlist and Verilog view. An old corner name such as `aged_hold_nominal_held
 names the held library. The held library holds every cell kind of the family. The safe mode starts
 from the shifts that the nominal mode left on the variant of the same name. The slowest-of and
 fastest-of libraries bound a cell whose held vector is unknown, and timed paths never read them. The engine is described in `doc/bti_engine.md`, the characterisation in
-`doc/characterisation.md` and the golden check in `doc/golden.md` and the device tables in `doc/tables.md`. `doc/design_review.rst` keeps the review findings with the test or run
+`doc/characterisation.md`, the golden check in `doc/golden.md`, the device tables in `doc/tables.md` and the transient solver in `doc/solver.md`. `doc/design_review.rst` keeps the review findings with the test or run
 that covers each.
