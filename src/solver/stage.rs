@@ -238,7 +238,7 @@ impl Window<'_> {
             let target = breakpoints[next_breakpoint];
             let (mut cuts, mut halvings) = (0, 0);
             let mut residual = f64::NAN;
-            let (new_time, new_nodes, new_state, iterations, truncation) = loop {
+            let (new_time, new_nodes, new_state, iterations, truncation, moved) = loop {
                 if halvings > limits.halvings {
                     fail!("stage {}: Newton did not converge in {} iterations on a step from {:.4} ps, halved {} times; the last Newton update was {residual:.3e} V, at {}", self.name, limits.newton, time * 1e12, limits.halvings, self.describe(&nodes));
                 }
@@ -254,7 +254,7 @@ impl Window<'_> {
 
                 // the input is a node too, and no node moves more than NODE_STEP_V in a step
                 let input_moved = input.most_change(time, new_time);
-                if input_moved > NODE_STEP_V && h > FIRST_STEP_S {
+                if input_moved > NODE_STEP_V {
                     step = h * (0.9 * NODE_STEP_V / input_moved).max(0.25);
                     cuts += 1;
                     solved.rejected += 1;
@@ -323,18 +323,17 @@ impl Window<'_> {
                 } else {
                     0.0
                 };
-                if truncation > tolerance && h > FIRST_STEP_S {
+                if truncation > tolerance {
                     step = h * (0.9 * (tolerance / truncation).cbrt()).max(0.25);
                     cuts += 1;
                     solved.rejected += 1;
                     continue;
                 }
-                break (new_time, trial, trial_state, iterations, truncation);
+                break (new_time, trial, trial_state, iterations, truncation, moved.max(input_moved));
             };
 
             // the next step
             let h = new_time - time;
-            let moved = new_nodes.iter().zip(&nodes).map(|(after, before)| (after - before).abs()).fold(input.most_change(time, new_time), f64::max);
             let mut grow: f64 = 2.0;
             if truncation > 0.0 {
                 grow = grow.min(0.9 * (tolerance / truncation).cbrt());
