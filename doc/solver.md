@@ -6,8 +6,9 @@ the side copies of the next stage that the stage also drives. The input waveform
 the path's input ramp or the output that the previous window computed. The next stage's devices are
 attached as load, so the Miller charge of the load is kept, and the stage after that loads the next
 stage's output with its gate charge. Its own output is taken as the complement (VDD - v) of its
-input, which costs little, because that node only reaches this stage's delay through two gate
-capacitances. Identical side copies are solved once with their count as a multiplicity.
+input. That gate charge matters: with it left out of the window, the worst stage of the committed
+chains stood at 0.74 of its allowance at 1.80 V and 1.36 at 1.30 V, against 0.19 and 0.14 with it
+(solver run). Identical side copies are solved once with their count as a multiplicity.
 
 Every node obeys charge conservation, dQ(v)/dt + I(v) = 0, where Q and I sum the table's terminal
 charges and drain current over the devices on the node, plus any fixed load. We integrate with the
