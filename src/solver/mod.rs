@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-use crate::cells::{Cell, POWER_PORTS};
+use crate::cells::Cell;
 use crate::liberty::kit::KitHeader;
 use crate::tables::{self, Table};
 use crate::{fail, read_text, Result};
@@ -259,7 +259,6 @@ fn instance(chain: &Chain, tables: &Tables, slices: &[Slice], stage: &Stage, lab
         };
         members.push(Member { name: format!("{label}.{}", device.instance), table, dvt, count, nets, gate_only, slice });
     }
-    debug_assert!(POWER_PORTS.iter().all(|port| rail(port, chain.supply).is_some()));
     Ok(members)
 }
 
