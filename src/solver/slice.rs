@@ -169,33 +169,32 @@ impl<'a> Slice<'a> {
         }
         if self.table.flavour.sign() * bias.vds >= 0.0 {
             let [id, qg, qd, qs, qb] = self.patch(&self.direct, bias.vgs, bias.vds)?;
-            let parts = self.table.parts_at(bias)?;
-            let part = |quantity: Quantity, sample: Sample| {
-                let (value, gradient) = parts[quantity as usize - 1];
-                Sample { value: sample.value + value, gradient: std::array::from_fn(|axis| sample.gradient[axis] + gradient[axis]) }
-            };
-            return Ok(Terminals { id, qg: part(Quantity::Qg, qg), qd: part(Quantity::Qd, qd), qs: part(Quantity::Qs, qs), qb: part(Quantity::Qb, qb), exchanged: false });
+            let [gate, drain, source, body] = self.table.parts_at(bias)?;
+            return Ok(Terminals { id, qg: qg.with_part(gate), qd: qd.with_part(drain), qs: qs.with_part(source), qb: qb.with_part(body), exchanged: false });
         }
 
         // drain and source exchanged: Id negated, Qd and Qs swapped, the gradient taken back to this frame
-        let swapped = Bias { vgs: bias.vgs - bias.vds, vds: -bias.vds, vbs: bias.vbs - bias.vds, dvt: bias.dvt };
+        let swapped = bias.exchanged();
         // the patch's slopes reach two nodes past the bias, whose body bias may lie past the table's
         // axis where the bias itself does not; the table reads such a bias itself
         let Ok(grid) = self.patch(&self.exchanged, swapped.vgs, swapped.vds) else {
             return self.table.terminals(bias);
         };
-        let read = |quantity: Quantity| -> Result<Sample> {
-            let (looked_up, sign) = match quantity {
-                Quantity::Id => (Quantity::Id, -1.0),
-                Quantity::Qd => (Quantity::Qs, 1.0),
-                Quantity::Qs => (Quantity::Qd, 1.0),
-                other => (other, 1.0),
-            };
-            let sample = self.table.with_parts(looked_up, &swapped, grid[looked_up as usize])?;
-            let [g, d, b, _] = sample.gradient;
-            Ok(Sample { value: sign * sample.value, gradient: [sign * g, sign * (-g - d - b), f64::NAN, f64::NAN] })
+        let parts = self.table.parts_at(&swapped)?;
+        let read = |quantity: Quantity| -> Sample {
+            let (looked_up, sign) = quantity.exchanged();
+            let mut sample = grid[looked_up as usize];
+            if looked_up != Quantity::Id {
+                sample = sample.with_part(parts[looked_up as usize - 1]);
+            }
+
+            // the body gradient of the exchanged sheet holds the parts' share alone, so neither it nor dvt's is given
+            let mut back = sample.exchanged_back(sign);
+            back.gradient[2] = f64::NAN;
+            back.gradient[3] = f64::NAN;
+            back
         };
-        Ok(Terminals { id: read(Quantity::Id)?, qg: read(Quantity::Qg)?, qd: read(Quantity::Qd)?, qs: read(Quantity::Qs)?, qb: read(Quantity::Qb)?, exchanged: true })
+        Ok(Terminals { id: read(Quantity::Id), qg: read(Quantity::Qg), qd: read(Quantity::Qd), qs: read(Quantity::Qs), qb: read(Quantity::Qb), exchanged: true })
     }
 
     /// The gate charge alone.

@@ -87,6 +87,16 @@ pub enum Quantity {
 impl Quantity {
     pub const ALL: [Quantity; 5] = [Quantity::Id, Quantity::Qg, Quantity::Qd, Quantity::Qs, Quantity::Qb];
 
+    /// The quantity read in its place with drain and source exchanged, and the sign it takes.
+    pub fn exchanged(self) -> (Quantity, f64) {
+        match self {
+            Quantity::Id => (Quantity::Id, -1.0),
+            Quantity::Qd => (Quantity::Qs, 1.0),
+            Quantity::Qs => (Quantity::Qd, 1.0),
+            other => (other, 1.0),
+        }
+    }
+
     pub fn name(self) -> &'static str {
         match self {
             Quantity::Id => "id",
@@ -230,6 +240,13 @@ pub struct Bias {
     pub dvt: f64,
 }
 
+impl Bias {
+    /// The same bias with drain and source named the other way round.
+    pub fn exchanged(&self) -> Bias {
+        Bias { vgs: self.vgs - self.vds, vds: -self.vds, vbs: self.vbs - self.vds, dvt: self.dvt }
+    }
+}
+
 impl std::fmt::Display for Bias {
     fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
         write!(formatter, "vgs {:.4} V, vds {:.4} V, vbs {:.4} V, dvt {:.1} mV", self.vgs, self.vds, self.vbs, self.dvt * 1e3)
@@ -241,6 +258,21 @@ impl std::fmt::Display for Bias {
 pub struct Sample {
     pub value: f64,
     pub gradient: [f64; 4],
+}
+
+impl Sample {
+    /// The sample with an overlap or junction part (value and gradient) added.
+    pub fn with_part(self, (value, gradient): (f64, [f64; 4])) -> Sample {
+        Sample { value: self.value + value, gradient: std::array::from_fn(|axis| self.gradient[axis] + gradient[axis]) }
+    }
+
+    /// A sample read at the exchanged bias, taken back to the original terminals with the sign of
+    /// its exchanged quantity: d(exchanged)/d(original) from vgs' = vgs - vds, vds' = -vds and
+    /// vbs' = vbs - vds.
+    pub fn exchanged_back(self, sign: f64) -> Sample {
+        let [g, d, b, t] = self.gradient;
+        Sample { value: sign * self.value, gradient: [sign * g, sign * (-g - d - b), sign * b, sign * t] }
+    }
 }
 
 /// Everything a node equation needs from one device at one bias, in its own terminals' sense.
@@ -286,9 +318,7 @@ impl Table {
         if quantity == Quantity::Id {
             return Ok(grid);
         }
-        let parts = self.parts_at(bias)?;
-        let (value, gradient) = parts[quantity as usize - 1];
-        Ok(Sample { value: grid.value + value, gradient: std::array::from_fn(|axis| grid.gradient[axis] + gradient[axis]) })
+        Ok(grid.with_part(self.parts_at(bias)?[quantity as usize - 1]))
     }
 
     /// The overlap and junction parts of Qg, Qd, Qs and Qb at a bias, each with its gradient along
@@ -376,18 +406,10 @@ impl Table {
         if self.flavour.sign() * bias.vds >= 0.0 {
             return Ok((self.lookup(quantity, bias)?, false));
         }
-        let swapped = Bias { vgs: bias.vgs - bias.vds, vds: -bias.vds, vbs: bias.vbs - bias.vds, dvt: bias.dvt };
-        let (looked_up, sign) = match quantity {
-            Quantity::Id => (Quantity::Id, -1.0),
-            Quantity::Qd => (Quantity::Qs, 1.0),
-            Quantity::Qs => (Quantity::Qd, 1.0),
-            other => (other, 1.0),
-        };
+        let swapped = bias.exchanged();
+        let (looked_up, sign) = quantity.exchanged();
         let sample = self.lookup(looked_up, &swapped).map_err(|problem| crate::error(format!("{problem} (drain and source exchanged from {bias})")))?;
-
-        // d(swapped)/d(original): vgs' = vgs - vds, vds' = -vds, vbs' = vbs - vds
-        let [g, d, b, t] = sample.gradient;
-        Ok((Sample { value: sign * sample.value, gradient: [sign * g, sign * (-g - d - b), sign * b, sign * t] }, true))
+        Ok((sample.exchanged_back(sign), true))
     }
 
     /// Current and charges at any bias whose exchanged form lies in the table.
