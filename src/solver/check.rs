@@ -129,7 +129,6 @@ pub fn band_names() -> Vec<String> {
 pub fn band_rows(rows: &[Compared]) -> Result<Vec<String>> {
     let mut lines = vec![format!("family,state,stages,{},worst", band_names().join(","))];
     let mut families: Vec<&str> = rows.iter().map(|row| row.family.as_str()).collect();
-    families.dedup();
     families.sort();
     families.dedup();
     for family in families {
