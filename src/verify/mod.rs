@@ -154,6 +154,20 @@ pub fn points_text(seed: u64, mode: &str, points: &[Unseen]) -> String {
 }
 
 pub fn read_points(path: &Path) -> Result<Vec<Unseen>> {
+    let points = parse_points(path)?;
+    if points.is_empty() {
+        fail!("{}: no point", path.display());
+    }
+    Ok(points)
+}
+
+/// The points placed by hand where a probe found a miss, which may be none. Unlike the drawn file,
+/// kilodaydrift unseen never writes it, so a redraw keeps them.
+pub fn read_found(path: &Path) -> Result<Vec<Unseen>> {
+    parse_points(path)
+}
+
+fn parse_points(path: &Path) -> Result<Vec<Unseen>> {
     let text = read_text(path)?;
     let mut points = Vec::new();
     let mut header = false;
@@ -176,14 +190,18 @@ pub fn read_points(path: &Path) -> Result<Vec<Unseen>> {
         }
         points.push(Unseen { slew: parsed[0] * 1e-12, load: parsed[1] * 1e-15 });
     }
-    if points.is_empty() {
-        fail!("{}: no point", path.display());
+    if !header {
+        fail!("{}: no 'slew_ps,load_ff' header", path.display());
     }
     Ok(points)
 }
 
 pub fn points_path(root: &Path, family: &str, mode: &str) -> PathBuf {
     root.join("tests/cases/unseen").join(format!("{family}_{mode}.csv"))
+}
+
+pub fn found_path(root: &Path, family: &str, mode: &str) -> PathBuf {
+    root.join("tests/cases/unseen").join(format!("{family}_{mode}_found.csv"))
 }
 
 /// Cells that signoff/pending lists as left out of a corner's library (NAME:liberty:CELL/CORNER/present).
@@ -447,7 +465,11 @@ pub fn unseen(context: &Context, bench: &Bench, listed: &BTreeSet<(String, Strin
     }
     let points = match drawn {
         Some(points) => points,
-        None => read_points(&points_path(&context.root, &context.family, &corner.mode))?,
+        None => {
+            let mut points = read_points(&points_path(&context.root, &context.family, &corner.mode))?;
+            points.extend(read_found(&found_path(&context.root, &context.family, &corner.mode))?);
+            points
+        }
     };
     let kit = KitHeader::nearest(&corner.process, corner.vdd, corner.temp)?;
     let simulated = simulated_corners(context, corner)?;
@@ -572,6 +594,16 @@ mod tests {
         std::fs::write(&headless, "12.5,3.0\n").unwrap();
         assert!(read_points(&headless).is_err());
         assert!(read_points(&folder.join("absent.csv")).is_err());
+
+        // a file of found points may list none, but needs its header, and must be there
+        let none = folder.join("none.csv");
+        std::fs::write(&none, "# no point found\nslew_ps,load_ff\n").unwrap();
+        assert!(read_found(&none).unwrap().is_empty());
+        assert!(read_points(&none).unwrap_err().0.contains("no point"));
+        std::fs::write(&none, "# no point found\n").unwrap();
+        assert!(read_found(&none).unwrap_err().0.contains("header"));
+        assert!(read_found(&garbled).unwrap_err().0.contains(":2:"));
+        assert!(read_found(&folder.join("absent.csv")).is_err());
         std::fs::remove_dir_all(&folder).ok();
     }
 
