@@ -84,9 +84,9 @@ First review
      - serious
      - A kdd_hvt rise arc at 1.80 V, hold-aged, at 23.2 ps and 0.5 fF: ngspice shift +6.24%, library
        +7.25%, while both delays pass 5%.
-     - The characteriser checks delay and shift at every grid-cell centre and adds axis points where
-       either misses; fresh and aged libraries of one mode share axes.
-     - ``shift_unseen``; the characteriser's centre check
+     - The characteriser checks delay and shift at the check points of every grid cell and adds axis
+       points where either misses; fresh and aged libraries of one mode share axes.
+     - ``shift_unseen``; the characteriser's check points
      - yes
    * - DR8
      - serious
@@ -1108,4 +1108,25 @@ tables came out equal, value for value, to the per-state libraries that it repla
        configuration that has nothing left to judge.
      - ``left_out_corner_row_needs_the_corner_without_a_lib``, ``config_without_a_lib_corner_fails``
        and ``config_with_every_cell_left_out_fails`` (``src/pending.rs``)
+     - yes
+
+Repairs
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 16 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Exists
+   * - RS1
+     - minor
+     - CI sample, safe inv_1 cell_rise at 791.4 ps and 14.16 fF: library +4.087%, ngspice +3.566%;
+       its cell's centre read 0.388 point.
+     - Check points on each delay table's ramp-end line.
+     - ``shift_unseen``, ``kdd_hvt_safe_found.csv``
      - yes

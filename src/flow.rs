@@ -282,7 +282,7 @@ pub fn left_out(context: &Context, sample: Sample, corners: &[Corner], mode: &Mo
             let figures: Vec<String> = [worst(false)?, worst(true)?].into_iter().filter(|words| !words.is_empty()).collect();
             rows.insert(
                 (corner.name.clone(), cell.name.clone()),
-                format!("{}  {} grid-cell centres missed after {} rounds; {}", key(corner, &cell.name)?, misses.len(), rounds(&cell.base), figures.join(", ")),
+                format!("{}  {} check points missed after {} rounds; {}", key(corner, &cell.name)?, misses.len(), rounds(&cell.base), figures.join(", ")),
             );
         }
     }
@@ -414,7 +414,7 @@ mod tests {
             assert_eq!(rows.len(), 3, "{rows:?}");
             let held = &rows[&("aged_hold_nominal_held".to_string(), variant.to_string())];
             assert!(held.starts_with("ci_held:liberty:kdd_hvt__inv_4__held1/aged_hold_nominal_held/present "), "{held}");
-            assert!(held.contains("3 grid-cell centres missed after 12 rounds; worst delay or slew 1.300 of 5% or 2 ps, worst shift 0.450 point"), "{held}");
+            assert!(held.contains("3 check points missed after 12 rounds; worst delay or slew 1.300 of 5% or 2 ps, worst shift 0.450 point"), "{held}");
             let slowest = &rows[&("aged_hold_nominal".to_string(), "kdd_hvt__inv_4".to_string())];
             assert!(slowest.starts_with("ci_static:liberty:kdd_hvt__inv_4/aged_hold_nominal/present "), "{slowest}");
             let fastest = &rows[&("aged_hold_nominal_min".to_string(), "kdd_hvt__inv_4".to_string())];

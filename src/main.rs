@@ -319,9 +319,9 @@ fn characterise(root: &Path, family: &str, chosen: Option<Vec<String>>, sample: 
         100.0 * load_seconds / process_seconds,
         process_seconds / group_corners as f64
     );
-    report += "\n| corner | cell | worst centre delay or slew ratio | worst centre shift error (points) |\n|---|---|---|---|\n";
+    report += "\n| corner | cell | worst check-point delay or slew ratio | worst check-point shift error (points) |\n|---|---|---|---|\n";
     for mode in &done.modes {
-        for ((corner, cell), (ratio, shift)) in &mode.worst_centre {
+        for ((corner, cell), (ratio, shift)) in &mode.worst_check {
             report += &format!("| {corner} | {cell} | {ratio:.3} | {shift:.3} |\n");
         }
     }
@@ -375,7 +375,7 @@ fn characterise(root: &Path, family: &str, chosen: Option<Vec<String>>, sample: 
             report += &format!("| {} | {cell} | none | | {reason} |\n", group[0].mode);
         }
     }
-    report += "\nAxis points added by refinement, each with the grid-cell centres that missed in the interval it splits (none for a capacitance limit put on the axis):\n\n";
+    report += "\nAxis points added by refinement, each with the check points that missed in the interval it splits (none for a capacitance limit put on the axis):\n\n";
     report += "| mode | cell | round | axis | point | misses | worst miss |\n|---|---|---|---|---|---|---|\n";
     for (mode, group) in done.modes.iter().zip(done.corners.chunk_by(|a, b| a.mode == b.mode)) {
         for added in &mode.added {

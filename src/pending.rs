@@ -389,7 +389,7 @@ max = 0.5
     #[test]
     fn good_folder_returns_its_keys() {
         let root = folder("good");
-        std::fs::write(root.join("signoff/pending"), "# pending\nkdd:cell:nand2_1  not built yet\nci:liberty:kdd_hvt__inv_4/fresh_safe/present  12 grid-cell centres missed\n").unwrap();
+        std::fs::write(root.join("signoff/pending"), "# pending\nkdd:cell:nand2_1  not built yet\nci:liberty:kdd_hvt__inv_4/fresh_safe/present  12 check points missed\n").unwrap();
         std::fs::write(root.join("signoff/models.toml"), GOOD_CONFIG).unwrap();
         let keys = check(&root);
         std::fs::remove_dir_all(&root).ok();

@@ -50,6 +50,15 @@ pub fn window(cell: &Cell, vdd: f64, kit: &KitHeader, point: &Point, divisor: f6
     Window { ramp_rise, ramp_fall, bound_rise: bound(ramp_rise), bound_fall: bound(ramp_fall), step }
 }
 
+/// The delays at which the output crosses its threshold just as the input ramp starts and just as it
+/// ends, counted from the input's own threshold crossing. A delay table bends sharply along the
+/// lines where a delay equals one of these, and a bilinear reading cuts across the bend.
+pub fn ramp_ends(kit: &KitHeader, slew: f64, input_rising: bool) -> (f64, f64) {
+    let ramp = kit.ramp(slew, input_rising);
+    let crossing = if input_rising { kit.input_threshold_pct_rise } else { 100.0 - kit.input_threshold_pct_fall } / 100.0;
+    (-ramp * crossing, ramp * (1.0 - crossing))
+}
+
 /// Each edge's number, which names its measures (e1, e2), and whether its input rises.
 pub const EDGES: [(usize, bool); 2] = [(1, true), (2, false)];
 
@@ -192,6 +201,21 @@ mod tests {
         // halving the step changes only the two tran lines
         let finer = point_commands(&cell, 1.8, &kit, &cell.arcs()[0], &point, 2.0);
         assert_eq!(commands.iter().filter(|line| !finer.contains(line)).count(), 2);
+    }
+
+    #[test]
+    fn ramp_ends_follow_each_input_edge() {
+        let mut kit = KitHeader::nearest("tt", 1.8, 85.0).unwrap();
+        // a 100 ps 20-80% slew is a 166.7 ps ramp, crossing 50% halfway
+        let (start, end) = ramp_ends(&kit, 100e-12, true);
+        assert!((start + 83.333e-12).abs() < 0.001e-12 && (end - 83.333e-12).abs() < 0.001e-12, "{start:e} {end:e}");
+        // a falling input crossing 40% of the supply has gone 60% of its ramp
+        kit.input_threshold_pct_fall = 40.0;
+        kit.input_threshold_pct_rise = 30.0;
+        let (start, end) = ramp_ends(&kit, 100e-12, false);
+        assert!((start + 100.0e-12).abs() < 0.001e-12 && (end - 66.667e-12).abs() < 0.001e-12, "{start:e} {end:e}");
+        let (start, end) = ramp_ends(&kit, 100e-12, true);
+        assert!((start + 50.0e-12).abs() < 0.001e-12 && (end - 116.667e-12).abs() < 0.001e-12, "{start:e} {end:e}");
     }
 
     #[test]

@@ -61,15 +61,27 @@ impl Axes {
         self.loads.iter().map(|load| *load as f64 * 1e-18).collect()
     }
 
-    pub fn centres(&self) -> Vec<(usize, usize, i64, i64)> {
+    /// The centre of every grid cell, for every arc.
+    pub fn centres(&self, arcs: usize) -> Vec<Check> {
         let mut centres = Vec::new();
-        for i in 0..self.slews.len() - 1 {
-            for j in 0..self.loads.len() - 1 {
-                centres.push((i, j, (self.slews[i] + self.slews[i + 1]) / 2, (self.loads[j] + self.loads[j + 1]) / 2));
+        for arc in 0..arcs {
+            for i in 0..self.slews.len() - 1 {
+                for j in 0..self.loads.len() - 1 {
+                    let (slew, load) = ((self.slews[i] + self.slews[i + 1]) / 2, (self.loads[j] + self.loads[j + 1]) / 2);
+                    centres.push(Check { point: Point { arc, slew, load }, slew_interval: i, load_interval: j });
+                }
             }
         }
         centres
     }
+}
+
+/// A point inside one grid cell at which the tables are checked against ngspice.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Check {
+    pub point: Point,
+    pub slew_interval: usize,
+    pub load_interval: usize,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
@@ -238,7 +250,7 @@ pub struct ModeResult {
     pub processes: usize,
     pub process_seconds: f64, // wall time of every ngspice process, summed
     pub load_seconds: f64,    // of which loading the circuit and its models
-    pub worst_centre: BTreeMap<(String, String), (f64, f64)>, // (corner, cell): worst delay ratio, worst shift points
+    pub worst_check: BTreeMap<(String, String), (f64, f64)>, // (corner, cell): worst delay ratio, worst shift points
     pub added: Vec<Added>,
     pub round_points: BTreeMap<(String, usize), usize>, // (cell, round): points simulated
 }
@@ -248,7 +260,7 @@ impl ModeResult {
         let cell = done.cell.clone();
         self.measured.extend(done.measured);
         self.leakage.extend(done.leakage);
-        self.worst_centre.extend(done.worst_centre);
+        self.worst_check.extend(done.worst_check);
         match done.domain {
             Ok(domain) => {
                 self.domains.insert(cell.clone(), domain);
@@ -301,8 +313,15 @@ mod tests {
         assert_eq!(axes.slews[6], 1_500_000);
         assert_eq!(axes.loads[0], 2000);
         assert_eq!(axes.loads[6], 600_000);
-        assert_eq!(axes.centres().len(), 36);
-        assert!(axes.centres().iter().all(|(_, _, slew, load)| !axes.slews.contains(slew) && !axes.loads.contains(load)));
+        let centres = axes.centres(2);
+        assert_eq!(centres.len(), 2 * 36);
+        for check in &centres {
+            let (i, j) = (check.slew_interval, check.load_interval);
+            assert!(axes.slews[i] < check.point.slew && check.point.slew < axes.slews[i + 1], "{check:?}");
+            assert!(axes.loads[j] < check.point.load && check.point.load < axes.loads[j + 1], "{check:?}");
+        }
+        // the cell from 5 ps to 12.94 ps and from 2 fF to 5.18 fF of the second arc
+        assert_eq!(centres[36].point, Point { arc: 1, slew: 8_968, load: 3_587 });
     }
 
     #[test]

@@ -5,9 +5,12 @@ use crate::liberty::Table;
 use crate::{fail, greatest, Result};
 
 use super::bounds::{bound_of_points, extreme};
+use super::deck::ramp_ends;
 use super::domain::{clear_load, transition_load, Domain, Limit};
 use super::simulate::Simulator;
-use super::{delay_ratio, shift_error_at, sites, table_of, Axes, Figure, Measured, Miss, ModeSetup, Point, Site, DELAY_MARGIN, MAX_ADDED_PER_AXIS, SHIFT_MARGIN_PT};
+use super::{delay_ratio, shift_error_at, sites, table_of, Axes, Check, Figure, Measured, Miss, ModeSetup, Point, Site, DELAY_MARGIN, MAX_ADDED_PER_AXIS, SHIFT_MARGIN_PT};
+
+const ZERO_STEPS: usize = 64; // lines per axis on which a grid cell is searched for a ramp-end crossing
 
 /// An axis point that refinement added, with the check that asked for it.
 #[derive(Clone, Debug)]
@@ -29,7 +32,8 @@ pub struct CellResult {
     pub misses: Vec<Miss>,
     pub rounds: usize,
     pub round_points: Vec<usize>, // points simulated, by round
-    pub worst_centre: BTreeMap<(String, String), (f64, f64)>,
+    pub worst_check: BTreeMap<(String, String), (f64, f64)>,
+    pub checks: Vec<Check>, // of the current axes
     pub added: Vec<Added>,
     pub load_seconds: f64,
     pub process_seconds: f64,
@@ -46,7 +50,8 @@ impl CellResult {
             misses: Vec::new(),
             rounds: 0,
             round_points: Vec::new(),
-            worst_centre: BTreeMap::new(),
+            worst_check: BTreeMap::new(),
+            checks: Vec::new(),
             added: Vec::new(),
             load_seconds: 0.0,
             process_seconds: 0.0,
@@ -55,9 +60,9 @@ impl CellResult {
 }
 
 /// Characterises one cell at every corner of a mode in one ngspice process. Each round simulates
-/// the grid and grid-cell centres not yet simulated, takes the bounds, declares the domain and
-/// checks every centre, and where a delay, transition or shift misses, the axis gains a point for
-/// the next round, up to the count limits.
+/// the grid and the check points of every grid cell not yet simulated, takes the bounds, declares
+/// the domain and checks every check point, and where a delay, transition or shift misses, the axis
+/// gains a point for the next round, up to the count limits.
 pub fn characterise_cell(setup: &ModeSetup, cell: &Cell) -> Result<CellResult> {
     let fresh = setup.fresh()?;
     let folder = setup.runs.join(&fresh.mode).join(&cell.name);
@@ -72,10 +77,17 @@ pub fn characterise_cell(setup: &ModeSetup, cell: &Cell) -> Result<CellResult> {
     for round in 0..setup.rounds {
         result.rounds = round + 1;
         let last_round = round + 1 == setup.rounds;
-        simulate_missing(setup, cell, &sites, &mut simulator, &mut result)?;
+        let before = simulator.simulated;
+        let grid = grid_and_centres(cell, &result.axes);
+        simulate_missing(setup, &sites, &mut simulator, &mut result, &grid)?;
+        result.checks = result.axes.centres(cell.arcs().len());
+        result.checks.extend(ramp_end_checks(setup, cell, &sites, &result)?);
+        let at_checks: BTreeSet<Point> = result.checks.iter().map(|check| check.point).collect();
+        simulate_missing(setup, &sites, &mut simulator, &mut result, &at_checks)?;
+        result.round_points.push(simulator.simulated - before);
         take_bounds(&sites, &mut result)?;
         result.domain = declare_domain(setup, cell, &sites, &result, &floor, last_round)?;
-        centre_check(setup, cell, &sites, &mut result)?;
+        check(setup, cell, &sites, &mut result)?;
         let Ok(domain) = result.domain.clone() else { break };
         let edges_on_axis = result.axes.loads.contains(&domain.min_capacitance.value) && result.axes.loads.contains(&domain.max_capacitance.value);
         if (result.misses.is_empty() && edges_on_axis) || last_round {
@@ -96,25 +108,84 @@ pub fn characterise_cell(setup: &ModeSetup, cell: &Cell) -> Result<CellResult> {
     Ok(result)
 }
 
-/// Every grid point and grid-cell centre of every arc.
-fn wanted(cell: &Cell, axes: &Axes) -> BTreeSet<Point> {
-    let mut wanted = BTreeSet::new();
+/// Every grid point of every arc, with the centre of every grid cell.
+fn grid_and_centres(cell: &Cell, axes: &Axes) -> BTreeSet<Point> {
+    let mut wanted: BTreeSet<Point> = axes.centres(cell.arcs().len()).into_iter().map(|check| check.point).collect();
     for arc in 0..cell.arcs().len() {
         for slew in &axes.slews {
             for load in &axes.loads {
                 wanted.insert(Point { arc, slew: *slew, load: *load });
             }
         }
-        for (_, _, slew, load) in axes.centres() {
-            wanted.insert(Point { arc, slew, load });
-        }
     }
     wanted
 }
 
-fn simulate_missing(setup: &ModeSetup, cell: &Cell, sites: &[Site], simulator: &mut Simulator, result: &mut CellResult) -> Result<()> {
-    let wanted = wanted(cell, &result.axes);
-    let before = simulator.simulated;
+/// Where the bilinear reading of `excess`, given at a grid cell's corners (lower slew and lower load,
+/// upper slew, upper load, both upper), is zero, the point of that line nearest the cell's centre,
+/// as fractions of the cell along slew and load. None where the line does not cross the cell.
+pub fn zero_nearest_centre(excess: [f64; 4]) -> Result<Option<(f64, f64)>> {
+    if excess.iter().any(|value| !value.is_finite()) {
+        fail!("a grid cell's corners are {excess:?}");
+    }
+    let [low, slew_high, load_high, high] = excess;
+    if !(excess.iter().any(|value| *value < 0.0) && excess.iter().any(|value| *value > 0.0)) {
+        return Ok(None);
+    }
+    let at = |u: f64, v: f64| (1.0 - u) * (1.0 - v) * low + u * (1.0 - v) * slew_high + (1.0 - u) * v * load_high + u * v * high;
+    let root = |a: f64, b: f64| if a != b && a * b <= 0.0 { Some(a / (a - b)) } else { None };
+    let mut zeros = Vec::new();
+    for step in 0..=ZERO_STEPS {
+        let t = step as f64 / ZERO_STEPS as f64;
+        if let Some(v) = root(at(t, 0.0), at(t, 1.0)) {
+            zeros.push((t, v));
+        }
+        if let Some(u) = root(at(0.0, t), at(1.0, t)) {
+            zeros.push((u, t));
+        }
+    }
+    let distance = |(u, v): (f64, f64)| (u - 0.5).powi(2) + (v - 0.5).powi(2);
+    let nearest = crate::least(zeros.iter().map(|zero| distance(*zero)))?;
+    Ok(nearest.and_then(|nearest| zeros.into_iter().find(|zero| distance(*zero) == nearest)))
+}
+
+/// In every grid cell that the line where a delay table equals `line` (a delay for each slew in
+/// seconds) crosses, the point of that line nearest the cell's centre, read bilinearly.
+pub fn line_checks(axes: &Axes, arc: usize, table: &Table, line: &dyn Fn(f64) -> f64) -> Result<Vec<Check>> {
+    let slews = axes.slew_seconds();
+    let mut checks = Vec::new();
+    for i in 0..slews.len() - 1 {
+        for j in 0..axes.loads.len() - 1 {
+            let (low, high) = (line(slews[i]), line(slews[i + 1]));
+            let excess = [table.values[i][j] - low, table.values[i + 1][j] - high, table.values[i][j + 1] - low, table.values[i + 1][j + 1] - high];
+            let Some((u, v)) = zero_nearest_centre(excess)? else { continue };
+            let slew = axes.slews[i] + (u * (axes.slews[i + 1] - axes.slews[i]) as f64).round() as i64;
+            let load = axes.loads[j] + (v * (axes.loads[j + 1] - axes.loads[j]) as f64).round() as i64;
+            checks.push(Check { point: Point { arc, slew, load }, slew_interval: i, load_interval: j });
+        }
+    }
+    Ok(checks)
+}
+
+/// The check points on the ramp-end lines of every delay table at every simulated site: where the
+/// output crosses its threshold just as the input ramp starts or ends.
+fn ramp_end_checks(setup: &ModeSetup, cell: &Cell, sites: &[Site], result: &CellResult) -> Result<Vec<Check>> {
+    let mut checks = BTreeSet::new();
+    for site in sites.iter().filter(|site| !site.corner.is_bound()) {
+        let measured = &result.measured[&site.key()];
+        for (index, arc) in cell.arcs().iter().enumerate() {
+            for figure in [Figure::CellRise, Figure::CellFall] {
+                let table = table_of(&result.axes, index, figure, measured)?;
+                let input_rising = (figure == Figure::CellRise) != arc.negative;
+                checks.extend(line_checks(&result.axes, index, &table, &|slew| ramp_ends(setup.kit, slew, input_rising).0)?);
+                checks.extend(line_checks(&result.axes, index, &table, &|slew| ramp_ends(setup.kit, slew, input_rising).1)?);
+            }
+        }
+    }
+    Ok(checks.into_iter().collect())
+}
+
+fn simulate_missing(setup: &ModeSetup, sites: &[Site], simulator: &mut Simulator, result: &mut CellResult, wanted: &BTreeSet<Point>) -> Result<()> {
     for site in sites.iter().filter(|site| !site.corner.is_bound()) {
         let known = result.measured.entry(site.key()).or_default();
         let points: Vec<Point> = wanted.iter().filter(|point| !known.contains_key(point)).copied().collect();
@@ -126,7 +197,6 @@ fn simulate_missing(setup: &ModeSetup, cell: &Cell, sites: &[Site], simulator: &
         known.extend(found);
         result.leakage.insert(site.key(), leakage);
     }
-    result.round_points.push(simulator.simulated - before);
     Ok(())
 }
 
@@ -177,10 +247,10 @@ fn declare_domain(setup: &ModeSetup, cell: &Cell, sites: &[Site], result: &CellR
     Ok(Ok(Domain { max_transition, min_capacitance, max_capacitance }))
 }
 
-/// Bilinear reading of every table at every grid-cell centre against ngspice there: each delay and
+/// Bilinear reading of every table at every check point against ngspice there: each delay and
 /// transition within DELAY_MARGIN of its allowance at every corner, and each aged shift within
 /// SHIFT_MARGIN_PT inside the domain.
-fn centre_check(setup: &ModeSetup, cell: &Cell, sites: &[Site], result: &mut CellResult) -> Result<()> {
+fn check(setup: &ModeSetup, cell: &Cell, sites: &[Site], result: &mut CellResult) -> Result<()> {
     result.misses.clear();
     let Ok(domain) = &result.domain else { return Ok(()) };
     let fresh = setup.fresh()?;
@@ -194,8 +264,8 @@ fn centre_check(setup: &ModeSetup, cell: &Cell, sites: &[Site], result: &mut Cel
             for figure in Figure::ALL {
                 let table = table_of(axes, arc, figure, points)?;
                 let fresh_table = table_of(axes, arc, figure, fresh_points)?;
-                for (i, j, slew, load) in axes.centres() {
-                    let at = Point { arc, slew, load };
+                for &Check { point: at, slew_interval: i, load_interval: j } in result.checks.iter().filter(|check| check.point.arc == arc) {
+                    let (slew, load) = (at.slew, at.load);
                     let (x, y) = (slew as f64 * 1e-15, load as f64 * 1e-18);
                     let model = table.at(x, y)?;
                     let reference = figure.of(&points[&at]);
@@ -216,7 +286,7 @@ fn centre_check(setup: &ModeSetup, cell: &Cell, sites: &[Site], result: &mut Cel
                 }
             }
         }
-        result.worst_centre.insert(site.key(), (greatest(ratios)?.unwrap_or(0.0), greatest(shifts)?.unwrap_or(0.0)));
+        result.worst_check.insert(site.key(), (greatest(ratios)?.unwrap_or(0.0), greatest(shifts)?.unwrap_or(0.0)));
     }
     Ok(())
 }
@@ -307,7 +377,7 @@ fn raise_floor(misses: &[&Miss], axes: &Axes, domain: &Domain) -> Result<Option<
     Ok(Some((
         floor,
         format!(
-            "the relative shift at grid-cell centres below this load missed {SHIFT_MARGIN_PT} point once no axis point could be added (worst {:.2} points, {} at {}, {:.1} ps and {:.2} fF)",
+            "the relative shift at check points of grid cells below this load missed {SHIFT_MARGIN_PT} point once no axis point could be added (worst {:.2} points, {} at {}, {:.1} ps and {:.2} fF)",
             worst.error,
             worst.figure.name(),
             worst.corner,
@@ -364,6 +434,70 @@ mod tests {
         assert!(raise_floor(&[&miss(2, 0.6)], &axes, &domain).unwrap().is_none());
         assert!(raise_floor(&[], &axes, &domain).unwrap().is_none());
         assert!(raise_floor(&[&miss(0, f64::NAN)], &axes, &domain).is_err());
+    }
+
+    #[test]
+    fn zero_line_is_met_nearest_the_centre() {
+        // excess = u - 0.25 along slew alone
+        assert_eq!(zero_nearest_centre([-0.25, 0.75, -0.25, 0.75]).unwrap(), Some((0.25, 0.5)));
+        // excess = u + v - 1.2: nearest (0.6, 0.6), found on lines 1/64 apart
+        let (u, v) = zero_nearest_centre([-1.2, -0.2, -0.2, 0.8]).unwrap().unwrap();
+        assert!((u - 0.6).abs() < 1.0 / 64.0 && (v - 0.6).abs() < 1.0 / 64.0 && (u + v - 1.2).abs() < 1e-12, "{u} {v}");
+        // no crossing, or a zero at one corner alone
+        assert_eq!(zero_nearest_centre([1.0, 2.0, 3.0, 4.0]).unwrap(), None);
+        assert_eq!(zero_nearest_centre([-1.0, -2.0, -3.0, -4.0]).unwrap(), None);
+        assert_eq!(zero_nearest_centre([0.0, 2.0, 3.0, 4.0]).unwrap(), None);
+        assert!(zero_nearest_centre([-1.0, f64::NAN, 3.0, 4.0]).is_err());
+        assert!(zero_nearest_centre([-1.0, f64::INFINITY, 3.0, 4.0]).is_err());
+    }
+
+    #[test]
+    fn of_two_branches_the_nearer_is_taken_in_either_order() {
+        // excess = (u - 0.4)(v - 0.5) - 0.02 has a branch on each side of u = 0.4; the one with u > 0.4
+        // lies nearer the centre, about (0.58, 0.61)
+        let excess = |u: f64, v: f64| (u - 0.4) * (v - 0.5) - 0.02;
+        let corners = [excess(0.0, 0.0), excess(1.0, 0.0), excess(0.0, 1.0), excess(1.0, 1.0)];
+        let mirrored = [corners[1], corners[0], corners[3], corners[2]];
+        let brute = |g: &dyn Fn(f64, f64) -> f64| {
+            let mut best = (f64::MAX, (0.0, 0.0));
+            for a in 0..=4096 {
+                for b in 0..=4096 {
+                    let (u, v) = (a as f64 / 4096.0, b as f64 / 4096.0);
+                    if g(u, v).abs() < 2e-4 && (u - 0.5).powi(2) + (v - 0.5).powi(2) < best.0 {
+                        best = ((u - 0.5).powi(2) + (v - 0.5).powi(2), (u, v));
+                    }
+                }
+            }
+            best.1
+        };
+        let expected = brute(&excess);
+        assert!(expected.0 > 0.4 && expected.1 > 0.5, "{expected:?}");
+        let found = zero_nearest_centre(corners).unwrap().unwrap();
+        assert!((found.0 - expected.0).abs() < 0.02 && (found.1 - expected.1).abs() < 0.02, "{found:?} {expected:?}");
+        let found = zero_nearest_centre(mirrored).unwrap().unwrap();
+        assert!((found.0 - (1.0 - expected.0)).abs() < 0.02 && (found.1 - expected.1).abs() < 0.02, "{found:?} {expected:?}");
+    }
+
+    #[test]
+    fn ramp_end_line_gives_one_check_in_each_cell_it_crosses() {
+        // a delay of 100 ps + 1 ps per fF + 0.1 x slew against a line of 5/6 of the slew: it crosses
+        // 5/6 s = 100 + L + 0.1 s at s = (100 + L) / 0.7333, which is 138.5 ps at 1.5 fF, in the
+        // cell from 100 to 150 ps and 1 to 2 fF, nearly upright there
+        let axes = Axes { slews: vec![50_000, 100_000, 150_000, 300_000], loads: vec![1_000, 2_000, 4_000] };
+        let table = Table {
+            index_1: axes.slew_seconds(),
+            index_2: axes.load_farads(),
+            values: axes.slew_seconds().iter().map(|slew| axes.load_farads().iter().map(|load| 100e-12 + load * 1e3 + 0.1 * slew).collect()).collect(),
+        };
+        let checks = line_checks(&axes, 2, &table, &|slew| slew * 5.0 / 6.0).unwrap();
+        assert_eq!(checks.iter().map(|check| (check.slew_interval, check.load_interval)).collect::<Vec<_>>(), [(1, 0), (1, 1)]);
+        let first = checks[0];
+        assert_eq!(first.point.arc, 2);
+        let (slew, load) = (first.point.slew as f64 * 1e-15, first.point.load as f64 * 1e-18);
+        assert!((slew * 5.0 / 6.0 - table.at(slew, load).unwrap()).abs() < 0.05e-12, "{slew:e} {load:e}");
+        assert!((slew - 138.6e-12).abs() < 1.0e-12 && (load - 1.5e-15).abs() < 0.02e-15, "{slew:e} {load:e}");
+        // a line that never meets the table gives none
+        assert!(line_checks(&axes, 0, &table, &|slew| -slew).unwrap().is_empty());
     }
 
     #[test]

@@ -33,7 +33,7 @@ section of the BTI engine note.
 | `kilodaydrift characterise [--family F] [--corners A,B] [--sample release\|ci] [--keep]` | netlists, Liberty and Verilog views of chosen corners; a cell left out gets a pending row keyed by the configuration that judges its corner, the family's (`release`, the default) or the CI sample's |
 | `kilodaydrift bti shifts`, `bti cycles`, `bti trace FILE`, `bti missions`, `bti bench` | the BTI engine on its own, described in the BTI engine note |
 | `kilodaydrift unseen --mode M [--family F] [--seed N] [--count K]` | draws the unseen points inside the built domain of a mode |
-| `kilodaydrift verify unseen [--family F] [--corner C] [--seed N --count K]` | an aged corner's library, held libraries included, against ngspice at the unseen points; with `--seed`, at a fresh draw, as a score |
+| `kilodaydrift verify unseen [--family F] [--corner C] [--seed N --count K]` | an aged corner's library, held libraries included, against ngspice at the committed unseen points, drawn and found; with `--seed`, at a fresh draw alone, as a score |
 | `kilodaydrift verify golden`, `verify tables [--flavours A,B] [--corner C]` | the golden cases and the device tables against ngspice, as the signoff benches call them |
 | `kilodaydrift netlists --corners A,B [--family F]` | writes the cell netlists of those corners alone |
 | `kilodaydrift golden write` | writes the golden reference decks |
@@ -65,7 +65,7 @@ release is cut while it holds a row.
 | corners | every corner of the corner table below; CI characterises all but the hold mission's safe mode |
 | domain | each cell declares `max_transition`, `min_capacitance` and `max_capacitance` per mode, chosen from the measured grid so that every fresh delay stays clear of zero and every output transition at `max_capacitance` stays on the slew axis |
 | characterisation | one ngspice process per cell and mode in pipe mode, entering corners and points with `alter`; a step rule that the time-step probe holds to 0.1 ps |
-| checks | the characteriser's grid-centre check with axis refinement; signoff's checks on every library that has a netlist (`signoff/ci.toml`, and `signoff/ci_held.toml` for the held variants); at fixed unseen points inside the domain of each mode (`tests/cases/unseen/`), the `shift_unseen` row on each aged library and the `static_unseen` row on the slowest-of and fastest-of libraries (`signoff/ci_static.toml`); the `golden` row, which holds the engine, the gate-source wrapper and the characterisation testbench to reference decks of kit devices with literal gate sources (`tests/cases/golden/`, `doc/golden.md`) |
+| checks | the characteriser's check of every grid cell at its centre and on the lines where the output crosses as the input ramp ends, with axis refinement; signoff's checks on every library that has a netlist (`signoff/ci.toml`, and `signoff/ci_held.toml` for the held variants); at fixed unseen points inside the domain of each mode, drawn and found (`tests/cases/unseen/`), the `shift_unseen` row on each aged library and the `static_unseen` row on the slowest-of and fastest-of libraries (`signoff/ci_static.toml`); the `golden` row, which holds the engine, the gate-source wrapper and the characterisation testbench to reference decks of kit devices with literal gate sources (`tests/cases/golden/`, `doc/golden.md`) |
 | device tables | Id, Qg, Qd, Qs and Qb of all five flavours over Vgs, Vds, Vbs and the shift, swept in batch ngspice through the gate-source wrapper, with monotone cubic lookup and its gradient (`doc/tables.md`); the `table_charge` row holds the tables' charge derivatives to the instance's own charges, and the `table_playback`, `table_lookup` and `table_lookup_relative` rows hold an XSPICE `table3D` source built from them, and our own lookup, to the transistor at 200 fixed points per mode; their distance from ngspice's small-signal capacitances stands in `signoff/pending` |
 | transient solver | inverter chains stepped stage by stage on the device tables, each stage in a window with the next stage as load, trapezoidal on the node charges with Newton on a dense LU (`doc/solver.md`); the `solver_stage` row holds every stage delay to ngspice on the same path netlist, for the kdd_hvt chains in `signoff/ci.toml` and all three families in `signoff/kdd_hvt.toml` |
 | planted faults | `sign_flipped`, `recovery_dropped`, `duty_swapped`, `ea_mev`, `held_rule_swapped`, `held_all_aged`, `history_dropped` and `end_of_mission`, each a patch in `tests/faults/` that the `golden` row must catch on a delay, and `clock_restarted`, which the `golden_dvt` row catches on a shift |

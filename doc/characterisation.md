@@ -65,14 +65,27 @@ recorded in `runs/first-cells/summary.md`.
 ## Grid and refinement
 
 Both axes start log-spaced with seven points: input slew from 5 ps to 1.5 ns and load from 0.5 fF to
-150 fF per unit of drive. Fresh and aged corners of one mode share their axes. After each round the
-centre of every grid cell is simulated at every corner and compared with bilinear interpolation, as
-OpenSTA reads a table.
+150 fF per unit of drive. Fresh and aged corners of one mode share their axes. After each round every
+grid cell is simulated at its check points at every corner and compared with bilinear
+interpolation, as OpenSTA reads a table. The check points of a cell are its centre and, for each
+delay table of each simulated corner whose ramp-end line crosses the cell, the point of that line
+nearest the centre.
 
-| check at a centre | where | refines when over |
+A ramp-end line is where the output crosses its threshold just as the input ramp ends, a delay of
+5/6 of the input slew with the kit's 50% input threshold and 20% to 80% slew thresholds (the line
+where it crosses as the ramp starts is checked too, and no table reaches it). The input stops moving
+there, so the delay bends along a line that runs diagonally across the log-spaced grid, and a
+bilinear reading cuts across the bend. Fresh and aged tables bend on lines a few percent apart,
+which the relative shift shows. With the centre as the only check point, each of the 40 largest
+shift errors in a probe of the CI sample's safe mode had a fresh or aged delay within 0.033 of 5/6 of
+the slew, and the worst, 0.520 point, lay in a cell whose centre read 0.388
+(`runs/ramp-end-checks/summary.md`). Each line is found where the table's own bilinear reading,
+less the ramp-end delay at each slew, crosses zero, so it follows the table as the axes grow.
+
+| check | where | refines when over |
 |---|---|---|
-| delay and transition, error over max(5%, 2 ps) | every grid cell | 0.8 |
-| (aged - fresh) / fresh against ngspice's, percentage points | grid cells inside the declared domain | 0.4 |
+| delay and transition, error over max(5%, 2 ps) | every check point | 0.8 |
+| (aged - fresh) / fresh against ngspice's, percentage points | check points of grid cells inside the declared domain | 0.4 |
 
 A missed cell gains a point at the geometric middle of the interval whose second difference
 predicts the larger interpolation error, on the delay table or, for a shift, on the aged-minus-fresh
@@ -136,7 +149,7 @@ same deck.
 Both load limits are read linearly between the two axis points that bracket them, rounded to 10 aF
 towards the inside of the domain, and added to the axis, and the next round simulates them. An axis
 point within 1% inside the edge is taken instead, so the edge gains no crowd of points. On the last
-round only axis points count. Where the relative shift still misses at centres inside the domain
+round only axis points count. Where the relative shift still misses at check points inside the domain
 once no axis point can be added, `min_capacitance` moves above the missed cells and the report names
 the worst of them. No run has needed this yet.
 
@@ -149,7 +162,9 @@ cell whose tables break its domain, and the reader refuses a library that declar
 The unseen points of each mode are drawn inside the domain that every cell of the mode shares, per
 unit of drive (`kilodaydrift unseen --mode nominal`), with points in the first and last load
 intervals and the last slew interval that the domain keeps. They are redrawn whenever a domain
-moves, and the bench fails on a point outside any judged library's domain.
+moves, and the bench fails on a point outside any judged library's domain. A point where a probe
+found a miss is placed by hand in a file of its own for the mode (`kdd_hvt_safe_found.csv` beside
+`kdd_hvt_safe.csv`), which a redraw leaves alone, and the bench judges it with the drawn points.
 
 ## Static modes and held variants
 
