@@ -9,6 +9,7 @@ bti_assumed.toml, status assumed, sha256
 |---|---|---|
 | CI sample, before | `kilodaydrift characterise --family kdd_hvt --corners fresh_nominal,fresh_safe,aged_orbit_nominal,aged_orbit_safe,aged_hold_nominal_held,aged_hold_nominal,aged_hold_nominal_min --sample ci`, 8 workers | fc1ce3f, whose libraries equal the committed samples of that commit byte for byte |
 | CI sample, after | the same command | the commit that adds this summary |
+| release, before and after | `make run` then `make signoff` in clean clones, 6 workers | fc1ce3f, and the commit that adds this summary |
 | probes | `kilodaydrift verify unseen` at `aged_orbit_safe`, `aged_orbit_nominal` and `aged_hold_nominal_held`, with the mode's unseen-point file replaced by a lattice of points and the judged cells cut to inv_1, in a copy of the project outside the repository | the libraries of the two CI runs |
 
 ## Probes
@@ -60,3 +61,29 @@ ramp-end check point of the slowest-of library (worst 0.492 point at 194.9 ps an
 mode 5.38 and 13.93 fF for rise shifts of 0.433 and 0.502 point. The declared domains did not move,
 so the unseen points were not drawn again. The worst check-point shift is 0.378 point at
 `aged_orbit_safe` and 0.367 at `aged_hold_nominal_held`, against the 0.4 point margin.
+
+## Release run
+
+| mode | before: axes (inv_1) | points | process seconds | after: axes (inv_1) | points | process seconds |
+|---|---|---|---|---|---|---|
+| nominal | 16 slews, 16 loads | 5144 | 732 | 19 slews, 17 loads | 10536 | 1300 |
+| safe | 18 slews, 17 loads | 6064 | 686 | 19 slews, 18 loads | 10168 | 1130 |
+
+The nominal mode is the CI sample's, point for point. The safe mode gained 68.3 ps and 93.25 fF, and
+its domain (0.50 to 62.67 fF for inv_1) did not move. The worst check-point shift is 0.379 point
+(`aged_hold_safe_held`, held0). Each configuration ended in SIGNOFF PASS before and after.
+
+| configuration | row | before | after |
+|---|---|---|---|
+| `kdd_hvt.toml` | shift_unseen | 0.0919 | 0.1021 |
+| `kdd_hvt_held.toml` | shift_unseen | 0.254 | 0.254 |
+| `kdd_hvt_static_nominal.toml` | static_unseen, shift_unseen | 0.2174, 0.254 | 0.2174, 0.254 |
+| `kdd_hvt_static_safe.toml` | static_unseen, shift_unseen | 0.0900, 0.0529 | 0.0709, 0.1559 |
+
+Both rises come from the found point, which the bench judges only after the change: it reads 0.102
+point at `aged_orbit_safe` and 0.156 at `aged_hold_safe_held` (held0) and `aged_hold_safe`. At the
+drawn points the safe figures did not change: 0.023 point at `aged_orbit_safe` and 0.053 at the
+hold corners. The rows of `kdd_hvt.toml` other
+than shift_unseen gave the same figures before and after, because neither their inputs nor their
+code changed.
+
