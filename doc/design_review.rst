@@ -312,7 +312,7 @@ cells' code and by a probe at 24 points drawn with a new seed.
      - serious
      - An inv_1 chain held low ages the pfets of odd stages and the nfets of even stages, so on a rising
        input every stage is at or below its fresh delay, while the slowest-of library takes each edge
-       from its slower held state. The path is timed at least 15.9% slow against ngspice's 0% or less.
+       from its slower held state, so it times the path slow.
      - Timed paths never read the slowest-of or the fastest-of library. The held vector is propagated
        along the path, and each instance takes the cell of its own held state as a variant. The two
        bounds are judged cell by cell (``static_unseen``).

@@ -80,7 +80,10 @@ release is cut while it holds a row.
 
 Libraries are written to `build/liberty/`, each cell's netlist at a corner to
 `build/netlists/CORNER/CELL.sp` and its Verilog view to `build/verilog/CELL.v`. The committed samples
-in `liberty/samples/` are the CI sample's libraries, written by the tool.
+in `liberty/samples/` are the CI sample's libraries, written by the tool. The CI sample's safe-mode
+libraries are on other axes and declare another domain than the release run's, so a shift or a
+domain is read only between libraries of one run, and the hold mission's safe-mode libraries go with
+the release run's own `kdd_hvt__fresh_safe.lib`.
 
 A static mode holds each input at one level, so the hold mission's modes are characterised once per
 held input vector of each cell. Each vector is a cell of its own in the held library, named by its

@@ -65,8 +65,8 @@ recorded in `runs/first-cells/summary.md`.
 ## Grid and refinement
 
 Both axes start log-spaced with seven points: input slew from 5 ps to 1.5 ns and load from 0.5 fF to
-150 fF per unit of drive. Fresh and aged corners of one mode share their axes. After each round every
-grid cell is simulated at its check points at every corner and compared with bilinear
+150 fF per unit of drive. Fresh and aged corners of one mode in one run share their axes. After each
+round every grid cell is simulated at its check points at every corner and compared with bilinear
 interpolation, as OpenSTA reads a table. The check points of a cell are its centre and, for each
 delay table of each simulated corner whose ramp-end line crosses the cell, the point of that line
 nearest the centre.
@@ -123,8 +123,9 @@ and fails on any other missing cell.
 
 ## Declared domain
 
-The shift of a point is (aged - fresh) / fresh with fresh the ngspice fresh delay of the same arc
-and point, and it has no bound where the fresh delay reaches zero. The kdd_hvt inverters fall in
+The shift of a point is (aged - fresh) / fresh of one arc at one point, with both delays taken from
+one source: the fresh and aged libraries give the library's shift, and ngspice's fresh and aged runs
+give ngspice's. It has no bound where the fresh delay reaches zero. The kdd_hvt inverters fall in
 negative time at slow inputs and light loads, because the hvt pfet sets a low trip point (inv_1 at
 1.80 V, 1.5 ns and 0.5 fF: -23.4 ps fresh). Each cell therefore declares its operating domain in
 each mode, shared by every corner of the mode, in Liberty's own attributes.
@@ -203,8 +204,9 @@ entry on its own (delay, transition, pin charge, energy and leakage), so a libra
 
 Timed paths never read either bound. A path held in one input vector has stages in alternating
 states (an inverter chain held low ages the pfets of odd stages and the nfets of even stages), and
-the slowest-of library would time such a chain at least 15.9% slow. The path step therefore gives
-each instance the variant of its own held vector, by name from the held library.
+the slowest-of library would time such a chain slow, because it takes every stage's edge from the
+slower of its held states. The path step therefore gives each instance the variant of its own held
+vector, by name from the held library.
 
 No bound has a netlist, so signoff can't simulate it. They stand in `signoff/ci_static.toml` (the
 CI sample) and `signoff/kdd_hvt_static_nominal.toml` and `kdd_hvt_static_safe.toml` (the family, one
