@@ -78,12 +78,13 @@ pub fn characterise_cell(setup: &ModeSetup, cell: &Cell) -> Result<CellResult> {
         result.rounds = round + 1;
         let last_round = round + 1 == setup.rounds;
         let before = simulator.simulated;
-        let grid = grid_and_centres(cell, &result.axes);
-        simulate_missing(setup, &sites, &mut simulator, &mut result, &grid)?;
         result.checks = result.axes.centres(cell.arcs().len());
-        result.checks.extend(ramp_end_checks(setup, cell, &sites, &result)?);
-        let at_checks: BTreeSet<Point> = result.checks.iter().map(|check| check.point).collect();
-        simulate_missing(setup, &sites, &mut simulator, &mut result, &at_checks)?;
+        let mut wanted = grid(cell, &result.axes);
+        wanted.extend(result.checks.iter().map(|check| check.point));
+        simulate_missing(setup, &sites, &mut simulator, &mut result, &wanted)?;
+        let on_lines = ramp_end_checks(setup, cell, &sites, &result)?;
+        simulate_missing(setup, &sites, &mut simulator, &mut result, &on_lines.iter().map(|check| check.point).collect())?;
+        result.checks.extend(on_lines);
         result.round_points.push(simulator.simulated - before);
         take_bounds(&sites, &mut result)?;
         result.domain = declare_domain(setup, cell, &sites, &result, &floor, last_round)?;
@@ -108,9 +109,9 @@ pub fn characterise_cell(setup: &ModeSetup, cell: &Cell) -> Result<CellResult> {
     Ok(result)
 }
 
-/// Every grid point of every arc, with the centre of every grid cell.
-fn grid_and_centres(cell: &Cell, axes: &Axes) -> BTreeSet<Point> {
-    let mut wanted: BTreeSet<Point> = axes.centres(cell.arcs().len()).into_iter().map(|check| check.point).collect();
+/// Every grid point of every arc.
+fn grid(cell: &Cell, axes: &Axes) -> BTreeSet<Point> {
+    let mut wanted = BTreeSet::new();
     for arc in 0..cell.arcs().len() {
         for slew in &axes.slews {
             for load in &axes.loads {
