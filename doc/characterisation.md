@@ -73,14 +73,14 @@ nearest the centre.
 
 A ramp-end line is where the output crosses its threshold just as the input ramp ends, a delay of
 5/6 of the input slew with the kit's 50% input threshold and 20% to 80% slew thresholds (the line
-where it crosses as the ramp starts is checked too, and no table of the present cells reaches it,
-15.6 ps being the least margin in the release run's tables). The input stops moving there, so the delay bends along a line that runs diagonally across the log-spaced grid, and a
-bilinear reading cuts across the bend. Fresh and aged tables bend on lines a few percent apart,
-which the relative shift shows. With the centre as the only check point, each of the 40 largest
-shift errors in a probe of the CI sample's safe mode had a fresh or aged delay within 0.033 of 5/6 of
-the slew, and the worst, 0.520 point, lay in a cell whose centre read 0.388
-(`runs/ramp-end-checks/summary.md`). Each line is found where the table's own bilinear reading,
-less the ramp-end delay at each slew, crosses zero, so it follows the table as the axes grow.
+where it crosses as the ramp starts is checked too, and no table of the present cells reaches it).
+The input stops moving there, so the delay bends along a line that runs diagonally across the
+log-spaced grid, and a bilinear reading cuts across the bend. Fresh and aged tables bend on lines a
+few percent apart, which the relative shift shows. With the centre as the only check point, each of
+the 40 largest shift errors in a probe of the CI sample's safe mode had a fresh or aged delay within
+0.033 of 5/6 of the slew, and the worst, 0.520 point, lay in a cell whose centre read 0.388
+(`runs/ramp-end-checks/summary.md`). Each line is found where the table's own bilinear reading, less
+the ramp-end delay at each slew, crosses zero, so it follows the table as the axes grow.
 
 | check | where | refines when over |
 |---|---|---|

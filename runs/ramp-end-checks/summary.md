@@ -87,3 +87,33 @@ hold corners. The rows of `kdd_hvt.toml` other
 than shift_unseen gave the same figures before and after, because neither their inputs nor their
 code changed.
 
+The least margin of any delay in the release run's tables over the ramp-start line (a delay of
+-5/6 of the slew) is 15.6 ps, so no table reaches that line.
+
+## CI time
+
+`.ci/run` on clean clones with an empty HOME, each on two cores of its own (`taskset`). The before
+and after runs ran at the same time, on cores 0 and 1 and on cores 2 and 3, so they shared the
+machine alike.
+
+| step | before (fc1ce3f) | after (e791485) |
+|---|---|---|
+| whole `.ci/run` | 31 min | 38 min |
+| CI sample characterisation | 433 s | 922 s |
+| `tests/characterise.rs` | 190 s | 266 s |
+| signoff's faults check on `ci.toml` | 758 s | 628 s |
+
+An earlier run of 8caf0f9 (the same characteriser), with the rest of the machine nearly idle,
+printed `ci: 35 minutes` and took 776 s to characterise. This machine is slower than the one that
+measured 11 to 12 minutes at fc1ce3f: a sky130 model load in ngspice takes 9 to 10 s here against
+2.9 s in the solver run, and one timing group at one simulated corner took 50.9 core seconds in the
+CI sample before the change against 27.3 in the held-library run. The after run took 1.23 times as
+long as the before run; on the machine of the 11 to 12 minutes that would be about 14 minutes.
+
+The fault copies were tried with incremental release compilation (a profile inheriting release with
+`incremental = true`, the shared target folder copied into the fault's tree as `make fault-build`
+does). A copy at another path with no patch at all rebuilt the crate in 63.6 s on two cores, against
+57.5 s for the present clean rebuild, and a patched copy in 60 s. The copied tree's own path
+invalidates the incremental state (the same tree rebuilt in 2.6 s after touching every source), so
+that route saves nothing as it stands.
+
