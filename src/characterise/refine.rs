@@ -497,6 +497,15 @@ mod tests {
         let (slew, load) = (first.point.slew as f64 * 1e-15, first.point.load as f64 * 1e-18);
         assert!((slew * 5.0 / 6.0 - table.at(slew, load).unwrap()).abs() < 0.05e-12, "{slew:e} {load:e}");
         assert!((slew - 138.6e-12).abs() < 1.0e-12 && (load - 1.5e-15).abs() < 0.02e-15, "{slew:e} {load:e}");
+        // a line of 0.6 of the slew crosses at s = (100 + L) / 0.5, in the last slew interval, and in
+        // the last load interval too
+        let last = line_checks(&axes, 0, &table, &|slew| slew * 0.6).unwrap();
+        assert_eq!(last.iter().map(|check| (check.slew_interval, check.load_interval)).collect::<Vec<_>>(), [(2, 0), (2, 1)]);
+        for check in &last {
+            let (slew, load) = (check.point.slew as f64 * 1e-15, check.point.load as f64 * 1e-18);
+            assert!((slew * 0.6 - table.at(slew, load).unwrap()).abs() < 0.05e-12, "{slew:e} {load:e}");
+            assert!(!axes.slews.contains(&check.point.slew) && !axes.loads.contains(&check.point.load), "{check:?}");
+        }
         // a line that never meets the table gives none
         assert!(line_checks(&axes, 0, &table, &|slew| -slew).unwrap().is_empty());
     }
